@@ -1,0 +1,40 @@
+# the modulator's main job, tests and sign-off
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+TONE_RUN := build/signoff/dsm.sim.dsm_tone/spec
+
+.PHONY: all setup test measure-tests signoff tone bench crossings clean
+
+all: tone
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+test: measure-tests signoff
+
+measure-tests:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+
+# whole modulator at tt, range A, -6 dBFS tone: SQNDR, bitstream mean and a spectrum plot
+tone:
+	signoff sim signoff/dsm.toml dsm_tone --corner tt
+	$(PYTHON) -m measure.plot --period 39.0625e-9 --first-edge 5.25e-9 --skip 128 --count 2048 \
+		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, schematic" \
+		$$(ls -d $(TONE_RUN)/*/ | head -n 1)bits.txt build/spectrum.png
+	@echo "spectrum: build/spectrum.png"
+
+# one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
+bench:
+	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

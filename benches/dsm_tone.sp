@@ -1,0 +1,17 @@
+dsm_tone: whole modulator on transistors with a -6 dBFS tone in bin 2 of 2048
+.include modulator.inc
+
+.param ftone='2/(2048*tper)'
+vinp inp_source 0 sin(0.70 {0.25*fullscale} {ftone})
+vinn inn_source 0 sin(0.70 {-0.25*fullscale} {ftone})
+
+.control
+save v(bs) v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
+tran 0.5n 85.05u 0 0.5n
+linearize v(bs) v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt v(bs)
+wrdata bias.txt v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
+.endc
+.end

@@ -1,0 +1,26 @@
+* the modulator with its supplies, references, range pin and clock; the deck adds the inputs
+.include ../spice/dsm.spice
+
+.param tper=39.0625n tfirst=5n range_b=0
+.param fullscale='0.30/(1+range_b)'
+
+xdsm vdda 0 inp inn vrefp vrefn range clk bs dsm
+vdda vdda_source 0 {vdd}
+rdda vdda_source vdda 1
+vrefp vrefp_source 0 0.85
+rrefp vrefp_source vrefp 1k
+vrefn vrefn_source 0 0.55
+rrefn vrefn_source vrefn 1k
+vrange range_source 0 {range_b*vdd}
+rrange range_source range 1k
+vclk clk_source 0 pulse(0 {vdd} {tfirst} 0.5n 0.5n {tper/2-0.5n} {tper})
+rclk clk_source clk 50
+
+* input source impedance
+rinp inp_source inp 1k
+cinp inp 0 1p
+rinn inn_source inn 1k
+cinn inn 0 1p
+
+* BS drives the decimator's input and a short wire
+cbs bs 0 50f

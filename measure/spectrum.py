@@ -1,0 +1,61 @@
+"""Harmonic distortion of a periodic record and in-band noise of a bitstream."""
+
+import numpy as np
+
+from . import MeasureError
+from .columns import uniform
+
+
+def thd_db(time, signal, fundamental, harmonics=9):
+    """THD in dB of a record that holds an exact whole number of periods of the fundamental.
+
+    The record is uniform in time, so the rectangular window is coherent and each harmonic falls in
+    one bin. The last sample repeats the first period's start and is dropped when it closes the record.
+    """
+    step = uniform(time, "THD record")
+    span = time[-1] - time[0]
+    if np.isclose((span + step) * fundamental, round((span + step) * fundamental), atol=1e-3):
+        samples = signal
+    elif np.isclose(span * fundamental, round(span * fundamental), atol=1e-3):
+        samples = signal[:-1]
+    else:
+        raise MeasureError(f"THD record spans {span * fundamental:.4f} periods, not a whole number")
+    periods = round(len(samples) * step * fundamental)
+    if periods < 1:
+        raise MeasureError("THD record is shorter than one period")
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+    bins = [periods * order for order in range(1, harmonics + 1) if periods * order < len(spectrum)]
+    if len(bins) < 3:
+        raise MeasureError("THD record has too few samples a period to see the third harmonic")
+    fundamental_power = spectrum[bins[0]] ** 2
+    if fundamental_power == 0:
+        raise MeasureError("THD record has no fundamental")
+    distortion = sum(spectrum[index] ** 2 for index in bins[1:])
+    return 10 * np.log10(max(distortion, 1e-30) / fundamental_power)
+
+
+def sqndr_db(bits, tone_bin, band_bins, window="hann"):
+    """In-band signal to noise and distortion of a +-1 bitstream with a coherent tone.
+
+    The tone's power is taken from its bin and the two beside it, which hold a Hann window's main lobe.
+    The DC bin is left out; every other bin up to band_bins is noise or distortion.
+    """
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if not 2 <= tone_bin <= band_bins - 2:
+        raise MeasureError(f"tone bin {tone_bin} must lie inside the band with a bin to spare on each side")
+    if count < 4 * band_bins:
+        raise MeasureError(f"{count} bits are too few for a band of {band_bins} bins")
+    if window == "hann":
+        shape = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    elif window == "rect":
+        shape = np.ones(count)
+    else:
+        raise MeasureError(f"unknown window {window}")
+    power = np.abs(np.fft.rfft(bits * shape)) ** 2
+    signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
+    signal = power[signal_bins].sum()
+    noise = sum(power[index] for index in range(1, band_bins + 1) if index not in signal_bins)
+    if signal == 0:
+        raise MeasureError("the bitstream holds no tone in its bin")
+    return 10 * np.log10(signal / max(noise, 1e-30))

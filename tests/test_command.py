@@ -1,0 +1,71 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+def measure(*words):
+    done = subprocess.run([sys.executable, "-m", "measure", *map(str, words)], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+    return done.returncode, done.stdout
+
+
+def values(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def write(path, header, rows):
+    np.savetxt(path, rows, header=header, comments="")
+    return path
+
+
+def test_ratio_of_two_sweeps_in_both_orders(tmp_path):
+    vid = np.linspace(-0.3, 0.3, 41)
+    a = write(tmp_path / "a.txt", "vid i", np.column_stack([vid, 25e-6 * vid + 1e-7]))
+    b = write(tmp_path / "b.txt", "vid i", np.column_stack([vid / 2, 50e-6 * vid / 2]))
+    code, text = measure("ratio", a, b)
+    assert code == 0 and values(text)["ratio"] == pytest.approx(2.0)
+    assert values(measure("ratio", b, a)[1])["ratio"] == pytest.approx(0.5)
+
+
+def test_least_margin_of_two_loops_in_both_orders(tmp_path):
+    frequency = np.logspace(0, 10, 201)
+    s = 2j * np.pi * frequency
+    paths = []
+    for second in (3e6, 300e6):
+        value = 1e3 / ((1 + s / 2 / np.pi / 1e4) * (1 + s / 2 / np.pi / second))
+        paths.append(write(tmp_path / f"loop{second:g}.txt", "frequency tr ti",
+                           np.column_stack([frequency, value.real, value.imag])))
+    forward, backward = (values(measure("pm", *order)[1])["pm_deg"] for order in (paths, paths[::-1]))
+    assert forward == backward == pytest.approx(values(measure("pm", paths[0])[1])["pm_deg"])
+    assert forward < 60
+
+
+def test_supply_rejection_takes_the_worst_frequency_in_both_orders(tmp_path):
+    frequency = np.array([1e3, 1e5, 1e7, 1e8])
+    rows = np.column_stack([frequency, [1.0, 1.0, 1.0, 1.0], [1e-3, 1e-2, 1e-3, 1.0]])
+    path = write(tmp_path / "psrr.txt", "frequency hin hsup", rows)
+    assert values(measure("psrr", "--fmax", 1e7, path)[1])["psrr_min_db"] == pytest.approx(40.0)
+    rows[[0, 1], 2] = rows[[1, 0], 2]
+    path = write(tmp_path / "psrr2.txt", "frequency hin hsup", rows)
+    assert values(measure("psrr", "--fmax", 1e7, path)[1])["psrr_min_db"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("case", ["garbled_row.txt", "ragged_row.txt", "empty.txt", "absent.txt"])
+def test_a_missing_or_garbled_record_fails(case):
+    code, text = measure("thd", "--f0", 33e3, f"thd_a_db={CASES / case}")
+    assert code != 0 and "thd_a_db" not in text
+
+
+def test_a_bias_that_moves_fails_the_run(tmp_path):
+    time = np.linspace(0, 6e-6, 61)
+    still = write(tmp_path / "still.txt", "time vbn vbd", np.column_stack([time, 0.5 + 0 * time, 0.6 + 0 * time]))
+    moving = write(tmp_path / "moving.txt", "time vbn vbd", np.column_stack([time, 0.5 + 0 * time, 0.6 + 1e-4 * time / 1e-6]))
+    code, text = measure("steady", "--from", 0.6e-6, "--to", 5.6e-6, "--tolerance", 3e-4, still)
+    assert code == 0
+    for order in ([still, moving], [moving, still]):
+        assert measure("steady", "--from", 0.6e-6, "--to", 5.6e-6, "--tolerance", 3e-4, *order)[0] != 0
