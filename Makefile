@@ -36,5 +36,17 @@ tone:
 bench:
 	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER)
 
+# each block's shortest bench and a short whole-modulator run at the crossings; outside CI
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs sf fs tt_wcs tt_bcs
+CROSSING_BENCHES := gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_dc
+
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "$$bench $$corner"; \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.log | sed "s/^/$$corner: /"; \
+	done; done | tee build/crossings/summary.txt
+
 clean:
 	rm -rf build

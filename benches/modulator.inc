@@ -24,3 +24,6 @@ cinn inn 0 1p
 
 * BS drives the decimator's input and a short wire
 cbs bs 0 50f
+
+* latches start in a defined state rather than metastable
+.ic v(xdsm.xcmp.q)={vdd} v(xdsm.xcmp.qb)=0 v(xdsm.xcmp.l)={vdd} v(xdsm.xcmp.lb)=0

@@ -1,0 +1,67 @@
+cmfb2 common-mode loop gain of gm2 with its second-integrator loads
+
+* supply
+Vdda vdda 0 {vdd}
+
+* bias stand-ins: diode units fed by bench currents
+Ibn vdda vbn 2u
+XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Ibp vbp 0 2u
+XMbp vbp vbp vdda vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* The sense gates and the load drains share OUTP and OUTN inside the cell, so no pin opens the loop.
+* Two injections are used instead: a reference step at VCM2 gives the path from the cmfb2 output (cmc)
+* to the output common mode, and a common-mode current at the outputs gives the path back to cmc.
+* Their product is the loop gain.
+Vref vcm2 0 dc 0.65 ac 1
+Iinjp 0 outp dc 0 ac 0
+Iinjn 0 outn dc 0 ac 0
+
+* first integrator stand-in at vcm1
+Vcm1 vcm1 0 0.6
+Rsp vcm1 inp 1meg
+Rsn vcm1 inn 1meg
+XC1a inp inn cap_cmim w=44.7u l=44.7u
+XC1b inn inp cap_cmim w=44.7u l=44.7u
+Cb1p inp 0 300f
+Cb1n inn 0 300f
+
+X1 vdda 0 inp inn outp outn vbn vbp vcm2 gm2
+
+* second integrator and next-stage loads
+XC2a outp outn cap_cmim w=18.3u l=18.3u
+XC2b outn outp cap_cmim w=18.3u l=18.3u
+Cb2p outp 0 50f
+Cb2n outn 0 50f
+Cdacp outp 0 20f
+Cdacn outn 0 20f
+Cwp outp 0 20f
+Cwn outn 0 20f
+X2 vdda 0 outp outn 0 0 bs dp dn comparator
+
+.control
+set num_threads=1
+save outp outn x1.cmc
+op
+let vocm = (v(outp)+v(outn))/2
+echo "vocm_v = $&vocm"
+
+* forward path, cmc to output common mode
+ac dec 20 1 10g
+let forward = (v(outp)+v(outn))/2/v(x1.cmc)
+
+* return path, output common mode to cmc
+alter vref acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+ac dec 20 1 10g
+let back = v(x1.cmc)/((v(outp)+v(outn))/2)
+
+let t = -ac1.forward*back
+let tr = real(t)
+let ti = imag(t)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tr ti
+.endc
+.end

@@ -1,0 +1,51 @@
+gm1_ratio: DC transfer of gm1 over each range's full scale, outputs held at vcm1
+
+.param range_b=0
+
+* supply
+Vdda vdda 0 {vdd}
+
+* bias stand-ins: diode units fed by bench currents
+Ibn vdda vbn 2u
+XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Ibp vbp 0 2u
+XMbp vbp vbp vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* VBLA stays 0.912 V below the supply at every corner. Range B turns the VBL half of the loads off
+* by taking VBL to the supply.
+Vbla vbla 0 {vdd-0.912}
+Vbl vbl 0 {vdd-0.912*(1-range_b)}
+Vcm1 vcm1 0 0.6
+
+* differential input around 0.70 V through the source impedance
+Vid vid 0 0
+Einp inp_source 0 vol='0.70+v(vid)/2'
+Einn inn_source 0 vol='0.70-v(vid)/2'
+Rinp inp_source inp 1k
+Cinp inp 0 1p
+Rinn inn_source inn 1k
+Cinn inn 0 1p
+
+X1 vdda 0 inp inn outp outn vbl vbla vbn vbp vcm1 gm1
+
+* outputs held at vcm1; current pushed into OUTP flows into Vop
+Vop outp 0 0.6
+Von outn 0 0.6
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 41 points over each full scale
+dc vid -0.30 0.30 0.015
+let icirc = (i(vop) - i(von))/2
+wrdata ratio_a.txt icirc
+
+alterparam range_b=1
+reset
+dc vid -0.15 0.15 0.0075
+let icirc = (i(vop) - i(von))/2
+wrdata ratio_b.txt icirc
+.endc
+.end

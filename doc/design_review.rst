@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and worked concrete cases through it. Each finding
+below held for the plan, and the plan was changed as the fix column says. No limit of the specification was
+eased. The last column names the test or run in this project that covers the finding, or the row of
+``signoff/pending`` that waits for the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - blocker
+     - A whole-modulator run from power-up averages cycles 64 to 320 while the supply ramp and bias start-up
+       are still going, and a bias 22% short moves the half-scale mean by about 11% of full scale.
+     - Whole-modulator runs start from the DC operating point with every source at its value. A run fails
+       when a bias node moves inside its window by more than 0.3 mV, which bounds the bias current error to
+       1% for any device with gm/Id up to 33 per volt. Start-up belongs to the startup bench alone.
+     - ``dsm_dc``, ``dsm_tone`` and ``dsm_power`` posts (``measure dcmean``, ``sqndr`` and ``steady``
+       fail on a moving bias); ``bias_startup``; for ``model_agree``, the pending row ``model``
+   * - DR-2
+     - blocker
+     - At ss_cold with C1 = 3 pF the first integrator swings ±0.125 V per side, and no VCM1 leaves room
+       for both gm1's output branch and gm2's tail.
+     - C1 = 6 pF, Gm2 = 40 µS, VCM1 = 0.60 V, long-channel gm2 input pair with VGS at most 0.40 V.
+     - operating-point print of the integrator nodes at the start of every ``dsm_dc`` run;
+       ``make crossings``
+   * - DR-3
+     - blocker
+     - A rectangular window on 2048 bits reads 42 to 50 dB on an ideal loop with 1 to 3% input offset.
+     - Hann window on exactly 2048 bits after 128 settling cycles, tone in bin 2, DC bin excluded.
+     - ``tests/test_spectrum.py``: an ideal second-order bitstream with 2% offset gives more than 70 dB with
+       the Hann window and less than 55 dB with a rectangular one
+   * - DR-4
+     - major
+     - The mean-error budget left out integrator leakage and the doubled offset in range B, and summed to
+       4.8% in range B.
+     - Design targets of 2% for IFS, 1% for the Gm ratio, 0.4 mV systematic offset and 40 dB of first
+       integrator gain at ff_hot.
+     - ``dc_mean_error`` at every corner and in both ranges; ``gm_ratio``
+   * - DR-5
+     - major
+     - C1 and C2 float and the kit's MIM model has no plate parasitics, so the CMFB loop could cross near
+       320 MHz with 17 to 31 degrees of margin at ff_hot.
+     - The CMFB amplifier's output node carries the dominant pole, and the schematic carries 10% of each MIM
+       half as bottom-plate capacitance.
+     - ``cmfb1_stability`` and ``cmfb2_stability`` at every corner with the next stage's loads
+   * - DR-6
+     - major
+     - A PMOS bias whose capacitor returns to VSSA stops following VDDA above its loop bandwidth, and the
+       supply rejection at 10 MHz falls to 18 to 38 dB.
+     - Every PMOS bias and its capacitors return to VDDA, every NMOS one to VSSA.
+     - ``frontend_psrr``, 20 mismatch samples at each corner, DC to 10 MHz
+   * - DR-7
+     - major
+     - Closed by CMFB1 alone, the first integrator saturates on a 2 mV offset, so the supply rejection bench
+       would measure saturated samples.
+     - A bench-only DC servo through a 1e9 s low-pass nulls v1 in every sample. DAC1 is held with both
+       switches on, and its switched-state supply current is added from a second copy in the same run.
+     - ``psrr`` prints the servo voltage of every sample and range
+   * - DR-8
+     - major
+     - The SR latch drove the DAC switches directly, so each DAC edge followed the regeneration time, and
+       an ideal loop falls from 84 to 61 dB at τ = 100 ps.
+     - A retiming latch on a delayed clock switches the DACs at a fixed delay, within 8% of Ts.
+     - ``comparator`` bench: decision time at 1 mV, retiming margin and DAC delay at every corner; the
+       model's delay parameter waits on the pending row ``model``
+   * - DR-9
+     - major
+     - The noise budget left out the replica that makes IFS, whose white noise reaches the band at full
+       strength because y² = 1.
+     - The IFS mirror gate is low-passed near 50 kHz by a MOS capacitor, and the model takes its noise from
+       ``.noise`` on gm1, DAC1 and the IFS chain together.
+     - the filter is in ``spice/bias.spice`` and inside ``bias_startup``; the noise extraction waits on the
+       pending row ``model``
+   * - DR-10
+     - major
+     - dsm_tone alone could take 18 minutes at the assumed 0.5 s per cycle, and the whole run could pass
+       120 minutes on two cores.
+     - The CPU time per cycle is measured and recorded, ``dsm_tone`` gets twice its measured time, and
+       planted faults aim at block rows only.
+     - the CPU time in the README; ``minutes`` of ``dsm_tone``
+   * - DR-11
+     - minor
+     - The THD bench holds gm1's outputs at VCM1 and the model had no output-swing term, so compression near
+       the compliance reached no row.
+     - C1 = 6 pF halves the swing, and a sweep of gm1's output voltage feeds the model.
+     - the pending row ``model``
+   * - DR-12
+     - minor
+     - valid rose 15 µs after reset while the bias may settle for 30 µs, so a monitor could latch a start-up
+       word.
+     - valid stays low until eight words (1024 cycles, 40 µs) after reset.
+     - the pending row ``decimator``
+   * - DR-13
+     - major
+     - The THD and supply-rejection rows are bound on the extracted layout, but the plan's one configuration
+       is of kind models and simulates the schematic. Unequal wiring from VDDA or VBL to OUTP and OUTN could
+       take the layout 5 dB short while both rows pass on the schematic.
+     - A configuration of kind analog for gm1 runs ``gm1_thd`` and ``psrr`` on its extracted netlist, with
+       the other blocks as schematics, and both benches fail where that netlist is missing.
+     - the pending row ``layout``; until then both rows are judged on the schematic and the README says so
+   * - DR-14
+     - major
+     - The planned crossings left out fast and hot at low supply, and varied passives only with typical
+       transistors. With ss, −40 C, 1.08 V and bcs capacitors the swings widen, and gm2's output reaches
+       0.86 V, leaving its tail 0.13 V.
+     - ``make crossings`` adds ff, 85 C, 1.08 V with bcs passives, ss_cold with bcs passives and ff_hot with
+       wcs passives, and runs a short whole-modulator bench at each crossing.
+     - ``make crossings``; its results are in the README
