@@ -32,13 +32,13 @@ def bits_of(arguments, count):
     return bitstream.sample(data[:, 0], data[:, 1], arguments.first_edge, arguments.period, threshold(arguments), count)
 
 
-def check_bias(path, start, end, tolerance):
+def check_bias(path, start, end, span, tolerance):
     """A whole-modulator run whose biases are not settled when its window opens is no measurement."""
     names, data = columns.read(path)
     if data.shape[1] < 2:
         raise MeasureError(f"{path}: no bias column beside the time")
     names = names[1:] if len(names) == data.shape[1] else [f"column {index}" for index in range(2, data.shape[1] + 1)]
-    moved = bitstream.steady(data[:, 0], dict(zip(names, data[:, 1:].T)), start, end, tolerance)
+    moved = bitstream.steady(data[:, 0], dict(zip(names, data[:, 1:].T)), start, end, span, tolerance)
     if moved:
         raise MeasureError(f"{path}: biases not settled at the window's start: " + ", ".join(moved))
 
@@ -70,6 +70,7 @@ def run(argv):
     steady = commands.add_parser("steady", help="fail where a bias node moves inside a window")
     steady.add_argument("--from", dest="start", type=float, required=True)
     steady.add_argument("--to", dest="end", type=float, required=True)
+    steady.add_argument("--span", type=float, required=True, help="seconds averaged at each end")
     steady.add_argument("--tolerance", type=float, required=True, help="volts")
     steady.add_argument("records", nargs="+")
 
@@ -132,13 +133,13 @@ def run(argv):
         printed.append(("psrr_min_db", min(least)))
     elif arguments.command == "steady":
         for path in arguments.records:
-            check_bias(path, arguments.start, arguments.end, arguments.tolerance)
+            check_bias(path, arguments.start, arguments.end, arguments.span, arguments.tolerance)
         printed.append(("bias_records_steady", len(arguments.records)))
     else:
         bits = bits_of(arguments, arguments.skip + arguments.count)
         start = arguments.first_edge + arguments.skip * arguments.period
-        check_bias(arguments.bias, start, arguments.first_edge + (arguments.skip + arguments.count) * arguments.period,
-                   arguments.bias_tolerance)
+        end = arguments.first_edge + (arguments.skip + arguments.count) * arguments.period
+        check_bias(arguments.bias, start, end, 16 * arguments.period, arguments.bias_tolerance)
         if arguments.command == "dcmean":
             error, mean = bitstream.mean_error_pct(bits, arguments.skip, arguments.count, arguments.ideal)
             printed += [("error_pct", error), ("mean_fs", mean)]

@@ -34,14 +34,22 @@ def mean_error_pct(bits, skip, count, ideal):
     return abs(window.mean() - ideal) * 100, window.mean()
 
 
-def steady(time, columns, start, end, tolerance):
-    """Names of columns whose value at start differs from their value at end by more than tolerance."""
+def steady(time, columns, start, end, span, tolerance):
+    """Names of columns whose mean over span after start differs from their mean over span before end.
+
+    Means over whole clock cycles leave out the ripple that every clock edge puts on a bias node, so
+    what remains is drift: a bias still settling when the window opens.
+    """
     time = np.asarray(time, dtype=float)
-    if start < time[0] or end > time[-1]:
+    if start < time[0] or end > time[-1] or end - start < 2 * span:
         raise MeasureError("the bias record does not cover the window")
+    first = (time >= start) & (time < start + span)
+    last = (time > end - span) & (time <= end)
+    if first.sum() < 2 or last.sum() < 2:
+        raise MeasureError("the bias record has too few points in the window")
     moved = []
     for name, column in columns.items():
-        early, late = np.interp([start, end], time, column)
+        early, late = np.mean(column[first]), np.mean(column[last])
         if abs(early - late) > tolerance:
             moved.append(f"{name} moved {1e3 * (late - early):.3f} mV")
     return moved

@@ -53,6 +53,12 @@ def test_mean_error_needs_a_whole_window():
 
 
 def test_a_bias_that_moves_in_the_window_is_named():
-    time = np.linspace(0, 1e-5, 101)
+    time = np.linspace(0, 1e-5, 1001)
     columns = {"vbn": 0.5 + 0 * time, "vbd": 0.6 + 1e-3 * time / 1e-5}
-    assert bitstream.steady(time, columns, 2e-6, 1e-5, 3e-4) == ["vbd moved 0.800 mV"]
+    assert bitstream.steady(time, columns, 2e-6, 1e-5, 1e-6, 3e-4) == ["vbd moved 0.701 mV"]
+
+
+def test_clock_ripple_on_a_bias_is_not_drift():
+    time = np.linspace(0, 1e-5, 10001)
+    ripple = {"vbl": 0.3 + 2e-3 * np.sin(2 * np.pi * time / 39.0625e-9)}
+    assert bitstream.steady(time, ripple, 2.5e-6, 2.5e-6 + 160 * 39.0625e-9, 16 * 39.0625e-9, 3e-4) == []

@@ -65,7 +65,7 @@ def test_a_bias_that_moves_fails_the_run(tmp_path):
     time = np.linspace(0, 6e-6, 61)
     still = write(tmp_path / "still.txt", "time vbn vbd", np.column_stack([time, 0.5 + 0 * time, 0.6 + 0 * time]))
     moving = write(tmp_path / "moving.txt", "time vbn vbd", np.column_stack([time, 0.5 + 0 * time, 0.6 + 1e-4 * time / 1e-6]))
-    code, text = measure("steady", "--from", 0.6e-6, "--to", 5.6e-6, "--tolerance", 3e-4, still)
-    assert code == 0
+    window = ("--from", 0.6e-6, "--to", 5.6e-6, "--span", 0.6e-6, "--tolerance", 3e-4)
+    assert measure("steady", *window, still)[0] == 0
     for order in ([still, moving], [moving, still]):
-        assert measure("steady", "--from", 0.6e-6, "--to", 5.6e-6, "--tolerance", 3e-4, *order)[0] != 0
+        assert measure("steady", *window, *order)[0] != 0

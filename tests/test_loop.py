@@ -24,8 +24,9 @@ def test_margin_of_two_poles(second):
     assert crossing == pytest.approx(at, rel=0.02)
 
 
-def test_positive_feedback_has_no_margin():
-    frequency, value = two_poles(1e3, 1e4, 30e6)
+@pytest.mark.parametrize("gain", [1e3, 1e-4])
+def test_positive_feedback_has_no_margin_even_when_latched(gain):
+    frequency, value = two_poles(gain, 1e4, 30e6)
     assert loop.phase_margin(frequency, -value)[0] == 0
 
 
