@@ -10,8 +10,9 @@ vrefp vrefp 0 0.85
 vrefn vrefn 0 0.55
 vrange range 0 {range_b*vdd}
 
-* bench-only DC servo that nulls v1; its output is the differential input that balances DAC1
-eservo servo 0 xfront.o1n xfront.o1p 1e3
+* bench-only DC servo that nulls v1, limited to 0.6 V; its output is the differential input that
+* balances DAC1
+bservo servo 0 v=0.6*tanh(1e3*(v(xfront.o1n)-v(xfront.o1p))/0.6)
 einp inp_mid 0 servo 0 0.5
 einn inn_mid 0 servo 0 -0.5
 vinp inp_source inp_mid 0.70

@@ -15,7 +15,7 @@ vrange range 0 {range_b*vdd}
 
 * bench-only DC servo: nulls v1 through a 1e9 s low-pass, so it is open at every AC frequency and
 * holds the input at the level that balances DAC1
-eservo servo_raw 0 xfront.o1n xfront.o1p 1e3
+bservo servo_raw 0 v=0.6*tanh(1e3*(v(xfront.o1n)-v(xfront.o1p))/0.6)
 rservo servo_raw servo 1e9
 cservo servo 0 1
 einp inp_mid 0 servo 0 0.5
@@ -38,14 +38,14 @@ foreach range 0 1
 
     alter vinp acmag = 0.5
     alter vinn acmag = 0.5
-    ac dec 20 1 10meg
+    ac dec 10 1 10meg
     let hin = mag(v(xfront.o1p) - v(xfront.o1n))
     set input_plot = $curplot
     alter vinp acmag = 0
     alter vinn acmag = 0
 
     alter vdda acmag = 1
-    ac dec 20 1 10meg
+    ac dec 10 1 10meg
     let hsup = mag(v(xfront.o1p) - v(xfront.o1n))
     alter vdda acmag = 0
 

@@ -1,0 +1,193 @@
+.subckt bias VDDA VSSA VREFP VREFN RANGE VBL VBLA VBN VBP VCM1 VCM2 VBD VBDC
+* junction estimate for finger width wf: as = ad = wf*0.34u*(ng+1)/2, ps = pd = 2*(wf+0.34u)*(ng+1)/2
+
+* constant-gm core
+* bias unit, 2 uA
+XMN1 VBN VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* four units against r1
+XMN2 VBP VBN rsrc VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+* sets the reference gm
+XR1 rsrc VSSA VSSA rppd w=1u l=150u
+* bias unit, 2 uA
+XMP1 VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bias unit, diode
+XMP2 VBP VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* decoupling to vssa
+XMCN VSSA VBN VSSA VSSA sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* decoupling to vdda
+XMCP VDDA VBP VDDA VDDA sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* start-up
+* pulls vbp down while vbn is low
+XMS1 VBP start VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak pull-up, about 0.2 uA
+XMS2 start VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* releases the start-up
+XMS3 start VBN VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* common-mode references
+* bias unit, 2 uA
+XMPV1 VCM1 VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* narrow diode, tracks vtn
+XMV1 VCM1 VCM1 VSSA VSSA sg13_lv_nmos w=0.15u l=1.85u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bias unit, 2 uA
+XMPV2 VCM2 VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* narrow diode, tracks vtn
+XMV2 VCM2 VCM2 VSSA VSSA sg13_lv_nmos w=0.15u l=2.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* decoupling to vssa
+XMCV1 VSSA VCM1 VSSA VSSA sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* decoupling to vssa
+XMCV2 VSSA VCM2 VSSA VSSA sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* gm1 replica, range a, inputs on the references
+* as gm1 input pair
+XMR1 rdrainp VREFP rsourcep VSSA sg13_lv_nmos w=2.5u l=2.88u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* as gm1 input pair
+XMR2 rdrainn VREFN rsourcen VSSA sg13_lv_nmos w=2.5u l=2.88u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* as gm1 degeneration
+XMR3 rsourcep VREFP rmiddle VSSA sg13_lv_nmos w=2.4u l=30.8u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* as gm1 degeneration
+XMR4 rsourcen VREFN rmiddle VSSA sg13_lv_nmos w=2.4u l=30.8u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* as gm1 triode pair
+XMR5 rsourcep VREFP VSSA VSSA sg13_lv_nmos w=5.1u l=48.7u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u
+* as gm1 triode pair
+XMR6 rsourcen VREFN VSSA VSSA sg13_lv_nmos w=5.1u l=48.7u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u
+* as gm1 tail
+XMR7 rsourcep VBN rstackp VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+* as gm1 tail
+XMR8 rstackp VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+* as gm1 tail
+XMR9 rsourcen VBN rstackn VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+* as gm1 tail
+XMR10 rstackn VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+* as gm1 loads, both halves on vbla
+XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* as gm1 loads, both halves on vbla
+XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* as gm1 loads, both halves on vbla
+XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* as gm1 loads, both halves on vbla
+XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* as gm1 load cascodes
+XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+* as gm1 load cascodes
+XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+* as gm1 load cascodes
+XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+* as gm1 load cascodes
+XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+* as gm1 level shift
+XMR19 VDDA rdrainp rgatep VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
+* as gm1 level shift
+XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+* as gm1 level shift
+XMR21 VDDA rdrainn rgaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
+* as gm1 level shift
+XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+* two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
+XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* two copy fingers of gm1's ten
+XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* copy cascode, gm1 density
+XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+* copy cascode, gm1 density
+XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+* as gm1 drain compensation
+XMR27 VSSA rdrainp VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u
+* as gm1 drain compensation
+XMR28 VSSA rdrainn VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u
+* gate load of the eight gm1 output-cascode fingers that the replica leaves out
+XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=6u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
+* gate load of the eight gm1 output-cascode fingers that the replica leaves out
+XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=120u l=6u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
+
+* replica outputs held near vcm1 by pmos followers, each in its own well
+* follower, vhold = vcm1 - vgs
+XMKF VDDA VCM1 vhold VSSA sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* half unit
+XMKS vhold VBN VSSA VSSA sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* holds vhold against the followers' gate coupling
+XMCH VSSA vhold VSSA VSSA sg13_lv_nmos w=20u l=10u ng=2 as=3.4p ad=3.4p ps=21.7u pd=21.7u
+* routp one vsg above vhold
+XMKP ifsnode vhold routp routp sg13_lv_pmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u
+* routn one vsg above vhold
+XMKN inode vhold routn routn sg13_lv_pmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u
+
+* minus output subtracted from the plus output
+* diode through its cascode
+XMHN hsn inode VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode on vbdc
+XMHNC inode VBDC hsn VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* copies the minus output
+XMHP hsp inode VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode on vbdc
+XMHPC ifsnode VBDC hsp VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+
+* full-scale current diode: 4/9 of IFS at the density of the dac unit w=4u l=4u at 7.5 uA
+* one finger of 1.78 um, 4/9 of the unit
+XMD dsrc VBD VSSA VSSA sg13_lv_nmos w=1.78u l=4u ng=1 as=0.605p ad=0.605p ps=4.24u pd=4.24u
+* regulated cascode
+XMDC ifsnode VBDC dsrc VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* booster, two dac booster fingers
+XMDB VBDC dsrc VSSA VSSA sg13_lv_nmos w=0.3u l=10u ng=2 as=0.0765p ad=0.0765p ps=1.47u pd=1.47u
+* booster load, 0.094 uA
+XMDBL VBDC pboost VDDA VDDA sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as the dac's pmos reference sink
+XMNB nbs VBD VSSA VSSA sg13_lv_nmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* cascode on vcm2, so it never starves the booster
+XMNBC pboost VCM2 nbs VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* as the dac's pmos reference
+XMPB pboost pboost VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+
+* vbd low-pass near 50 khz
+* the filter sits inside the diode loop so that gate leakage of its capacitor drops no voltage
+* between md and the dac sinks
+* loop compensation, to vssa
+XMCI VSSA ifsnode VSSA VSSA sg13_lv_nmos w=40u l=10u ng=4 as=8.5p ad=8.5p ps=53.4u pd=53.4u
+* filter resistor
+XRF ifsnode VBD VSSA rhigh w=0.5u l=60u
+* filter capacitor
+XMCF1 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151.7u pd=151.7u
+* filter capacitor
+XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151.7u pd=151.7u
+
+* vbla: the replica loads run at v = ir*rv on average
+* sets v of the replica loads, flat over temperature against the core's rppd
+XRV VDDA vref VSSA rhigh w=0.5u l=7u
+* bias unit through rv
+XMNR vref VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias unit
+XMAT atail VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* large overdrive, averages the two loads
+XMA1 aout rloadp atail VSSA sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* large overdrive, averages the two loads
+XMA2 aout rloadn atail VSSA sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reference side, two sense fingers
+XMA3 aref vref atail VSSA sg13_lv_nmos w=0.6u l=10u ng=2 as=0.153p ad=0.153p ps=1.92u pd=1.92u
+* diode
+XMA4 aref aref VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror
+XMA5 aout aref VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* triode, compensation zero
+XMRZ azero VSSA aout VDDA sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* dominant pole and zero, to vdda
+XMCO VDDA azero VDDA VDDA sg13_lv_pmos w=80u l=10u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+* pulls vbla up
+XMAS VBLA aout VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* bias units
+XMAK VBLA VBN VSSA VSSA sg13_lv_nmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* diode keeps vbla low impedance
+XMAD VBLA VBLA VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* range multiplexer
+* inverter
+XMRI rangeb RANGE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* inverter
+XMRN rangeb RANGE VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* range a switch
+XMSA VBL rangeb VBLA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* range b switch, turns the vbl half of each gm1 load off
+XMSB VBL rangeb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* decoupling to vdda
+XMCL VDDA VBL VDDA VDDA sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends bias
