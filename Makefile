@@ -36,17 +36,17 @@ tone:
 bench:
 	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench and a short whole-modulator run at the crossings; outside CI
+# each block's shortest bench and a short whole-modulator run at the crossings, outside CI;
+# four runs at a time, each in a copy of the project so that their build folders stay apart
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs sf fs tt_wcs tt_bcs
-CROSSING_BENCHES := gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_dc
+CROSSING_BENCHES := gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_swing
 
 crossings:
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		echo "$$bench $$corner"; \
-		signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-		grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.log | sed "s/^/$$corner: /"; \
-	done; done | tee build/crossings/summary.txt
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && git ls-files | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
+		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 > ../$$0.$$1.log 2>&1; \
+		grep -E "^row |^$$0 " ../$$0.$$1.log | sed "s/^/$$1: /"' | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

@@ -25,5 +25,8 @@ cinn inn 0 1p
 * BS drives the decimator's input and a short wire
 cbs bs 0 50f
 
-* latches start in a defined state rather than metastable
+* latches start in a defined state rather than metastable, and the integrators at their common modes:
+* left free, the operating point rails both integrators against the held DAC code, and the biases then
+* take microseconds to recover from the gate currents of that state
 .ic v(xdsm.xcmp.q)={vdd} v(xdsm.xcmp.qb)=0 v(xdsm.xcmp.l)={vdd} v(xdsm.xcmp.lb)=0
+.ic v(xdsm.xfront.o1p)=0.6 v(xdsm.xfront.o1n)=0.6 v(xdsm.o2p)=0.65 v(xdsm.o2n)=0.65

@@ -19,8 +19,9 @@ eased. The last column names the test or run in this project that covers the fin
      - blocker
      - A whole-modulator run from power-up averages cycles 64 to 320 while the supply ramp and bias start-up
        are still going, and a bias 22% short moves the half-scale mean by about 11% of full scale.
-     - Whole-modulator runs start from the DC operating point with every source at its value. A run fails
-       when a bias node moves inside its window by more than 0.3 mV, which bounds the bias current error to
+     - Whole-modulator runs start from the DC operating point with every source at its value and the
+       latches set by ``.ic``. A run fails when the mean of a bias node over the last 16 cycles of its window
+       differs from its mean over the first 16 by more than 0.3 mV, which bounds the bias current error to
        1% for any device with gm/Id up to 33 per volt. Start-up belongs to the startup bench alone.
      - ``dsm_dc``, ``dsm_tone`` and ``dsm_power`` posts (``measure dcmean``, ``sqndr`` and ``steady``
        fail on a moving bias); ``bias_startup``; for ``model_agree``, the pending row ``model``
@@ -29,8 +30,8 @@ eased. The last column names the test or run in this project that covers the fin
      - At ss_cold with C1 = 3 pF the first integrator swings ±0.125 V per side, and no VCM1 leaves room
        for both gm1's output branch and gm2's tail.
      - C1 = 6 pF, Gm2 = 40 µS, VCM1 = 0.60 V, long-channel gm2 input pair with VGS at most 0.40 V.
-     - operating-point print of the integrator nodes at the start of every ``dsm_dc`` run;
-       ``make crossings``
+     - ``dsm_swing``, run by ``make crossings``, prints both integrators' largest swings, gm2's load headroom
+       and its tail voltage with a −6 dBFS tone; ``dc_mean_error`` at ss_cold
    * - DR-3
      - blocker
      - A rectangular window on 2048 bits reads 42 to 50 dB on an ideal loop with 1 to 3% input offset.
@@ -61,9 +62,10 @@ eased. The last column names the test or run in this project that covers the fin
      - major
      - Closed by CMFB1 alone, the first integrator saturates on a 2 mV offset, so the supply rejection bench
        would measure saturated samples.
-     - A bench-only DC servo through a 1e9 s low-pass nulls v1 in every sample. DAC1 is held with both
-       switches on, and its switched-state supply current is added from a second copy in the same run.
-     - ``psrr`` prints the servo voltage of every sample and range
+     - A bench-only DC servo through a 1e9 s low-pass nulls v1 in every sample. In this DAC both switches on
+       would join the two integrator nodes, so DAC1 is held at each code in turn, with the servo balancing it,
+       and the worse of the two counts.
+     - ``psrr`` prints the servo voltage of every sample, range and code
    * - DR-8
      - major
      - The SR latch drove the DAC switches directly, so each DAC edge followed the regeneration time, and
@@ -77,8 +79,8 @@ eased. The last column names the test or run in this project that covers the fin
        strength because y² = 1.
      - The IFS mirror gate is low-passed near 50 kHz by a MOS capacitor, and the model takes its noise from
        ``.noise`` on gm1, DAC1 and the IFS chain together.
-     - the filter is in ``spice/bias.spice`` and inside ``bias_startup``; the noise extraction waits on the
-       pending row ``model``
+     - the filter is in the bias cell, and its settling is inside ``bias_startup``; the noise extraction
+       waits on the pending row ``model``
    * - DR-10
      - major
      - dsm_tone alone could take 18 minutes at the assumed 0.5 s per cycle, and the whole run could pass
@@ -112,5 +114,5 @@ eased. The last column names the test or run in this project that covers the fin
        transistors. With ss, −40 C, 1.08 V and bcs capacitors the swings widen, and gm2's output reaches
        0.86 V, leaving its tail 0.13 V.
      - ``make crossings`` adds ff, 85 C, 1.08 V with bcs passives, ss_cold with bcs passives and ff_hot with
-       wcs passives, and runs a short whole-modulator bench at each crossing.
-     - ``make crossings``; its results are in the README
+       wcs passives, and runs ``dsm_swing``, a short whole-modulator bench, at each crossing.
+     - ``make crossings``; the runs made so far are in the README

@@ -4,6 +4,90 @@ Design failures
 Each failure below was met while the first cut of the circuits was simulated. The cause and the fix are given
 for each, and a failure that is still open says so.
 
+First transconductor
+--------------------
+
+Range B by shifting the load gate gave −30 to −45 dB THD
+   The first cut halved the load conductance in range B by raising VBL, with the output copy on VBLA. The
+   load and the copy then ran at different overdrives, and the triode curves of real SG13G2 devices do not
+   scale together, so range B reached only −41 dB even with the load-voltage sum held ideally constant.
+   Each load is now two equal halves, one on VBLA and one on VBL, and range B drives VBL to VDDA, which
+   turns its half off. The ratio of two comes from device geometry.
+
+Error amplifier for the output copy did not fit
+   An NMOS-input error amplifier regulating the copy's drain to the load's drain needed more than 1.08 V
+   with its inputs near 1.06 V, and its input noise was multiplied by about 4.5 into the output. A cascode
+   mirror at equal current per finger, with a follower that lifts the input pair's drain, replaced it.
+
+Gm ratio of 1.77, then 1.94
+   The load and copy cascodes ran at unequal current density, and at L = 1 um with unequal drain voltages
+   their thresholds differed by 18 mV through DIBL. Equal current per finger, the same finger width and
+   L of 4 to 6 um brought the ratio to 1.96 to 1.98.
+
+Collector cascode in triode at ss_cold
+   The common-mode collector's cascode drain sat two VGS above ground, which shifted the ratio by 2.7%. The
+   sink cascode is biased from a separate stack.
+
+CMFB1 lost control in range B
+   The output common mode rose to 0.76 V because the fixed-current cascode bias pushed the sink bottoms
+   into the knee. The stack is biased from a copy of the collector current, the feedforward carries about
+   100% of the output current, and a 2 uA pull-up on each output gives the trim amplifier a fixed job.
+
+CMFB1 phase margin of 30 degrees
+   Trim mirrors at L = 32 um put a pole near crossover. Devices of w = 1 um and L = 8 um restored 60
+   degrees.
+
+Load cascodes at the edge of triode
+   The level-shift follower's VGS rose at 4 uA. The follower was widened to 16 um.
+
+Integrator DC gain of 18 dB
+   An uncascoded L = 8 um sink had about 170 kOhm of output resistance. The sinks are cascoded and the trim
+   sinks lengthened, which gives 35 to 38 dB. The 40 dB design target is still missed (open), because the
+   output cascode sits over a low-impedance triode copy.
+
+THD of −51.5 dB at ss_cold in range A
+   The input stage had been tuned at tt only. It was resized over all three corners.
+
+Input stage rang near 8 MHz
+   The follower that lifts the pair's drain and the load cascode it drives form a local loop with two
+   poles near 1 MHz and a DC gain near 100. Every gm1 in the modulator rang with about 0.6 V peak to
+   peak on its drains, which the THD bench did not show because its harmonics stop at 300 kHz. It was
+   found in the start-up run of the bias block, whose replica of gm1 rang the same way. A MOS capacitor
+   of about 12 pF on each drain makes that node the dominant pole. The replica's loop has 52 degrees of
+   margin at ss_cold in ``bias_loop``; gm1's own copy of the loop has no bench of its own yet.
+
+Bias and DAC
+------------
+
+Replica built from an earlier gm1
+   The first bias cell copied gm1 as it stood before the range mechanism changed, so its full-scale current
+   was 10% below the transconductor's, and the range multiplexer still selected a range-B load bias. The
+   replica now copies the split loads, cascodes, level shifts and two of gm1's ten copy fingers, its
+   output difference is 4/9 of IFS into a diode of 4/9 of the DAC's unit width, and range B takes VBL
+   to VDDA. The front end then balances DAC1 at 300.5 mV in range A at tt, against 300 mV.
+
+VBLA too high for the new loads
+   The VBLA loop held the replica loads at the source-drain voltage of the earlier design (0.134 V), so
+   VBLA sat at 0.46 V and range B ran its single load half far out of triode, with a range ratio of 1.2.
+   The loop's reference resistor was shortened from 16 um to 7 um, which gives VBLA = 0.30 V at tt.
+
+DAC sinks with plain cascodes
+   SG13G2 lv NMOS devices have an intrinsic gain of only 25 to 35, so cascoded sinks reached 5 to 10 MOhm.
+   The sinks use regulated cascodes with common-source boosters. A common-gate booster tried first had a
+   stable off state.
+
+VBD filter outside the diode loop
+   Gate leakage of the 57 pF MOS capacitor (about 6 nA) dropped 1.1 mV across the 177 kOhm filter resistor,
+   so ID1 was 1.2% low at tt and 7% low at ff_hot. The filter was moved inside the diode loop.
+
+Loops of the first bias cut
+   VBDC could latch low while the booster-load mirror was cascoded on it, the replica outputs collapsed
+   with a common-gate holding device, the VBLA sense pair in weak inversion tracked the higher load
+   instead of the mean, and the VBLA and VBLB loops had 7 to 9 degrees of margin. The cascode moved to
+   VCM2, PMOS followers hold the replica outputs, the sense pair runs at a large overdrive, and stronger
+   diodes, larger dominant capacitors and a zero gave the loops their margin. An rhigh zero resistor stopped
+   the ff_hot operating point from converging and is a triode PMOS instead.
+
 Comparator and clock
 --------------------
 
@@ -40,3 +124,25 @@ CMFB2 lost the common mode at large swing
 
 CMFB2 phase margin of 35 degrees at ss_cold
    Lengthening the CMFB amplifier's mirrors to 4 um added a pole near 6 MHz. The mirrors went back to 2 um.
+
+Benches
+-------
+
+Supply rejection with both DAC1 switches on
+   The plan held DAC1 with both switches on, so that gm1 would sit at zero input. In this DAC the switch pair
+   shares the sink's cascode node, so both switches on join OUTP and OUTN through two switch resistances and
+   the first integrator loses its gain: the bench read −22 dB. The bench holds DAC1 at each code in turn,
+   with the servo setting gm1's input to balance it, and takes the worse of the two.
+
+DC servo found a false operating point
+   The unbounded servo of the offset bench converged to ±645 V with gm1's outputs at the rails. The servo is
+   now limited to ±0.6 V by a tanh, and finds the balance at every corner.
+
+Latch initial conditions ignored
+   ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
+   known when the initial conditions are read. The latch nodes carry their estimated wire capacitance in the
+   comparator cell, which makes them known early.
+
+Bias drift check tripped by clock ripple
+   The first settled-bias check compared single samples at the window's ends and failed on the ripple that
+   each clock edge leaves on VBL and VCM1. It now compares the means over 16 cycles at each end of the window.
