@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
-TONE_RUN := build/signoff/dsm.sim.dsm_tone/spec
+TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
 .PHONY: all setup test measure-tests signoff tone bench crossings clean
 
@@ -29,7 +29,7 @@ tone:
 	signoff sim signoff/dsm.toml dsm_tone --corner tt
 	$(PYTHON) -m measure.plot --period 39.0625e-9 --first-edge 5.25e-9 --skip 128 --count 2048 \
 		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, schematic" \
-		$$(ls -d $(TONE_RUN)/*/ | head -n 1)bits.txt build/spectrum.png
+		$(TONE_BITS) build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
