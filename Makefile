@@ -1,6 +1,6 @@
 # the modulator's main job, tests and sign-off
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
