@@ -2,6 +2,10 @@ dsm_tone: whole modulator on transistors with a -6 dBFS tone in bin 2 of 2048
 .include modulator.inc
 
 .param ftone='2/(2048*tper)'
+
+* a 1 GOhm shunt on every node: with the 1 TOhm of the other benches this run stopped at 13.9 us on a
+* timestep too small at VBN
+.option rshunt=1e9
 vinp inp_source 0 sin(0.70 {0.25*fullscale} {ftone})
 vinn inn_source 0 sin(0.70 {-0.25*fullscale} {ftone})
 
