@@ -21,7 +21,58 @@ differential.
   CLK ---> clkgen ---> CK, CKR (comparator, retiming latch)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run
+signoff/dsm.toml` in a clean clone of this project on the design machine on 2026-12-24 (the run called
+"sign-off run" below), except where the run column names another. The worst corner is given, with the range
+of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
+
+| row | limit | figure, worst corner | three corners | source | run | status |
+|---|---|---|---|---|---|---|
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −55.9 dB, ff_hot | −60.6 to −55.9 dB | schematic (bound on the extracted layout) | sign-off run | met on the schematic |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −53.6 dB, ss_cold | −75.5 to −53.6 dB | schematic (bound on the extracted layout) | sign-off run | not met |
+| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | −37.2 dB, ss_cold | −11.1 to −37.2 dB over 60 samples | schematic (bound on the extracted layout) | sign-off run | not met |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt | 0 to 1.56% | schematic | sign-off run | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | TONE_FIGURE | tt only | schematic | TONE_RUN | TONE_STATUS |
+| gm_ratio | 1.9 to 2.1 | 1.961, ss_cold | 1.961 to 2.031 | schematic | sign-off run | met |
+| power, tt, larger range | ≤ 500 µW | 331.7 µW (range B; 266.6 µW in range A) | tt only | schematic | sign-off run | met |
+| cmfb1_stability | ≥ 45° | 64.7°, tt | 64.7 to 65.8° | schematic | sign-off run | met |
+| cmfb2_stability | ≥ 45° | 64.5°, ss_cold | 64.5 to 73.7° | schematic | sign-off run | met |
+| bias_stability | ≥ 45° | 52.0°, ss_cold | 52.0 to 69.4° | schematic | sign-off run | met |
+| bias_startup | ≤ 20 µs | 19.99 µs, ss_cold | 16.6 to 19.99 µs | schematic | sign-off run | met, with 10 ns to spare |
+| input_offset, 3 sigma, stretch | ±6 mV | −11.0 / +10.8 mV, tt | tt only | schematic | sign-off run | not met (stretch, gates nothing) |
+| sndr, model | ≥ 60 dB | not built | | model | | not built |
+| sndr_stretch, model | ≥ 64 dB | not built | | model | | not built |
+| model_agreement | ≤ 2% FS | not built | | model | | not built |
+| decimator rows (bench, reset, routed, slack at slow and fast) | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | logic | | not built |
+| gm1_drain_stability (project row) | ≥ 45° | 73.8°, ss_cold | 73.8 to 78.5° | schematic | sign-off run | met |
+| retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | sign-off run | met |
+| dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | sign-off run | met |
+
+The planted fault `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
+pair) is caught by cmfb1_stability, which reads 0° at every corner under it.
+
+The whole transistor modulator takes 1.50 s of CPU time per clock cycle on this machine (a 133-cycle
+run at tt took 200 s on one core), so dsm_tone, at 2176 cycles, takes about 55 minutes, and its `minutes`
+is set to 110. dsm_dc takes about 8 minutes per point, and the whole sign-off run about 80 minutes on eight
+cores.
+
+### Crossings
+
+`make crossings` was run in part, at the three crossings that the sign-off corners leave out and that bound
+headroom (schematic, `signoff sim crossings/crossings.toml`, 2026-12-24). The other crossings of
+`make crossings` were not run.
+
+| crossing | gm_ratio | cmfb1, cmfb2 margin | retiming margin, DAC delay | v1 and v2 largest swing, differential | gm2 load headroom, tail |
+|---|---|---|---|---|---|
+| ss, −40 C, 1.08 V, bcs passives | 1.961 | 64.9°, 77.2° | 0.29 ns, 2.21 ns | 140 mV, 368 mV | 217 mV, 234 mV |
+| ff, 85 C, 1.08 V, bcs passives | **1.778 (misses 1.9)** | 68.5°, 79.6° | 0.78 ns, 1.83 ns | 121 mV, 331 mV | 237 mV, 334 mV |
+| ff, 85 C, 1.32 V, wcs passives | 2.031 | 65.8°, 69.1° | 0.63 ns, 1.39 ns | SWING_FFWCS | SWING_FFWCS2 |
+
+The swings come from `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles. The
+range ratio at ff, 85 C and 1.08 V misses its row; it stands in `signoff/pending` until it is mended.
+
 
 ## Sign-off
 
