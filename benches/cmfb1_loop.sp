@@ -47,11 +47,11 @@ Vdacr dacr 0 0.6
 Rdacp outp dacr 20meg
 Rdacn outn dacr 20meg
 
-* gm2 input gates
+* gm2 input devices, as drawn in gm2
 Vg2s g2s 0 0.25
 Vg2d g2d 0 0.65
-XMg2p g2d outp g2s 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMg2n g2d outn g2s 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg2p g2d outp g2s 0 sg13_lv_nmos w=40u l=2u ng=8 as=7.65p ad=7.65p ps=48.06u pd=48.06u
+XMg2n g2d outn g2s 0 sg13_lv_nmos w=40u l=2u ng=8 as=7.65p ad=7.65p ps=48.06u pd=48.06u
 
 .control
 set num_threads=1

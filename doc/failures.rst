@@ -143,6 +143,11 @@ Latch initial conditions ignored
    known when the initial conditions are read. The latch nodes carry their estimated wire capacitance in the
    comparator cell, which makes them known early.
 
+CMFB1 bench loaded by a small stand-in for gm2
+   The CMFB1 loop bench loaded each output with one 4 um by 4 um NMOS gate, while gm2's input devices are
+   40 um by 2 um in eight fingers. The bench now carries gm2's own input devices, and the margin reads 72 to
+   75 degrees instead of 65 to 66.
+
 Bias drift check tripped by clock ripple
    The first settled-bias check compared single samples at the window's ends and failed on the ripple that
    each clock edge leaves on VBL and VCM1. It now compares the means over 16 cycles at each end of the window.

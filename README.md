@@ -37,7 +37,7 @@ of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | TONE_FIGURE | tt only | schematic | TONE_RUN | TONE_STATUS |
 | gm_ratio | 1.9 to 2.1 | 1.961, ss_cold | 1.961 to 2.031 | schematic | sign-off run | met |
 | power, tt, larger range | ≤ 500 µW | 331.7 µW (range B; 266.6 µW in range A) | tt only | schematic | sign-off run | met |
-| cmfb1_stability | ≥ 45° | 64.7°, tt | 64.7 to 65.8° | schematic | sign-off run | met |
+| cmfb1_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 75.2° | schematic | `signoff sim` of cmfb1_loop at each corner, after its gm2 load was made the real input pair | met |
 | cmfb2_stability | ≥ 45° | 64.5°, ss_cold | 64.5 to 73.7° | schematic | sign-off run | met |
 | bias_stability | ≥ 45° | 52.0°, ss_cold | 52.0 to 69.4° | schematic | sign-off run | met |
 | bias_startup | ≤ 20 µs | 19.99 µs, ss_cold | 16.6 to 19.99 µs | schematic | sign-off run | met, with 10 ns to spare |
@@ -70,6 +70,7 @@ headroom (schematic, `signoff sim crossings/crossings.toml`, 2026-12-24). The ot
 | ff, 85 C, 1.08 V, bcs passives | **1.778 (misses 1.9)** | 68.5°, 79.6° | 0.78 ns, 1.83 ns | 121 mV, 331 mV | 237 mV, 334 mV |
 | ff, 85 C, 1.32 V, wcs passives | 2.031 | 65.8°, 69.1° | 0.63 ns, 1.39 ns | SWING_FFWCS | SWING_FFWCS2 |
 
+The cmfb1 margins in this table were taken before the CMFB1 bench's gm2 load was made the real input pair.
 The swings come from `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles. The
 range ratio at ff, 85 C and 1.08 V misses its row; it stands in `signoff/pending` until it is mended.
 
