@@ -54,7 +54,14 @@ Input stage rang near 8 MHz
    peak on its drains, which the THD bench did not show because its harmonics stop at 300 kHz. It was
    found in the start-up run of the bias block, whose replica of gm1 rang the same way. A MOS capacitor
    of about 12 pF on each drain makes that node the dominant pole. The replica's loop has 52 degrees of
-   margin at ss_cold in ``bias_loop``; gm1's own copy of the loop has no bench of its own yet.
+   margin at ss_cold in ``bias_loop``; gm1's own loop is measured by ``gm1_loop``.
+
+THD of −53.6 dB at ss_cold in range B after the drain compensation
+   The 12 pF MOS capacitors on the pair's drains carry a current that follows the drain swing, which is
+   nonlinear in range B at 1.08 V, and that current is taken from the signal path: range B fell from
+   −55.5 dB to −53.6 dB at ss_cold. Swept at ss_cold in ``gm1_thd``: 0.1 pF gave −55.5 dB, 6 pF −54.9 dB.
+   gm1 now carries about 6 pF on each drain, which leaves 60 to 65 degrees in ``gm1_loop``. The bias
+   replica keeps 12 pF, because its load-bias loop kept only 42 degrees at ss_cold with 6 pF.
 
 Bias and DAC
 ------------
