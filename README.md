@@ -61,19 +61,22 @@ cores.
 ### Crossings
 
 `make crossings` was run in part, at the three crossings that the sign-off corners leave out and that bound
-headroom (schematic, `signoff sim crossings/crossings.toml`, 2026-12-24). The other crossings of
-`make crossings` were not run.
+headroom (schematic, `signoff sim crossings/crossings.toml`, each block's shortest bench and `dsm_swing`, on
+2026-12-24 with the circuits of this revision). The other crossings of `make crossings` were not run.
+Figures in bold miss their row.
 
-| crossing | gm_ratio | cmfb1, cmfb2 margin | retiming margin, DAC delay | v1 and v2 largest swing, differential | gm2 load headroom, tail |
-|---|---|---|---|---|---|
-| ss, −40 C, 1.08 V, bcs passives | 1.961 | 64.9°, 77.2° | 0.29 ns, 2.21 ns | 140 mV, 368 mV | 217 mV, 234 mV |
-| ff, 85 C, 1.08 V, bcs passives | **1.778 (misses 1.9)** | 68.5°, 79.6° | 0.78 ns, 1.83 ns | 121 mV, 331 mV | 237 mV, 334 mV |
-| ff, 85 C, 1.32 V, wcs passives | 2.031 | 65.8°, 69.1° | 0.63 ns, 1.39 ns | SWING_FFWCS | SWING_FFWCS2 |
+| crossing | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1 and v2 largest swing, differential | gm2 load headroom, tail |
+|---|---|---|---|---|---|---|
+| ss, −40 C, 1.08 V, bcs passives | 1.961 | 72.2°, 77.2° | 56.0°, **20.05 µs** | 0.29 ns, 2.21 ns | 180 mV, 456 mV | 169 mV, 217 mV |
+| ff, 85 C, 1.08 V, bcs passives | **1.769** | 76.3°, 79.6° | **no unity crossing**, **25.5 µs** | 0.78 ns, 1.83 ns | 95 mV, 243 mV | 279 mV, 345 mV |
+| ff, 85 C, 1.32 V, wcs passives | 2.006 | 74.5°, 69.1° | 69.0°, **21.3 µs** | 0.63 ns, 1.39 ns | 86 mV, 201 mV | 572 mV, 317 mV |
 
-The cmfb1 margins in this table were taken before the CMFB1 bench's gm2 load was made the real input pair.
-The swings come from `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles. The
-range ratio at ff, 85 C and 1.08 V misses its row; it stands in `signoff/pending` until it is mended.
-
+The swings come from `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles; it
+prints figures and judges none. At ff, 85 C and 1.08 V the range-A load bias VBLA settles at 0.09 V, near
+the lower rail of its amplifier, where the loop loses its gain: the range ratio misses, the bias loop's gain
+stays below one, so its margin can't be measured, and start-up is slow. Start-up also misses by 0.05 µs and
+1.3 µs at the other two crossings. Each miss stands in `signoff/pending` under a key starting `crossing_`
+until it is mended.
 
 ## Sign-off
 
