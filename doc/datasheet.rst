@@ -45,13 +45,13 @@ Performance
      - 1.56% of full scale at most
      - tt, ss_cold, ff_hot, both ranges, 256 bits after 64 cycles, no trim
    * - in-band SQNDR
-     - see the README
+     - 65.1 dB
      - −6 dBFS at 25 kHz, range A, tt, noise-free transient
    * - first transconductor THD at full scale, 33 kHz
-     - −55.9 dB (range A), −53.6 dB (range B) at the worst corner
+     - −56.0 dB (range A), −54.9 dB (range B) at the worst corner
      - schematic; the specification binds the extracted layout
    * - range B to range A transconductance ratio
-     - 1.961 to 2.031
+     - 1.961 to 2.006
      - tt, ss_cold, ff_hot
    * - supply power
      - 267 µW (range A), 332 µW (range B)
@@ -63,7 +63,7 @@ Performance
      - 1.4 to 2.2 ns (DAC switching)
      - tt, ss_cold, ff_hot
 
-The supply rejection of the front end is not met yet (−37 dB at the worst sample against 45 dB). The
+The supply rejection of the front end is not met yet (−29.7 dB at the worst sample, at 10 MHz, against 45 dB). The
 real-number model, the sinc3 decimator and the layout are not built yet.
 
 .. image:: spectrum.png

@@ -115,4 +115,8 @@ eased. The last column names the test or run in this project that covers the fin
        0.86 V, leaving its tail 0.13 V.
      - ``make crossings`` adds ff, 85 C, 1.08 V with bcs passives, ss_cold with bcs passives and ff_hot with
        wcs passives, and runs ``dsm_swing``, a short whole-modulator bench, at each crossing.
-     - ``make crossings``; the runs made so far are in the README
+     - ``make crossings``, run at these three crossings (README, Crossings). At ss, −40 C, 1.08 V with bcs
+       passives the case held in part: the largest swings were 180 mV on v1 and 456 mV on v2, and gm2 kept
+       217 mV across its tail and 169 mV across its loads; a DC sweep of one load device at ss_cold, run
+       outside the project's benches, gave 96% of its 0.5 V current at 169 mV.
+       The crossings found start-up and range-ratio misses, listed under the pending rows ``crossing_*``

@@ -44,7 +44,8 @@ def main(argv=None):
     axes.axvline(arguments.band_bins / (len(bits) * arguments.period), color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dB, tone = 0)")
-    axes.set_title(f"{arguments.title} SQNDR {sqndr:.1f} dB in 100 kHz".strip(), fontsize=9)
+    heading = f"{arguments.title}: " if arguments.title else ""
+    axes.set_title(f"{heading}SQNDR {sqndr:.1f} dB in 100 kHz", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(arguments.png)

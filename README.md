@@ -30,33 +30,39 @@ of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85
 
 | row | limit | figure, worst corner | three corners | source | run | status |
 |---|---|---|---|---|---|---|
-| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −55.9 dB, ff_hot | −60.6 to −55.9 dB | schematic (bound on the extracted layout) | sign-off run | met on the schematic |
-| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −53.6 dB, ss_cold | −75.5 to −53.6 dB | schematic (bound on the extracted layout) | sign-off run | not met |
-| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | −37.2 dB, ss_cold | −11.1 to −37.2 dB over 60 samples | schematic (bound on the extracted layout) | sign-off run | not met |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt | 0 to 1.56% | schematic | sign-off run | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | TONE_FIGURE | tt only | schematic | TONE_RUN | TONE_STATUS |
-| gm_ratio | 1.9 to 2.1 | 1.961, ss_cold | 1.961 to 2.031 | schematic | sign-off run | met |
-| power, tt, larger range | ≤ 500 µW | 331.7 µW (range B; 266.6 µW in range A) | tt only | schematic | sign-off run | met |
-| cmfb1_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 75.2° | schematic | `signoff sim` of cmfb1_loop at each corner, after its gm2 load was made the real input pair | met |
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −56.0 dB, ff_hot | −60.1 to −56.0 dB | schematic (bound on the extracted layout) | sign-off run | met on the schematic |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −54.9 dB, ss_cold | −81.1 to −54.9 dB | schematic (bound on the extracted layout) | sign-off run | met on the schematic |
+| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | −29.7 dB, ss_cold | worst sample −16.8 dB at tt, −29.7 dB at ss_cold, −15.2 dB at ff_hot, each at 10 MHz | schematic (bound on the extracted layout) | sign-off run | not met |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range B, −half scale) | 0 to 1.56% over 12 points | schematic | sign-off run | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 65.1 dB, bitstream mean 0.001 FS | tt only | schematic | sign-off run | met |
+| gm_ratio | 1.9 to 2.1 | 1.961, ss_cold | 1.961 to 2.006 | schematic | sign-off run | met |
+| power, tt, larger range | ≤ 500 µW | 331.6 µW (range B; 266.4 µW in range A) | tt only | schematic | sign-off run | met |
+| cmfb1_stability | ≥ 45° | 72.2°, ss_cold | 72.2 to 74.5° | schematic | sign-off run | met |
 | cmfb2_stability | ≥ 45° | 64.5°, ss_cold | 64.5 to 73.7° | schematic | sign-off run | met |
 | bias_stability | ≥ 45° | 52.0°, ss_cold | 52.0 to 69.4° | schematic | sign-off run | met |
-| bias_startup | ≤ 20 µs | 19.99 µs, ss_cold | 16.6 to 19.99 µs | schematic | sign-off run | met, with 10 ns to spare |
-| input_offset, 3 sigma, stretch | ±6 mV | −11.0 / +10.8 mV, tt | tt only | schematic | sign-off run | not met (stretch, gates nothing) |
+| bias_startup | ≤ 20 µs | 19.99 µs, ss_cold | 16.62 to 19.99 µs | schematic | sign-off run | met, with 10 ns to spare |
+| input_offset, 3 sigma, stretch | ±6 mV | −11.0 / +10.8 mV, tt | tt only, 20 samples | schematic | sign-off run | not met (stretch, gates nothing) |
 | sndr, model | ≥ 60 dB | not built | | model | | not built |
 | sndr_stretch, model | ≥ 64 dB | not built | | model | | not built |
 | model_agreement | ≤ 2% FS | not built | | model | | not built |
 | decimator rows (bench, reset, routed, slack at slow and fast) | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | logic | | not built |
-| gm1_drain_stability (project row) | ≥ 45° | 73.8°, ss_cold | 73.8 to 78.5° | schematic | sign-off run | met |
+| gm1_drain_stability (project row) | ≥ 45° | 60.2°, ss_cold | 60.2 to 64.7° | schematic | sign-off run | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | sign-off run | met |
 | dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | sign-off run | met |
 
 The planted fault `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
 pair) is caught by cmfb1_stability, which reads 0° at every corner under it.
 
+![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
+
+The spectrum above is the bitstream of `dsm_tone` in the sign-off run (schematic, tt, range A, −6 dBFS at
+25 kHz, 2048 bits after 128 skipped, Hann window), drawn by `python3 -m measure.plot`; `make tone` draws
+the same plot of a fresh run into `build/spectrum.png`.
+
 The whole transistor modulator takes 1.50 s of CPU time per clock cycle on this machine (a 133-cycle
 run at tt took 200 s on one core), so dsm_tone, at 2176 cycles, takes about 55 minutes, and its `minutes`
-is set to 110. dsm_dc takes about 8 minutes per point, and the whole sign-off run about 80 minutes on eight
-cores.
+is set to 110; in the sign-off run it took 51 minutes. dsm_dc takes about 8 minutes per point, and the
+sign-off run's benches took 62 minutes on eight cores.
 
 ### Crossings
 
