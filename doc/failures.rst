@@ -111,7 +111,7 @@ Regeneration time constant of 91 ps at ss_cold (open)
    At 1.08 V and −40 C the latch outputs stall near 0.5 V, where both cross-coupled pairs sit close to their
    thresholds. Longer latch devices, wider devices and a weaker tail gave the same or worse. The retiming
    latch makes the DAC edges independent of the regeneration time, and the retiming margin stays positive
-   (0.35 ns at ss_cold), so the loop is not harmed; the 50 ps design target is missed.
+   (0.29 ns at ss_cold in the sign-off run), so the loop is not harmed; the 50 ps design target is missed.
 
 Comparator operating point at ss_cold
    The comparator bench's operating point did not converge at ss_cold with both latch sides balanced. The
