@@ -37,8 +37,8 @@ XM22 gaten VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u 
 
 * drain compensation: the follower and cascode form a loop that rang near 8 MHz, so the pair's
 * drains carry the dominant pole
-XM52 VSSA drainp VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=3.83p ad=3.83p ps=24.03u pd=24.03u ; about 6 pf, dominant pole; 12 pf cost range b thd
-XM53 VSSA drainn VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=3.83p ad=3.83p ps=24.03u pd=24.03u ; about 6 pf, dominant pole; 12 pf cost range b thd
+XM52 VSSA drainp VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u ; about 6 pf, dominant pole; 12 pf cost range b thd
+XM53 VSSA drainn VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u ; about 6 pf, dominant pole; 12 pf cost range b thd
 
 * output copies
 XM23 copyp VBLA VDDA VDDA sg13_lv_pmos w=40u l=6u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
