@@ -57,10 +57,13 @@ Performance
      - 267 µW (range A), 332 µW (range B)
      - tt, 1.2 V
    * - bias start-up
-     - 20 µs at most
-     - supply ramp of 10 µs, from 90% of the supply
+     - 16.6 to 19.99 µs
+     - supply ramp of 10 µs, from 90% of the supply; tt, ss_cold, ff_hot
    * - BS delay after the rising edge of CLK
-     - 1.4 to 2.2 ns (DAC switching)
+     - 1.29 to 1.94 ns
+     - tt, ss_cold, ff_hot
+   * - DAC switching delay after the rising edge of CLK
+     - 1.39 to 2.21 ns
      - tt, ss_cold, ff_hot
 
 The supply rejection of the front end is not met yet (−29.7 dB at the worst sample, at 10 MHz, against 45 dB). The
