@@ -61,8 +61,8 @@ the same plot of a fresh run into `build/spectrum.png`.
 
 The whole transistor modulator takes 1.50 s of CPU time per clock cycle on this machine (a 133-cycle
 run at tt took 200 s on one core), so dsm_tone, at 2176 cycles, takes about 55 minutes, and its `minutes`
-is set to 110; in the sign-off run it took 51 minutes. dsm_dc takes about 8 minutes per point, and the
-sign-off run's benches took 62 minutes on eight cores.
+is set to 110; in the sign-off run it took 51 minutes, each dsm_dc point 6 to 7 minutes, and all the
+benches together 62 minutes on eight cores.
 
 ### Crossings
 
