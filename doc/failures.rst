@@ -95,6 +95,22 @@ Loops of the first bias cut
    diodes, larger dominant capacitors and a zero gave the loops their margin. An rhigh zero resistor stopped
    the ff_hot operating point from converging and is a triode PMOS instead.
 
+VBLA at its amplifier's lower rail at ff, 85 C, 1.08 V (open)
+   Found by ``make crossings`` with bcs passives. The replica loads must carry a tail current that follows
+   the constant-gm reference up at ff and 85 C, with the PMOS mobility down, so the load bias needs about
+   1 V of source-gate voltage; at 1.08 V that puts VBLA at 0.09 V, where the sink under the VBLA node leaves
+   saturation and the loop loses its gain. The range ratio reads 1.769, the bias loop's gain stays below
+   one and start-up takes 25.5 µs. Not mended: the fix is more load width per unit of current (wider or
+   shorter loads in gm1 and its replica together), so that VBLA sits higher at every corner, a gm1 change
+   that needs its THD and range ratio measured again.
+
+Start-up beyond 20 µs at two crossings (open)
+   Found by ``make crossings``: 20.05 µs at ss, −40 C, 1.08 V with bcs passives, where VBLA settles last,
+   and 21.3 µs at ff, 85 C, 1.32 V with wcs passives, where ID1 and its bias VBD settle last. The sign-off
+   corners leave 10 ns of margin at ss_cold, so any slower passive or supply spread crosses the limit. Not
+   mended: the slowest time constants are the VBLA loop's dominant capacitor and the VBD low-pass near
+   50 kHz, and either can be shortened only with the loop margins measured again.
+
 Comparator and clock
 --------------------
 
