@@ -96,10 +96,10 @@ Loops of the first bias cut
    the ff_hot operating point from converging and is a triode PMOS instead.
 
 VBLA at its amplifier's lower rail at ff, 85 C, 1.08 V (open)
-   Found by ``make crossings`` with bcs passives. The replica loads must carry a tail current that follows
-   the constant-gm reference up at ff and 85 C, with the PMOS mobility down, so the load bias needs about
-   1 V of source-gate voltage; at 1.08 V that puts VBLA at 0.09 V, where the sink under the VBLA node leaves
-   saturation and the loop loses its gain. The range ratio reads 1.769, the bias loop's gain stays below
+   Found by ``make crossings`` with bcs passives. The replica loads carry the tail current set by the
+   constant-gm reference, with the PMOS mobility low at 85 C, and their bias settled at 0.99 V of
+   source-gate voltage; at 1.08 V that puts VBLA at 0.09 V, with the loop's sink device left only 0.09 V
+   across it, and the loop loses its gain. The range ratio reads 1.769, the bias loop's gain stays below
    one and start-up takes 25.5 µs. Not mended: the fix is more load width per unit of current (wider or
    shorter loads in gm1 and its replica together), so that VBLA sits higher at every corner, a gm1 change
    that needs its THD and range ratio measured again.
