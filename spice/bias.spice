@@ -92,10 +92,12 @@ XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.
 XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * copy cascode, gm1 density
 XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
-* drain compensation, twice gm1's: with 6 pf as in gm1 the load-bias loop kept 42 deg at ss_cold
-XMR27 VSSA rdrainp VSSA VSSA sg13_lv_nmos w=40u l=20u ng=8 as=7.65p ad=7.65p ps=48.06u pd=48.06u
-* drain compensation, twice gm1's: with 6 pf as in gm1 the load-bias loop kept 42 deg at ss_cold
-XMR28 VSSA rdrainn VSSA VSSA sg13_lv_nmos w=40u l=20u ng=8 as=7.65p ad=7.65p ps=48.06u pd=48.06u
+* drain compensation, twice gm1's, MIM to vdda: with 6 pf as in gm1 the load-bias loop kept 42 deg at ss_cold
+XCR27 rdrainp VDDA cap_cmim w=63u l=63u
+XCR28 rdrainp VDDA cap_cmim w=63u l=63u
+* drain compensation, twice gm1's, MIM to vdda
+XCR29 rdrainn VDDA cap_cmim w=63u l=63u
+XCR30 rdrainn VDDA cap_cmim w=63u l=63u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
 XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=6u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out

@@ -36,9 +36,10 @@ XM21 VDDA drainn gaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21
 XM22 gaten VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u ; two units, 4 ua for the cascode gate load
 
 * drain compensation: the follower and cascode form a loop that rang near 8 MHz, so the pair's
-* drains carry the dominant pole
-XM52 VSSA drainp VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u ; about 6 pf, dominant pole; 12 pf cost range b thd
-XM53 VSSA drainn VSSA VSSA sg13_lv_nmos w=20u l=20u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u ; about 6 pf, dominant pole; 12 pf cost range b thd
+* drains carry the dominant pole. MIM to VDDA, the rail that the drains follow, so no gate leakage and no
+* supply current reach the drains
+XC52 drainp VDDA cap_cmim w=63u l=63u ; about 6 pf, dominant pole; 12 pf cost range b thd
+XC53 drainn VDDA cap_cmim w=63u l=63u ; about 6 pf, dominant pole; 12 pf cost range b thd
 
 * output copies
 XM23 copyp VBLA VDDA VDDA sg13_lv_pmos w=40u l=6u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
