@@ -5,29 +5,37 @@ cmfb1_loop: common-mode loop gain of gm1 with its first-integrator loads
 * supply
 Vdda vdda 0 {vdd}
 
-* bias stand-ins: diode units fed by bench currents
-Ibn vdda vbn 2u
-XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp vbp 0 2u
-XMbp vbp vbp vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vbla vbla 0 {vdd-0.912}
-Vbl vbl 0 {vdd-0.912*(1-range_b)}
+* biases from the bias cell, references and range pin through their source impedances
+Vrefp refp_source 0 0.85
+Rrefp refp_source vrefp 1k
+Crefp vrefp 0 1p
+Vrefn refn_source 0 0.55
+Rrefn refn_source vrefn 1k
+Crefn vrefn 0 1p
+Vrange range_source 0 {range_b*vdd}
+Rrange range_source range 1k
+Xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1_bias vcm2 vbd vbdc bias
 
 * The sense gates and the output drains share OUTP and OUTN inside the cell, so no pin opens the loop.
 * Two injections are used instead: a reference step at VCM1 gives the path from the trim node to the
 * output common mode, and a common-mode current at the outputs gives the path back to the trim node.
-* Their product is the loop gain.
-Vcm1 vcm1 0 dc 0.6 ac 1
+* Their product is the loop gain. The reference step is a source in series with the bias cell's VCM1.
+Vcm1 vcm1 vcm1_bias dc 0 ac 1
 Iinjp 0 outp dc 0 ac 0
 Iinjn 0 outn dc 0 ac 0
 
-* inputs at 0.70 V through the source impedance, with a small differential DC step for the gain
-Vid vid 0 0
-Einp inp_source 0 vol='0.70+v(vid)/2'
-Einn inn_source 0 vol='0.70-v(vid)/2'
-Rinp inp_source inp 1k
+* inputs around 0.70 V through the source impedance; a bench-only DC servo through a 1e9 s low-pass
+* holds the differential input that balances DAC1 at its code, and is open at every AC frequency
+Bservo servo_raw 0 v=0.6*tanh(1e3*(v(outn)-v(outp))/0.6)
+Rservo servo_raw servo 1e9
+Cservo servo 0 1
+Einp inp_mid 0 servo 0 0.5
+Einn inn_mid 0 servo 0 -0.5
+Vinp inp_ac inp_mid dc 0.70 ac 0
+Vinn inn_ac inn_mid dc 0.70 ac 0 180
+Rinp inp_ac inp 1k
 Cinp inp 0 1p
-Rinn inn_source inn 1k
+Rinn inn_ac inn 1k
 Cinn inn 0 1p
 
 X1 vdda 0 inp inn outp outn vbl vbla vbn vbp vcm1 gm1
@@ -40,18 +48,15 @@ Cplaten outn 0 300f
 Cwirep outp 0 20f
 Cwiren outn 0 20f
 
-* DAC1 outputs: capacitance and cascoded-source resistance
-Cdacp outp 0 30f
-Cdacn outn 0 30f
-Vdacr dacr 0 0.6
-Rdacp outp dacr 20meg
-Rdacn outn dacr 20meg
-
-* gm2 input devices, as drawn in gm2
-Vg2s g2s 0 0.25
-Vg2d g2d 0 0.65
-XMg2p g2d outp g2s 0 sg13_lv_nmos w=40u l=2u ng=8 as=7.65p ad=7.65p ps=48.06u pd=48.06u
-XMg2n g2d outn g2s 0 sg13_lv_nmos w=40u l=2u ng=8 as=7.65p ad=7.65p ps=48.06u pd=48.06u
+* DAC1 at one code, and gm2 with the second integrator, its outputs held at VCM2
+Vdp dp 0 {vdd}
+Vdn dn 0 0
+Xdac vdda 0 dp dn outp outn o2p o2n vbd vbdc dac
+X2 vdda 0 outp outn o2p o2n vbn vbp vcm2 gm2
+XC2a o2p o2n cap_cmim w=18.3u l=18.3u
+XC2b o2n o2p cap_cmim w=18.3u l=18.3u
+Vo2p o2p 0 0.65
+Vo2n o2n 0 0.65
 
 .control
 set num_threads=1
@@ -65,15 +70,19 @@ let idd_ua = -i(vdda)*1e6
 echo "vocm_v = $&vocm_v"
 echo "idd_ua = $&idd_ua"
 
-* integrator DC gain, Gm1 times the differential output resistance with these loads
-dc vid -0.2m 0.2m 0.1m
-let gain = (v(outp)[4]-v(outn)[4]-v(outp)[0]+v(outn)[0])/0.4m
-let integ_gain_db = 20*log10(abs(gain))
+* integrator DC gain at 1 Hz, Gm1 times the differential output resistance with these loads
+alter vinp acmag=0.5
+alter vinn acmag=0.5
+ac lin 1 1 1
+let integ_gain_db = db(v(outp)-v(outn))
 echo "integ_gain_db = $&integ_gain_db"
+alter vinp acmag=0
+alter vinn acmag=0
 
 * forward path, trim node to output common mode
 ac dec 20 1 10g
 let forward = (v(outp)+v(outn))/2/v(x1.trim)
+set forward_plot = $curplot
 
 * return path, output common mode to trim node
 alter vcm1 acmag=0
@@ -82,7 +91,7 @@ alter iinjn acmag=1
 ac dec 20 1 10g
 let back = v(x1.trim)/((v(outp)+v(outn))/2)
 
-let t = -ac1.forward*back
+let t = -{$forward_plot}.forward*back
 let tr = real(t)
 let ti = imag(t)
 wrdata loop.txt tr ti

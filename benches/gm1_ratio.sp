@@ -5,17 +5,16 @@ gm1_ratio: DC transfer of gm1 over each range's full scale, outputs held at vcm1
 * supply
 Vdda vdda 0 {vdd}
 
-* bias stand-ins: diode units fed by bench currents
-Ibn vdda vbn 2u
-XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp vbp 0 2u
-XMbp vbp vbp vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* VBLA stays 0.912 V below the supply at every corner. Range B turns the VBL half of the loads off
-* by taking VBL to the supply.
-Vbla vbla 0 {vdd-0.912}
-Vbl vbl 0 {vdd-0.912*(1-range_b)}
-Vcm1 vcm1 0 0.6
+* biases from the bias cell, references and range pin through their source impedances
+Vrefp refp_source 0 0.85
+Rrefp refp_source vrefp 1k
+Crefp vrefp 0 1p
+Vrefn refn_source 0 0.55
+Rrefn refn_source vrefn 1k
+Crefn vrefn 0 1p
+Vrange range_source 0 {range_b*vdd}
+Rrange range_source range 1k
+Xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
 
 * differential input around 0.70 V through the source impedance
 Vid vid 0 0

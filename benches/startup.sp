@@ -28,13 +28,18 @@ Vo1n o1n 0 0.60
 Vo2p o2p 0 0.65
 Vo2n o2n 0 0.65
 
-* gate loads of gm1, gm2 and the comparator, about 1 pF on vbn and vbp
-XLBN vssa vbn vssa vssa sg13_lv_nmos w=13u l=13u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
-XLBP vdda vbp vdda vdda sg13_lv_pmos w=13u l=13u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
-XLBL vdda vbl vdda vdda sg13_lv_pmos w=10u l=3u ng=4 as=1.7p ad=1.7p ps=14.2u pd=14.2u
-XLBLA vdda vbla vdda vdda sg13_lv_pmos w=25u l=3u ng=10 as=3.74p ad=3.74p ps=31.68u pd=31.68u
-XLCM1 vssa vcm1 vssa vssa sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XLCM2 vssa vcm2 vssa vssa sg13_lv_nmos w=8u l=2u ng=2 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+* gm1 and gm2 themselves load the biases; inputs at their common modes, outputs held
+Vin in_source 0 0.70
+Rinp in_source inp 1k
+Cinp inp 0 1p
+Rinn in_source inn 1k
+Cinn inn 0 1p
+X3 vdda vssa inp inn g1p g1n vbl vbla vbn vbp vcm1 gm1
+Vg1p g1p 0 0.60
+Vg1n g1n 0 0.60
+X4 vdda vssa g1p g1n g2p g2n vbn vbp vcm2 gm2
+Vg2p g2p 0 0.65
+Vg2n g2n 0 0.65
 
 * bias currents, each through a unit mirror device and a 0 V source
 XMBN dbn vbn vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
