@@ -1,29 +1,65 @@
 .subckt bias VDDA VSSA VREFP VREFN RANGE VBL VBLA VBN VBP VCM1 VCM2 VBD VBDC
 * junction estimate for finger width wf: as = ad = wf*0.34u*(ng+1)/2, ps = pd = 2*(wf+0.34u)*(ng+1)/2
 
+* The unit current that VBN and VBP carry mixes a threshold-referenced current (0.84) with a
+* constant-gm current (0.16): the first falls and the second rises with temperature and mobility, and
+* gm1's linearity needs its tail within about 5% of 2 uA at every corner.
+
 * constant-gm core
-* bias unit, 2 uA
-XMN1 VBN VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* core unit, 2 uA
+XMN1 cgn cgn VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * four units against r1
-XMN2 VBP VBN rsrc VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMN2 cgp cgn rsrc VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * sets the reference gm
 XR1 rsrc VSSA VSSA rppd w=1u l=150u
-* bias unit, 2 uA
-XMP1 VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias unit, diode
-XMP2 VBP VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* decoupling to vssa
-XMCN VSSA VBN VSSA VSSA sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* decoupling to vdda
-XMCP VDDA VBP VDDA VDDA sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* core unit
+XMP1 cgn cgp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* core unit, diode
+XMP2 cgp cgp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* start-up
-* pulls vbp down while vbn is low
-XMS1 VBP start VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* constant-gm start-up
+* pulls cgp down while cgn is low
+XMS1 cgp start VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak pull-up, about 0.2 uA
 XMS2 start VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * releases the start-up
-XMS3 start VBN VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3 start cgn VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* threshold-referenced core, i = vgs/rt
+* its vgs sets the current through rt
+XMT1 ty tx VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* follower drives rt
+XMT2 tp ty tx VSSA sg13_lv_nmos w=8u l=1u ng=2 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+* flat over temperature
+XRT tx VSSA VSSA rppd w=0.5u l=346u
+* diode
+XMTP1 tp tp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* copy into xmt1
+XMTP2 ty tp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* threshold-referenced start-up
+* pulls tp down while tx is low
+XMTS1 tp tstart VSSA VSSA sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak pull-up
+XMTS2 tstart VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* releases the start-up
+XMTS3 tstart tx VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+
+* mixed unit current into the vbn diode
+* 0.84 of the threshold-referenced unit
+XMM1 VBN tp VDDA VDDA sg13_lv_pmos w=3.54u l=2u ng=1 as=1.2p ad=1.2p ps=7.76u pd=7.76u
+* 0.16 of the constant-gm unit
+XMM2 VBN cgp VDDA VDDA sg13_lv_pmos w=0.68u l=2u ng=1 as=0.231p ad=0.231p ps=2.04u pd=2.04u
+* bias unit, 2 uA
+XMNB1 VBN VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias unit into the vbp diode
+XMNB2 VBP VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias unit, diode
+XMPB2 VBP VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* decoupling to vssa, MIM for no gate leakage on the tail bias
+XCN VBN VSSA cap_cmim w=30u l=30u
+* decoupling to vdda
+XCP VBP VDDA cap_cmim w=30u l=30u
 
 * common-mode references
 * bias unit, 2 uA
@@ -147,7 +183,7 @@ XMPB pboost pboost VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=2
 * loop compensation, to vssa
 XMCI VSSA ifsnode VSSA VSSA sg13_lv_nmos w=40u l=10u ng=4 as=8.5p ad=8.5p ps=53.4u pd=53.4u
 * filter resistor
-XRF ifsnode VBD VSSA rhigh w=0.5u l=60u
+XRF ifsnode VBD VSSA rhigh w=0.5u l=45u
 * filter capacitor
 XMCF1 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151.7u pd=151.7u
 * filter capacitor
@@ -155,7 +191,7 @@ XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151
 
 * vbla: the replica loads run at v = ir*rv on average
 * sets v of the replica loads, flat over temperature against the core's rppd
-XRV VDDA vref VSSA rhigh w=0.5u l=7u
+XRV VDDA vref VSSA rhigh w=0.5u l=3u
 * bias unit through rv
 XMNR vref VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bias unit
@@ -173,7 +209,7 @@ XMA5 aout aref VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * triode, compensation zero
 XMRZ azero VSSA aout VDDA sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * dominant pole and zero, to vdda
-XMCO VDDA azero VDDA VDDA sg13_lv_pmos w=80u l=10u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+XMCO VDDA azero VDDA VDDA sg13_lv_pmos w=40u l=10u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 * pulls vbla up
 XMAS VBLA aout VDDA VDDA sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * bias units
