@@ -3,22 +3,24 @@ cmfb2 common-mode loop gain of gm2 with its second-integrator loads
 * supply
 Vdda vdda 0 {vdd}
 
-* bias stand-ins: diode units fed by bench currents
-Ibn vdda vbn 2u
-XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp vbp 0 2u
-XMbp vbp vbp vdda vdda sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* biases from the bias cell, references through their source impedances
+Vrefp refp_source 0 0.85
+Rrefp refp_source vrefp 1k
+Crefp vrefp 0 1p
+Vrefn refn_source 0 0.55
+Rrefn refn_source vrefn 1k
+Crefn vrefn 0 1p
+Xbias vdda 0 vrefp vrefn 0 vbl vbla vbn vbp vcm1 vcm2_bias vbd vbdc bias
 
 * The sense gates and the load drains share OUTP and OUTN inside the cell, so no pin opens the loop.
 * Two injections are used instead: a reference step at VCM2 gives the path from the cmfb2 output (cmc)
 * to the output common mode, and a common-mode current at the outputs gives the path back to cmc.
-* Their product is the loop gain.
-Vref vcm2 0 dc 0.65 ac 1
+* Their product is the loop gain. The reference step is a source in series with the bias cell's VCM2.
+Vref vcm2 vcm2_bias dc 0 ac 1
 Iinjp 0 outp dc 0 ac 0
 Iinjn 0 outn dc 0 ac 0
 
-* first integrator stand-in at vcm1
-Vcm1 vcm1 0 0.6
+* first integrator held at the bias cell's VCM1
 Rsp vcm1 inp 1meg
 Rsn vcm1 inn 1meg
 XC1a inp inn cap_cmim w=44.7u l=44.7u

@@ -61,13 +61,14 @@ XCN VBN VSSA cap_cmim w=30u l=30u
 * decoupling to vdda
 XCP VBP VDDA cap_cmim w=30u l=30u
 
-* common-mode references
+* common-mode references, fed from the constant-gm core so that the threshold of each diode
+* meets a current that falls where the threshold rises
 * bias unit, 2 uA
-XMPV1 VCM1 VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPV1 VCM1 cgp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * narrow diode, tracks vtn
 XMV1 VCM1 VCM1 VSSA VSSA sg13_lv_nmos w=0.15u l=1.85u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * bias unit, 2 uA
-XMPV2 VCM2 VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPV2 VCM2 cgp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * narrow diode, tracks vtn
 XMV2 VCM2 VCM2 VSSA VSSA sg13_lv_nmos w=0.15u l=2.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * decoupling to vssa
