@@ -1,0 +1,68 @@
+"""Supply rejection against frequency, the worst record of each corner, as a small PNG."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, columns
+
+
+def rejection_db(path, fmax):
+    _, data = columns.read(path, 3)
+    kept = data[data[:, 0] <= fmax * 1.0001]
+    if len(kept) < 2 or np.any(kept[:, 1] <= 0) or np.any(kept[:, 2] <= 0):
+        raise MeasureError(f"{path}: no usable points up to {fmax:g} Hz")
+    return kept[:, 0], 20 * np.log10(kept[:, 1] / kept[:, 2])
+
+
+def worst(paths, fmax):
+    """The record whose least rejection up to fmax is lowest, with its curve."""
+    if not paths:
+        raise MeasureError("no supply-rejection records")
+    curves = [(path, *rejection_db(path, fmax)) for path in paths]
+    return min(curves, key=lambda curve: float(np.min(curve[2])))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.rejection_plot")
+    parser.add_argument("--fmax", type=float, required=True)
+    parser.add_argument("--title", default="")
+    parser.add_argument("corners", nargs="+", metavar="NAME=FOLDER",
+                        help="a corner's name and the folder whose psrr_*.txt records (in any depth) it takes")
+    parser.add_argument("png")
+    arguments = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.0), dpi=100)
+    try:
+        for pair in arguments.corners:
+            name, _, folder = pair.partition("=")
+            if not name or not folder:
+                raise MeasureError(f"{pair!r}: give NAME=FOLDER")
+            path, frequency, rejection = worst(sorted(Path(folder).glob("**/psrr_*.txt")), arguments.fmax)
+            least = float(np.min(rejection))
+            axes.semilogx(frequency, rejection, linewidth=0.9, label=f"{name}, least {least:.1f} dB")
+            print(f"{name}_psrr_min_db = {least:.6g}")
+            print(f"{name}_worst_record = {path.parent.name}/{path.name}")
+    except MeasureError as error:
+        print(f"measure.rejection_plot: {error}", file=sys.stderr)
+        return 1
+    axes.axhline(45, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    if arguments.title:
+        axes.set_title(arguments.title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(arguments.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
