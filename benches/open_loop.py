@@ -2,8 +2,11 @@
 
     python3 benches/open_loop.py CELL TEMPLATE NAME:DEVICE[:positive] ...
 
-The cell comes from the netlist that signoff hands over in $SIGNOFF_NETLIST. For each loop a copy of
-it gets that device's gate on a port of its own (loop_gate) and the node the gate left on another
+The cell comes from the netlist that signoff hands over in $SIGNOFF_NETLIST. DEVICE is an instance name
+(xm19), or GATE/END/END (drainp/vdda/gatep): every MOS whose gate is on GATE and whose drain and source are
+on the two ENDs, in either order, which finds each finger of a drawn device in an extracted netlist, where
+the instances are numbered afresh. For each loop a copy of the cell gets those gates on a port of its own
+(loop_gate) and the node the gates left on another
 (the node keeps its name, or spare_drive where it is a port already). TEMPLATE is a deck body that
 instantiates the copy as CELL_open with those two ports last, names the node as {drive}, and is run
 with {range_b} at 0 and 1 and {case} at each of its cases; it writes the loop gain to {record}. A
@@ -46,12 +49,24 @@ def cell_body(netlist, cell):
     return match[1].split(), match[2]
 
 
+def chosen(words, device):
+    if "/" not in device:
+        return words[0].lower() == device
+    gate, *ends = device.split("/")
+    if len(ends) != 2:
+        raise MeasureError(f"{device}: give GATE/END/END")
+    return (len(words) > 5 and words[0][0].lower() == "x" and words[2].lower() == gate
+            and sorted(word.lower() for word in (words[1], words[3])) == sorted(ends))
+
+
 def opened(cell, ports, body, device):
-    """The cell with the gate of device on the port loop_gate, and the node the gate left."""
+    """The cell with the gates of device on the port loop_gate, and the node the gates left."""
     lines, drive = [], None
     for line in body.split("\n"):
         words = line.split()
-        if words and words[0].lower() == device:
+        if words and chosen(words, device):
+            if drive is not None and words[2] != drive:
+                raise MeasureError(f"{device}: the chosen gates sit on two nodes")
             drive, words[2] = words[2], "loop_gate"
             line = " ".join(words)
         lines.append(line)
