@@ -191,8 +191,8 @@ XMCF1 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151
 XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151.7u pd=151.7u
 
 * vbla: the replica loads run at v = ir*rv on average
-* sets v of the replica loads, flat over temperature against the core's rppd
-XRV VDDA vref VSSA rhigh w=0.5u l=3u
+* sets v of the replica loads; rppd is flat over temperature, so range b keeps its load headroom at ss_cold
+XRV VDDA vref VSSA rppd w=0.5u l=28u
 * bias unit through rv
 XMNR vref VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bias unit
