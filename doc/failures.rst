@@ -63,6 +63,32 @@ THD of −53.6 dB at ss_cold in range B after the drain compensation
    gm1 now carries about 6 pF on each drain, which leaves 60 to 65 degrees in ``gm1_loop``. The bias
    replica keeps 12 pF, because its load-bias loop kept only 42 degrees at ss_cold with 6 pF.
 
+Drain compensation leaked and followed the wrong rail
+   The drain capacitors were thin-oxide NMOS devices of about 6 pF (12 pF in the replica) returned to VSSA
+   on nodes that hang from PMOS loads. Their gate leakage of 0.2 to 0.4 uA at ff_hot against 7.4 uA
+   branches moved full scale by 2 to 4% and limited the supply rejection at DC to 40 to 44 dB, and at high
+   frequency they held the drains to VSSA while the loads followed VDDA. They are cap_cmim devices of the
+   same value returned to VDDA. The pole that they set near 1 MHz in the input-to-output path remains
+   (open, see the supply rejection note).
+
+THD of −37 dB at ss_cold and −40 dB at ff_hot with the bias cell
+   The THD bench had biased gm1 from an ideal 2 uA into a diode, and gm1 had been tuned on that stand-in.
+   With the bias cell in its place range A read −37.2 dB at ss_cold and −39.9 dB at ff_hot. A sweep of
+   VBLA by ±0.1 V moved THD by less than 1 dB, while a sweep of an ideal bias unit from 1.2 to 3.0 uA showed
+   a sharp null at 2.0 uA at all three corners, with −46 to −50 dB at ±10%. The cancellation of the
+   third-order term by the input-gated triode pair depends on the tail current, and the constant-gm
+   reference spread its unit current from 1.25 to 3.0 uA over the corners. The bias unit now mixes a
+   threshold-referenced current (0.84) with the constant-gm current (0.16), which holds it within 2% of
+   2 uA at the three sign-off corners, and THD reads −61 to −65 dB in range A there. The crossings still
+   spread the unit current by 6% to 13% (resistor corners and sf, fs), and THD misses there (open, see the
+   README's crossings table).
+
+Range B load out of triode at ss_cold
+   With the stable bias current range B read −23 dB at ss_cold: the one load half left on in range B ran
+   0.29 V of source-drain voltage and left triode at full scale. The VBLA loop's target resistor was an
+   rhigh, whose value rises by about 40% at cold with wcs passives. It is an rppd now, shorter in value,
+   which lowers VBLA from 0.26 V to 0.14 V at ss_cold and gives −58 dB.
+
 Bias and DAC
 ------------
 
@@ -94,6 +120,16 @@ Loops of the first bias cut
    VCM2, PMOS followers hold the replica outputs, the sense pair runs at a large overdrive, and stronger
    diodes, larger dominant capacitors and a zero gave the loops their margin. An rhigh zero resistor stopped
    the ff_hot operating point from converging and is a triode PMOS instead.
+
+Threshold-referenced core stuck at a high current
+   The first start-up of the threshold-referenced core pulled its diode down through a 1 um by 1 um device
+   released by a 2 um by 1 um device on the core's gate node, and in the supply ramp the release never won:
+   every bias ran at about 15 times its current. The pull-down is now 0.3 um by 2 um and the release 4 um
+   by 1 um, and the core starts at every corner.
+
+VBLA loop railed when its sink was doubled
+   Doubling the VBLA sink to speed start-up drove VBLA to 0.05 V, where the loop has no gain. The sink was
+   restored, and the loop's dominant MOS capacitor was halved instead, which keeps 92 to 164 degrees.
 
 VBLA at its amplifier's lower rail at ff, 85 C, 1.08 V (open)
    Found by ``make crossings`` with bcs passives. The replica loads carry the tail current set by the
