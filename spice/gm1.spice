@@ -31,15 +31,15 @@ XM16 drainp gatep rangep VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=
 XM17 drainn gaten loadn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u ; current density of the output cascode
 XM18 drainn gaten rangen VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u ; own cascode keeps the density in range b
 XM19 VDDA drainp gatep VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u ; lifts the pair drain one vgs
-XM20 gatep VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u ; two units, 4 ua for the cascode gate load
+XM20 gatep VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u ; four units, 8 ua for the cascode gate load
 XM21 VDDA drainn gaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u ; lifts the pair drain one vgs
-XM22 gaten VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u ; two units, 4 ua for the cascode gate load
+XM22 gaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u ; four units, 8 ua for the cascode gate load
 
 * drain compensation: the follower and cascode form a loop that rang near 8 MHz, so the pair's
 * drains carry the dominant pole. MIM to VDDA, the rail that the drains follow, so no gate leakage and no
 * supply current reach the drains
-XC52 drainp VDDA cap_cmim w=63u l=63u ; about 6 pf, dominant pole; 12 pf cost range b thd
-XC53 drainn VDDA cap_cmim w=63u l=63u ; about 6 pf, dominant pole; 12 pf cost range b thd
+XC52 drainp VDDA cap_cmim w=45u l=45u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
+XC53 drainn VDDA cap_cmim w=45u l=45u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
 
 * output copies
 XM23 copyp VBLA VDDA VDDA sg13_lv_pmos w=40u l=6u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
