@@ -116,11 +116,11 @@ XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p 
 * as gm1 level shift
 XMR19 VDDA rdrainp rgatep VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
 * as gm1 level shift
-XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 level shift
 XMR21 VDDA rdrainn rgaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
 * as gm1 level shift
-XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
 XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * two copy fingers of gm1's ten
@@ -129,12 +129,10 @@ XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.
 XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * copy cascode, gm1 density
 XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
-* drain compensation, twice gm1's, MIM to vdda: with 6 pf as in gm1 the load-bias loop kept 42 deg at ss_cold
+* drain compensation, twice gm1's, MIM to vdda: with gm1's value the load-bias loop kept 42 deg at ss_cold
 XCR27 rdrainp VDDA cap_cmim w=63u l=63u
-XCR28 rdrainp VDDA cap_cmim w=63u l=63u
 * drain compensation, twice gm1's, MIM to vdda
 XCR29 rdrainn VDDA cap_cmim w=63u l=63u
-XCR30 rdrainn VDDA cap_cmim w=63u l=63u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
 XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=6u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
