@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
-.PHONY: all setup test measure-tests signoff tone bench crossings clean
+.PHONY: all setup test measure-tests signoff tone bench crossings clean layout layout-png
 
 all: tone
 
@@ -31,6 +31,15 @@ tone:
 		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, schematic" \
 		$(TONE_BITS) build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
+
+# gm1 from the kit's PCells; the picture is committed as doc/gm1_layout.png
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/gm1.py
+
+layout-png:
+	$(KLAYOUT_ENV) GM1_PNG=doc/gm1_layout.png klayout -zz -r layout/gm1.py
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
 bench:
