@@ -168,12 +168,22 @@ def dummy(kind, x, y, l, finger):
 def tap(kind, x0, x1, y, spine):
     """a tie bar below a row, reaching the rail's metal3 spine"""
     height = 0.8 if kind == "ptap1" else 1.0
-    pcell(kind, x0, y - 1.2 - height + 0.1 if kind == "ptap1" else y - 1.2 - height + 0.1, w=microns(x1 - x0),
-          l=microns(height))
-    bar = y - 1.2 - height / 2 + 0.1
+    pcell(kind, x0, y - 1.1 - height, w=microns(x1 - x0), l=microns(height))
+    bar = y - 1.1 - height / 2
     square("via1", spine, bar, 0.095)
     rect("m2", spine - 0.25, bar - 0.25, spine + 0.25, bar + 0.25)
     square("via2", spine, bar, 0.095)
+    bars.setdefault(kind, []).append((y - 1.1 - height, y - 1.1))
+
+
+def ring_sides(kind, x0, x1):
+    """closes the tie bars into rings with short bars at both sides, joined in metal1"""
+    width = 0.8 if kind == "ptap1" else 1.0
+    clear = 0.45 if kind == "ptap1" else 2.1
+    for (_, lower), (upper, _) in zip(bars[kind], bars[kind][1:]):
+        for x in (x0, x1 - width):
+            pcell(kind, x, lower + clear, w=microns(width), l=microns(upper - lower - 2 * clear))
+            rect("m1", x + 0.1, lower - 0.1, x + width - 0.1, upper + 0.1)
 
 
 def item_width(item):
@@ -199,8 +209,7 @@ def row(y, items, gap=1.0, taps=None):
         placed[key] = mos(name, x, y, **options)
         x = placed[key]["x1"] + gap
     if taps:
-        tap(taps, spines[taps][0] - 0.6 if taps == "ptap1" else start - 0.3, x - gap + 0.3
-            if taps == "ptap1" else spines[taps][0] + 0.6, y, spines[taps][0])
+        tap(taps, *extent[taps], y, spines[taps][0])
     return placed, x - gap
 
 
@@ -210,6 +219,8 @@ def row_height(names):
 
 # floorplan: nmos rows from the bottom, pmos rows above them, metal3 rails at both sides
 spines = {"ptap1": (-2.0,), "ntap1": (150.0,)}
+extent = {"ptap1": (-2.6, 143.0), "ntap1": (-0.6, 150.6)}
+bars = {}
 centre = 73.0
 trunks = {}
 pieces = {}
@@ -278,7 +289,10 @@ finger = devices["XM5"]["w"]
 placed, end = row(y, [("dummy", "nmos", 2.88, finger), ("XM5", "XM5"), ("XM6", "XM6"), ("dummy", "nmos", 2.88, finger)],
                   taps="ptap1")
 pieces.update(placed)
-y += row_height(["XM5"]) + 2.0
+y += row_height(["XM5"])
+tap("ptap1", *extent["ptap1"], y, spines["ptap1"][0])
+ring_sides("ptap1", *extent["ptap1"])
+y += 2.0
 nmos_top = y
 
 # pmos loads with the cmfb1 mirror and pull-ups
@@ -318,10 +332,12 @@ placed, end = row(y, [("dummy", "pmos", 6.0, finger), ("XM25", "XM25"), ("XM27",
                       ("dummy", "pmos", 6.0, finger)], taps="ntap1")
 pieces.update(placed)
 y += row_height(["XM25"])
+tap("ntap1", *extent["ntap1"], y, spines["ntap1"][0])
+ring_sides("ntap1", *extent["ntap1"])
 pmos_top = y
 
 # n-well over the pmos rows and their ties
-rect("nwell", -0.5, pmos_bottom, spines["ntap1"][0] + 1.5, pmos_top - 1.5)
+rect("nwell", extent["ntap1"][0] - 0.5, pmos_bottom, extent["ntap1"][1] + 0.9, pmos_top - 0.5)
 # metal4 trunks, one track each, by row and track
 tracks = {
     "sinkp": ("sink5", 2), "sinkn": ("sink5", 5), "VDDA": ("cascode3", 6), "collect": ("cascode1", 2),
@@ -357,7 +373,7 @@ for x0, net in ((4.0, "drainp"), (70.0, "drainn")):
 # rails
 nmos_bottom = -1.9 - 0.1
 rect("m3", spines["ptap1"][0] - 0.4, nmos_bottom, spines["ptap1"][0] + 0.4, nmos_top)
-rect("m3", spines["ntap1"][0] - 0.4, trunks["VDDA"] - 0.4, spines["ntap1"][0] + 0.4, pmos_top - 1.5)
+rect("m3", spines["ntap1"][0] - 0.4, trunks["VDDA"] - 0.4, spines["ntap1"][0] + 0.4, pmos_top - 1.0)
 square("via3", spines["ntap1"][0], trunks["VDDA"], 0.095)
 trunk_x["VDDA"].append(spines["ntap1"][0])
 
