@@ -85,9 +85,11 @@ def drop(net, candidates, y, level):
 
 
 def slots(x0, x1, pitch=0.65):
-    centre = (x0 + x1) / 2
+    """metal3 places over a bus, nearest its middle first, mirrored on the right half of the cell"""
+    middle = (x0 + x1) / 2
     count = int((x1 - x0 - 0.3) / pitch / 2)
-    return [centre + sign * index * pitch for index in range(count + 1) for sign in (1, -1)][1:] or [centre]
+    signs = (-1, 1) if middle > centre else (1, -1)
+    return [middle + sign * index * pitch for index in range(count + 1) for sign in signs][1:] or [middle]
 
 
 def mos(name, x, y, fingers=None, drains=None, gate=None, rails=True):
@@ -189,6 +191,8 @@ def ring_sides(kind, x0, x1):
 def item_width(item):
     if item[0] == "dummy":
         return item[2] + 0.68
+    if item[0] == "space":
+        return item[1]
     device = devices[item[1]]
     fingers = (item[2] if len(item) > 2 else {}).get("fingers", device["ng"])
     return fingers * (device["l"] + 0.38) + 0.3
@@ -198,8 +202,10 @@ def row(y, items, gap=1.0, taps=None):
     """places pieces left to right about the centre line and returns them by name"""
     placed = {}
     x = centre - (sum(item_width(item) for item in items) + gap * (len(items) - 1)) / 2
-    start = x
     for item in items:
+        if item[0] == "space":
+            x += item[1] + gap
+            continue
         if item[0] == "dummy":
             kind, l, finger = item[1:]
             x += dummy(kind, x, y, l, finger) + gap
@@ -211,6 +217,16 @@ def row(y, items, gap=1.0, taps=None):
     if taps:
         tap(taps, *extent[taps], y, spines[taps][0])
     return placed, x - gap
+
+
+def balanced(left, middle, right, gap=1.0):
+    """pads the shorter side so that the middle items sit on the centre line"""
+    difference = sum(map(item_width, left)) - sum(map(item_width, right)) + gap * (len(left) - len(right))
+    if difference > gap:
+        return left + middle + right + [("space", difference - gap)]
+    if difference < -gap:
+        return [("space", -difference - gap)] + left + middle + right
+    return left + middle + right
 
 
 def row_height(names):
@@ -253,17 +269,17 @@ for index, name in enumerate(["XM30", "XM32", "XM32", "XM30"]):
 
 # collector diode and cascode bias
 rows["collect"] = y
-placed, end = row(y, [("XM29", "XM29"), ("XM34", "XM34"), ("XM38", "XM38")], taps="ptap1")
+placed, end = row(y, [("XM29", "XM29"), ("XM37", "XM37")], taps="ptap1")
 pieces.update(placed)
-y += row_height(["XM29", "XM34", "XM37", "XM38"])
+y += row_height(["XM29", "XM37"])
 
 # cmfb1 trim amplifier
 rows["trim"] = y
-placed, end = row(y, [("XM45", "XM45"), ("XM46", "XM46"), ("XM42", "XM42"), ("XM39", "XM39"), ("XM41", "XM41"),
-                      ("XM40", "XM40"), ("XM47", "XM47"), ("XM37", "XM37")],
-                  taps="ptap1")
+placed, end = row(y, balanced([("XM38", "XM38"), ("XM45", "XM45")],
+                              [("XM46", "XM46"), ("XM39", "XM39"), ("XM41", "XM41"), ("XM40", "XM40"), ("XM47", "XM47")],
+                              [("XM42", "XM42"), ("XM34", "XM34")]), taps="ptap1")
 pieces.update(placed)
-y += row_height(["XM45", "XM42", "XM39", "XM41", "XM37"])
+y += row_height(["XM38", "XM45", "XM46", "XM39", "XM41", "XM42", "XM34"])
 
 # tails and drain followers, mirrored about the centre
 rows["tail"] = y
@@ -303,7 +319,7 @@ finger = devices["XM11"]["w"] / devices["XM11"]["ng"]
 placed, end = row(y, [("XM48", "XM48"), ("XM49", "XM49"), ("XM35", "XM35"), ("XM43", "XM43"),
                       ("dummy", "pmos", 6.0, finger), ("XM12", "XM12"), ("XM11", "XM11"), ("XM13", "XM13"),
                       ("XM14", "XM14"), ("dummy", "pmos", 6.0, finger), ("XM44", "XM44"), ("XM36", "XM36"),
-                      ("XM50", "XM50"), ("XM51", "XM51")], taps="ntap1")
+                      ("XM51", "XM51"), ("XM50", "XM50")], taps="ntap1")
 pieces.update(placed)
 y += row_height(["XM11"]) + 0.5
 
