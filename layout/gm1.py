@@ -62,7 +62,7 @@ def free(x, y0, y1, net):
 
 
 def drop(net, candidates, y, level):
-    """stack vias from level up to metal3 at y and run metal3 to the net's metal4 trunk"""
+    """stacks vias from metal1 or metal2 up to metal3 at y and runs metal3 to the net's metal4 trunk"""
     target = trunks[net]
     y0, y1 = min(y, target) - 0.25, max(y, target) + 0.25
     for x in candidates:
@@ -75,13 +75,9 @@ def drop(net, candidates, y, level):
     if level == 1:
         square("via1", x, y, 0.095)
         rect("m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-    if level <= 2:
-        square("via2", x, y, 0.095)
-    if level == 4:
-        square("via3", x, y, 0.095)
+    square("via2", x, y, 0.095)
     square("via3", x, target, 0.095)
     trunk_x.setdefault(net, []).append(x)
-    return x
 
 
 def slots(x0, x1, pitch=0.65):
@@ -92,7 +88,7 @@ def slots(x0, x1, pitch=0.65):
     return [middle + sign * index * pitch for index in range(count + 1) for sign in signs][1:] or [middle]
 
 
-def mos(name, x, y, fingers=None, drains=None, gate=None, rails=True):
+def mos(name, x, y, fingers=None, drains=None, gate=None):
     """one piece of a device: gate strap on top, source strips down to a metal1 bus, drains to metal2 buses"""
     device = devices[name]
     drain_net, gate_net, source_net = device["nets"][:3]
@@ -102,6 +98,9 @@ def mos(name, x, y, fingers=None, drains=None, gate=None, rails=True):
     cell = pcell(device["kind"], x, y, w=microns(finger * fingers), l=microns(device["l"]), ng=fingers)
     pitch = device["l"] + 0.38
     width = fingers * pitch + 0.3
+
+    # the wiring below assumes the PCell's strip pitch, so a PCell that draws otherwise stops the script
+    assert abs(cell.dbbox_per_layer(layers["activ"]).width() - width) < 0.002, name
     strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
     drains = drains or [drain_net] * (fingers // 2 + fingers % 2)
     height = finger
@@ -114,13 +113,11 @@ def mos(name, x, y, fingers=None, drains=None, gate=None, rails=True):
     rect("poly", x + 0.34, y + height + 0.3, x + width - 0.34, y + height + 0.7)
     rect("m1", x, y + height + 0.35, x + width, y + height + 0.65)
 
-    # sources
+    # sources, on a rail straight into the tie bar below
+    rail = source_net in ("VSSA", "VDDA")
     for sx in strips[0::2]:
-        rect("m1", sx - 0.08, y - 0.8 if source_net not in ("VSSA", "VDDA") or not rails else y - 1.4, sx + 0.08, y)
-    if source_net in ("VSSA", "VDDA") and rails:
-        rect("m1", x, y - 1.4, x + width, y - 0.5)
-    else:
-        rect("m1", x, y - 0.8, x + width, y - 0.5)
+        rect("m1", sx - 0.08, y - (1.4 if rail else 0.8), sx + 0.08, y)
+    rect("m1", x, y - (1.4 if rail else 0.8), x + width, y - 0.5)
 
     # drains, the first net on top and a second one below
     nets = sorted(set(drains), key=drains.index)
@@ -140,24 +137,21 @@ def mos(name, x, y, fingers=None, drains=None, gate=None, rails=True):
             "source": source_net, "drains": nets}
 
 
-def connect(piece, source=True, gate=True, drain=True):
+def connect(piece):
     """drops from a piece's buses to its nets' trunks"""
     y, height = piece["y"], piece["height"]
-    if gate:
-        clear = [x for x in slots(piece["x0"], piece["x1"])
-                 if all(abs(x - drain) > 0.52 for drain in piece["strips"][1::2])]
-        drop(piece["gate"], clear, y + height + 0.5, 1)
-    if source and piece["source"] not in ("VSSA", "VDDA"):
+    clear = [x for x in slots(piece["x0"], piece["x1"]) if all(abs(x - drain) > 0.52 for drain in piece["strips"][1::2])]
+    drop(piece["gate"], clear, y + height + 0.5, 1)
+    if piece["source"] not in ("VSSA", "VDDA"):
         drop(piece["source"], slots(piece["x0"], piece["x1"]), y - 0.65, 1)
-    if drain:
-        drop(piece["drains"][0], slots(piece["x0"], piece["x1"]), y + height + 1.15, 2)
-        if len(piece["drains"]) > 1:
-            drop(piece["drains"][1], slots(piece["x0"], piece["x1"]), y - 0.65, 2)
+    drop(piece["drains"][0], slots(piece["x0"], piece["x1"]), y + height + 1.15, 2)
+    if len(piece["drains"]) > 1:
+        drop(piece["drains"][1], slots(piece["x0"], piece["x1"]), y - 0.65, 2)
 
 
 def dummy(kind, x, y, l, finger):
     """a single finger whose gate, source and drain sit on the rail below"""
-    cell = pcell(kind, x, y, w=microns(finger), l=microns(l), ng=1)
+    pcell(kind, x, y, w=microns(finger), l=microns(l), ng=1)
     width = l + 0.68
     rect("poly", x + 0.34, y - 0.7, x + 0.34 + l, y - 0.1)
     square("cont", x + 0.34 + l / 2, y - 0.5, 0.08)
@@ -216,7 +210,7 @@ def row(y, items, gap=1.0, taps=None):
         x = placed[key]["x1"] + gap
     if taps:
         tap(taps, *extent[taps], y, spines[taps][0])
-    return placed, x - gap
+    return placed
 
 
 def balanced(left, middle, right, gap=1.0):
@@ -229,10 +223,6 @@ def balanced(left, middle, right, gap=1.0):
     return left + middle + right
 
 
-def row_height(names):
-    return max(devices[name]["w"] / devices[name]["ng"] for name in names) + 3.6
-
-
 # floorplan: nmos rows from the bottom, pmos rows above them, metal3 rails at both sides
 spines = {"ptap1": (-2.0,), "ntap1": (150.0,)}
 extent = {"ptap1": (-2.6, 143.0), "ntap1": (-0.6, 150.6)}
@@ -240,120 +230,82 @@ bars = {}
 centre = 73.0
 trunks = {}
 pieces = {}
-y = 0.0
 rows = {}
+y = 0.0
 
-# interdigitated sinks, strips alternating between sinkp and sinkn
-sink_strips = (["sinkp", "sinkn"] * 23)
-sink_rows = [14, 14, 14, 14, 14, 14, 8]
-offset = 0
-for index, fingers in enumerate(sink_rows):
-    drains = sink_strips[offset:offset + fingers // 2]
-    offset += fingers // 2
-    finger = devices["XM31"]["w"] / devices["XM31"]["ng"]
-    rows["sink%d" % index] = y
-    placed, end = row(y, [("dummy", "nmos", 8.0, finger), ("sink%d" % index, "XM31", {"fingers": fingers, "drains": drains}),
-                          ("dummy", "nmos", 8.0, finger)],
-                        taps="ptap1")
-    pieces.update(placed)
-    y += row_height(["XM31"])
+
+def finger(name):
+    return devices[name]["w"] / devices[name]["ng"]
+
+
+def edge(name, length=None):
+    """a dummy finger as wide as the device beside it"""
+    return ("dummy", devices[name]["kind"], length or devices[name]["l"], finger(name))
+
+
+def each(*names):
+    return [(name, name) for name in names]
+
+
+def place(key, items, taps, spacing=0.0):
+    global y
+    rows[key] = y
+    pieces.update(row(y, items, taps=taps))
+    heights = [item[3] if item[0] == "dummy" else finger(item[1]) for item in items if item[0] != "space"]
+    y += max(heights) + 3.6 + spacing
+
+
+# sinks, one piece a row with strips alternating between sinkp and sinkn
+assert devices["XM31"]["ng"] % 2 == 0 and devices["XM31"] == dict(devices["XM33"], nets=devices["XM31"]["nets"])
+total = 2 * devices["XM31"]["ng"]
+sink_strips = ["sinkp", "sinkn"] * (devices["XM31"]["ng"] // 2)
+for index, start in enumerate(range(0, total, 14)):
+    fingers = min(14, total - start)
+    place("sink%d" % index, [edge("XM31"), ("sink%d" % index, "XM31", {"fingers": fingers,
+          "drains": sink_strips[start // 2:(start + fingers) // 2]}), edge("XM31")], "ptap1")
 
 # sink cascodes, common centroid over four rows
 for index, name in enumerate(["XM30", "XM32", "XM32", "XM30"]):
-    finger = devices[name]["w"] / devices[name]["ng"]
-    rows["cascode%d" % index] = y
-    placed, end = row(y, [("dummy", "nmos", 4.0, finger), ("%s_%d" % (name, index), name,
-                          {"fingers": devices[name]["ng"] // 2}), ("dummy", "nmos", 4.0, finger)], taps="ptap1")
-    pieces.update(placed)
-    y += row_height([name])
+    half = devices[name]["ng"] // 2 + (devices[name]["ng"] % 2 if index < 2 else 0)
+    place("cascode%d" % index, [edge(name), ("%s_%d" % (name, index), name, {"fingers": half}), edge(name)], "ptap1")
 
-# collector diode and cascode bias
-rows["collect"] = y
-placed, end = row(y, [("XM29", "XM29"), ("XM37", "XM37")], taps="ptap1")
-pieces.update(placed)
-y += row_height(["XM29", "XM37"])
+# collector diode and cascode bias, then the cmfb1 trim amplifier
+place("collect", each("XM29", "XM37"), "ptap1")
+place("trim", balanced(each("XM38", "XM45"), each("XM46", "XM39", "XM41", "XM40", "XM47"), each("XM42", "XM34")),
+      "ptap1")
 
-# cmfb1 trim amplifier
-rows["trim"] = y
-placed, end = row(y, balanced([("XM38", "XM38"), ("XM45", "XM45")],
-                              [("XM46", "XM46"), ("XM39", "XM39"), ("XM41", "XM41"), ("XM40", "XM40"), ("XM47", "XM47")],
-                              [("XM42", "XM42"), ("XM34", "XM34")]), taps="ptap1")
-pieces.update(placed)
-y += row_height(["XM38", "XM45", "XM46", "XM39", "XM41", "XM42", "XM34"])
-
-# tails and drain followers, mirrored about the centre
-rows["tail"] = y
-finger = devices["XM7"]["w"] / devices["XM7"]["ng"]
-placed, end = row(y, [("XM20", "XM20"), ("XM19", "XM19"), ("dummy", "nmos", 2.0, finger), ("XM8", "XM8"),
-                      ("XM7", "XM7"), ("XM9", "XM9"), ("XM10", "XM10"), ("dummy", "nmos", 2.0, finger),
-                      ("XM21", "XM21"), ("XM22", "XM22")], taps="ptap1")
-pieces.update(placed)
-y += row_height(["XM19", "XM7"])
-
-# input pair between its degeneration devices
-rows["input"] = y
-finger = devices["XM1"]["w"] / devices["XM1"]["ng"]
-placed, end = row(y, [("dummy", "nmos", 2.88, devices["XM3"]["w"]), ("XM3", "XM3"), ("dummy", "nmos", 2.88, finger),
-                      ("XM1", "XM1"), ("XM2", "XM2"), ("dummy", "nmos", 2.88, finger), ("XM4", "XM4"),
-                      ("dummy", "nmos", 2.88, devices["XM4"]["w"])], taps="ptap1")
-pieces.update(placed)
-y += row_height(["XM1", "XM3"])
-
-# input-gated triode pair
-rows["triode"] = y
-finger = devices["XM5"]["w"]
-placed, end = row(y, [("dummy", "nmos", 2.88, finger), ("XM5", "XM5"), ("XM6", "XM6"), ("dummy", "nmos", 2.88, finger)],
-                  taps="ptap1")
-pieces.update(placed)
-y += row_height(["XM5"])
+# tails and drain followers, input pair between its degeneration devices, input-gated pair
+place("tail", each("XM20", "XM19") + [edge("XM8")] + each("XM8", "XM7", "XM9", "XM10") + [edge("XM10")] +
+      each("XM21", "XM22"), "ptap1")
+pair = devices["XM1"]["l"]
+place("input", [edge("XM3", pair)] + each("XM3") + [edge("XM1")] + each("XM1", "XM2") + [edge("XM2")] + each("XM4") +
+      [edge("XM4", pair)], "ptap1")
+place("triode", [edge("XM5", pair)] + each("XM5", "XM6") + [edge("XM6", pair)], "ptap1")
 tap("ptap1", *extent["ptap1"], y, spines["ptap1"][0])
 ring_sides("ptap1", *extent["ptap1"])
 y += 2.0
 nmos_top = y
 
-# pmos loads with the cmfb1 mirror and pull-ups
+# pmos loads with the cmfb1 mirror and pull-ups, load cascodes with the common-mode copies
 y += 1.5
 pmos_bottom = y - 3.0
-rows["load"] = y
-finger = devices["XM11"]["w"] / devices["XM11"]["ng"]
-placed, end = row(y, [("XM48", "XM48"), ("XM49", "XM49"), ("XM35", "XM35"), ("XM43", "XM43"),
-                      ("dummy", "pmos", 6.0, finger), ("XM12", "XM12"), ("XM11", "XM11"), ("XM13", "XM13"),
-                      ("XM14", "XM14"), ("dummy", "pmos", 6.0, finger), ("XM44", "XM44"), ("XM36", "XM36"),
-                      ("XM51", "XM51"), ("XM50", "XM50")], taps="ntap1")
-pieces.update(placed)
-y += row_height(["XM11"]) + 0.5
+place("load", each("XM48", "XM49", "XM35", "XM43") + [edge("XM12")] + each("XM12", "XM11", "XM13", "XM14") +
+      [edge("XM14")] + each("XM44", "XM36", "XM51", "XM50"), "ntap1", 0.5)
+place("cascode", each("XM26") + [edge("XM16")] + each("XM16", "XM15", "XM17", "XM18") + [edge("XM18")] +
+      each("XM28"), "ntap1", 0.5)
 
-# load cascodes and common-mode copies
-rows["cascode"] = y
-finger = devices["XM15"]["w"] / devices["XM15"]["ng"]
-placed, end = row(y, [("XM26", "XM26"), ("dummy", "pmos", 6.0, finger), ("XM16", "XM16"), ("XM15", "XM15"),
-                      ("XM17", "XM17"), ("XM18", "XM18"), ("dummy", "pmos", 6.0, finger), ("XM28", "XM28")],
-                  taps="ntap1")
-pieces.update(placed)
-y += row_height(["XM15"]) + 0.5
-
-# output copies, one piece with drain strips alternating between copyp and copyn
-rows["copy"] = y
-finger = devices["XM23"]["w"] / devices["XM23"]["ng"]
-copy_strips = ["copyp", "copyn", "copyn", "copyp", "copyp", "copyn", "copyn", "copyp", "copyp", "copyn"]
-placed, end = row(y, [("dummy", "pmos", 6.0, finger), ("copy", "XM23", {"fingers": 2 * devices["XM23"]["ng"],
-                      "drains": copy_strips}), ("dummy", "pmos", 6.0, finger)], taps="ntap1")
-pieces.update(placed)
-y += row_height(["XM23"]) + 0.5
-
-# output cascodes
-rows["output"] = y
-finger = devices["XM25"]["w"] / devices["XM25"]["ng"]
-placed, end = row(y, [("dummy", "pmos", 6.0, finger), ("XM25", "XM25"), ("XM27", "XM27"),
-                      ("dummy", "pmos", 6.0, finger)], taps="ntap1")
-pieces.update(placed)
-y += row_height(["XM25"])
+# output copies in one piece, drain strips in the order p n n p p n n p ...
+copy_strips = ["copyn" if (index + 1) // 2 % 2 else "copyp" for index in range(devices["XM23"]["ng"])]
+place("copy", [edge("XM23"), ("copy", "XM23", {"fingers": 2 * devices["XM23"]["ng"], "drains": copy_strips}),
+               edge("XM24")], "ntap1", 0.5)
+place("output", [edge("XM25")] + each("XM25", "XM27") + [edge("XM27")], "ntap1")
 tap("ntap1", *extent["ntap1"], y, spines["ntap1"][0])
 ring_sides("ntap1", *extent["ntap1"])
 pmos_top = y
 
 # n-well over the pmos rows and their ties
 rect("nwell", extent["ntap1"][0] - 0.5, pmos_bottom, extent["ntap1"][1] + 0.9, pmos_top - 0.5)
+
 # metal4 trunks, one track each, by row and track
 tracks = {
     "sinkp": ("sink5", 2), "sinkn": ("sink5", 5), "VDDA": ("cascode3", 6), "collect": ("cascode1", 2),
@@ -374,13 +326,16 @@ for piece in pieces.values():
     connect(piece)
 
 # drain capacitors over the sinks: bottom plates on VDDA from below, top plates to islands on their trunks
-for x0, net in ((4.0, "drainp"), (70.0, "drainn")):
-    pcell("cmim", x0, -1.5, w=microns(devices["XC52"]["w"]), l=microns(devices["XC52"]["l"]))
-    for index in range(12):
+for name, side in (("XC52", -1), ("XC53", 1)):
+    net, width, length = devices[name]["nets"][0], devices[name]["w"], devices[name]["l"]
+    x0 = centre + 1.5 if side > 0 else centre - 1.5 - width
+    assert trunks["VDDA"] < length - 2.0 and trunks[net] > length + 0.2, name
+    pcell("cmim", x0, -1.5, w=microns(width), l=microns(length))
+    for index in range(int(width // 5)):
         square("via4", x0 + 2.0 + 5.0 * index, trunks["VDDA"], 0.095)
         trunk_x["VDDA"].append(x0 + 2.0 + 5.0 * index)
-    island = x0 + 31.5
-    rect("tm1", island - 0.82, -1.5 + devices["XC52"]["l"] - 1.0, island + 0.82, trunks[net] + 0.82)
+    island = x0 + width / 2
+    rect("tm1", island - 0.82, length - 2.5, island + 0.82, trunks[net] + 0.82)
     square("topvia1", island, trunks[net], 0.21)
     square("m5", island, trunks[net], 0.5)
     square("via4", island, trunks[net], 0.095)
