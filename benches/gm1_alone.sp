@@ -9,8 +9,10 @@ Vdda vdda 0 {vdd}
 * references and range pin through their source impedances, as in the modulator
 Vrefp vrefp_source 0 0.85
 Rrefp vrefp_source vrefp 1k
+Crefp vrefp 0 1p
 Vrefn vrefn_source 0 0.55
 Rrefn vrefn_source vrefn 1k
+Crefn vrefn 0 1p
 Vrange range_source 0 {range_b*vdd}
 Rrange range_source range 1k
 
