@@ -16,7 +16,7 @@ test: measure-tests signoff
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -25,7 +25,7 @@ signoff:
 	@cat signoff/pending
 
 # whole modulator at tt, range A, -6 dBFS tone: SQNDR, bitstream mean and a spectrum plot
-tone:
+tone: layout
 	signoff sim signoff/dsm.toml dsm_tone --corner tt
 	$(PYTHON) -m measure.plot --period 39.0625e-9 --first-edge 5.25e-9 --skip 128 --count 2048 \
 		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, schematic" \
@@ -42,7 +42,7 @@ layout-png:
 	$(KLAYOUT_ENV) GM1_PNG=doc/gm1_layout.png klayout -zz -r layout/gm1.py
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
-bench:
+bench: layout
 	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench and a short whole-modulator run at the crossings, outside CI;
