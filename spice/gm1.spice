@@ -38,8 +38,8 @@ XM22 gaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd
 * drain compensation: the follower and cascode form a loop that rang near 8 MHz, so the pair's
 * drains carry the dominant pole. MIM to VDDA, the rail that the drains follow, so no gate leakage and no
 * supply current reach the drains
-XC52 drainp VDDA cap_cmim w=45u l=45u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
-XC53 drainn VDDA cap_cmim w=45u l=45u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
+XC52 drainp VDDA cap_cmim w=32u l=63u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
+XC53 drainn VDDA cap_cmim w=32u l=63u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
 
 * output copies
 XM23 copyp VBLA VDDA VDDA sg13_lv_pmos w=40u l=6u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
