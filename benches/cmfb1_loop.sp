@@ -29,6 +29,8 @@ Iinjn 0 outn dc 0 ac 0
 Bservo servo_raw 0 v=0.6*tanh(1e3*(v(outn)-v(outp))/0.6)
 Rservo servo_raw servo 1e9
 Cservo servo 0 1
+* the servo can also settle at its limit with gm1 overdriven, so its search starts at the balance
+.nodeset v(servo_raw)=0 v(servo)=0 v(outp)=0.6 v(outn)=0.6
 Einp inp_mid 0 servo 0 0.5
 Einn inn_mid 0 servo 0 -0.5
 Vinp inp_ac inp_mid dc 0.70 ac 0

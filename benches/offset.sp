@@ -13,6 +13,8 @@ vrange range 0 {range_b*vdd}
 * bench-only DC servo that nulls v1, limited to 0.6 V; its output is the differential input that
 * balances DAC1
 bservo servo 0 v=0.6*tanh(1e3*(v(xfront.o1n)-v(xfront.o1p))/0.6)
+* the servo can also settle at its limit with gm1 overdriven, so its search starts at the balance
+.nodeset v(servo)=0 v(xfront.o1p)=0.6 v(xfront.o1n)=0.6
 einp inp_mid 0 servo 0 0.5
 einn inn_mid 0 servo 0 -0.5
 vinp inp_source inp_mid 0.70

@@ -18,6 +18,8 @@ vrange range 0 {range_b*vdd}
 bservo servo_raw 0 v=0.6*tanh(1e3*(v(xfront.o1n)-v(xfront.o1p))/0.6)
 rservo servo_raw servo 1e9
 cservo servo 0 1
+* the servo can also settle at its limit with gm1 overdriven, so its search starts at the balance
+.nodeset v(servo_raw)=0 v(servo)=0 v(xfront.o1p)=0.6 v(xfront.o1n)=0.6
 einp inp_mid 0 servo 0 0.5
 einn inn_mid 0 servo 0 -0.5
 vinp inp_ac inp_mid dc 0.70 ac 0
