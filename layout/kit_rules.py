@@ -90,11 +90,14 @@ def latchup(layout, top):
     activ = shapes(layout, top, ACTIV)
     nwell = shapes(layout, top, NWELL)
 
-    # p-well as the kit derives it: the cell's extent less NWell, PWell:block and the DigiSub border
+    # p-well as the kit's deck derives it: the cell's extent less NWell, PWell:block and the 1 nm
+    # border of DigiSub
     digisub = shapes(layout, top, DIGISUB)
-    pwell = db.Region(top.bbox()) - nwell - shapes(layout, top, PWELL_BLOCK) - (digisub - digisub.sized(-1))
+    border = digisub - digisub.sized(-round(0.001 / dbu))
+    pwell = db.Region(top.bbox()) - nwell - shapes(layout, top, PWELL_BLOCK) - border
 
-    # the kit's N+ is Activ not under pSD (nSD is implied), less nSD:block; its tie is P+ Activ in p-well
+    # the deck takes N+ as every Activ outside pSD and nSD:block, because nSD is implied and seldom
+    # drawn, and a substrate tie as Activ under pSD in p-well
     psd = shapes(layout, top, PSD)
     nplus = (activ - psd - shapes(layout, top, NSD_BLOCK)) & pwell
     ties = (activ & psd) & pwell

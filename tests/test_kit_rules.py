@@ -189,6 +189,13 @@ def test_empty_cell(tmp_path):
     assert code == 2
 
 
+def test_file_without_cells(tmp_path):
+    path = tmp_path / "nothing.gds"
+    db.Layout().write(str(path))
+    code, figures = run(path)
+    assert code == 2
+
+
 def test_missing_top_cell(tmp_path):
     path = draw(tmp_path, wide_pair(METAL2, 0.5, 0.3, 5.0))
     assert run(path, "--top", "top")[0] == 0
