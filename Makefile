@@ -4,19 +4,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
-.PHONY: all setup test measure-tests signoff tone bench crossings clean layout layout-png
+.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract
 
 all: tone
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-test: measure-tests signoff
+test: measure-tests kit-rules signoff
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -25,7 +25,7 @@ signoff: layout
 	@cat signoff/pending
 
 # whole modulator at tt, range A, -6 dBFS tone: SQNDR, bitstream mean and a spectrum plot
-tone: layout
+tone: extract
 	signoff sim signoff/dsm.toml dsm_tone --corner tt
 	$(PYTHON) -m measure.plot --period 39.0625e-9 --first-edge 5.25e-9 --skip 128 --count 2048 \
 		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, schematic" \
@@ -38,22 +38,32 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	$(KLAYOUT_ENV) klayout -zz -r layout/gm1.py
 
+# the project's own check of the kit's LU.b and wide-metal spacing rules on the drawn gm1
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/layout/gm1.gds
+
+# Magic's netlist of the drawn gm1, and the same with its fingers merged by multiplier, which the
+# modulator's benches simulate (signoff/dsm.toml): a third of the devices and half the equations
+extract: layout
+	signoff extract signoff/gm1.toml gm1
+	$(PYTHON) layout/merge_fingers.py build/extracted/gm1.spice build/extracted/gm1.merged.spice
+
 layout-png:
 	$(KLAYOUT_ENV) GM1_PNG=doc/gm1_layout.png klayout -zz -r layout/gm1.py
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
-bench: layout
+bench: extract
 	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench and a short whole-modulator run at the crossings, outside CI;
 # four runs at a time, each in a copy of the project so that their build folders stay apart
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs sf fs tt_wcs tt_bcs
-CROSSING_BENCHES := gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_swing
+CROSSING_BENCHES := gm1_thd gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_swing
 
-crossings:
+crossings: extract
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && git ls-files | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
+		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && { git ls-files; echo build/layout/gm1.gds; echo build/extracted/gm1.merged.spice; } | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
 		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 > ../$$0.$$1.log 2>&1; \
 		grep -E "^row |^$$0 " ../$$0.$$1.log | sed "s/^/$$1: /"' | tee build/crossings/summary.txt
 
