@@ -3,15 +3,12 @@ dsm_tone: whole modulator on transistors with a -6 dBFS tone in bin 2 of 2048
 
 .param ftone='2/(2048*tper)'
 
-* a 1 GOhm shunt on every node: with the 1 TOhm of the other benches this run stopped at 13.9 us on a
-* timestep too small at VBN
-.option rshunt=1e9
 vinp inp_source 0 sin(0.70 {0.25*fullscale} {ftone})
 vinn inn_source 0 sin(0.70 {-0.25*fullscale} {ftone})
 
 .control
 save v(bs) v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vbla) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
-tran 0.5n 85.05u 0 0.5n
+tran 0.5n 85.05u 0 2n
 linearize v(bs) v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vbla) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
 set wr_singlescale
 set wr_vecnames

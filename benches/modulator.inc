@@ -1,6 +1,11 @@
 * the modulator with its supplies, references, range pin and clock; the deck adds the inputs
 .include ../spice/dsm.spice
 
+.option reltol=1e-3 abstol=1e-13
+* the whole-modulator runs solve to 1e-3 rather than the 1e-4 of the block benches, with a 2 ns step
+* ceiling on .tran and currents to 0.1 pA: with the default 1 pA, or with the KLU solver, runs stopped
+* on a timestep too small at the bias core (README, Run time)
+
 .param tper=39.0625n tfirst=5n range_b=0
 .param fullscale='0.30/(1+range_b)'
 

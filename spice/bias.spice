@@ -176,17 +176,17 @@ XMNBC pboost VCM2 nbs VSSA sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 * as the dac's pmos reference
 XMPB pboost pboost VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 
-* vbd low-pass near 50 khz
+* vbd low-pass near 75 khz: at 50 khz its settling held the start-up to 20.2 us at ff_hot
 * the filter sits inside the diode loop so that gate leakage of its capacitor drops no voltage
 * between md and the dac sinks
 * loop compensation, to vssa
 XMCI VSSA ifsnode VSSA VSSA sg13_lv_nmos w=40u l=10u ng=4 as=8.5p ad=8.5p ps=53.4u pd=53.4u
 * filter resistor
 XRF ifsnode VBD VSSA rhigh w=0.5u l=45u
+* filter capacitor, two thirds of the first cut's: start-up 12.0 us at ff_hot
+XMCF1 VSSA VBD VSSA VSSA sg13_lv_nmos w=80u l=40u ng=4 as=17p ad=17p ps=101.7u pd=101.7u
 * filter capacitor
-XMCF1 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151.7u pd=151.7u
-* filter capacitor
-XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=120u l=40u ng=4 as=25.5p ad=25.5p ps=151.7u pd=151.7u
+XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=80u l=40u ng=4 as=17p ad=17p ps=101.7u pd=101.7u
 
 * vbla: the replica loads run at v = ir*rv on average
 * sets v of the replica loads; rppd is flat over temperature, so range b keeps its load headroom at ss_cold
