@@ -61,15 +61,12 @@ foreach code dp dn
   * supply into the differential output current, at 1 MHz and 10 MHz
   alter vdda acmag = 1
   alter vdac acmag = 1
-  ac dec 1 1meg 10meg
+  ac lin 2 1meg 10meg
   let sup1 = mag(i(v1p) - i(v1n)) * 1e9
   let sup2 = mag(i(v2p) - i(v2n)) * 1e9
-  let sup1_low = sup1[0]
-  let sup1_high = sup1[1]
-  let sup2_high = sup2[1]
-  echo "supply_diff1_{$code}_1mhz_na = $&sup1_low"
-  echo "supply_diff1_{$code}_10mhz_na = $&sup1_high"
-  echo "supply_diff2_{$code}_10mhz_na = $&sup2_high"
+  echo "supply_diff1_{$code}_1mhz_na = $&sup1[0]"
+  echo "supply_diff1_{$code}_10mhz_na = $&sup1[1]"
+  echo "supply_diff2_{$code}_10mhz_na = $&sup2[1]"
   alter vdda acmag = 0
   alter vdac acmag = 0
 
@@ -78,15 +75,12 @@ foreach code dp dn
   alter v1n acmag = 1
   alter v2p acmag = 1
   alter v2n acmag = 1
-  ac dec 1 1meg 10meg
+  ac lin 2 1meg 10meg
   let cmy1 = mag(i(v1p) - i(v1n)) * 1e9
   let cmy2 = mag(i(v2p) - i(v2n)) * 1e9
-  let cmy1_low = cmy1[0]
-  let cmy1_high = cmy1[1]
-  let cmy2_high = cmy2[1]
-  echo "cm_diff1_{$code}_1mhz_ns = $&cmy1_low"
-  echo "cm_diff1_{$code}_10mhz_ns = $&cmy1_high"
-  echo "cm_diff2_{$code}_10mhz_ns = $&cmy2_high"
+  echo "cm_diff1_{$code}_1mhz_ns = $&cmy1[0]"
+  echo "cm_diff1_{$code}_10mhz_ns = $&cmy1[1]"
+  echo "cm_diff2_{$code}_10mhz_ns = $&cmy2[1]"
   alter v1p acmag = 0
   alter v1n acmag = 0
   alter v2p acmag = 0
