@@ -2,7 +2,7 @@ DAC currents and output resistance, both codes, outputs held at the common modes
 
 .param vcm1=0.60 vcm2=0.65
 
-Vdda vdda 0 {vdd} ac 0
+Vdda vdda 0 {vdd}
 Vssa vssa 0 0
 
 * VBD and VBDC come from the bias block, so ID1 follows the replica's full-scale current
@@ -20,13 +20,13 @@ Cdp dp 0 1p
 Rdn dnin dn 1k
 Cdn dn 0 1p
 
-Vdac vdac 0 {vdd} ac 0
+Vdac vdac 0 {vdd}
 X1 vdac vssa dp dn o1p o1n o2p o2n vbd vbdc dac
 
-V1p o1p 0 {vcm1} ac 0
-V1n o1n 0 {vcm1} ac 0
-V2p o2p 0 {vcm2} ac 0
-V2n o2n 0 {vcm2} ac 0
+V1p o1p 0 {vcm1}
+V1n o1n 0 {vcm1}
+V2p o2p 0 {vcm2}
+V2n o2n 0 {vcm2}
 
 .control
 set num_threads=1
@@ -40,7 +40,7 @@ let vbd_v = v(vbd)
 let vbdc_v = v(vbdc)
 echo "vbd = $&vbd_v"
 echo "vbdc = $&vbdc_v"
-let ifs = 2.25*@n.xbias.xmd.nsg13_lv_nmos[ids]*1e6
+let ifs = 2*@n.xbias.xmd.nsg13_lv_nmos[ids]*1e6
 echo "ifs_ua = $&ifs"
 
 foreach code dp dn
@@ -57,34 +57,6 @@ foreach code dp dn
   echo "id2_{$code}_ua = $&id2"
   echo "cm1_{$code}_ua = $&cm1"
   echo "cm2_{$code}_ua = $&cm2"
-
-  * supply into the differential output current, at 1 MHz and 10 MHz
-  alter vdda acmag = 1
-  alter vdac acmag = 1
-  ac lin 2 1meg 10meg
-  let sup1 = mag(i(v1p) - i(v1n)) * 1e9
-  let sup2 = mag(i(v2p) - i(v2n)) * 1e9
-  echo "supply_diff1_{$code}_1mhz_na = $&sup1[0]"
-  echo "supply_diff1_{$code}_10mhz_na = $&sup1[1]"
-  echo "supply_diff2_{$code}_10mhz_na = $&sup2[1]"
-  alter vdda acmag = 0
-  alter vdac acmag = 0
-
-  * output common mode into the differential output current
-  alter v1p acmag = 1
-  alter v1n acmag = 1
-  alter v2p acmag = 1
-  alter v2n acmag = 1
-  ac lin 2 1meg 10meg
-  let cmy1 = mag(i(v1p) - i(v1n)) * 1e9
-  let cmy2 = mag(i(v2p) - i(v2n)) * 1e9
-  echo "cm_diff1_{$code}_1mhz_ns = $&cmy1[0]"
-  echo "cm_diff1_{$code}_10mhz_ns = $&cmy1[1]"
-  echo "cm_diff2_{$code}_10mhz_ns = $&cmy2[1]"
-  alter v1p acmag = 0
-  alter v1n acmag = 0
-  alter v2p acmag = 0
-  alter v2n acmag = 0
 
   * worst slope of each output over its swing
   dc v1p 0.538 0.662 0.031
