@@ -1,10 +1,14 @@
 * the modulator with its supplies, references, range pin and clock; the deck adds the inputs
 .include ../spice/dsm.spice
 
-.option reltol=1e-3 abstol=1e-13
-* the whole-modulator runs solve to 1e-3 rather than the 1e-4 of the block benches, with a 2 ns step
-* ceiling on .tran and currents to 0.1 pA: with the default 1 pA, or with the KLU solver, runs stopped
-* on a timestep too small at the bias core (README, Run time)
+.option reltol=5e-4 abstol=1e-13
+* the whole-modulator runs solve to 5e-4 rather than the 1e-4 of the block benches, with a 2 ns step
+* ceiling on .tran and currents to 0.1 pA; at 1e-3, and at 1e-4 in one run at ff_hot, the transient
+* stopped on a timestep too small at the bias core (README, Run time)
+* the operating point starts from the bias cell's own: without it the ss_cold point failed at 5e-4
+.nodeset v(xdsm.xfront.xbias.cgn)=0.33 v(xdsm.xfront.xbias.cgp)=0.7 v(xdsm.xfront.xbias.start)=0.006
+.nodeset v(xdsm.xfront.xbias.tp)=0.7 v(xdsm.xfront.xbias.tx)=0.31 v(xdsm.xfront.xbias.tstart)=0.004
+.nodeset v(xdsm.xfront.vbn)=0.33
 
 .param tper=39.0625n tfirst=5n range_b=0
 .param fullscale='0.30/(1+range_b)'
