@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
-.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract
+.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png
 
 all: tone
 
@@ -50,6 +50,13 @@ extract: layout
 
 layout-png:
 	$(KLAYOUT_ENV) GM1_PNG=doc/gm1_layout.png klayout -zz -r layout/gm1.py
+
+# supply rejection against frequency, the worst mismatch sample at each corner, from the last
+# signoff run of signoff/dsm.toml; the picture is committed as doc/psrr.png
+PSRR_RUNS := build/signoff/dsm/spec/psrr
+psrr-png:
+	$(PYTHON) -m measure.rejection_plot --fmax 10e6 --title "frontend_psrr, worst of 20 samples, extracted gm1" \
+		'tt=$(PSRR_RUNS)/tt_sample_*' 'ss_cold=$(PSRR_RUNS)/ss_cold_sample_*' 'ff_hot=$(PSRR_RUNS)/ff_hot_sample_*' doc/psrr.png
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
 bench: extract

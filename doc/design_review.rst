@@ -120,3 +120,63 @@ eased. The last column names the test or run in this project that covers the fin
        217 mV across its tail and 169 mV across its loads; a DC sweep of one load device at ss_cold, run
        outside the project's benches, gave 96% of its 0.5 V current at 169 mV.
        The crossings found start-up and range-ratio misses, listed under the pending rows ``crossing_*``
+
+Review of the landed netlists
+-----------------------------
+
+A review of the landed netlists, made by reading them and by running the project's own decks with one change
+each (schematic, no mismatch, range A unless said), found five faults, R-1 to R-5, listed in the order found.
+The last column names the run or row that now covers each; the sign-off run named there is the README's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R-1
+     - gm1's drain compensation (XM52/XM53, and two devices in the replica) was thin-oxide NMOS capacitors
+       to VSSA on nodes that hang from PMOS loads. Their gate leakage followed the supply (supply rejection
+       at DC 44.3 dB in range A, 40.1 dB in range B; full scale at ff_hot moved by 2.1% and 3.7%), each drew
+       about 377 µA/V of supply current at 10 MHz, and they put a pole near 1 to 2 MHz in gm1's signal path,
+       25 dB under an ideal integrator at 10 MHz.
+     - Each drain capacitor is a MIM of 32 by 63 µm (about 3 pF) to VDDA, the rail that its node follows;
+       the replica's are MIM to VDDA at twice gm1's value. The level-shift followers sink twice the current
+       (8 µA), which raised the input-to-v1 transfer at 10 MHz from 0.004 to 0.0126. A pole of a few MHz
+       stays in the signal path (the load cascodes' gate capacitance at 6 µm length); that part is open and
+       stands under ``frontend_psrr`` in ``signoff/pending``.
+     - ``gm1_drain_stability`` (``gm1_loop``), ``bias_stability`` (``bias_loop``) and ``frontend_psrr`` in
+       the sign-off run; ``gm1_thd_a`` and ``gm1_thd_b``
+   * - R-2
+     - ``gm1_thd``, ``gm1_ratio`` and ``cmfb1_loop`` biased gm1 from ideal stand-ins, whose VBLA differed from
+       the bias cell's by up to 0.19 V; with the bias cell in place ``gm1_thd`` read −37.2 dB (A) and
+       −42.7 dB (B) at ss_cold.
+     - Every bench of a locked row takes its biases from the bias cell through the references' source
+       impedances; ``cmfb1_loop`` is loaded by gm2, DAC1 and C2 as in the modulator. THD followed gm1's tail
+       current, not VBLA: the bias cell's unit current now mixes a threshold-referenced current (0.84) with a
+       constant-gm current (0.16), which holds it within 3% of 2 µA at the three corners.
+     - ``gm1_thd_a``, ``gm1_thd_b``, ``gm_ratio`` and ``cmfb1_stability`` in the sign-off run, at the three
+       corners; ``make crossings`` adds ``gm1_thd`` at the nine crossings
+   * - R-3
+     - The first integrator's common mode was held only below about 1 MHz, and DAC1 sank its current on one
+       side only, so the two outputs saw different impedances at every held code (−9.2 dB of differential
+       supply response at 10 MHz with DAC1 at one code).
+     - Not mended. A DAC1 with a matched dummy switch pair and an idle cascode drain beside each steered
+       sink was tried and taken out again (it left the offset bench's operating point off balance at one
+       sample and read −20.3 dB of supply rejection at another); the common-mode injection and the CMFB1
+       bandwidth are unchanged.
+     - open: ``frontend_psrr`` in ``signoff/pending``, with the three attempts
+   * - R-4
+     - ``startup`` loaded VBLA with 75 µm² of gate and VBL with 30 µm², against gm1's 576 µm² and 96 µm².
+     - The start-up bench is loaded by gm1 and gm2 themselves and by the DAC. So loaded, it read 20.2 µs at
+       ff_hot, behind the VBD low-pass; its capacitor is now two thirds of its first value.
+     - ``bias_startup`` in the sign-off run; ``make crossings``
+   * - R-5
+     - CI took 62 minutes on eight cores, ``dsm_tone`` alone 51 minutes at 1.5 s of CPU a cycle.
+     - Profiled with ngspice's counters (README, Run time): nine tenths of the time went into device
+       evaluation, and Magic's netlist of the drawn gm1 doubled it again. The modulator's benches simulate
+       that netlist with fingers merged by multiplier, solve to reltol 5e-4 with a 2 ns step ceiling and
+       currents to 0.1 pA, and start from the bias core's operating point.
+     - the README's Run time section, with the bitstream comparison and the CI figures of the last run

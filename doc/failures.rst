@@ -147,6 +147,13 @@ Start-up beyond 20 µs at two crossings (open)
    mended: the slowest time constants are the VBLA loop's dominant capacitor and the VBD low-pass near
    50 kHz, and either can be shortened only with the loop margins measured again.
 
+Start-up of 20.2 µs at ff_hot
+   Loaded by gm1 and gm2 themselves, the start-up bench read 20.2 µs at ff_hot against 20 µs: ID1 and VBD
+   were the last to settle, at 29.2 µs, behind the VBD low-pass inside the full-scale diode loop. A booster
+   load twice as strong made it slower (20.9 µs); the filter capacitor at two thirds of its value gave
+   12.0 µs at ff_hot, 9.3 µs at tt and 11.8 µs at ss_cold, with the full-scale loop's margin at 67 degrees or
+   more.
+
 Comparator and clock
 --------------------
 
@@ -210,3 +217,17 @@ CMFB1 bench loaded by a small stand-in for gm2
 Bias drift check tripped by clock ripple
    The first settled-bias check compared single samples at the window's ends and failed on the ripple that
    each clock edge leaves on VBL and VCM1. It now compares the means over 16 cycles at each end of the window.
+
+Whole-modulator runs at 2.9 s of CPU a cycle with the drawn gm1
+   Magic's netlist of the drawn gm1 holds every finger as a transistor of its own, 381 in all with 38
+   dummies, against 51 instances in the schematic, and the modulator's equations doubled to 1,995; nine
+   tenths of the run went into evaluating devices. The modulator's benches now simulate the same netlist
+   with equal fingers merged by a multiplier and the shorted dummies left out (``make extract``), which took
+   the same time points and iterations in a third of the time.
+
+Timestep too small at the bias core at reltol 1e-3
+   With the whole-modulator runs at reltol 1e-3, the transient stopped at a clock edge with 'timestep too
+   small' at the constant-gm core's gate node, in dsm_tone after 0.3 or 20.9 µs and in one dsm_dc point,
+   with or without the KLU solver. Decoupling that node with 0.15 or 0.6 pF moved nothing, so the node is
+   not short of capacitance. The runs set the absolute current tolerance to 0.1 pA, and then completed;
+   dsm_tone no longer needs its 1 GOhm shunt on every node.

@@ -1,6 +1,7 @@
 """Supply rejection against frequency, the worst record of each corner, as a small PNG."""
 
 import argparse
+import glob
 import sys
 from pathlib import Path
 
@@ -30,7 +31,8 @@ def main(argv=None):
     parser.add_argument("--fmax", type=float, required=True)
     parser.add_argument("--title", default="")
     parser.add_argument("corners", nargs="+", metavar="NAME=FOLDER",
-                        help="a corner's name and the folder whose psrr_*.txt records (in any depth) it takes")
+                        help="a corner's name and the folder whose psrr_*.txt records (in any depth) it takes; "
+                             "a folder with * stands for every folder that matches it")
     parser.add_argument("png")
     arguments = parser.parse_args(argv)
 
@@ -44,7 +46,9 @@ def main(argv=None):
             name, _, folder = pair.partition("=")
             if not name or not folder:
                 raise MeasureError(f"{pair!r}: give NAME=FOLDER")
-            path, frequency, rejection = worst(sorted(Path(folder).glob("**/psrr_*.txt")), arguments.fmax)
+            folders = sorted(map(Path, glob.glob(folder))) if "*" in folder else [Path(folder)]
+            records = sorted(record for place in folders for record in place.glob("**/psrr_*.txt"))
+            path, frequency, rejection = worst(records, arguments.fmax)
             least = float(np.min(rejection))
             axes.semilogx(frequency, rejection, linewidth=0.9, label=f"{name}, least {least:.1f} dB")
             print(f"{name}_psrr_min_db = {least:.6g}")

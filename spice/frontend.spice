@@ -1,8 +1,5 @@
 .subckt frontend VDDA VSSA INP INN VREFP VREFN RANGE O2P O2N DP DN
 
-* bias, references and full-scale current
-xbias VDDA VSSA VREFP VREFN RANGE vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
-
 * first integrator: C1 = 6 pF from two anti-parallel 3 pF halves
 xgm1 VDDA VSSA INP INN o1p o1n vbl vbla vbn vbp vcm1 gm1
 xc1a o1p o1n cap_cmim w=44.7u l=44.7u
@@ -15,6 +12,10 @@ xc2b O2N O2P cap_cmim w=18.3u l=18.3u
 
 * feedback currents
 xdac VDDA VSSA DP DN o1p o1n O2P O2N vbd vbdc dac
+
+* bias, references and full-scale current; listed after the blocks that it feeds, which puts its nodes
+* last in ngspice's matrix, where the whole-modulator runs no longer stop on a timestep too small
+xbias VDDA VSSA VREFP VREFN RANGE vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
 
 * estimated loads until layout: the kit's MIM model has no plate parasitics, so each bottom plate
 * carries 10% of its half to the substrate, and every routed net about 20 fF

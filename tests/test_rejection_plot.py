@@ -38,3 +38,18 @@ def test_missing_or_garbled_records_fail(tmp_path):
     (tmp_path / "psrr_0_0.txt").write_text("frequency hin hsup\n1 2 x\n")
     assert plot("--fmax", 1e7, f"a={tmp_path}", tmp_path / "p.png")[0] != 0
     assert plot("--fmax", 1e7, str(tmp_path), tmp_path / "p.png")[0] != 0
+
+
+def test_a_folder_pattern_takes_the_folders_that_match(tmp_path):
+    frequency = np.logspace(0, 7, 71)
+    hin = 1e3 / (1 + 1j * frequency / 1e3)
+    record(tmp_path / "tt_sample_1/psrr_0_0.txt", frequency, np.abs(hin), np.full_like(frequency, 1e-3))
+    record(tmp_path / "tt_sample_2/psrr_0_0.txt", frequency, np.abs(hin), np.full_like(frequency, 1e-2))
+    record(tmp_path / "ff_sample_1/psrr_0_0.txt", frequency, np.abs(hin), np.full_like(frequency, 1e-1))
+    code, text = plot("--fmax", 1e7, f"tt={tmp_path}/tt_sample_*", f"ff={tmp_path}/ff_sample_*", tmp_path / "p.png")
+    assert code == 0
+    lines = dict(line.split(" = ") for line in text.splitlines())
+    assert abs(float(lines["tt_psrr_min_db"]) - 20.0) < 0.01
+    assert abs(float(lines["ff_psrr_min_db"]) - 0.0) < 0.01
+    assert lines["tt_worst_record"] == "tt_sample_2/psrr_0_0.txt"
+    assert plot("--fmax", 1e7, f"tt={tmp_path}/none_*", tmp_path / "p.png")[0] != 0
