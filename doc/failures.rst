@@ -140,12 +140,10 @@ VBLA at its amplifier's lower rail at ff, 85 C, 1.08 V (open)
    shorter loads in gm1 and its replica together), so that VBLA sits higher at every corner, a gm1 change
    that needs its THD and range ratio measured again.
 
-Start-up beyond 20 µs at two crossings (open)
-   Found by ``make crossings``: 20.05 µs at ss, −40 C, 1.08 V with bcs passives, where VBLA settles last,
-   and 21.3 µs at ff, 85 C, 1.32 V with wcs passives, where ID1 and its bias VBD settle last. The sign-off
-   corners leave 10 ns of margin at ss_cold, so any slower passive or supply spread crosses the limit. Not
-   mended: the slowest time constants are the VBLA loop's dominant capacitor and the VBD low-pass near
-   50 kHz, and either can be shortened only with the loop margins measured again.
+Start-up beyond 20 µs at two crossings
+   Found by ``make crossings``: 20.05 µs at ss, −40 C, 1.08 V with bcs passives, where VBLA settled last,
+   and 21.3 µs at ff, 85 C, 1.32 V with wcs passives, where ID1 and its bias VBD settled last. Mended with
+   the VBD filter below; the whole crossings run then read 8.4 to 19.7 µs.
 
 Start-up of 20.2 µs at ff_hot
    Loaded by gm1 and gm2 themselves, the start-up bench read 20.2 µs at ff_hot against 20 µs: ID1 and VBD
@@ -225,9 +223,24 @@ Whole-modulator runs at 2.9 s of CPU a cycle with the drawn gm1
    with equal fingers merged by a multiplier and the shorted dummies left out (``make extract``), which took
    the same time points and iterations in a third of the time.
 
-Timestep too small at the bias core at reltol 1e-3
-   With the whole-modulator runs at reltol 1e-3, the transient stopped at a clock edge with 'timestep too
-   small' at the constant-gm core's gate node, in dsm_tone after 0.3 or 20.9 µs and in one dsm_dc point,
-   with or without the KLU solver. Decoupling that node with 0.15 or 0.6 pF moved nothing, so the node is
-   not short of capacitance. The runs set the absolute current tolerance to 0.1 pA, and then completed;
-   dsm_tone no longer needs its 1 GOhm shunt on every node.
+Timestep too small at the first node of the matrix
+   With the whole-modulator runs at reltol 1e-3, and in one run at 1e-4, the transient stopped at a clock
+   edge with 'timestep too small', always naming the bias core's gate node cgn, the first node of the bias
+   cell in ngspice's order; placing the bias after the other blocks made gm1's drainp, then the first, the
+   one named. Decoupling cgn with 0.15 or 0.6 pF, removing the start-up devices, an ideal resistor in the
+   core, currents to 0.1 pA, a lower gmin and the KLU solver each moved the stop to another time without
+   removing it. Placing the bias cell last in the front end, with pivots of at least a tenth of their
+   column (pivrel 0.1), at reltol 5e-4, took the sign-off corners' runs through except the two operating
+   points below; dsm_swing still stopped at three of nine crossings and at ff_hot. The cause inside ngspice was not found.
+
+No operating point for the whole modulator at ss_cold in range B (open)
+   At reltol 5e-4 ngspice's operating point (gmin stepping, source stepping and the transient fallback)
+   fails for the whole modulator at ss_cold in range B with the bias core's node set, and in range A
+   without it; a pivot of a fifth of the column moved the failure to another point. The two range-B
+   points stand open under ``dc_mean_error``.
+
+gm1's THD at the crossings (open)
+   The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB
+   in range A), while the three sign-off corners read −58.5 dB or better. The THD has a sharp null near a
+   tail unit of 2.0 µA; the bias cell's unit current holds within 3% at the sign-off corners, but the
+   resistor corners and the skewed processes move it further. Not mended.

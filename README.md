@@ -23,66 +23,134 @@ differential.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run
-signoff/dsm.toml` in a clean clone of this project on the design machine on 2026-12-24 (the run called
-"sign-off run" below), except where the run column names another. The worst corner is given, with the range
-of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
+The figures below come from `.ci/run` on a clean clone of this project on the design machine on
+2026-12-24 (the run called "sign-off run" below), which runs `signoff run` on both configurations. In
+`signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by Magic with its
+fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock buffer are
+schematics, since they are not drawn yet. The source column says which: "extracted gm1" for a bench that
+holds gm1, "schematic" for one that does not. signoff's own reports print "met on the schematic" for every
+row, because some cell of each bench has no layout. The worst corner is given, with the range of the three
+corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
 
-| row | limit | figure, worst corner | three corners | source | run | status |
-|---|---|---|---|---|---|---|
-| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −56.0 dB, ff_hot | −60.1 to −56.0 dB | schematic (bound on the extracted layout) | sign-off run | met on the schematic |
-| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −54.9 dB, ss_cold | −81.1 to −54.9 dB | schematic (bound on the extracted layout) | sign-off run | met on the schematic |
-| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | −29.7 dB, ss_cold | worst sample −16.8 dB at tt, −29.7 dB at ss_cold, −15.2 dB at ff_hot, each at 10 MHz | schematic (bound on the extracted layout) | sign-off run | not met |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range B, −half scale) | 0 to 1.56% over 12 points | schematic | sign-off run | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 65.1 dB, bitstream mean 0.001 FS | tt only | schematic | sign-off run | met |
-| gm_ratio | 1.9 to 2.1 | 1.961, ss_cold | 1.961 to 2.006 | schematic | sign-off run | met |
-| power, tt, larger range | ≤ 500 µW | 331.6 µW (range B; 266.4 µW in range A) | tt only | schematic | sign-off run | met |
-| cmfb1_stability | ≥ 45° | 72.2°, ss_cold | 72.2 to 74.5° | schematic | sign-off run | met |
-| cmfb2_stability | ≥ 45° | 64.5°, ss_cold | 64.5 to 73.7° | schematic | sign-off run | met |
-| bias_stability | ≥ 45° | 52.0°, ss_cold | 52.0 to 69.4° | schematic | sign-off run | met |
-| bias_startup | ≤ 20 µs | 19.99 µs, ss_cold | 16.62 to 19.99 µs | schematic | sign-off run | met, with 10 ns to spare |
-| input_offset, 3 sigma, stretch | ±6 mV | −11.0 / +10.8 mV, tt | tt only, 20 samples | schematic | sign-off run | not met (stretch, gates nothing) |
-| sndr, model | ≥ 60 dB | not built | | model | | not built |
-| sndr_stretch, model | ≥ 64 dB | not built | | model | | not built |
-| model_agreement | ≤ 2% FS | not built | | model | | not built |
-| decimator rows (bench, reset, routed, slack at slow and fast) | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | logic | | not built |
-| gm1_drain_stability (project row) | ≥ 45° | 60.2°, ss_cold | 60.2 to 64.7° | schematic | sign-off run | met |
-| retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | sign-off run | met |
-| dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | sign-off run | met |
+| row | limit | figure, worst corner | three corners | source | status |
+|---|---|---|---|---|---|
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −63.8 dB, tt | −66.4 to −63.8 dB | extracted gm1 | met |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −58.5 dB, ss_cold | −70.6 to −58.5 dB | extracted gm1 | met |
+| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −58.5 dB, ss_cold (range B) | −70.6 to −58.5 dB over both ranges | schematics of gm1 and bias (the bias cell has no layout) | open, see `signoff/pending` |
+| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | 0.1 dB, tt sample 16 | worst sample 0.1 dB at tt, 0.3 dB at ss_cold, 0.9 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range A, −half scale) | 0.78 to 1.56% over ten points; the two range-B points at ss_cold found no operating point | extracted gm1 | met at ten points, open at two (see `signoff/pending`) |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | not measured: the transient stopped at 72.5 µs (cycle 1,856 of 2,176) on a timestep too small | tt only | extracted gm1 | open, see `signoff/pending` |
+| gm_ratio | 1.9 to 2.1 | 1.967, ss_cold | 1.967 to 2.028 | extracted gm1 | met |
+| power, tt, larger range | ≤ 500 µW | 361.4 µW (range B; 297.0 µW in range A) | tt only | extracted gm1 | met |
+| cmfb1_stability | ≥ 45° | 64.8°, ss_cold | 64.8 to 67.9° | extracted gm1 | met |
+| cmfb2_stability | ≥ 45° | 62.1°, ss_cold | 62.1 to 78.5° | schematic | met |
+| bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.4° | schematic | met |
+| bias_startup | ≤ 20 µs | 11.97 µs, ff_hot | 9.34 to 11.97 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
+| input_offset, 3 sigma, stretch | ±6 mV | −10.3 / +11.0 mV, tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
+| sndr, model | ≥ 60 dB | not built | | model | not built |
+| sndr_stretch, model | ≥ 64 dB | not built | | model | not built |
+| model_agreement | ≤ 2% FS | not built | | model | not built |
+| decimator rows (bench, reset, routed, slack at slow and fast) | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | logic | not built |
+| gm1_drain_stability (project row) | ≥ 45° | 55.2°, ff_hot | 55.2 to 61.5° | extracted gm1 | met |
+| retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | met |
+| dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | met |
 
 The planted fault `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
-pair) is caught by cmfb1_stability, which reads 0° at every corner under it.
+pair) is a patch to gm1's schematic that the layout script then draws as well (it wires each device from the
+schematic's nets), so the extracted gm1 carries it; cmfb1_stability reads 0° at every corner under it. The
+planted layout fault `gm1_degeneration_crossed` (a degeneration gate strapped to the other input's trunk) is
+caught by LVS in `signoff/gm1.toml`.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
-The spectrum above is the bitstream of `dsm_tone` in the sign-off run (schematic, tt, range A, −6 dBFS at
-25 kHz, 2048 bits after 128 skipped, Hann window), drawn by `python3 -m measure.plot`; `make tone` draws
-the same plot of a fresh run into `build/spectrum.png`.
+The spectrum above is not from this revision: it is the bitstream of `dsm_tone` in the previous
+revision's sign-off run (schematic gm1, tt, range A, −6 dBFS at 25 kHz, 2048 bits after 128 skipped, Hann
+window, 65.1 dB SQNDR), drawn by `python3 -m measure.plot`. In this revision's sign-off run the tone's
+transient stopped before its last bit, so there is no new spectrum; `make tone` draws the plot of a fresh
+run into `build/spectrum.png`.
 
-The whole transistor modulator takes 1.50 s of CPU time per clock cycle on this machine (a 133-cycle
-run at tt took 200 s on one core), so dsm_tone, at 2176 cycles, takes about 55 minutes, and its `minutes`
-is set to 110; in the sign-off run it took 51 minutes, each dsm_dc point 6 to 7 minutes, and all the
-benches together 62 minutes on eight cores.
+![Supply rejection against frequency](doc/psrr.png)
+
+The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the sign-off run's
+`psrr` bench (extracted gm1, both ranges and both DAC1 codes, the least of the four), drawn by `make
+psrr-png` from `build/signoff/dsm/spec/psrr`. The rejection holds above 45 dB to about 30 kHz (ss_cold,
+ff_hot) or 60 kHz (tt), and falls to 0 dB near 10 MHz: gm1's input transfer falls after a pole of a few MHz
+in its signal path, while the supply still reaches the first integrator through DAC1's one-sided load.
+
+CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, eight cores) took 26 minutes 12 s of wall time and 85.4 core-minutes (5,095 s of user and 28 s of system time), of which `dsm_tone` alone ran about 20 minutes, at 0.55 s of CPU a cycle; it stopped at `signoff run signoff/dsm.toml`, which ended SIGNOFF FAIL on the unmeasured tone row, so `signoff/gm1.toml` did not run in it. `signoff run signoff/gm1.toml` alone, run from the project on the same day, ends SIGNOFF OPEN in 76 s.
+
+### Run time
+
+The whole-modulator benches (`dsm_dc`, `dsm_tone`, `dsm_power`, and `dsm_swing` in the crossings) were
+profiled with ngspice's own counters (`rusage all`) on the first 64 cycles of `dsm_dc` at tt (range A,
+−half scale), one run a core, with the other cores busy:
+
+| netlist of gm1 | tolerance, step ceiling | accepted / rejected points | Newton iterations | CPU | per cycle |
+|---|---|---|---|---|---|
+| Magic's, every finger a device | reltol 1e-4, 0.5 ns (the landed settings) | 16,731 / 5,364 | 73,800 | 183 s | 2.85 s |
+| Magic's | reltol 1e-4, 2 ns | 13,585 / 5,381 | 68,293 | 165 s | 2.58 s |
+| Magic's | reltol 1e-3, 2 ns | 6,279 / 1,796 | 34,695 | 106 s | 1.65 s |
+| Magic's | reltol 1e-3, no ceiling | 7,901 / 1,518 | 72,494 | 105 s | 1.64 s |
+| fingers merged | reltol 1e-4, 0.5 ns | 16,744 / 5,359 | 73,817 | 77 s | 1.20 s |
+| fingers merged | reltol 1e-3, 2 ns | 6,275 / 1,799 | 34,674 | 37 s | 0.58 s |
+| fingers merged | trapezoidal, reltol 1e-3, 2 ns | 4,279 / 959 | 25,487 | 28 s | 0.44 s |
+
+Nine tenths of the time goes into evaluating the devices (ngspice's matrix load time), not into solving.
+Magic's netlist of the drawn gm1 holds 381 transistors, one a finger, with 38 shorted dummies, against 51
+in the schematic, and it doubled the equations to 1,995. `make extract` merges fingers of equal size and
+terminals into one device with a multiplier and leaves out the dummies whose terminals are all on one net
+(`layout/merge_fingers.py`, tested in `tests/test_merge_fingers.py` against the unmerged fingers in
+ngspice); the merged netlist took the same time points and iterations as Magic's to within 0.1%, in 42% of
+the time. The 0.5 ns ceiling forced at least 78 points a cycle; without a ceiling the iterations doubled.
+The trapezoidal rule was faster still but its bitstream departed from the reference at cycle 23, so it was
+not taken.
+
+At reltol 1e-3, and in one run at reltol 1e-4, runs stopped with 'timestep too small' at a clock edge,
+always naming the bias core's node `cgn`, the first node of the bias cell in ngspice's order. Decoupling
+that node, removing the start-up devices, a tighter current tolerance, a lower gmin and the KLU solver each
+moved the stop without removing it; placing the bias cell after the blocks that it feeds, or asking for a
+pivot of at least a tenth of its column's largest (`pivrel=0.1`), took the stopped transients of the
+sign-off corners through. The whole-modulator runs now solve to reltol 5e-4 with currents to 0.1 pA, a 2 ns
+ceiling and `pivrel=0.1`, start the operating point from the bias core's values at tt (a node set), and
+`dsm_tone` no longer sets the 1 GOhm shunt on every node that it needed before. This is not a cure: the
+operating points of the two range-B points of `dsm_dc` at ss_cold fail with these settings (they stand in
+`signoff/pending`), and `dsm_swing` stopped at three crossings and at ff_hot. The cause inside ngspice was
+not found.
+
+The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
+320 cycles at tt, in all four `dsm_dc` points: the bits agree for the first 12 to 222 cycles, after which
+the two loops take different but equivalent paths; the running sum of the difference never passes one
+bit, and the count of ones over the measured 256 cycles differs by at most one (65 against 65, 192 against
+192 and 191 against 191 at reltol 1e-3; 65 against 66 at reltol 5e-4).
 
 ### Crossings
 
-`make crossings` was run in part, at the three crossings that the sign-off corners leave out and that bound
-headroom (schematic, `signoff sim crossings/crossings.toml`, each block's shortest bench and `dsm_swing`, on
-2026-12-24 with the circuits of this revision). The other crossings of `make crossings` were not run.
-Figures in bold miss their row.
+`make crossings` was run whole with the circuits of this revision (`signoff sim crossings/crossings.toml`,
+extracted gm1, on 2026-12-24): each block's shortest bench at every crossing, and `dsm_swing`, the whole
+modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints figures and judges none. The whole
+modulator's runs used the settings of the sign-off run. Figures in bold miss their limit; each miss is a row
+of `crossings/crossings.toml` and stands in `signoff/pending` under a key starting `crossings:`.
 
-| crossing | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1 and v2 largest swing, differential | gm2 load headroom, tail |
+| crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) |
 |---|---|---|---|---|---|---|
-| ss, −40 C, 1.08 V, bcs passives | 1.961 | 72.2°, 77.2° | 56.0°, **20.05 µs** | 0.29 ns, 2.21 ns | 180 mV, 456 mV | 169 mV, 217 mV |
-| ff, 85 C, 1.08 V, bcs passives | **1.769** | 76.3°, 79.6° | **no unity crossing**, **25.5 µs** | 0.78 ns, 1.83 ns | 95 mV, 243 mV | 279 mV, 345 mV |
-| ff, 85 C, 1.32 V, wcs passives | 2.006 | 74.5°, 69.1° | 69.0°, **21.3 µs** | 0.63 ns, 1.39 ns | 86 mV, 201 mV | 572 mV, 317 mV |
+| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | **−43.1**, −64.9 | 1.930 | 68.3°, 98.6° | 61.2°, 14.4 µs | 0.75 ns, 2.50 ns | 73, 204 |
+| ff, −40 C, 1.32 V, bcs (ff_cold_high) | **−37.5**, **−49.5** | 2.051 | 64.0°, **no unity crossing** | 51.9°, 8.4 µs | 0.41 ns, 1.14 ns | run stopped |
+| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −67.0, **−45.2** | 1.936 | 69.0°, 82.5° | **no unity crossing**, 14.2 µs | 0.78 ns, 1.83 ns | run stopped |
+| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | **−41.1**, **−48.7** | 1.926 | 63.3°, 78.3° | 48.6°, 15.0 µs | 0.29 ns, 2.21 ns | no operating point |
+| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | **−43.4**, −54.4 | 2.050 | 70.2°, 79.2° | 63.3°, 12.2 µs | 0.63 ns, 1.39 ns | run stopped |
+| slow n, fast p, 1.2 V, 27 C (sf) | **−44.7**, **−52.3** | 2.056 | 65.3°, 80.6° | 56.3°, 19.7 µs | 0.57 ns, 1.68 ns | 95, 239 |
+| fast n, slow p, 1.2 V, 27 C (fs) | **−45.7**, **−51.6** | 1.978 | 65.8°, 77.0° | 57.9°, 9.1 µs | 0.57 ns, 1.65 ns | 110, 271 |
+| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | **−48.2**, −55.7 | 2.000 | 66.3°, 75.7° | 58.1°, 9.6 µs | 0.57 ns, 1.66 ns | 95, 196 |
+| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | **−45.0**, −54.7 | 1.964 | 64.4°, 81.3° | 55.8°, 9.4 µs | 0.57 ns, 1.66 ns | 139, 401 |
 
-The swings come from `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles; it
-prints figures and judges none. At ff, 85 C and 1.08 V the range-A load bias VBLA settles at 0.09 V, near
-the lower rail of its amplifier, where the loop loses its gain: the range ratio misses, the bias loop's gain
-stays below one, so its margin can't be measured, and start-up is slow. Start-up also misses by 0.05 µs and
-1.3 µs at the other two crossings. Each miss stands in `signoff/pending` under a key starting `crossing_`
-until it is mended.
+gm1's THD meets its limit at the three sign-off corners but misses at eight of the nine crossings: it has a
+sharp null near a tail unit of 2.0 µA, and the bias cell's unit current moves with the resistors and with
+the skewed processes. The range-A load bias VBLA at ff, 85 C, 1.08 V still sits near its amplifier's lower
+rail, where that loop loses its gain. CMFB2 at ff, −40 C, 1.32 V shows no loop gain at 1 Hz, which is not
+analysed yet. Start-up meets 20 µs at every crossing now (19.7 µs at sf is the closest). `dsm_swing`
+stopped on a timestep too small at three crossings and found no operating point at a fourth; at the
+sign-off corners, which it runs too, it read 104 and 236 mV (tt) and 133 and 307 mV (ss_cold), and stopped
+at ff_hot.
 
 ## Sign-off
 
@@ -104,7 +172,14 @@ Two commands set up a fresh machine and run the project:
 
 `make bench BENCH=gm1_thd CORNER=ss_cold` runs one bench at one corner while designing, and
 `make crossings` runs each block's shortest bench at the process, supply, temperature and passive
-crossings that the sign-off corners do not reach.
+crossings that the sign-off corners do not reach. `make layout` draws gm1 into `build/layout/gm1.gds`,
+`make extract` writes Magic's netlist of it and the merged one that the modulator's benches simulate,
+`make kit-rules` runs the project's own check of two kit rules on the GDS, and `make layout-png` and
+`make psrr-png` draw the committed pictures `doc/gm1_layout.png` and `doc/psrr.png`.
+
+The project needs on the PATH: `signoff` (the sign-off command, installed on the design machines),
+ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, and Magic and netgen, which `signoff` calls for
+extraction and LVS; `.ci/run` stops with a message if one of the first three is missing.
 
 ## Ports
 
@@ -147,7 +222,7 @@ routed net sit in those two files.
 | gm2 | long-channel NMOS pair degenerated by an rppd resistor, PMOS current-source loads, a weak cross-coupled pair for gain, CMFB2 with its dominant pole on the amplifier's own output | 24 µA |
 | comparator | StrongARM latch, NAND SR latch, retiming latch transparent while CKR is high, DAC drivers that cross high, BS buffer | 5 µA with clkgen |
 | dac | cascoded PMOS sources and regulated-cascode NMOS sinks, steered by DP and DN, for ID1 and ID2 | 24 µA |
-| bias | constant-gm reference with start-up, VCM1 and VCM2 from narrow NMOS diodes, the range-A replica of gm1 on VREFP and VREFN that makes IFS, the VBD low-pass near 50 kHz, the VBLA loop and the RANGE multiplexer | about 90 µA |
+| bias | constant-gm reference with start-up, VCM1 and VCM2 from narrow NMOS diodes, the range-A replica of gm1 on VREFP and VREFN that makes IFS, the VBD low-pass near 75 kHz, the VBLA loop and the RANGE multiplexer | about 90 µA |
 | clkgen | CLK buffer and the inverter chain that delays CKR | with the comparator |
 
 The first transconductor follows the class-AB linearised cell of "Low-Voltage, Low-Power CMOS Operation
@@ -188,21 +263,42 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 | gm1_ratio | DC sweeps over each range's full scale, ratio of least-squares slopes |
 | cmfb1_loop, cmfb2_loop | common-mode loop gain from two injections (a step on the reference and a common-mode current into the outputs), because the sense gates and the load drains share one pin; next-stage loads and the MIM plate estimate in place |
 | bias_loop | every feedback loop of the bias cell opened in turn at a device gate of a copy made from the netlist under test, with a large inductor and capacitor; the constant-gm core's positive-feedback gain is printed beside the margins |
-| startup | supply ramp 0 to vdd in 10 µs, time from 9 µs until every bias current and reference is within 1% of its final value, both ranges |
+| startup | supply ramp 0 to vdd in 10 µs, time from 9 µs until every bias current and reference is within 1% of its final value, both ranges; the biases load gm1, gm2 and the DAC themselves |
 | comparator | decision time at ±1 mV, retiming margin, DAC switching delay and BS delay |
 | psrr | AC from the supply and from the input with the first integrator closed by CMFB1, loaded by gm2 and DAC1, and a bench-only DC servo through a 1e9 s low-pass that balances DAC1; least ratio from 1 Hz to 10 MHz over both ranges and both DAC codes, 20 mismatch samples |
 | offset | DC servo balancing DAC1 at each code; the mean of the two is the input-referred offset |
 | dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges |
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded |
 | dsm_power | supply power averaged over 128 cycles, the larger of the two ranges |
+| gm1_alone (signoff/gm1.toml) | gm1_thd's deck on gm1 alone with the bias cell, for the row on the drawn cell |
+| dac (design bench, in no configuration) | the DAC with the bias cell: IFS, and the supply and common-mode transfer into the output currents |
 
-The gm1 block benches drive VBN, VBP, VBL, VBLA and VCM1 from bench stand-ins (diode units on bench currents
-and fixed voltages), not from the bias block; every other bench uses the bias block.
+Every bench takes its biases from the bias cell, with the references and the range pin through their source
+impedances, and loads gm1 with what it drives in the modulator (the CMFB1 bench with gm2, DAC1 and C2). The
+whole-modulator benches share `benches/modulator.inc`, whose simulator settings the Run time section
+explains.
+
+## Layout
+
+`layout/gm1.py` is a KLayout script that draws gm1 with CMFB1 from the kit's PCells: rows of devices that the
+script places in an order balanced about the centre line, the input pair with its degeneration and the
+input-gated triode pair among them, with a dummy at each row end, the loads and the output copies in rows of
+their own (the copies' drain strips alternating between OUTP and OUTN), OUTP and OUTN on mirrored tracks, a
+substrate-tie ring round the NMOS rows and an n-well tie ring round the PMOS rows, and pins labelled on
+metal in the top cell. It reads every size and net from `spice/gm1.spice`. The cell is 154 by 154 µm
+(23,767 µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched)
+and extraction (1,949 fF of wiring) in the sign-off run.
+
+![Layout of gm1 with CMFB1](doc/gm1_layout.png)
+
+`layout/kit_rules.py` measures two of the kit's rules on the GDS: every part of an N+ area outside a well
+lies within 20 µm of a substrate tie (LU.b; the farthest point in gm1 is 3.95 µm away), and the space beside
+a wide line on Metal1 to Metal5 and TopMetal2; `tests/test_kit_rules.py` draws cases that pass and fail each
+rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 
 ## Not built yet
 
-The real-number model, the sinc3 decimator, the layout of gm1 with CMFB1 and its configuration of kind
-analog, and the planted faults that need them are not built yet. Each stands in `signoff/pending`, and
-the rows that depend on them are printed as not met. The THD and supply-rejection rows are bound on the
-extracted layout; until gm1 is drawn they are judged on the schematic, and the table says so.
+The real-number model, the sinc3 decimator, the layouts of the blocks other than gm1, and the planted faults
+that need the model and the decimator are not built yet. Each stands in `signoff/pending`, and the rows that
+depend on them are printed as not met.
 
