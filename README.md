@@ -77,7 +77,12 @@ psrr-png` from `build/signoff/dsm/spec/psrr`. The rejection holds above 45 dB to
 ff_hot) or 60 kHz (tt), and falls to 0 dB near 10 MHz: gm1's input transfer falls after a pole of a few MHz
 in its signal path, while the supply still reaches the first integrator through DAC1's one-sided load.
 
-CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, eight cores) took 26 minutes 12 s of wall time and 85.4 core-minutes (5,095 s of user and 28 s of system time), of which `dsm_tone` alone ran about 20 minutes, at 0.55 s of CPU a cycle; it stopped at `signoff run signoff/dsm.toml`, which ended SIGNOFF FAIL on the unmeasured tone row, so `signoff/gm1.toml` did not run in it. `signoff run signoff/gm1.toml` alone, run from the project on the same day, ends SIGNOFF OPEN in 76 s.
+CI time: the sign-off run (`.ci/run` on a clean clone of this revision's last circuit commit with an
+empty HOME, on eight cores) took 28 minutes 44 s of wall time and 89.1 core-minutes (5,312 s of user and
+32 s of system time, the CPU time of all its runs), and ended SIGNOFF OPEN on both configurations with exit
+status 0. `dsm_tone` alone ran about 21 minutes at 0.55 s of CPU a cycle; its transient stops at the same
+72.5 µs in every run, since the runs are deterministic. It was not run on a two-core machine; its
+core-minutes bound such a run to about 45 minutes of wall time, with `dsm_tone`'s 21 minutes inside.
 
 ### Run time
 
