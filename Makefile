@@ -28,7 +28,7 @@ signoff: extract
 tone: extract
 	signoff sim signoff/dsm.toml dsm_tone --corner tt
 	$(PYTHON) -m measure.plot --period 39.0625e-9 --first-edge 5.25e-9 --skip 128 --count 2048 \
-		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, schematic" \
+		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, extracted gm1" \
 		$(TONE_BITS) build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
 

@@ -5,8 +5,8 @@
 * the whole-modulator runs solve to 5e-4 rather than the 1e-4 of the block benches, with a 2 ns step
 * ceiling on .tran and currents to 0.1 pA; at 1e-3, and at 1e-4 in one run at ff_hot, the transient
 * stopped on a timestep too small at the first node of the matrix; a pivot of at least a tenth of its
-* column's largest and the bias placed last in the front end took the failing cases through (README, Run
-* time)
+* column's largest and the bias placed last in the front end took most of those runs through, not
+* dsm_tone, which still stops at 72.5 us (README, Run time)
 * the operating point starts from the bias cell's own at tt: without it the ss_cold operating points in
 * range A failed at 5e-4; in range B at ss_cold they fail with it (signoff/pending)
 .nodeset v(xdsm.xfront.xbias.cgn)=0.33 v(xdsm.xfront.xbias.cgp)=0.7 v(xdsm.xfront.xbias.start)=0.006

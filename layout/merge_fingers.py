@@ -56,13 +56,15 @@ def merge(lines):
     subcircuits = 0
     dropped = 0
     fingers = 0
+    merged = 0
     for line in lines:
         stripped = line.strip()
         if stripped.lower().startswith(".subckt"):
             subcircuits += 1
         if stripped.lower().startswith(".ends"):
             for key in order:
-                out.append(merged_line(key, groups[key]))
+                merged += 1
+                out.append(merged_line(merged, key, groups[key]))
             groups, order = {}, []
             out.append(line)
             continue
@@ -98,16 +100,12 @@ def merge(lines):
     return out, fingers, dropped
 
 
-counter = [0]
-
-
-def merged_line(key, members):
+def merged_line(index, key, members):
     model, drain, gate, source, bulk, others = key
     count = len(members)
-    counter[0] += 1
     junction = " ".join(f"{k}={sum(m[k] for m in members) / count:.6g}" for k in JUNCTION)
     rest = " ".join(f"{k}={v}" for k, v in others)
-    return f"XF{counter[0]} {drain} {gate} {source} {bulk} {model} {junction} {rest} m={count}\n"
+    return f"XF{index} {drain} {gate} {source} {bulk} {model} {junction} {rest} m={count}\n"
 
 
 def main(argv):

@@ -14,7 +14,7 @@ xc2b O2N O2P cap_cmim w=18.3u l=18.3u
 xdac VDDA VSSA DP DN o1p o1n O2P O2N vbd vbdc dac
 
 * bias, references and full-scale current; listed after the blocks that it feeds, which puts its nodes
-* last in ngspice's matrix, where the whole-modulator runs no longer stop on a timestep too small
+* last in ngspice's matrix: listed first, more of the whole-modulator runs stopped on a timestep too small
 xbias VDDA VSSA VREFP VREFN RANGE vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
 
 * estimated loads until layout: the kit's MIM model has no plate parasitics, so each bottom plate
