@@ -3,12 +3,15 @@
 
 .option reltol=5e-4 abstol=1e-13 pivrel=0.1
 * the whole-modulator runs solve to 5e-4 rather than the 1e-4 of the block benches, with a 2 ns step
-* ceiling on .tran and currents to 0.1 pA; at 1e-3, and at 1e-4 in one run at ff_hot, the transient
-* stopped on a timestep too small at the first node of the matrix; a pivot of at least a tenth of its
-* column's largest and the bias placed last in the front end took most of those runs through, not
-* dsm_tone, which still stops at 72.5 us (README, Run time)
+* ceiling on .tran and currents to 0.1 pA, a pivot of at least a tenth of its column's largest, and the
+* bias placed last in the front end (README, Run time)
+* ngspice's OSDI load starts the models (PSP 103, R3-CMC) from the previous Newton iterate, and after a
+* failed solve that iterate is the failed one, so one diverged solve can leave every later attempt
+* starting from nonsense or NaN: at ss_cold in range B the direct operating-point solve ended in NaN and
+* gmin and source stepping then failed from it; noopiter goes straight to gmin stepping
+.option noopiter
 * the operating point starts from the bias cell's own at tt: without it the ss_cold operating points in
-* range A failed at 5e-4; in range B at ss_cold they fail with it (signoff/pending)
+* range A failed at 5e-4
 .nodeset v(xdsm.xfront.xbias.cgn)=0.33 v(xdsm.xfront.xbias.cgp)=0.7 v(xdsm.xfront.xbias.start)=0.006
 .nodeset v(xdsm.xfront.xbias.tp)=0.7 v(xdsm.xfront.xbias.tx)=0.31 v(xdsm.xfront.xbias.tstart)=0.004
 .nodeset v(xdsm.xfront.vbn)=0.33
@@ -25,7 +28,11 @@ vrefn vrefn_source 0 0.55
 rrefn vrefn_source vrefn 1k
 vrange range_source 0 {range_b*vdd}
 rrange range_source range 1k
-vclk clk_source 0 pulse(0 {vdd} {tfirst} 0.5n 0.5n {tper/2-0.5n} {tper})
+* the clock of pulse(0 {vdd} {tfirst} 0.5n 0.5n {tper/2-0.5n} {tper}), each 0.5 ns edge drawn as five
+* straight pieces: every corner is a breakpoint, which keeps each time step inside a fifth of an edge;
+* the stopped runs had all stopped 0.15 to 0.3 ns into an edge, and with the pieces the crossings' runs
+* that had stopped at 2.9 to 7.4 us ran through (README, Run time)
+vclk clk_source 0 pwl(0 0 {tfirst} {0} {tfirst+1*0.1n} {0.2*vdd} {tfirst+2*0.1n} {0.4*vdd} {tfirst+3*0.1n} {0.6*vdd} {tfirst+4*0.1n} {0.8*vdd} {tfirst+5*0.1n} {1*vdd} {tfirst+tper/2} {vdd} {tfirst+tper/2+1*0.1n} {0.8*vdd} {tfirst+tper/2+2*0.1n} {0.6*vdd} {tfirst+tper/2+3*0.1n} {0.4*vdd} {tfirst+tper/2+4*0.1n} {0.2*vdd} {tfirst+tper/2+5*0.1n} {0*vdd} {tfirst+tper} {0}) r={tfirst}
 rclk clk_source clk 50
 
 * input source impedance
