@@ -166,7 +166,14 @@ The last column names the run or row that now covers each; the sign-off run name
      - Not mended. A DAC1 with a matched dummy switch pair and an idle cascode drain beside each steered
        sink was tried and taken out again (it left the offset bench's operating point off balance at one
        sample and read −20.3 dB of supply rejection at another); the common-mode injection and the CMFB1
-       bandwidth are unchanged.
+       bandwidth are unchanged. An AC run of the ``psrr`` deck at tt without mismatch, with a current probe
+       in each drain on o1p, found where the 10 MHz supply current enters: 5.4 µA/V through gm1's output
+       cascode (its drain junction to the VDDA well and its overlap to gatep, which follows VDDA to 0.955),
+       2.3 µA/V through DAC1's PMOS cascode, 2.6 µA/V through the CMFB1 trim sink answering it; v1's common
+       mode moves 0.13 V/V and the difference 7.4 mV/V, against 11.7 mV/V from the input. With the dummy
+       DAC1 the difference still read 6.5 mV/V: at a held code gm1 itself carries the whole DAC1 current
+       and its two halves sit at different points. That injection is junction capacitance on the supply, not
+       a bias that fails to follow it.
      - open: ``frontend_psrr`` in ``signoff/pending``, with the three attempts
    * - R-4
      - ``startup`` loaded VBLA with 75 µm² of gate and VBL with 30 µm², against gm1's 576 µm² and 96 µm².
@@ -177,6 +184,9 @@ The last column names the run or row that now covers each; the sign-off run name
      - CI took 62 minutes on eight cores, ``dsm_tone`` alone 51 minutes at 1.5 s of CPU a cycle.
      - Profiled with ngspice's counters (README, Run time): nine tenths of the time went into device
        evaluation, and Magic's netlist of the drawn gm1 doubled it again. The modulator's benches simulate
-       that netlist with fingers merged by multiplier, solve to reltol 5e-4 with a 2 ns step ceiling and
-       currents to 0.1 pA, and start from the bias core's operating point.
+       that netlist with fingers merged by multiplier, solve to reltol 5e-4 with a 1 ns step ceiling and
+       currents to 0.1 pA, and start from the bias core's operating point. The transients that stopped on a
+       timestep too small did so because ngspice restarts its OSDI models from a failed Newton iterate; the
+       clock's edges are drawn in five pieces, the step ceiling is 1 ns and the operating point goes
+       straight to gmin stepping, and the stopped runs ran through (Design failures, Timestep too small).
      - the README's Run time section, with the bitstream comparison and the CI figures of the last run

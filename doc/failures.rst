@@ -225,19 +225,32 @@ Whole-modulator runs at 2.9 s of CPU a cycle with the drawn gm1
 
 Timestep too small at the first node of the matrix
    With the whole-modulator runs at reltol 1e-3, and in one run at 1e-4, the transient stopped at a clock
-   edge with 'timestep too small', always naming the bias core's gate node cgn, the first node of the bias
-   cell in ngspice's order; placing the bias after the other blocks made gm1's drainp, then the first, the
-   one named. Decoupling cgn with 0.15 or 0.6 pF, removing the start-up devices, an ideal resistor in the
-   core, currents to 0.1 pA, a lower gmin and the KLU solver each moved the stop to another time without
-   removing it. Placing the bias cell last in the front end, with pivots of at least a tenth of their
-   column (pivrel 0.1), at reltol 5e-4, took the sign-off corners' runs through except the two operating
-   points below; dsm_swing still stopped at three of nine crossings and at ff_hot. The cause inside ngspice was not found.
+   edge with 'timestep too small', always naming the first node of the matrix (the bias core's cgn, or
+   gm1's drainp once the bias was listed last). Decoupling cgn, removing the start-up devices, an ideal
+   resistor in the core, tighter current tolerance, a lower gmin, the KLU solver, pivrel, trtol, cshunt,
+   vntol and a finer step ceiling each moved the stop to another time without removing it.
+   Cause: every stop began 0.15 to 0.3 ns into a clock edge, and at ss_cold in range B the operating point
+   showed the mechanism in its printout, NaN on every node. ngspice's OSDI load starts the models (PSP 103
+   and R3-CMC here) from the previous Newton iterate, and after a failed solve ngspice keeps the failed
+   iterate; its own devices restart from their stored states, the OSDI models do not. One solve that
+   diverged, on a step that carried a large part of an edge through the latch and driver chain, therefore
+   left every smaller step starting from nonsense, down to the smallest step. The first node is named
+   because every node then fails the test.
+   Fix: in ``benches/modulator.inc`` the clock's 0.5 ns edges are drawn as five straight pieces, whose
+   corners are breakpoints, so no step spans most of an edge; the waveform is the same. With it the
+   crossings' ``dsm_swing`` runs that had stopped at 2.9, 3.6, 4.7 and 7.4 us ran through, at the same
+   CPU time to 1%, and the bitstream at tt and ff_hot matched the earlier settings' to within one bit of
+   running difference over 320 cycles (README, Run time). At the crossing ss_cold_bcs a 1.7 ns step
+   between edges then diverged in the same way; the whole-modulator decks' step ceiling went from 2 ns to
+   1 ns, which gave the same bits over 320 cycles at tt for 5% more CPU.
 
-No operating point for the whole modulator at ss_cold in range B (open)
-   At reltol 5e-4 ngspice's operating point (gmin stepping, source stepping and the transient fallback)
-   fails for the whole modulator at ss_cold in range B with the bias core's node set, and in range A
-   without it; a pivot of a fifth of the column moved the failure to another point. The two range-B
-   points stand open under ``dc_mean_error``.
+No operating point for the whole modulator at ss_cold in range B
+   At reltol 5e-4 with the bias core's node set, the operating point of the whole modulator at ss_cold in
+   range B failed in every stepping method. Plain ``op`` on the same deck converged in 3 s; the failure
+   needed the node set and the latches' initial conditions together. The direct solve ended in NaN, and for
+   the reason above gmin and source stepping then started from it. ``.option noopiter`` in
+   ``benches/modulator.inc`` goes straight to gmin stepping: all 26 operating points of the whole-modulator
+   benches, at the three corners and the nine crossings, converged, with VBLA at tt as before (0.2078 V).
 
 gm1's THD at the crossings (open)
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

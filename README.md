@@ -111,22 +111,30 @@ The trapezoidal rule was faster still but its bitstream departed from the refere
 not taken.
 
 At reltol 1e-3, and in one run at reltol 1e-4, runs stopped with 'timestep too small' at a clock edge,
-always naming the bias core's node `cgn`, the first node of the bias cell in ngspice's order. Decoupling
-that node, removing the start-up devices, a tighter current tolerance, a lower gmin and the KLU solver each
-moved the stop without removing it; placing the bias cell after the blocks that it feeds, or asking for a
-pivot of at least a tenth of its column's largest (`pivrel=0.1`), took the stopped transients of the
-sign-off corners through. The whole-modulator runs now solve to reltol 5e-4 with currents to 0.1 pA, a 2 ns
-ceiling and `pivrel=0.1`, start the operating point from the bias core's values at tt (a node set), and
-`dsm_tone` no longer sets the 1 GOhm shunt on every node that it needed before. This is not a cure: the
-operating points of the two range-B points of `dsm_dc` at ss_cold fail with these settings (they stand in
-`signoff/pending`), and `dsm_swing` stopped at three crossings and at ff_hot. The cause inside ngspice was
-not found.
+always naming the first node of the matrix. Many settings (pivrel, trtol, cshunt, vntol, a finer ceiling,
+KLU, gmin, decoupling) each moved the stop without removing it. The cause, found on the crossings' stopped
+`dsm_swing` runs and the failed ss_cold operating points: ngspice's OSDI load starts the models (PSP 103,
+R3-CMC) from the previous Newton iterate, and after a failed solve that iterate is the failed one, so a
+single diverged solve (every stop began 0.15 to 0.3 ns into a clock edge) left every smaller retry starting
+from nonsense or NaN, down to the smallest step, and every node then failed the test, the first one named.
+Three changes keep the solves from diverging: the clock's 0.5 ns edges are drawn as five straight pieces,
+whose corners are breakpoints, so no step spans most of an edge (same waveform, `benches/modulator.inc`);
+`.option noopiter` sends the operating point straight to gmin stepping; and the step ceiling of the
+whole-modulator decks is 1 ns, since one 1.7 ns step between edges diverged at the crossing ss_cold_bcs
+(1 ns cost 5% more CPU and gave the same bits as 2 ns over 320 cycles in two tt points). With the edges in
+pieces the runs that had stopped at 2.9, 3.6, 4.7 and 7.4 µs ran through at the same CPU time to 1%, all 26 operating points of the
+whole-modulator benches (three corners, nine crossings) converged, and both ss_cold range-B points of
+`dsm_dc` read 1.56%. The bias placed last and `pivrel=0.1` stay from the earlier search.
 
 The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
 320 cycles at tt, in all four `dsm_dc` points: the bits agree for the first 12 to 222 cycles, after which
 the two loops take different but equivalent paths; the running sum of the difference never passes one
 bit, and the count of ones over the measured 256 cycles differs by at most one (65 against 65, 192 against
 192 and 191 against 191 at reltol 1e-3; 65 against 66 at reltol 5e-4).
+The edges in pieces and `noopiter` were compared in the same way against the sign-off run of the commit
+before them, over 320 cycles in the four tt points and two ff_hot points of `dsm_dc`: the bits agree for
+the first 39 to 216 cycles, the running difference never passes one bit, and the count of ones over the
+measured 256 cycles is the same in all six (191, 66, 191, 65, 193 and 62).
 
 ### Crossings
 
