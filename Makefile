@@ -16,13 +16,18 @@ test: measure-tests kit-rules signoff
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each with its own log, since the whole-modulator tone of
+# signoff/dsm.toml sets the length of the run; the logs are printed in turn afterwards
 signoff: extract
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "pending items (signoff/pending):"
-	@cat signoff/pending
+		name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
+		{ signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/$$name.signoff.log; \
+		[ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config did not pass"; status=1; }; \
+	done; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # whole modulator at tt, range A, -6 dBFS tone: SQNDR, bitstream mean and a spectrum plot
 tone: extract

@@ -6,7 +6,7 @@ vinn inn_source 0 0.70
 
 .control
 save i(vdda) v(vdda_source) v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vbla) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
-tran 0.5n 7.6u 0 1n
+tran 0.5n 7.6u 0 2n
 meas tran current_a avg i(vdda) from=2.5u to=7.5u
 meas tran supply_a avg v(vdda_source) from=2.5u to=7.5u
 let power_a_uw = -current_a*supply_a*1e6
@@ -17,7 +17,7 @@ set wr_vecnames
 wrdata bias_a.txt v(xdsm.xfront.vbn) v(xdsm.xfront.vbp) v(xdsm.xfront.vbd) v(xdsm.xfront.vbl) v(xdsm.xfront.vbla) v(xdsm.xfront.vcm1) v(xdsm.xfront.vcm2)
 alterparam range_b=1
 reset
-tran 0.5n 7.6u 0 1n
+tran 0.5n 7.6u 0 2n
 meas tran current_b avg i(vdda) from=2.5u to=7.5u
 meas tran supply_b avg v(vdda_source) from=2.5u to=7.5u
 let power_b_uw = -current_b*supply_b*1e6

@@ -7,7 +7,7 @@ vinn inn_source 0 sin(0.70 {-0.25*fullscale} {ftone})
 
 .control
 save v(bs) v(xdsm.xfront.o1p) v(xdsm.xfront.o1n) v(xdsm.o2p) v(xdsm.o2n) v(xdsm.xfront.xgm2.sp) v(xdsm.xfront.xgm2.sn) v(vdda)
-tran 0.5n 12.56u 0 1n
+tran 0.5n 12.56u 0 2n
 meas tran o1p_max max v(xdsm.xfront.o1p) from=2.5u to=12.5u
 meas tran o1p_min min v(xdsm.xfront.o1p) from=2.5u to=12.5u
 meas tran o1n_max max v(xdsm.xfront.o1n) from=2.5u to=12.5u

@@ -2,9 +2,9 @@
 .include ../spice/dsm.spice
 
 .option reltol=5e-4 abstol=1e-13 pivrel=0.1
-* the whole-modulator runs solve to 5e-4 rather than the 1e-4 of the block benches, with a 1 ns step
-* ceiling on .tran (2 ns let one step between edges diverge at the crossing ss_cold_bcs; 1 ns gave the same
-* bits over 320 cycles at tt for 5% more time) and currents to 0.1 pA, a pivot of at least a tenth of its column's largest, and the
+* the whole-modulator runs solve to 5e-4 rather than the 1e-4 of the block benches, with a 2 ns step
+* ceiling on .tran (a 1 ns ceiling took the crossing ss_cold_bcs through but stopped a range-B point of
+* dsm_dc at ss_cold in the same way; README, Run time) and currents to 0.1 pA, a pivot of at least a tenth of its column's largest, and the
 * bias placed last in the front end (README, Run time)
 * ngspice's OSDI load starts the models (PSP 103, R3-CMC) from the previous Newton iterate, and after a
 * failed solve that iterate is the failed one, so one diverged solve can leave every later attempt

@@ -240,9 +240,12 @@ Timestep too small at the first node of the matrix
    corners are breakpoints, so no step spans most of an edge; the waveform is the same. With it the
    crossings' ``dsm_swing`` runs that had stopped at 2.9, 3.6, 4.7 and 7.4 us ran through, at the same
    CPU time to 1%, and the bitstream at tt and ff_hot matched the earlier settings' to within one bit of
-   running difference over 320 cycles (README, Run time). At the crossing ss_cold_bcs a 1.7 ns step
-   between edges then diverged in the same way; the whole-modulator decks' step ceiling went from 2 ns to
-   1 ns, which gave the same bits over 320 cycles at tt for 5% more CPU.
+   running difference over 320 cycles (README, Run time). Not cured: at the crossing ss_cold_bcs a 1.7 ns step
+   between edges still diverged, 1.7 ns before a rising edge. A 1 ns ceiling took that run through (same
+   bits over 320 cycles at tt, 5% more CPU) but stopped the point at ss_cold, range B, +half scale of
+   ``dsm_dc`` 0.7 ns before an edge, and a second transient inside the deck after a stop is no way out,
+   since signoff voids a run whose log holds an ngspice error. The sign-off settings keep 2 ns, with which
+   every run of the sign-off corners went through; the crossing's run stays stopped.
 
 No operating point for the whole modulator at ss_cold in range B
    At reltol 5e-4 with the bias core's node set, the operating point of the whole modulator at ss_cold in
