@@ -17,11 +17,13 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each with its own log, since the whole-modulator tone of
-# signoff/dsm.toml sets the length of the run; the logs are printed in turn afterwards
+# signoff/dsm.toml sets the length of the run: the others run at the lowest priority, on the cores that
+# the tone leaves idle; the logs are printed in turn afterwards
 signoff: extract
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
-		{ signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
+		if [ $$name = dsm ]; then nice=""; else nice="nice -n 19"; fi; \
+		{ $$nice signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/$$name.signoff.log; \

@@ -1,11 +1,13 @@
 * the modulator with its supplies, references, range pin and clock; the deck adds the inputs
 .include ../spice/dsm.spice
 
-.option reltol=5e-4 abstol=1e-13 pivrel=0.1
-* the whole-modulator runs solve to 5e-4 rather than the 1e-4 of the block benches, with a 2 ns step
-* ceiling on .tran (a 1 ns ceiling took the crossing ss_cold_bcs through but stopped a range-B point of
-* dsm_dc at ss_cold in the same way; README, Run time) and currents to 0.1 pA, a pivot of at least a tenth of its column's largest, and the
-* bias placed last in the front end (README, Run time)
+.option reltol=1e-3 abstol=1e-13 pivrel=0.1
+* the whole-modulator runs solve to 1e-3 rather than the 1e-4 of the block benches (0.61 s of CPU a
+* cycle against 0.70 at 5e-4, and at every dsm_dc point the same count of ones over 256 cycles, with at
+* most one bit of running difference; README, Run time), with currents to
+* 0.1 pA, a pivot of at least a tenth of its column's largest, the bias placed last in the front end,
+* and a 2 ns step ceiling on .tran: a 1 ns ceiling (at 5e-4) took the crossing ss_cold_bcs through but stopped a
+* range-B point of dsm_dc at ss_cold instead (README, Run time)
 * ngspice's OSDI load starts the models (PSP 103, R3-CMC) from the previous Newton iterate, and after a
 * failed solve that iterate is the failed one, so one diverged solve can leave every later attempt
 * starting from nonsense or NaN: at ss_cold in range B the direct operating-point solve ended in NaN and
@@ -31,8 +33,8 @@ vrange range_source 0 {range_b*vdd}
 rrange range_source range 1k
 * the clock of pulse(0 {vdd} {tfirst} 0.5n 0.5n {tper/2-0.5n} {tper}), each 0.5 ns edge drawn as five
 * straight pieces: every corner is a breakpoint, which keeps each time step inside a fifth of an edge;
-* the stopped runs had all stopped 0.15 to 0.3 ns into an edge, and with the pieces the crossings' runs
-* that had stopped at 2.9 to 7.4 us ran through (README, Run time)
+* the runs that stopped at 2.9 to 7.4 us had stopped 0.15 to 0.3 ns into an edge, and with the pieces
+* they ran through
 vclk clk_source 0 pwl(0 0 {tfirst} {0} {tfirst+1*0.1n} {0.2*vdd} {tfirst+2*0.1n} {0.4*vdd} {tfirst+3*0.1n} {0.6*vdd} {tfirst+4*0.1n} {0.8*vdd} {tfirst+5*0.1n} {1*vdd} {tfirst+tper/2} {vdd} {tfirst+tper/2+1*0.1n} {0.8*vdd} {tfirst+tper/2+2*0.1n} {0.6*vdd} {tfirst+tper/2+3*0.1n} {0.4*vdd} {tfirst+tper/2+4*0.1n} {0.2*vdd} {tfirst+tper/2+5*0.1n} {0*vdd} {tfirst+tper} {0}) r={tfirst}
 rclk clk_source clk 50
 

@@ -184,8 +184,8 @@ The last column names the run or row that now covers each; the sign-off run name
      - CI took 62 minutes on eight cores, ``dsm_tone`` alone 51 minutes at 1.5 s of CPU a cycle.
      - Profiled with ngspice's counters (README, Run time): nine tenths of the time went into device
        evaluation, and Magic's netlist of the drawn gm1 doubled it again. The modulator's benches simulate
-       that netlist with fingers merged by multiplier, solve to reltol 5e-4 with a 2 ns step ceiling and
-       currents to 0.1 pA, and start from the bias core's operating point. The transients that stopped on a
+       that netlist with fingers merged by multiplier, solve to reltol 1e-3 with a 2 ns step ceiling and
+       currents to 0.1 pA, and start from the bias core's operating point: 0.61 s of CPU a cycle at tt. The transients that stopped on a
        timestep too small did so because ngspice restarts its OSDI models from a failed Newton iterate; the
        clock's edges are drawn in five pieces and the operating point goes straight to gmin stepping, and
        the stopped sign-off runs ran through; at the crossing ss_cold_bcs one step between edges still

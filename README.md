@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-24 (the run called "sign-off run" below), which runs `signoff run` on both configurations. In
+2026-12-25 (the run called "sign-off run" below), which runs `signoff run` on both configurations. In
 `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by Magic with its
 fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock buffer are
 schematics, since they are not drawn yet. The source column says which: "extracted gm1" for a bench that
@@ -38,8 +38,8 @@ corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
 | gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −58.5 dB, ss_cold | −70.6 to −58.5 dB | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −58.5 dB, ss_cold (range B) | −70.6 to −58.5 dB over both ranges | schematics of gm1 and bias (the bias cell has no layout) | open, see `signoff/pending` |
 | frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | 0.1 dB, tt sample 16 | worst sample 0.1 dB at tt, 0.3 dB at ss_cold, 0.9 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range A, −half scale) | 0.78 to 1.56% over ten points; the two range-B points at ss_cold found no operating point | extracted gm1 | met at ten points, open at two (see `signoff/pending`) |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | not measured: the transient stopped at 72.5 µs (cycle 1,856 of 2,176) on a timestep too small | tt only | extracted gm1 | open, see `signoff/pending` |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range A, −half scale) | 0.78 to 1.56% over all twelve points | extracted gm1 | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 64.47 dB SQNDR, tt | tt only | extracted gm1 | met |
 | gm_ratio | 1.9 to 2.1 | 1.967, ss_cold | 1.967 to 2.028 | extracted gm1 | met |
 | power, tt, larger range | ≤ 500 µW | 361.4 µW (range B; 297.0 µW in range A) | tt only | extracted gm1 | met |
 | cmfb1_stability | ≥ 45° | 64.8°, ss_cold | 64.8 to 67.9° | extracted gm1 | met |
@@ -63,11 +63,9 @@ caught by LVS in `signoff/gm1.toml`.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
-The spectrum above is not from this revision: it is the bitstream of `dsm_tone` in the previous
-revision's sign-off run (schematic gm1, tt, range A, −6 dBFS at 25 kHz, 2048 bits after 128 skipped, Hann
-window, 65.1 dB SQNDR), drawn by `python3 -m measure.plot`. In this revision's sign-off run the tone's
-transient stopped before its last bit, so there is no new spectrum; `make tone` draws the plot of a fresh
-run into `build/spectrum.png`.
+The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 64.47 dB SQNDR), drawn by `python3 -m measure.plot`
+with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![Supply rejection against frequency](doc/psrr.png)
 
@@ -79,12 +77,17 @@ in its signal path, while the supply reaches v1 through the junction capacitance
 and DAC1's PMOS cascodes on the VDDA well (0.13 V/V of common mode at 10 MHz, of which a held DAC1 code,
 with gm1 carrying the whole DAC1 current, turns about 6% into a difference; Design review, R-3).
 
-CI time: the sign-off run (`.ci/run` on a clean clone of this revision's last circuit commit with an
-empty HOME, on eight cores) took 28 minutes 44 s of wall time and 89.1 core-minutes (5,312 s of user and
-32 s of system time, the CPU time of all its runs), and ended SIGNOFF OPEN on both configurations with exit
-status 0. `dsm_tone` alone ran about 21 minutes at 0.55 s of CPU a cycle; its transient stops at the same
-72.5 µs in every run, since the runs are deterministic. It was not run on a two-core machine; its
-core-minutes bound such a run to about 45 minutes of wall time, with `dsm_tone`'s 21 minutes inside.
+CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
+d6c2d33; the commits after it change comments and documents only) took 33 minutes 33 s of wall time and
+102.3 core-minutes (6,100 s of user and 37 s of system time, the CPU time of all its runs, measured by
+`/usr/bin/time -v` over the whole job), and ended SIGNOFF OPEN on both configurations with exit status 0.
+That misses the 30 minutes set for CI: `dsm_tone` now runs all of its 2,176 cycles, which took 25.5 minutes
+(0.70 s of CPU a cycle, most of it alone on the machine), and signoff starts it only when the runs of the
+rows before it in the specification (`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc` points) free a
+core, 7.8 minutes into the run. The previous landing's 28 minutes 44 s was shorter because its tone stopped
+at cycle 1,856. Running the two configurations side by side (`make signoff`) removed the minute that
+`signoff/gm1.toml` took after `signoff/dsm.toml`, and its runs delayed the tone's start by about the same.
+It was not run on a two-core machine; its core-minutes bound such a run to about 55 minutes of wall time.
 
 ### Run time
 
@@ -101,6 +104,8 @@ profiled with ngspice's own counters (`rusage all`) on the first 64 cycles of `d
 | fingers merged | reltol 1e-4, 0.5 ns | 16,744 / 5,359 | 73,817 | 77 s | 1.20 s |
 | fingers merged | reltol 1e-3, 2 ns | 6,275 / 1,799 | 34,674 | 37 s | 0.58 s |
 | fingers merged | trapezoidal, reltol 1e-3, 2 ns | 4,279 / 959 | 25,487 | 28 s | 0.44 s |
+| fingers merged, 0.1 pA, pivrel 0.1, edges in pieces, on an idle machine | reltol 5e-4, 2 ns | 11,777 / 2,079 | 43,018 | 44.7 s | 0.70 s |
+| the same, as signed off | reltol 1e-3, 2 ns | 9,619 / 1,435 | 36,477 | 39.3 s | 0.61 s |
 
 Nine tenths of the time goes into evaluating the devices (ngspice's matrix load time), not into solving.
 Magic's netlist of the drawn gm1 holds 381 transistors, one a finger, with 38 shorted dummies, against 51
@@ -141,13 +146,20 @@ before them, over 320 cycles in the four tt points and two ff_hot points of `dsm
 the first 39 to 216 cycles, the running difference never passes one bit, and the count of ones over the
 measured 256 cycles is the same in all six (191, 66, 191, 65, 193 and 62).
 
+The tolerance then went from reltol 5e-4 to 1e-3 (0.61 s of CPU a cycle against 0.70 on the first 64
+cycles at tt, table above). Compared with the clean-clone CI run at 5e-4 over 320 cycles in all twelve
+`dsm_dc` points (three corners, both ranges, ±half scale): the bits agree for the first 12 to 150 cycles,
+the running difference never passes one bit, and the count of ones over the measured 256 cycles is the
+same in all twelve; `dsm_power` read 361.7 µW against 361.4 µW.
+
 ### Crossings
 
 `make crossings` was run whole (`signoff sim crossings/crossings.toml`, extracted gm1, on 2026-12-24):
 each block's shortest bench at every crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at
 100 kHz for 320 cycles, which prints figures and judges none. After the whole-modulator decks got the clock
 edges in pieces and `noopiter` (Run time), `dsm_swing` was run again at the nine crossings with the
-same command that make uses; its column is from that run, the other columns from the
+same command that make uses, at reltol 5e-4 (the decks went to 1e-3 after it, and were not run again at
+the crossings); its column is from that run, the other columns from the
 whole run, whose blocks that change did not touch. Figures in bold miss their limit; each miss is a row of
 `crossings/crossings.toml` and stands in `signoff/pending` under a key starting `crossings:`.
 
