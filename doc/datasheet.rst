@@ -46,7 +46,7 @@ Performance
      - 1.56% of full scale at most
      - tt, ss_cold, ff_hot, both ranges, 256 bits after 64 cycles, no trim
    * - in-band SQNDR
-     - 64.5 dB
+     - 65.0 dB
      - −6 dBFS at 25 kHz, range A, tt, noise-free transient, 2048 bits after 128 cycles, Hann window
    * - first transconductor THD at full scale, 33 kHz
      - −63.8 dB (range A), −58.5 dB (range B) at the worst corner
@@ -55,7 +55,7 @@ Performance
      - 1.967 to 2.028
      - tt, ss_cold, ff_hot
    * - supply power
-     - 297 µW (range A), 361 µW (range B)
+     - 297 µW (range A), 362 µW (range B)
      - tt, 1.2 V
    * - bias start-up
      - 9.3 to 12.0 µs

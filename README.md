@@ -39,9 +39,9 @@ corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −58.5 dB, ss_cold (range B) | −70.6 to −58.5 dB over both ranges | schematics of gm1 and bias (the bias cell has no layout) | open, see `signoff/pending` |
 | frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | 0.1 dB, tt sample 16 | worst sample 0.1 dB at tt, 0.3 dB at ss_cold, 0.9 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range A, −half scale) | 0.78 to 1.56% over all twelve points | extracted gm1 | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 64.47 dB SQNDR, tt | tt only | extracted gm1 | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 64.95 dB SQNDR, tt | tt only | extracted gm1 | met |
 | gm_ratio | 1.9 to 2.1 | 1.967, ss_cold | 1.967 to 2.028 | extracted gm1 | met |
-| power, tt, larger range | ≤ 500 µW | 361.4 µW (range B; 297.0 µW in range A) | tt only | extracted gm1 | met |
+| power, tt, larger range | ≤ 500 µW | 361.7 µW (range B; 297.4 µW in range A) | tt only | extracted gm1 | met |
 | cmfb1_stability | ≥ 45° | 64.8°, ss_cold | 64.8 to 67.9° | extracted gm1 | met |
 | cmfb2_stability | ≥ 45° | 62.1°, ss_cold | 62.1 to 78.5° | schematic | met |
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.4° | schematic | met |
@@ -64,7 +64,7 @@ caught by LVS in `signoff/gm1.toml`.
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 64.47 dB SQNDR), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 64.95 dB SQNDR), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![Supply rejection against frequency](doc/psrr.png)
@@ -78,16 +78,15 @@ and DAC1's PMOS cascodes on the VDDA well (0.13 V/V of common mode at 10 MHz, of
 with gm1 carrying the whole DAC1 current, turns about 6% into a difference; Design review, R-3).
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-d6c2d33; the commits after it change comments and documents only) took 33 minutes 33 s of wall time and
-102.3 core-minutes (6,100 s of user and 37 s of system time, the CPU time of all its runs, measured by
-`/usr/bin/time -v` over the whole job), and ended SIGNOFF OPEN on both configurations with exit status 0.
-That misses the 30 minutes set for CI: `dsm_tone` now runs all of its 2,176 cycles, which took 25.5 minutes
-(0.70 s of CPU a cycle, most of it alone on the machine), and signoff starts it only when the runs of the
-rows before it in the specification (`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc` points) free a
-core, 7.8 minutes into the run. The previous landing's 28 minutes 44 s was shorter because its tone stopped
-at cycle 1,856. Running the two configurations side by side (`make signoff`) removed the minute that
-`signoff/gm1.toml` took after `signoff/dsm.toml`, and its runs delayed the tone's start by about the same.
-It was not run on a two-core machine; its core-minutes bound such a run to about 55 minutes of wall time.
+54c7b23; the commits after it change documents and the spectrum picture only) took 26 minutes 11 s of
+wall time and 85.5 core-minutes (5,094 s of user and 36 s of system time, the CPU time of all its runs,
+measured by `/usr/bin/time -v` over the whole job), and ended SIGNOFF OPEN on both configurations with
+exit status 0. `dsm_tone` runs all of its 2,176 cycles, about 22.5 minutes; signoff starts it only when
+the runs of the rows before it in the specification (`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc`
+points) free a core, 5.9 minutes into the run, and `make signoff` runs `signoff/gm1.toml` beside it at the
+lowest priority. The run before the last (reltol 5e-4, `signoff/gm1.toml` at normal priority) took 33
+minutes 33 s and 102.3 core-minutes. It was not run on a two-core machine; its core-minutes bound such a
+run to about 43 minutes of wall time.
 
 ### Run time
 
