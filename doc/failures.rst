@@ -245,7 +245,9 @@ Timestep too small at the first node of the matrix
    bits over 320 cycles at tt, 5% more CPU) but stopped the point at ss_cold, range B, +half scale of
    ``dsm_dc`` 0.7 ns before an edge, and a second transient inside the deck after a stop is no way out,
    since signoff voids a run whose log holds an ngspice error. The sign-off settings keep 2 ns, with which
-   every run of the sign-off corners went through; the crossing's run stays stopped.
+   every run of the sign-off corners went through; the crossing's run stays stopped. With the edges in
+   pieces and ``noopiter`` the decks then went to reltol 1e-3, where the stops had first appeared, and every
+   run of the sign-off corners went through in the clean-clone CI run (README, CI time).
 
 No operating point for the whole modulator at ss_cold in range B
    At reltol 5e-4 with the bias core's node set, the operating point of the whole modulator at ss_cold in
