@@ -1,0 +1,126 @@
+"""python3 -m model sndr | agree | levels: the model's benches.
+
+sndr and agree are signoff command benches and work in $SIGNOFF_DIR at the corner that signoff sets.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, bitstream, columns
+from measure.__main__ import check_bias
+from measure.spectrum import sqndr_db
+
+from . import extract
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = extract.PERIOD
+SKIP = 512
+RECORD = 16384
+TONE_BIN = 13
+BAND_BINS = RECORD // (2 * 128)
+
+
+def compile_model(folder, params, seed=1):
+    binary = folder / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", f"-DPARAMS=\"{params}\"", f"-DSEED={seed}", "-o", str(binary),
+                           str(ROOT / "model" / "tb_model.sv"), str(ROOT / "model" / "dsm_model.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"iverilog failed: {done.stderr.strip()}")
+    return binary
+
+
+def run_model(folder, params, cycles, name, dc=0.0, amplitude=0.0, freq=0.0, seed=1):
+    """The model's bitstream as +-1, one value a cycle."""
+    binary = compile_model(folder, params, seed)
+    record = folder / f"{name}.txt"
+    done = subprocess.run(["vvp", "-n", str(binary), f"+period={PERIOD}", f"+cycles={cycles}", f"+out={record}",
+                           f"+dc={dc}", f"+amplitude={amplitude}", f"+freq={freq}"],
+                          capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or f"{cycles} cycles" not in done.stdout:
+        raise MeasureError(f"the model did not finish; see {folder / name}.log")
+    text = record.read_text().strip()
+    if len(text) != cycles or set(text) - {"0", "1"}:
+        raise MeasureError(f"{record} holds {len(text)} bits of {cycles}, or a bit that is not 0 or 1")
+    return 2.0 * np.array([int(bit) for bit in text]) - 1.0
+
+
+def model_sndr(folder, params, fullscale, level_db):
+    amplitude = fullscale * 10 ** (level_db / 20)
+    freq = TONE_BIN / (RECORD * PERIOD)
+    bits = run_model(folder, params, SKIP + RECORD, f"sndr_{level_db:+.0f}", amplitude=amplitude, freq=freq)
+    return sqndr_db(bits[SKIP:], TONE_BIN, BAND_BINS)
+
+
+def corner_parameters(folder, range_b):
+    parameters, rms = extract.extract(folder, range_b)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    path = folder / f"params_{'ab'[range_b]}.txt"
+    extract.write(path, parameters, f"model parameters at {corner}, range {'AB'[range_b]}, "
+                                    f"written by python3 -m model from block simulations")
+    return path, parameters, rms
+
+
+def print_parameters(parameters, rms):
+    print(f"gm1_us = {parameters['g1'] * 1e6:.6g}")
+    print(f"gm1_cubic_per_v2 = {parameters['g1c'] / parameters['g1']:.6g}")
+    print(f"id1_ua = {abs(parameters['d1']) * 1e6:.6g}")
+    print(f"id2_ua = {abs(parameters['d2']) * 1e6:.6g}")
+    print(f"leak1_us = {parameters['go1'] * 1e6:.6g}")
+    print(f"leak2_us = {parameters['go2'] * 1e6:.6g}")
+    print(f"comparator_offset_mv = {parameters['vth'] * 1e3:.6g}")
+    print(f"dac_delay_model_ns = {parameters['delay'] * 1e9:.6g}")
+    print(f"input_noise_estimate_uv = {rms['direct'] * 1e6:.6g}")
+    print(f"chain_noise_estimate_uv = {rms['chain'] * 1e6:.6g}")
+    print(f"held_code_noise_estimate_uv = {rms['total'] * 1e6:.6g}")
+
+
+def sndr_bench(folder):
+    params_a, parameters, rms = corner_parameters(folder, 0)
+    print_parameters(parameters, rms)
+    print(f"sndr_db = {model_sndr(folder, params_a, 0.30, -6):.6g}")
+
+
+def agree_bench(folder):
+    dc_fs = float(os.environ["SIGNOFF_DC_FS"])
+    params_a, parameters, rms = corner_parameters(folder, 0)
+    print_parameters(parameters, rms)
+
+    deck = (ROOT / "benches" / "model_agree.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
+    text = extract.head(f"model_agree: transistors at dc_fs={dc_fs}") + f".param dc_fs={dc_fs}\n" + deck
+    extract.run(folder, "transistors", text)
+    _, level = columns.read(folder / "bits.txt", 2)
+    skip, count = 64, 256
+    transistor = bitstream.sample(level[:, 0], level[:, 1], 5.25e-9, PERIOD, float(os.environ["SIGNOFF_VDD"]) / 2,
+                                  skip + count)
+    check_bias(folder / "bias.txt", 5.25e-9 + skip * PERIOD, 5.25e-9 + (skip + count) * PERIOD, 16 * PERIOD, 3e-4)
+    model = run_model(folder, params_a, skip + count, "agree", dc=dc_fs * 0.30)
+    transistor_mean = float(np.mean(transistor[skip:]))
+    model_mean = float(np.mean(model[skip:]))
+    print(f"transistor_mean_fs = {transistor_mean:.6g}")
+    print(f"model_mean_fs = {model_mean:.6g}")
+    print(f"mean_diff_pct = {100 * abs(model_mean - transistor_mean):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("bench", choices=["sndr", "agree"])
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        {"sndr": sndr_bench, "agree": agree_bench}[arguments.bench](folder)
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

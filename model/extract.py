@@ -1,0 +1,323 @@
+"""Parameters of the real-number model from block simulations at the corner that signoff sets.
+
+Each deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it simulates the cells as signoff hands
+them over (gm1 extracted from its layout). The front end is the modulator's own (spice/frontend.spice)
+with the first integrator's node pair brought out to ports, and each integrator's pair held by a
+voltage source between its two nodes: the current in that source is the differential current that the
+blocks push into the pair, at a common mode that the block's own CMFB sets.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, columns
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 39.0625e-9
+BAND = 100e3
+NOISE_FROM = 1e3
+
+SUPPLIES = """
+vdda vdda 0 {vdd}
+vrefp vrefp_source 0 0.85
+rrefp vrefp_source vrefp 1k
+vrefn vrefn_source 0 0.55
+rrefn vrefn_source vrefn 1k
+vrange range_source 0 {range_b*vdd}
+rrange range_source range 1k
+"""
+
+# differential input from one source, so that .noise can refer its output to it
+INPUTS = """
+vcm cm 0 0.70
+vdiff vdiff 0 dc 0 ac {input_ac}
+einp inp_source cm vdiff 0 0.5
+einn inn_source cm vdiff 0 -0.5
+rinp inp_source inp 1k
+cinp inp 0 1p
+rinn inn_source inn 1k
+cinn inn 0 1p
+"""
+
+NODESETS = """
+.nodeset v(xfront.xbias.cgn)=0.33 v(xfront.xbias.cgp)=0.7 v(xfront.xbias.start)=0.006
+.nodeset v(xfront.xbias.tp)=0.7 v(xfront.xbias.tx)=0.31 v(xfront.xbias.tstart)=0.004
+.nodeset v(xfront.vbn)=0.33
+"""
+
+
+def probe_frontend():
+    """The front end with its first integrator's nodes o1p and o1n as two more ports."""
+    text = (ROOT / "spice" / "frontend.spice").read_text()
+    header = re.search(r"(?im)^\.subckt\s+frontend\s+(.*)$", text)
+    if not header or not re.search(r"(?im)^\.ends\s+frontend\b", text):
+        raise MeasureError("spice/frontend.spice holds no subcircuit frontend")
+    text = text.replace(header[0], f".subckt frontend_probe {header[1].strip()} o1p o1n")
+    return re.sub(r"(?im)^\.ends\s+frontend\b.*$", ".ends frontend_probe", text)
+
+
+def head(title):
+    return (f"* {title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n"
+            f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n")
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", log):
+        raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
+    return log
+
+
+def frontend_deck(range_b, vdd, fullscale):
+    """DC sweeps of both integrators' currents at both DAC codes, and their capacitance at 1 MHz."""
+    span = 1.1 * fullscale
+    return head(f"model parameters: front end, range_b={range_b}") + probe_frontend() + f"""
+.param range_b={range_b} input_ac=0
+{SUPPLIES}{INPUTS}
+xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn o1p o1n frontend_probe
+vdp dp 0 {vdd}
+vdn dn 0 0
+vhold1 o1p o1n dc 0 ac 0
+vhold2 o2p o2n dc 0 ac 0
+{NODESETS}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vhold1) i(vhold2)
+
+dc vdiff {-span} {span} {span / 40}
+wrdata input_up.txt i(vhold1) i(vhold2)
+alter @vdp[dc]=0
+alter @vdn[dc]={vdd}
+dc vdiff {-span} {span} {span / 40}
+wrdata input_down.txt i(vhold1) i(vhold2)
+alter @vdp[dc]={vdd}
+alter @vdn[dc]=0
+
+dc vhold1 -0.3 0.3 0.02
+wrdata first_output.txt i(vhold1) i(vhold2)
+dc vhold2 -0.3 0.3 0.02
+wrdata second_output.txt i(vhold1) i(vhold2)
+
+alter @vhold1[acmag]=1
+ac lin 1 1e6 1e6
+let y1 = -imag(i(vhold1))
+wrdata first_ac.txt y1
+alter @vhold1[acmag]=0
+alter @vhold2[acmag]=1
+ac lin 1 1e6 1e6
+let y2 = -imag(i(vhold2))
+wrdata second_ac.txt y2
+.endc
+.end
+"""
+
+
+def noise_deck(range_b):
+    """Input-referred noise of gm1, the DAC at one code and the bias cell, with both pairs held at DC only.
+
+    Every device's integrated contribution is printed, in the band and between 1 and 2 MHz, where the
+    bias chain's flicker noise has died away.
+    """
+    return head(f"model parameters: input noise, range_b={range_b}") + probe_frontend() + f"""
+.param range_b={range_b} input_ac=1
+{SUPPLIES}{INPUTS}
+xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn o1p o1n frontend_probe
+vdp dp 0 {{vdd}}
+vdn dn 0 0
+lhold1 o1p o1n 1e9
+lhold2 o2p o2n 1e9
+{NODESETS}
+* sparse 1.3 rather than KLU, which breaks .noise
+.option sparse
+.control
+set num_threads=1
+noise v(o1p,o1n) vdiff dec 20 {NOISE_FROM} {BAND} 1
+setplot noise2
+print all > noise_band.txt
+noise v(o1p,o1n) vdiff dec 20 1e6 2e6 1
+setplot noise4
+print all > noise_high.txt
+.endc
+.end
+"""
+
+
+def comparator_deck(vdd):
+    """A slow ramp through the comparator's threshold, clocked as in the modulator."""
+    cycles = 32
+    return head("model parameters: comparator threshold and dac delay") + f"""
+vdda vdda 0 {vdd}
+.param period={PERIOD}
+vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n {{period/2-0.5n}} {{period}})
+rclk clk_source clk 50
+vcm vcm 0 0.65
+vramp ramp 0 pwl(0 -2m {{5.25n+{cycles}*period}} 2m)
+bp sp 0 v=v(vcm)+v(ramp)/2
+bn sn 0 v=v(vcm)-v(ramp)/2
+rp sp inp 1k
+rn sn inn 1k
+cp inp 0 1p
+cn inn 0 1p
+xclk vdda 0 clk ck ckr clkgen
+xcmp vdda 0 inp inn ck ckr bs dp dn comparator
+cdp dp 0 30f
+cdn dn 0 30f
+cbs bs 0 50f
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.l)=0 v(xcmp.lb)={vdd}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk bs dp dn ramp
+tran 20p {5.25e-9 + cycles * PERIOD} 0 0.2n
+linearize clk bs dp dn ramp
+wrdata comparator.txt v(clk) v(bs) v(dp) v(dn) v(ramp)
+.endc
+.end
+"""
+
+
+def odd_fit(x, y, order):
+    """Least-squares polynomial coefficients, lowest power first."""
+    return np.polynomial.polynomial.polyfit(x, y, order)
+
+
+def frontend_parameters(folder, range_b, vdd, fullscale):
+    run(folder, f"frontend_{range_b}", frontend_deck(range_b, vdd, fullscale))
+
+    def record(name):
+        _, data = columns.read(folder / name, 3)
+        return data[:, 0], data[:, 1], data[:, 2]
+
+    u, up1, up2 = record("input_up.txt")
+    _, down1, down2 = record("input_down.txt")
+    inside = np.abs(u) <= fullscale * (1 + 1e-9)
+    centre = np.argmin(np.abs(u))
+    middle = (up1 + down1) / 2
+    i01, g1, g1q, g1c = odd_fit(u[inside], middle[inside], 3)
+    d1 = (up1[centre] - down1[centre]) / 2
+    d2 = (up2[centre] - down2[centre]) / 2
+
+    v1, first1, first2 = record("first_output.txt")
+    go1 = odd_fit(v1, first1, 3)
+    i02, g2, _, g2c = odd_fit(v1, first2 - d2, 3)
+    v2, _, second2 = record("second_output.txt")
+    go2 = odd_fit(v2, second2, 3)
+
+    _, c1 = columns.read(folder / "first_ac.txt", 2)
+    _, c2 = columns.read(folder / "second_ac.txt", 2)
+    omega = 2 * np.pi * 1e6
+    return {
+        "c1": float(c1[0, 1]) / omega, "c2": float(c2[0, 1]) / omega,
+        "i01": i01, "g1": g1, "g1q": g1q, "g1c": g1c, "d1": d1,
+        "go1": -go1[1], "go1c": -go1[3],
+        "i02": i02, "g2": g2, "g2c": g2c, "d2": d2,
+        "go2": -go2[1], "go2c": -go2[3],
+    }
+
+
+SUFFIXES = ("flicker", "idid", "ididedge", "igig", "igs", "igd", "ibd", "ibs", "rgate", "rbulk", "rdrain", "rsource",
+            "rjund", "rjuns", "rwell", "thermal", "1overf")
+
+# devices whose noise moves the full-scale current: the bias cell, its references and DAC1's sink, which
+# the bitstream multiplies
+CHAIN = re.compile(r"(^|\.)xfront\.xbias\.|(^|\.)xfront\.xdac\.(xms1|xms1c|xmb1|xmbl1|xmw1p|xmw1n)\.|^rref[pn]$")
+
+
+def contributions(path):
+    """Each device's integrated input-referred noise from ngspice's noise totals, and the total."""
+    found, total = {}, None
+    for name, value in re.findall(r"(?m)^inoise_total(\S*)\s*=\s*(\S+)", Path(path).read_text()):
+        if name == "":
+            total = float(value)
+            continue
+        name = name[1:]
+        if name.rsplit("_", 1)[-1] in SUFFIXES and "_" in name:
+            continue
+        found[name] = float(value)
+    if total is None or not found:
+        raise MeasureError(f"{path}: no noise totals")
+    summed = np.sqrt(sum(value ** 2 for value in found.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise MeasureError(f"{path}: the contributions add up to {summed:.4g} V, not the total {total:.4g} V")
+    return found, total
+
+
+def noise_parameters(folder, range_b, fullscale):
+    run(folder, f"noise_{range_b}", noise_deck(range_b))
+    band, total = contributions(folder / "noise_band.txt")
+    high, _ = contributions(folder / "noise_high.txt")
+    chain_band = np.sqrt(sum(value ** 2 for name, value in band.items() if CHAIN.search(name)))
+    chain_white = np.sqrt(sum(value ** 2 for name, value in high.items() if CHAIN.search(name)) / 1e6)
+    direct = np.sqrt(sum(value ** 2 for name, value in band.items() if not CHAIN.search(name)))
+    width = BAND - NOISE_FROM
+    flicker = np.sqrt(max(chain_band ** 2 - chain_white ** 2 * width, 0.0))
+    parameters = {"noise_density": direct / np.sqrt(width), "chain_white": chain_white / fullscale,
+                  "chain_flicker": flicker / fullscale}
+    return parameters, {"total": total, "direct": direct, "chain": chain_band}
+
+
+def comparator_parameters(folder, vdd):
+    run(folder, "comparator", comparator_deck(vdd))
+    _, data = columns.read(folder / "comparator.txt", 6)
+    time, clk, bs, dp, dn, ramp = data.T
+    half = vdd / 2
+    rises = np.flatnonzero((clk[:-1] < half) & (clk[1:] >= half))
+    edges = time[rises] + (half - clk[rises]) / (clk[rises + 1] - clk[rises]) * (time[rises + 1] - time[rises])
+    if len(edges) < 24:
+        raise MeasureError(f"the comparator run holds {len(edges)} clock edges, too few")
+
+    # each decision read just before the next edge
+    late = np.searchsorted(time, edges + 0.9 * PERIOD)
+    late = late[late < len(time)]
+    decided = bs[late] > half
+    at_edge = np.interp(edges[:len(late)], time, ramp)
+    changes = np.flatnonzero(decided[1:] != decided[:-1])
+    if len(changes) != 1:
+        raise MeasureError(f"the comparator's output changed {len(changes)} times on a monotonic ramp")
+    k = changes[0]
+    threshold = (at_edge[k] + at_edge[k + 1]) / 2
+    cmp_sign = 1.0 if decided[k + 1] else -1.0
+    high = decided & (np.arange(len(decided)) > k) if decided[k + 1] else decided
+    code_bs1 = 1.0 if np.mean(dp[late][high] > half) > 0.5 else -1.0
+
+    # dac switching: dp and dn cross after the edge at which the decision changed
+    start = edges[k + 1]
+    after = np.flatnonzero(time > start)
+    difference = dp[after] - dn[after]
+    cross = np.flatnonzero(np.sign(difference[1:]) != np.sign(difference[:-1]))
+    if len(cross) == 0:
+        raise MeasureError("the dac drivers never crossed after the decision changed")
+    j = after[cross[0]]
+    t_cross = time[j] + (0 - (dp[j] - dn[j])) / ((dp[j + 1] - dn[j + 1]) - (dp[j] - dn[j])) * (time[j + 1] - time[j])
+    return {"vth": threshold, "cmp_sign": cmp_sign, "code_bs1": code_bs1, "delay": t_cross - start}
+
+
+def extract(folder, range_b):
+    """Every parameter of the model at the current corner, for range A (0) or B (1)."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fullscale = 0.30 / (1 + range_b)
+    parameters = {"period": PERIOD, "steps": 64, "vdd": vdd}
+    parameters.update(frontend_parameters(folder, range_b, vdd, fullscale))
+    noise, rms = noise_parameters(folder, range_b, fullscale)
+    parameters.update(noise)
+    parameters.update(comparator_parameters(folder, vdd))
+    for name, value in parameters.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"parameter {name} is {value}")
+    return parameters, rms
+
+
+def write(path, parameters, note):
+    lines = [f"# {note}"] + [f"{name} {value:.9g}" for name, value in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
