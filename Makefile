@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
-.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png
+.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png model thd-png
 
 all: tone
 
@@ -39,6 +39,13 @@ tone: extract
 		$(TONE_BITS) build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
 
+# the model at tt with its parameters from model_sndr's block simulations: SNDR against input level in
+# both ranges, drawn into build/sndr_level.png (committed as doc/sndr_level.png)
+MODEL_RUN := build/signoff/dsm.sim.model_sndr/spec/model_sndr/tt
+model: extract
+	signoff sim signoff/dsm.toml model_sndr --corner tt
+	$(PYTHON) -m model.levels $(MODEL_RUN)/params_a.txt $(MODEL_RUN)/params_b.txt build/model_levels build/sndr_level.png
+
 # gm1 from the kit's PCells; the picture is committed as doc/gm1_layout.png
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -64,6 +71,16 @@ PSRR_RUNS := build/signoff/dsm/spec/psrr
 psrr-png:
 	$(PYTHON) -m measure.rejection_plot --fmax 10e6 --title "frontend_psrr, worst of 20 samples, extracted gm1" \
 		'tt=$(PSRR_RUNS)/tt_sample_*' 'ss_cold=$(PSRR_RUNS)/ss_cold_sample_*' 'ff_hot=$(PSRR_RUNS)/ff_hot_sample_*' doc/psrr.png
+
+# gm1's THD against amplitude at tt, both ranges, from gm1_thd at levels of its full scale; the picture is
+# committed as doc/gm1_thd.png
+THD_LEVELS := 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2
+thd-png: extract
+	signoff sim signoff/dsm.toml gm1_thd --corner tt --at level=$(THD_LEVELS)
+	$(PYTHON) -m measure.level_plot --param level --scale 100 --xlabel "amplitude (% of full scale)" \
+		--ylabel "THD (dB)" --title "gm1_thd at tt, 33 kHz, extracted gm1" \
+		build/signoff/dsm.sim.gm1_thd/spec/values.csv "gm1_thd_a=range A, 0.6 Vpp" "gm1_thd_b=range B, 0.3 Vpp" \
+		build/gm1_thd.png
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
 bench: extract

@@ -1,6 +1,6 @@
 gm1_thd: circulating output current of gm1 at full scale and 33 kHz, outputs held at vcm1
 
-.param range_b=0
+.param range_b=0 level=1
 .param f0=33e3 fullscale={0.30/(1+range_b)}
 
 * supply
@@ -19,8 +19,8 @@ Xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
 
 
 * inputs through the source impedance
-Vinp inp_source 0 sin(0.70 {fullscale/2} {f0})
-Vinn inn_source 0 sin(0.70 {-fullscale/2} {f0})
+Vinp inp_source 0 sin(0.70 {level*fullscale/2} {f0})
+Vinn inn_source 0 sin(0.70 {-level*fullscale/2} {f0})
 Rinp inp_source inp 1k
 Cinp inp 0 1p
 Rinn inn_source inn 1k

@@ -25,8 +25,8 @@ TONE_BIN = 13
 BAND_BINS = RECORD // (2 * 128)
 
 
-def compile_model(folder, params, seed=1):
-    binary = folder / "model.vvp"
+def compile_model(folder, params, name, seed=1):
+    binary = folder / f"{name}.vvp"
     done = subprocess.run(["iverilog", "-g2012", f"-DPARAMS=\"{params}\"", f"-DSEED={seed}", "-o", str(binary),
                            str(ROOT / "model" / "tb_model.sv"), str(ROOT / "model" / "dsm_model.sv")],
                           capture_output=True, text=True)
@@ -37,7 +37,7 @@ def compile_model(folder, params, seed=1):
 
 def run_model(folder, params, cycles, name, dc=0.0, amplitude=0.0, freq=0.0, seed=1):
     """The model's bitstream as +-1, one value a cycle."""
-    binary = compile_model(folder, params, seed)
+    binary = compile_model(folder, params, name, seed)
     record = folder / f"{name}.txt"
     done = subprocess.run(["vvp", "-n", str(binary), f"+period={PERIOD}", f"+cycles={cycles}", f"+out={record}",
                            f"+dc={dc}", f"+amplitude={amplitude}", f"+freq={freq}"],
@@ -51,10 +51,10 @@ def run_model(folder, params, cycles, name, dc=0.0, amplitude=0.0, freq=0.0, see
     return 2.0 * np.array([int(bit) for bit in text]) - 1.0
 
 
-def model_sndr(folder, params, fullscale, level_db):
+def model_sndr(folder, params, fullscale, level_db, label="a"):
     amplitude = fullscale * 10 ** (level_db / 20)
     freq = TONE_BIN / (RECORD * PERIOD)
-    bits = run_model(folder, params, SKIP + RECORD, f"sndr_{level_db:+.0f}", amplitude=amplitude, freq=freq)
+    bits = run_model(folder, params, SKIP + RECORD, f"sndr_{label}_{level_db:+.0f}", amplitude=amplitude, freq=freq)
     return sqndr_db(bits[SKIP:], TONE_BIN, BAND_BINS)
 
 
@@ -85,6 +85,10 @@ def sndr_bench(folder):
     params_a, parameters, rms = corner_parameters(folder, 0)
     print_parameters(parameters, rms)
     print(f"sndr_db = {model_sndr(folder, params_a, 0.30, -6):.6g}")
+
+    # range B for the datasheet's curves; no row reads it
+    params_b, _, _ = corner_parameters(folder, 1)
+    print(f"sndr_b_db = {model_sndr(folder, params_b, 0.15, -6, 'b'):.6g}")
 
 
 def agree_bench(folder):
