@@ -24,7 +24,8 @@ eased. The last column names the test or run in this project that covers the fin
        differs from its mean over the first 16 by more than 0.3 mV, which bounds the bias current error to
        1% for any device with gm/Id up to 33 per volt. Start-up belongs to the startup bench alone.
      - ``dsm_dc``, ``dsm_tone`` and ``dsm_power`` posts (``measure dcmean``, ``sqndr`` and ``steady``
-       fail on a moving bias); ``bias_startup``; for ``model_agree``, the pending row ``model``
+       fail on a moving bias); ``bias_startup``; ``model_agree`` applies the same test to its transistor
+       run before it compares the means
    * - DR-2
      - blocker
      - At ss_cold with C1 = 3 pF the first integrator swings ±0.125 V per side, and no VCM1 leaves room
@@ -72,15 +73,16 @@ eased. The last column names the test or run in this project that covers the fin
        an ideal loop falls from 84 to 61 dB at τ = 100 ps.
      - A retiming latch on a delayed clock switches the DACs at a fixed delay, within 8% of Ts.
      - ``comparator`` bench: decision time at 1 mV, retiming margin and DAC delay at every corner; the
-       model's delay parameter waits on the pending row ``model``
+       model's delay is measured at each corner by ``model_sndr`` and ``model_agree`` (1.40 to 2.33 ns)
    * - DR-9
      - major
      - The noise budget left out the replica that makes IFS, whose white noise reaches the band at full
        strength because y² = 1.
      - The IFS mirror gate is low-passed near 50 kHz by a MOS capacitor, and the model takes its noise from
        ``.noise`` on gm1, DAC1 and the IFS chain together.
-     - the filter is in the bias cell, and its settling is inside ``bias_startup``; the noise extraction
-       waits on the pending row ``model``
+     - the filter is in the bias cell, and its settling is inside ``bias_startup``; ``model_sndr`` takes
+       the noise of the IFS chain and DAC1's sink apart from the rest and lets the bitstream multiply it
+       (Failures, "Noise of the model at a held DAC code")
    * - DR-10
      - major
      - dsm_tone alone could take 18 minutes at the assumed 0.5 s per cycle, and the whole run could pass
@@ -93,7 +95,8 @@ eased. The last column names the test or run in this project that covers the fin
      - The THD bench holds gm1's outputs at VCM1 and the model had no output-swing term, so compression near
        the compliance reached no row.
      - C1 = 6 pF halves the swing, and a sweep of gm1's output voltage feeds the model.
-     - the pending row ``model``
+     - ``model_sndr``: the first integrator's current against v1 over ±0.3 V gives the model a linear and a
+       cubic output conductance at each corner
    * - DR-12
      - minor
      - valid rose 15 µs after reset while the bias may settle for 30 µs, so a monitor could latch a start-up

@@ -262,3 +262,30 @@ gm1's THD at the crossings (open)
    in range A), while the three sign-off corners read −58.5 dB or better. The THD has a sharp null near a
    tail unit of 2.0 µA; the bias cell's unit current holds within 3% at the sign-off corners, but the
    resistor corners and the skewed processes move it further. Not mended.
+
+Noise of the model at a held DAC code
+   The first ``model_sndr`` run at tt read 58.9 dB, short of the 60 dB row. Its noise came from one
+   ``.noise`` run of gm1, the DAC and the bias cell with DAC1 held at one code, which read 115 µV in the
+   band (1 to 100 kHz, input-referred), and the model added it at the input. Nine tenths of that power
+   came from the bias cell's IFS chain and DAC1's sink, mostly as flicker noise. Their noise moves the
+   full-scale current, which the bitstream multiplies, so in the loop its low-frequency part is carried to
+   the bitstream's own spectrum and leaves the band, except for the part that the in-band signal carries.
+   The held code kept it in the band at full strength.
+   Fix: ``model/extract.py`` sums the devices' contributions in two groups. The IFS chain, the bias cell,
+   the reference resistors and DAC1's sink move the full-scale current (``chain_white``, taken between 1
+   and 2 MHz, and ``chain_flicker``, the rest in the band), and the model multiplies ID1 and ID2 by that
+   noise, the flicker part from a bank of first-order processes a half decade apart. The rest (gm1, DAC1's
+   PMOS sources and the source resistance) is added at the input. SNDR at tt then read 64.8 dB. Both
+   figures remain estimates from ``.noise``, since ngspice has no periodic noise analysis, and every
+   ``model_sndr`` run prints the three noise figures.
+
+gm1's input noise above its target (open)
+   The architecture gives gm1 at most 30 µV of input-referred noise in 100 kHz. The estimate of
+   ``model_sndr`` for gm1 with DAC1's sources and the source resistance reads 45 µV at ss_cold, 59 µV at
+   tt and 72 µV at ff_hot, mostly from gm1's degeneration and load devices. No row of the specification
+   binds it, and ``sndr`` holds at every corner with it (63.2 dB at ff_hot). Not mended.
+
+The comparator extraction ran for three minutes
+   The first comparator run of the model's extraction printed at 10 ps over 96 cycles, which held ngspice
+   to 10 ps steps: 3 minutes at each corner. It now ramps through ±2 mV in 32 cycles with a 0.2 ns step
+   ceiling and takes under a second. The threshold is resolved to 0.125 mV, a step of the ramp.
