@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
-.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png
+.PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png \
+	rtl decimator flow
 
 all: tone
 
@@ -80,6 +81,18 @@ crossings: extract
 		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && { git ls-files; echo build/layout/gm1.gds; echo build/extracted/gm1.merged.spice; } | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
 		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 > ../$$0.$$1.log 2>&1; \
 		grep -E "^row |^$$0 " ../$$0.$$1.log | sed "s/^/$$1: /"' | tee build/crossings/summary.txt
+
+# sinc3 decimator: lint with both front ends, the self-checking bench, and the routed and timed block
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/sinc3.vvp rtl/sinc3.sv
+	yosys -q -p "read_slang rtl/sinc3.sv; hierarchy -check -top sinc3; proc; check -assert"
+
+decimator:
+	$(PYTHON) benches/decimator_sim.py
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
