@@ -2,9 +2,7 @@
 
     python3 benches/decimator_sim.py [--model model/dsm_model.sv] [--params model/nominal.params]
 
-Compiles and runs rtl/tb/sinc3_tb.sv in $SIGNOFF_DIR (build/decimator_sim without it), keeps the
-simulator's output in sim.log there, and prints words, failures and reset_unknowns. Exits non-zero
-when a tool fails or a figure is missing from the log.
+Works in $SIGNOFF_DIR, or build/decimator_sim without it, and keeps the simulator's output in sim.log.
 """
 
 import argparse

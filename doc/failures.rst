@@ -262,3 +262,14 @@ gm1's THD at the crossings (open)
    in range A), while the three sign-off corners read −58.5 dB or better. The THD has a sharp null near a
    tail unit of 2.0 µA; the bias cell's unit current holds within 3% at the sign-off corners, but the
    resistor corners and the skewed processes move it further. Not mended.
+
+Sinc3 decimator
+---------------
+
+Unknown outputs counted on known values
+   A run of the decimator's testbench with a temporary monitor added counted three cycles in which the
+   second decimator's outputs were unknown, although the values printed in those cycles were known.
+   Cause: in Icarus Verilog 13, ``$isunknown`` on a concatenation returned true for known operands when
+   another process on the same edge printed a real computed from a signed vector. A test case of a dozen
+   lines showed the same, and neither separate ``$isunknown`` calls nor a reduction XOR compared with x
+   did. Fix: the checker tests for unknown bits with a reduction XOR.
