@@ -154,7 +154,7 @@ parasitics that OpenRCX extracted with the platform's rules, with the constraint
    * - hold slack, fast corner
      - 0.105 ns
    * - run time
-     - 137 s wall, 212 s CPU on 2 threads
+     - 131 s wall, 205 s CPU on 2 threads
 
 The figures were printed by ``signoff sim signoff/dsm.toml decimator_flow --corner tt``. The setup
 slack is set by the 10 ns output budget. Both corners use the platform's single set of extraction rules.

@@ -20,7 +20,7 @@ status=0
 /usr/bin/time -f "%e %U %S" -o time.txt \
 	make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" DECIMATOR_ROOT="$root" \
 	WORK_HOME="$work" NUM_CORES="$cores" finish > flow.log 2>&1 || status=$?
-read -r wall user system < time.txt || true
+read -r wall user system < <(tail -n 1 time.txt) || true
 echo "flow: ${wall:-?} s wall, $(echo "${user:-0} ${system:-0}" | awk '{print $1 + $2}') s CPU on $cores cores, log in $work/flow.log"
 if [ "$status" -ne 0 ]; then
 	tail -n 30 flow.log >&2
