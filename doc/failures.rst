@@ -263,6 +263,9 @@ gm1's THD at the crossings (open)
    tail unit of 2.0 µA; the bias cell's unit current holds within 3% at the sign-off corners, but the
    resistor corners and the skewed processes move it further. Not mended.
 
+Real-number model
+-----------------
+
 Noise of the model at a held DAC code
    The first ``model_sndr`` run at tt read 58.9 dB, short of the 60 dB row. Its noise came from one
    ``.noise`` run of gm1, the DAC and the bias cell with DAC1 held at one code, which read 115 µV in the
@@ -289,3 +292,14 @@ The comparator extraction ran for three minutes
    The first comparator run of the model's extraction printed at 10 ps over 96 cycles, which held ngspice
    to 10 ps steps: 3 minutes at each corner. It now ramps through ±2 mV in 32 cycles with a 0.2 ns step
    ceiling and takes under a second. The threshold is resolved to 0.125 mV, a step of the ramp.
+
+Sinc3 decimator
+---------------
+
+Unknown outputs counted on known values
+   A run of the decimator's testbench with a temporary monitor added counted three cycles in which the
+   second decimator's outputs were unknown, although the values printed in those cycles were known.
+   Cause: in Icarus Verilog 13, ``$isunknown`` on a concatenation returned true for known operands when
+   another process on the same edge printed a real computed from a signed vector. A test case of a dozen
+   lines showed the same, and neither separate ``$isunknown`` calls nor a reduction XOR compared with x
+   did. Fix: the checker tests for unknown bits with a reduction XOR.
