@@ -12,7 +12,7 @@ all: tone
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-test: measure-tests kit-rules signoff
+test: measure-tests kit-rules rtl signoff
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,9 @@ Crefn vrefn 0 1p
 Vrange range_source 0 {range_b*vdd}
 Rrange range_source range 1k
 
-* vcm2, vbd and vbdc feed gm2 and the dac in the modulator and are left open here
+* the bias cell is part of the bench, as its schematic, since only gm1 is drawn; vcm2, vbd and vbdc
+* feed gm2 and the dac in the modulator and are left open here
+.include ../spice/bias.spice
 Xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
 
 * inputs through the source impedance

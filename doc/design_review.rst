@@ -102,7 +102,8 @@ eased. The last column names the test or run in this project that covers the fin
      - valid rose 15 µs after reset while the bias may settle for 30 µs, so a monitor could latch a start-up
        word.
      - valid stays low until eight words (1024 cycles, 40 µs) after reset.
-     - the pending row ``decimator``
+     - ``decimator_sim``: its checker fails a valid strobe before edge 1024 after reset or off the word
+       rate
    * - DR-13
      - major
      - The THD and supply-rejection rows are bound on the extracted layout, but the plan's one configuration
@@ -110,7 +111,9 @@ eased. The last column names the test or run in this project that covers the fin
        take the layout 5 dB short while both rows pass on the schematic.
      - A configuration of kind analog for gm1 runs ``gm1_thd`` and ``psrr`` on its extracted netlist, with
        the other blocks as schematics, and both benches fail where that netlist is missing.
-     - the pending row ``layout``; until then both rows are judged on the schematic and the README says so
+     - ``signoff/gm1.toml`` judges ``gm1_thd_extracted`` on gm1's extracted layout, with the bias cell's
+       schematic inside its bench; in ``signoff/dsm.toml`` every bench that holds gm1 simulates its extracted
+       netlist
    * - DR-14
      - major
      - The planned crossings left out fast and hot at low supply, and varied passives only with typical
