@@ -1,14 +1,90 @@
-Datasheet
-=========
+dsm: second-order continuous-time delta-sigma modulator
+=======================================================
 
-``dsm`` is a second-order continuous-time gm-C delta-sigma modulator on IHP SG13G2 for monitor voltages in
-an optical-module controller. It converts a differential input around 0.70 V into a one-bit stream at
-25.6 MHz with an oversampling ratio of 128 for a 100 kHz band, from a single supply of 1.08 to 1.32 V and
-over −40 to 85 C. RANGE selects a full scale of ±0.30 V or ±0.15 V peak differential.
+``dsm`` is a hard IP on IHP SG13G2 (sg13_lv devices) that digitises monitor voltages in an optical-module
+controller. A differential input around 0.70 V is converted into a one-bit stream at 25.6 MHz, with an
+oversampling ratio of 128 for a 100 kHz band, from one supply of 1.08 to 1.32 V over −40 to 85 C. The
+loop is a cascade of two gm-C integrators with NRZ current feedback into both. The first transconductor
+is a linearised class-AB cell whose load gate bias selects a full scale of 0.6 Vpp or 0.3 Vpp
+differential, and the DAC current follows it over corners through a replica in the bias block. The
+synthesisable sinc3 decimator ``sinc3`` turns the bitstream into 22-bit words at 200 kS/s.
 
-Every figure below comes from the sign-off run named in the README. Each bench that holds gm1 simulates its
-drawn layout, extracted; the bias cell, gm2, the DAC, the comparator and the clock buffer are schematics,
-since they are not drawn yet.
+Block diagram
+-------------
+
+::
+
+                VREFP VREFN RANGE
+                     |   |    |
+                  +--v---v----v--+   VBL VBLA VBN VBP VCM1 VCM2 VBD VBDC
+                  |     bias     |-----------------------------------------+
+                  +--------------+                                         |
+     INP  +--------+  i1  +----+ v1 +--------+  i2  +----+ v2 +------------+    BS   +-------+
+     ---->|  gm1   |----->| C1 |--->|  gm2   |----->| C2 |--->| comparator |--+----->| sinc3 |--> DATA[21:0]
+     INN  | +cmfb1 |  ^   +----+    | +cmfb2 |  ^   +----+    | SR + retime|  |      |  /128 |--> VALID
+     ---->+--------+  |             +--------+  |             +------------+  |      +-------+
+                      +------ dac: ID1 ---------+------ ID2 <------------------+
+     CLK ---> clkgen ---> CK, CKR (comparator, retiming latch)
+
+The comparator samples v2 on the rising edge of CLK. A retiming latch on a delayed copy of the clock then
+switches both DACs and BS at a fixed delay after the edge, so the feedback timing does not follow the
+latch's regeneration time.
+
+Ports
+-----
+
+.. list-table:: Modulator
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDDA, VSSA
+     - supply
+     - 1.08 to 1.32 V
+   * - INP, INN
+     - analog input
+     - differential input around 0.70 V; full scale ±0.30 V (range A) or ±0.15 V (range B) peak
+   * - VREFP, VREFN
+     - analog input
+     - full-scale reference, 0.85 V and 0.55 V; gates only
+   * - RANGE
+     - digital input
+     - static CMOS level; 0 selects range A, 1 selects range B
+   * - CLK
+     - digital input
+     - 25.6 MHz, duty cycle 40 to 60%
+   * - BS
+     - digital output
+     - bitstream; 1 is the positive level; settles within 5 ns of the rising edge of CLK
+
+.. list-table:: Decimator ``sinc3``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``clk``
+     - input
+     - 1
+     - the modulator's CLK; each rising edge samples ``bs``
+   * - ``reset``
+     - input
+     - 1
+     - synchronous reset, active high
+   * - ``bs``
+     - input
+     - 1
+     - the modulator's BS
+   * - ``data``
+     - output
+     - 22
+     - word in two's complement, held for 128 clock cycles
+   * - ``valid``
+     - output
+     - 1
+     - high for one clock cycle with each new word
 
 Operating conditions
 --------------------
@@ -23,59 +99,368 @@ Operating conditions
    * - temperature
      - −40 to 85 C
    * - clock CLK
-     - 25.6 MHz, duty cycle 40 to 60%
+     - 25.6 MHz, duty cycle 40 to 60%, edges of 0.5 ns from 50 Ω in every bench
    * - input common mode
      - 0.70 V
-   * - reference VREFP − VREFN
-     - 0.30 V around 0.70 V, gates only
-   * - full scale, range A (RANGE = 0)
-     - ±0.30 V peak differential
-   * - full scale, range B (RANGE = 1)
-     - ±0.15 V peak differential
+   * - input source impedance in every bench
+     - 1 kΩ per side with 1 pF to ground
+   * - reference
+     - VREFP 0.85 V, VREFN 0.55 V, each through 1 kΩ in every bench
+   * - BS load
+     - 50 fF in every whole-modulator bench
+
+Function
+--------
+
+The bitstream's mean over many cycles, as ±1, equals the differential input divided by the full scale.
+Full scale is ID1/Gm1, and both follow the bias block's replica of gm1, so it holds over process and
+temperature without trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range A
+     - range B
+   * - full scale, peak differential
+     - 0.30 V
+     - 0.15 V
+   * - Gm1 (circulating current per volt)
+     - 25 µS
+     - 50 µS
+   * - ID1, ID2
+     - 7.5 µA, 3.0 µA
+     - 7.5 µA, 3.0 µA
+   * - C1, C2 (differential, MIM)
+     - 6 pF, 1 pF
+     - 6 pF, 1 pF
+   * - Gm2
+     - 40 µS
+     - 40 µS
+   * - integrator common modes VCM1, VCM2
+     - 0.60 V, 0.65 V
+     - 0.60 V, 0.65 V
+
+The loop filter is the NRZ equivalent of NTF = (1 − z⁻¹)². ID2 is 0.4 × ID1, so the second DAC absorbs
+the retiming delay of about 1.7 ns.
 
 Performance
 -----------
+
+Every figure below comes from the sign-off run named in the README (commit 9e1dd53), at the three sign-off corners: tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
+The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
+other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
+real-number model with its parameters from block simulations at the same corner, which themselves hold
+the extracted gm1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 12 25
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+     - source and condition
+   * - SNDR in 100 kHz, −6 dBFS, range A
+     - 64.8 dB
+     - 65.5 dB
+     - 63.2 dB
+     - ≥ 60 dB (64 dB stretch)
+     - model, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from ``.noise`` (an estimate)
+   * - SNDR in 100 kHz, −6 dBFS, range B
+     - 60.9 dB
+     - 61.4 dB
+     - 59.6 dB
+     - none
+     - model, as above
+   * - in-band SQNDR, −6 dBFS, range A
+     - 64.95 dB
+     - 
+     - 
+     - ≥ 60 dB at tt
+     - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
+   * - bitstream mean error at ±half scale
+     - 1.56%
+     - 1.56%
+     - 1.56%
+     - ≤ 4% FS
+     - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
+   * - model against transistors, bitstream mean at ±half scale
+     - 0.78%
+     - 0%
+     - 0.78%
+     - ≤ 2% FS
+     - model and extracted gm1 over the same 256 bits, range A
+   * - gm1 THD at full scale, 33 kHz, range A
+     - −63.8 dB
+     - −63.9 dB
+     - −66.4 dB
+     - ≤ −54 dB
+     - extracted gm1, outputs held at VCM1
+   * - gm1 THD at full scale, 33 kHz, range B
+     - −68.0 dB
+     - −58.5 dB
+     - −70.6 dB
+     - ≤ −54 dB
+     - extracted gm1, outputs held at VCM1
+   * - range B to range A Gm1 ratio
+     - 
+     - 1.967
+     - 
+     - 1.9 to 2.1
+     - extracted gm1, DC sweeps over full scale
+   * - front-end supply rejection, DC to 10 MHz
+     - 0.1 dB
+     - 0.3 dB
+     - 0.9 dB
+     - ≥ 45 dB
+     - extracted gm1, worst of 20 mismatch samples, both ranges and DAC1 codes; not met
+   * - supply power, range A / range B
+     - 297 / 362 µW
+     - 
+     - 
+     - ≤ 500 µW at tt
+     - extracted gm1, whole modulator, 128 cycles
+   * - bias start-up, supply ramp of 10 µs
+     - 9.34 µs
+     - 11.81 µs
+     - 11.97 µs
+     - ≤ 20 µs
+     - extracted gm1, from 90% of the supply until every bias is within 1%
+   * - input offset before trim, ±3σ
+     - −10.3 / +11.0 mV
+     - 
+     - 
+     - ±6 mV (stretch)
+     - extracted gm1, 20 mismatch samples at tt; not met
+   * - phase margin, CMFB1 / CMFB2 / bias loops
+     - 
+     - 64.8° / 62.1° / 52.1°
+     - 
+     - ≥ 45°
+     - least over corners (all at ss_cold)
+   * - phase margin, gm1's drain loop
+     - 
+     - 
+     - 55.2°
+     - ≥ 45°
+     - extracted gm1, least over corners (ff_hot)
+   * - DAC switching after the rising edge of CLK
+     - 
+     - 2.21 ns
+     - 
+     - ≤ 3.1 ns
+     - schematic, worst corner
+   * - retiming margin after the slowest 1 mV decision
+     - 
+     - 0.29 ns
+     - 
+     - ≥ 0 ns
+     - schematic, worst corner
+
+An empty cell means that the figure is printed only at its worst corner or only at tt in the sign-off
+run. The spec table of the run (``build/signoff/dsm/spec/table.md``) holds every corner.
+
+Curves
+------
+
+.. image:: spectrum.png
+   :alt: bitstream spectrum of the whole modulator at −6 dBFS
+
+The spectrum is the bitstream of ``dsm_tone`` in the sign-off run, drawn as ``make tone`` draws it: the whole modulator on transistors
+with the extracted gm1, tt, range A, −6 dBFS at 25 kHz, 2048 bits after 128 with a Hann window.
+Transistors are silent in an ngspice transient, so it holds quantisation noise and distortion only.
+
+.. image:: sndr_level.png
+   :alt: SNDR against input level, model, both ranges
+
+SNDR against input level is from the model with the parameters that ``model_sndr`` extracted at tt
+(``make model``, run while designing at commit aafedf2, whose tt parameters equal the sign-off run's to
+the printed digits). It peaks at 66.7 dB at −3 dBFS in range A and at 62.5 dB at −3 dBFS in range B, and falls
+to 49.5 and 50.0 dB at 0 dBFS, where the loop overloads. The dynamic range is about 72 dB in range A.
+
+.. image:: gm1_thd.png
+   :alt: gm1 THD against amplitude, extracted gm1, tt
+
+gm1's THD against amplitude is from ``gm1_thd`` at tt with the extracted gm1 (``make thd-png``, run while
+designing at commit aafedf2; at full scale it reads the sign-off run's −63.8 and −68.0 dB). The THD
+in range A has a shallow null near 85% of full scale, and reads −58.4 dB at 120%.
+
+.. image:: psrr.png
+   :alt: supply rejection against frequency, worst sample at each corner
+
+The curve is the worst of the 20 mismatch samples at each corner in the sign-off run's ``psrr`` bench
+(``make psrr-png``). The supply rejection holds above 45 dB up to about 30 kHz at ss_cold and ff_hot and 60 kHz at tt, and
+falls to 0 dB near 10 MHz. The supply reaches v1 through the junction capacitance of gm1's output
+cascodes and DAC1's PMOS cascodes on the VDDA well, and a held DAC1 code turns about 6% of that common-mode
+movement into a difference.
+
+.. image:: gm1_layout.png
+   :alt: layout of gm1 with CMFB1
+
+gm1 with CMFB1 is 154 by 154 µm, drawn from the kit's PCells by ``layout/gm1.py``. It passes the kit's DRC
+and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
+
+Power and start-up
+------------------
+
+The modulator draws 248 µA from 1.2 V in range A and 301 µA in range B at tt (``dsm_power``). gm1 takes
+the largest share, 102 µA in range A and 156 µA in range B, because range B turns off half of each load
+and raises the copies' current. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
+current and reference is within 1% of its final value 9.3 to 12.0 µs after the supply reaches 90%
+(``startup``, both ranges, worst at ff_hot).
+
+Decimator
+---------
+
+``sinc3`` is a cascaded integrator-comb filter with three integrators at the clock rate and three combs
+of differential delay one at the word rate. Every stage is 22 bits wide and wraps modulo 2\ :sup:`22`,
+which is exact because the kernel sums to 2\ :sup:`21`. With bs(m) the bit sampled on edge m, the word
+written on edge n is
+
+.. math::
+
+   \mathrm{data}(n) = \sum_{k=0}^{381} h(k)\, \mathrm{bs}(n-3-k) - 2^{20}
+
+where h is the convolution of three runs of 128 ones. The group delay is 193.5 clock cycles (7.56 µs).
+The modulator's full scale reads ±2\ :sup:`20`, with one bit of headroom: a bitstream of all ones gives
++1 048 576, and a stream of mean m (as ±1) gives 2\ :sup:`20` m.
+
+``reset`` is sampled on the rising edge of ``clk``, and the first edge with ``reset`` high clears every
+register, so ``data`` and ``valid`` are 0 from that edge on. Counting the edges after reset is released
+from 1, words are written on edges 128, 256 and so on. ``valid`` stays low for the first seven of them
+and is first high after edge 1024 (40 µs), then after every 128th edge. The kernel alone settles in three
+words, and the longer wait covers the analog bias, which may take up to 20 µs after the supply reaches
+90%. ``data`` also changes on the seven unflagged edges.
+
+The block is placed and routed with OpenROAD-flow-scripts on the ihp-sg13g2 platform at 25.6 MHz
+(``flow/run.sh``) and timed with one corner's Liberty at a time, with a derate of 0.95 early and 1.05 late
+on cell and net delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - words checked against an independent sum, both decimators
+     - 3116, no failure
+   * - clock cycles with an unknown output after reset
+     - 0
+   * - cells, fill aside (the flow's report)
+     - 1654, of which 165 flip-flops
+   * - die
+     - 228.5 µm × 228.5 µm
+   * - violations left by the detailed router
+     - 0
+   * - setup and hold slack, slow corner (1.08 V, 125 C)
+     - 28.40 ns, 0.314 ns
+   * - setup and hold slack, fast corner (1.32 V, −40 C)
+     - 28.67 ns, 0.105 ns
+
+The constraints give ``bs`` and ``reset`` 0.5 to 5.0 ns after the mean clock arrival at the registers and
+``data`` and ``valid`` 0 to 10 ns, with 0.2 ns of setup and 0.05 ns of hold uncertainty. Both corners use
+the platform's one set of extraction rules. The routed netlist has not been simulated, and its GDS has not
+been run through the kit's DRC and LVS decks.
+
+Real-number model
+-----------------
+
+``model/dsm_model.sv`` is the loop in the circuit's own coordinates, in SystemVerilog reals, integrated
+by forward Euler at 64 steps a clock period. v1 and v2 are the integrators' differential voltages, and each
+i is the differential current that the blocks push into that integrator's node pair, C dv/dt = i:
+
+.. math::
+
+   i_1 = i_{01} + g_1 u + g_{1q} u^2 + g_{1c} u^3 + c\, d_1 (1 + n) - g_{o1} v_1 - g_{o1c} v_1^3
+
+   i_2 = i_{02} + g_2 v_1 + g_{2c} v_1^3 + c\, d_2 (1 + n) - g_{o2} v_2 - g_{o2c} v_2^3
+
+u is the input plus white input noise, c = ±1 is the DAC code, and n is the relative noise of the
+full-scale current, which the bitstream multiplies. The comparator compares v2 with its threshold on the
+rising edge of CLK, and the code and BS change a fixed delay later. Neither integrator swings beyond the
+supply. Noise is seeded, so a run repeats exactly.
+
+Each parameter is measured at the corner by the bench that uses it, on the cells that signoff hands over
+(``model/extract.py``):
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
-     - value
-     - condition
-   * - bitstream mean error at ±half scale
-     - 1.56% of full scale at most
-     - tt, ss_cold, ff_hot, both ranges, 256 bits after 64 cycles, no trim
-   * - in-band SQNDR
-     - 65.0 dB
-     - −6 dBFS at 25 kHz, range A, tt, noise-free transient, 2048 bits after 128 cycles, Hann window
-   * - first transconductor THD at full scale, 33 kHz
-     - −63.8 dB (range A), −58.5 dB (range B) at the worst corner
-     - extracted gm1, the other blocks schematics
-   * - range B to range A transconductance ratio
-     - 1.967 to 2.028
-     - tt, ss_cold, ff_hot
-   * - supply power
-     - 297 µW (range A), 362 µW (range B)
-     - tt, 1.2 V
-   * - bias start-up
-     - 9.3 to 12.0 µs
-     - supply ramp of 10 µs, from 90% of the supply; tt, ss_cold, ff_hot
-   * - BS delay after the rising edge of CLK
-     - 1.29 to 1.94 ns
-     - tt, ss_cold, ff_hot
-   * - DAC switching delay after the rising edge of CLK
-     - 1.39 to 2.21 ns
-     - tt, ss_cold, ff_hot
+     - simulation
+   * - g1, g1q, g1c, i01; d1
+     - DC sweep of the input over the range's full scale with v1 held at zero by a source between the
+       nodes, at both DAC codes; the mean of the two is gm1's transfer and half the difference is d1
+   * - go1, go1c; g2, g2c, i02
+     - DC sweep of v1 over ±0.3 V: the first integrator's current gives its output conductance, and the
+       second integrator's current gives gm2's transfer
+   * - go2, go2c; d2
+     - DC sweep of v2 over ±0.3 V; d2 from the input sweep at both codes
+   * - C1, C2
+     - AC admittance of each node pair at 1 MHz, with the MIM capacitors, plate and wire estimates and the
+       blocks' own capacitance
+   * - noise_density; chain_white, chain_flicker
+     - ``.noise`` from 1 to 100 kHz at one DAC code, every device's contribution summed in two groups (see
+       below); the chain's white part from a second run between 1 and 2 MHz
+   * - vth, cmp_sign, code_bs1, delay
+     - transient of the comparator with the clock buffer: a ±2 mV ramp over 32 cycles gives the threshold
+       to 0.125 mV, the polarity of BS and the DAC code it sets, and the time from the clock edge to the
+       crossing of DP and DN
 
-The supply rejection of the front end is not met yet (0.1 dB at the worst sample, near 10 MHz, against
-45 dB). The real-number model, the sinc3 decimator and the layouts of the blocks other than gm1 are not
-built yet.
+The noise figures are estimates from ``.noise``, because ngspice has no periodic noise analysis. The
+devices of the bias cell, the reference resistors and DAC1's sink move the full-scale current, so the
+model multiplies ID1 and ID2 by their noise: the white part, and the flicker part from a bank of nine
+first-order processes a half decade apart from 100 Hz to 1 MHz. gm1, DAC1's PMOS sources and the source
+resistance are added at the input as white noise of equal power in the band. At tt the input noise reads
+59 µV and the chain's 99 µV in 1 to 100 kHz, input-referred. The same ``.noise`` run with DAC1 simply
+held at one code reads 115 µV at the input, which would put the chain's flicker noise in the band at full
+strength.
 
-.. image:: psrr.png
-   :alt: supply rejection against frequency, worst sample at each corner
+Three command benches use the model. ``model_sndr`` extracts both ranges and prints the SNDR at −6 dBFS.
+``model_agree`` runs the whole modulator on transistors and the model at the same DC input and compares
+their bitstream means over the same 256 cycles after 64. The decimator's testbench runs the model with
+``model/nominal.params``, the design values typed in by hand. A run of 16,896 cycles takes about 8 s in
+Icarus Verilog.
 
-.. image:: gm1_layout.png
-   :alt: layout of gm1 with CMFB1
+Integration
+-----------
 
-.. image:: spectrum.png
-   :alt: bitstream spectrum at −6 dBFS
+Clocking
+   CLK must be a 25.6 MHz clock with a duty cycle of 40 to 60%. The comparator decides on the rising edge,
+   and BS and the DACs change about 1.4 to 2.3 ns later, so the decimator samples BS on the next rising
+   edge. The decimator runs on the same clock and needs no constraint across the interface beyond the
+   5 ns input budget given above.
+
+Input
+   INP and INN must sit at 0.70 V common mode. The benches drive them through 1 kΩ with 1 pF per side,
+   and the input pair takes only gate current. Above full scale the loop overloads: SNDR falls from its
+   peak at −3 dBFS to about 50 dB at 0 dBFS.
+
+Reference
+   VREFP and VREFN set the full scale through the bias block's replica of gm1 and drive gates only. Their
+   difference of 0.30 V sets range A's full scale, and their noise moves the full-scale current.
+
+Range
+   RANGE is a static CMOS level referred to VDDA. A change of RANGE while the modulator runs has not been
+   simulated.
+
+Start-up
+   The bias needs up to 12 µs after a 10 µs supply ramp. The decimator's ``valid`` rises 1024 cycles after
+   reset, so a reset released when the supply is good gives a first word after the bias has settled.
+
+Supply
+   The front end's supply rejection is below 45 dB above about 30 kHz, and near 0 dB at 10 MHz. Supply
+   noise between 30 kHz and 10 MHz must therefore be filtered before VDDA.
+
+Limits
+------
+
+The front end's supply rejection misses the specification's 45 dB. Three recorded attempts and an
+analysis show it out of reach with this front end. gm1's THD misses −54 dB at eight of nine process,
+supply and passive crossings outside the sign-off corners (``make crossings``). The bias loop has no
+unity crossing at ff with bcs passives at 85 C and 1.08 V, and CMFB2 has none at ff with bcs passives at
+−40 C and 1.32 V. gm1's input noise estimate is above its block target of 30 µV at every corner. Each is
+listed in ``signoff/pending`` or in the design failures with its figure.

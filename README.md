@@ -24,19 +24,22 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-25 (the run called "sign-off run" below), which runs `signoff run` on both configurations. In
-`signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by Magic with its
-fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock buffer are
-schematics, since they are not drawn yet. The source column says which: "extracted gm1" for a bench that
-holds gm1, "schematic" for one that does not. signoff's own reports print "met on the schematic" for every
-row, because some cell of each bench has no layout. The worst corner is given, with the range of the three
-corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
+2026-12-25, at commit 9e1dd53 (the run called "sign-off run" below), which runs `signoff run` on both
+configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
+Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
+buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
+that holds gm1, "schematic" for one that does not, and "model" for the real-number model, whose parameters
+come from block simulations at the same corner that hold the extracted gm1. signoff's own reports print
+"met on the schematic" for the rows of `signoff/dsm.toml`, because some cell of each bench has no layout.
+The worst corner is given, with the range of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot
+at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its only open row, and
+`signoff/gm1.toml` ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
 
 | row | limit | figure, worst corner | three corners | source | status |
 |---|---|---|---|---|---|
 | gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −63.8 dB, tt | −66.4 to −63.8 dB | extracted gm1 | met |
 | gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −58.5 dB, ss_cold | −70.6 to −58.5 dB | extracted gm1 | met |
-| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −58.5 dB, ss_cold (range B) | −70.6 to −58.5 dB over both ranges | schematics of gm1 and bias (the bias cell has no layout) | open, see `signoff/pending` |
+| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −58.5 dB, ss_cold (range B) | −70.6 to −58.5 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
 | frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | 0.1 dB, tt sample 16 | worst sample 0.1 dB at tt, 0.3 dB at ss_cold, 0.9 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range A, −half scale) | 0.78 to 1.56% over all twelve points | extracted gm1 | met |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 64.95 dB SQNDR, tt | tt only | extracted gm1 | met |
@@ -47,19 +50,29 @@ corners (tt, ss_cold at 1.08 V and −40 C, ff_hot at 1.32 V and 85 C).
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.4° | schematic | met |
 | bias_startup | ≤ 20 µs | 11.97 µs, ff_hot | 9.34 to 11.97 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
 | input_offset, 3 sigma, stretch | ±6 mV | −10.3 / +11.0 mV, tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, model | ≥ 60 dB | not built | | model | not built |
-| sndr_stretch, model | ≥ 64 dB | not built | | model | not built |
-| model_agreement | ≤ 2% FS | not built | | model | not built |
-| decimator rows (bench, reset, routed, slack at slow and fast) | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | logic | not built |
+| sndr, −6 dBFS, range A | ≥ 60 dB | 63.2 dB, ff_hot | 63.2 to 65.5 dB | model, parameters extracted at each corner (noise from `.noise`, an estimate) | met |
+| sndr_stretch | ≥ 64 dB | 63.2 dB, ff_hot | 63.2 to 65.5 dB | model | not met at ff_hot (stretch, gates nothing) |
+| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (−half scale) and ff_hot (both) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 3,116 words, 0 unknowns | tt only (Icarus) | RTL around the model | met |
+| decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
 | gm1_drain_stability (project row) | ≥ 45° | 55.2°, ff_hot | 55.2 to 61.5° | extracted gm1 | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | met |
 | dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | met |
 
-The planted fault `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
+Four faults are planted, each a patch applied by signoff to a copy of the project, and each was caught in
+the sign-off run. `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
 pair) is a patch to gm1's schematic that the layout script then draws as well (it wires each device from the
-schematic's nets), so the extracted gm1 carries it; cmfb1_stability reads 0° at every corner under it. The
-planted layout fault `gm1_degeneration_crossed` (a degeneration gate strapped to the other input's trunk) is
-caught by LVS in `signoff/gm1.toml`.
+schematic's nets), so the extracted gm1 carries it; it fails cmfb1_stability. `dac1_sink_one_unit` (the DAC1
+sink entered as one unit instead of two) reaches the model through its extracted ID1 and leakage and fails
+sndr (34 to 47 dB in a run of the patched copy while designing). `sinc3_comb_top_bit` (the second comb one
+bit short) fails decimator_bench. The layout fault `gm1_degeneration_crossed` (a degeneration gate strapped
+to the other input's trunk) is caught by LVS in `signoff/gm1.toml`.
+
+![SNDR against input level, model](doc/sndr_level.png)
+
+SNDR against input level is from the model with the parameters that `model_sndr` extracted at tt (`make
+model`, run while designing at commit aafedf2, whose tt parameters equal the sign-off run's to the printed
+digits). It peaks at 66.7 dB at −3 dBFS in range A and 62.5 dB in range B.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
@@ -78,15 +91,16 @@ and DAC1's PMOS cascodes on the VDDA well (0.13 V/V of common mode at 10 MHz, of
 with gm1 carrying the whole DAC1 current, turns about 6% into a difference; Design review, R-3).
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-54c7b23; the commits after it change documents and the spectrum picture only) took 26 minutes 11 s of
-wall time and 85.5 core-minutes (5,094 s of user and 36 s of system time, the CPU time of all its runs,
-measured by `/usr/bin/time -v` over the whole job), and ended SIGNOFF OPEN on both configurations with
-exit status 0. `dsm_tone` runs all of its 2,176 cycles, about 22.5 minutes; signoff starts it only when
-the runs of the rows before it in the specification (`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc`
-points) free a core, 5.9 minutes into the run, and `make signoff` runs `signoff/gm1.toml` beside it at the
-lowest priority. The run before the last (reltol 5e-4, `signoff/gm1.toml` at normal priority) took 33
-minutes 33 s and 102.3 core-minutes. It was not run on a two-core machine; its core-minutes bound such a
-run to about 43 minutes of wall time.
+9e1dd53; the commits after it change documents only) took 28 minutes 34 s of wall time and 117.8
+core-minutes (7,002 s of user and 64 s of system time, the CPU time of all its runs, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 0. `dsm_tone` runs all of its 2,176
+cycles in about 20.5 minutes; signoff starts it only when the runs of the rows before it in the
+specification (`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc` points) free a core, 6.2 minutes into
+the run. The model's six transistor runs of `model_agree`, the decimator's flow (138 s on two threads) and
+`signoff/gm1.toml` (at the lowest priority) run on the cores beside it, and the three faults of
+`signoff/dsm.toml` take 114 s after it. The previous landing's run, without the model and the decimator,
+took 26 minutes 11 s and 85.5 core-minutes. It was not run on a two-core machine; its core-minutes bound
+such a run to about 59 minutes of wall time.
 
 ### Run time
 
@@ -207,9 +221,19 @@ crossings that the sign-off corners do not reach. `make layout` draws gm1 into `
 `make kit-rules` runs the project's own check of two kit rules on the GDS, and `make layout-png` and
 `make psrr-png` draw the committed pictures `doc/gm1_layout.png` and `doc/psrr.png`.
 
+| command | what it does |
+|---|---|
+| `make model` | `model_sndr` at tt, then the model over input levels from −80 to 0 dBFS in both ranges with those parameters; prints the curve and draws `build/sndr_level.png` (committed as `doc/sndr_level.png`) |
+| `make thd-png` | `gm1_thd` at tt at 10 to 120% of full scale, drawn into `build/gm1_thd.png` (committed as `doc/gm1_thd.png`) |
+| `make rtl` | lints `rtl/sinc3.sv` with Icarus Verilog and with Yosys's `read_slang` |
+| `make decimator` | the decimator's self-checking testbench around the model, and its reset test |
+| `make flow` | the decimator through OpenROAD-flow-scripts, then its timing at the slow and fast corners |
+
 The project needs on the PATH: `signoff` (the sign-off command, installed on the design machines),
-ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, and Magic and netgen, which `signoff` calls for
-extraction and LVS; `.ci/run` stops with a message if one of the first three is missing.
+ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and netgen, which `signoff` calls for
+extraction and LVS, Icarus Verilog (`iverilog`, `vvp`), Yosys, and OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`; `.ci/run` stops with a message if `ngspice`, `klayout`, `signoff`, `iverilog`, `vvp`,
+`yosys` or `openroad` is missing.
 
 ## Ports
 
@@ -300,7 +324,11 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 | dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges |
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded |
 | dsm_power | supply power averaged over 128 cycles, the larger of the two ranges |
-| gm1_alone (signoff/gm1.toml) | gm1_thd's deck on gm1 alone with the bias cell, for the row on the drawn cell |
+| gm1_alone (signoff/gm1.toml) | gm1_thd's deck on gm1 alone, for the row on the drawn cell; the bias cell's schematic is part of the bench, so signoff judges gm1's extracted layout |
+| model_sndr | the model's parameters from block simulations at the corner (`model/extract.py`, both ranges), then the model at −6 dBFS: SNDR in 100 kHz from 16,384 bits after 512 with a Hann window |
+| model_agree | the whole modulator on transistors at ±half scale in range A (`benches/model_agree.sp`, dsm_dc's deck with its settled-bias test) and the model with parameters extracted at the same corner; difference of the two bitstream means over the same 256 cycles after 64 |
+| decimator_sim | `rtl/tb/sinc3_tb.sv` in Icarus: the model's bitstream into two decimators, every word against a sum computed in the testbench, the valid timing, and a reset test that counts unknown outputs |
+| decimator_flow | `flow/run.sh`: the stock flow on `rtl/sinc3.sv` at 25.6 MHz, then OpenROAD's timing at the slow and fast corners with a 5% derate, and the detailed router's violations |
 | dac (design bench, in no configuration) | the DAC with the bias cell: IFS, and the supply and common-mode transfer into the output currents |
 
 Every bench takes its biases from the bias cell, with the references and the range pin through their source
@@ -326,9 +354,10 @@ lies within 20 µm of a substrate tie (LU.b; the farthest point in gm1 is 3.95 �
 a wide line on Metal1 to Metal5 and TopMetal2; `tests/test_kit_rules.py` draws cases that pass and fail each
 rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 
-## Not built yet
+## Open items
 
-The real-number model, the sinc3 decimator, the layouts of the blocks other than gm1, and the planted faults
-that need the model and the decimator are not built yet. Each stands in `signoff/pending`, and the rows that
-depend on them are printed as not met.
-
+Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
+front end's supply rejection is not met, with three recorded attempts and an analysis (Design review, R-3).
+The crossings of `make crossings`, outside the sign-off corners, miss gm1's THD at eight crossings and find
+no unity crossing in the bias loop at one crossing and in CMFB2 at another. Only gm1 with CMFB1 is drawn; the
+other blocks are simulated as schematics with junction areas and estimated wire loads.
