@@ -5,7 +5,7 @@ CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
 
 .PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png \
-	model thd-png rtl decimator flow
+	model sweeps thd-png rtl decimator flow
 
 all: tone
 
@@ -46,6 +46,15 @@ MODEL_RUN := build/signoff/dsm.sim.model_sndr/spec/model_sndr/tt
 model: extract
 	signoff sim signoff/dsm.toml model_sndr --corner tt
 	$(PYTHON) -m model.levels $(MODEL_RUN)/params_a.txt $(MODEL_RUN)/params_b.txt build/model_levels build/sndr_level.png
+
+# the model's longer records, outside CI: SNDR against tone frequency, against level at each corner,
+# the bitstream mean against an input offset, and a spectrum of 65,536 bits (build/model_spectrum.png,
+# committed as doc/model_spectrum.png)
+MODEL_RUNS := build/signoff/dsm.sim.model_sndr/spec/model_sndr
+sweeps: extract
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/dsm.toml model_sndr --corner $$corner || exit 1; \
+		mkdir -p build/model_runs && rm -rf build/model_runs/$$corner && cp -r $(MODEL_RUNS)/$$corner build/model_runs/; done
+	$(PYTHON) -m model.sweeps build/model_runs build/model_sweeps build/model_spectrum.png
 
 # gm1 from the kit's PCells; the picture is committed as doc/gm1_layout.png
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -37,13 +37,17 @@ def thd_db(time, signal, fundamental, harmonics=9):
 def sqndr_db(bits, tone_bin, band_bins, window="hann"):
     """In-band signal to noise and distortion of a +-1 bitstream with a coherent tone.
 
-    The tone's power is taken from its bin and the two beside it, which hold a Hann window's main lobe.
-    The DC bin is left out; every other bin up to band_bins is noise or distortion.
+    The tone's power is taken from its bin and the bins beside it that hold the window's main lobe (one
+    on each side for Hann, four for the four-term Blackman-Harris). The DC bin and the rest of DC's main
+    lobe are left out; every other bin up to band_bins is noise or distortion.
     """
     bits = np.asarray(bits, dtype=float)
     count = len(bits)
-    if not 2 <= tone_bin <= band_bins - 2:
-        raise MeasureError(f"tone bin {tone_bin} must lie inside the band with a bin to spare on each side")
+    lobe = {"hann": 1, "rect": 1, "blackman-harris": 4}.get(window)
+    if lobe is None:
+        raise MeasureError(f"unknown window {window}")
+    if not 2 * lobe <= tone_bin <= band_bins - 2 * lobe:
+        raise MeasureError(f"tone bin {tone_bin} must lie inside the band clear of DC and the band edge")
     if count < 4 * band_bins:
         raise MeasureError(f"{count} bits are too few for a band of {band_bins} bins")
     if window == "hann":
@@ -51,11 +55,12 @@ def sqndr_db(bits, tone_bin, band_bins, window="hann"):
     elif window == "rect":
         shape = np.ones(count)
     else:
-        raise MeasureError(f"unknown window {window}")
+        angle = 2 * np.pi * np.arange(count) / count
+        shape = 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
     power = np.abs(np.fft.rfft(bits * shape)) ** 2
-    signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
+    signal_bins = list(range(tone_bin - lobe, tone_bin + lobe + 1))
     signal = power[signal_bins].sum()
-    noise = sum(power[index] for index in range(1, band_bins + 1) if index not in signal_bins)
+    noise = sum(power[index] for index in range(lobe, band_bins + 1) if index not in signal_bins)
     if signal == 0:
         raise MeasureError("the bitstream holds no tone in its bin")
     return 10 * np.log10(signal / max(noise, 1e-30))

@@ -62,3 +62,23 @@ def test_sqndr_of_an_inverted_bitstream_is_unchanged_but_its_tone_bin_matters():
 def test_sqndr_refuses_a_tone_at_the_band_edge():
     with pytest.raises(MeasureError):
         spectrum.sqndr_db(np.ones(2048), 8, 8)
+
+
+def test_sqndr_with_blackman_harris_reads_a_known_noise():
+    # a tone of amplitude 0.5 in bin 13 over white noise of rms 1e-3: signal 0.125, in-band noise
+    # 1e-6 * (band bins - lobe bins) / (count / 2), 8192 points
+    count, band = 8192, 256
+    rng = np.random.default_rng(7)
+    time = np.arange(count)
+    signal = 0.5 * np.sin(2 * np.pi * 13 * time / count) + 1e-3 * rng.standard_normal(count)
+    expected = 10 * np.log10(0.125 / (1e-6 * (band + 1 - 4 - 9) / (count / 2)))
+    assert spectrum.sqndr_db(signal, 13, band, window="blackman-harris") == pytest.approx(expected, abs=0.5)
+    assert spectrum.sqndr_db(signal, 13, band, window="blackman-harris") == pytest.approx(
+        spectrum.sqndr_db(signal, 13, band), abs=0.5)
+
+
+def test_sqndr_refuses_an_unknown_window_or_a_tone_inside_the_dc_lobe():
+    with pytest.raises(MeasureError):
+        spectrum.sqndr_db(np.ones(2048), 4, 64, window="kaiser")
+    with pytest.raises(MeasureError):
+        spectrum.sqndr_db(np.ones(2048), 6, 64, window="blackman-harris")

@@ -165,6 +165,38 @@ cycles at tt, table above). Compared with the clean-clone CI run at 5e-4 over 32
 the running difference never passes one bit, and the count of ones over the measured 256 cycles is the
 same in all twelve; `dsm_power` read 361.7 µW against 361.4 µW.
 
+### Model sweeps
+
+`make sweeps` runs `model_sndr` at the three corners and then the model, outside CI, with the parameters
+that each run extracted. The figures below are from one such run while designing, on the sources of the
+sign-off run's commit with `make sweeps` added. All are model figures, with noise from `.noise` (an
+estimate), range A, 16,384 bits after 512 with a Hann window unless a line says otherwise.
+
+| tone at −6 dBFS, tt | 4.7 kHz | 7.8 kHz | 14.1 kHz | 20.3 kHz | 32.8 kHz | 48.4 kHz | 64.1 kHz | 79.7 kHz | 95.3 kHz |
+|---|---|---|---|---|---|---|---|---|---|
+| SNDR | 65.6 dB | 64.2 dB | 64.2 dB | 64.8 dB | 64.0 dB | 64.7 dB | 64.2 dB | 64.4 dB | 64.0 dB |
+
+| level, 20.3 kHz | −40 dBFS | −20 dBFS | −10 dBFS | −6 dBFS | −3 dBFS | −1 dBFS | 0 dBFS |
+|---|---|---|---|---|---|---|---|
+| tt | 32.2 dB | 52.1 dB | 61.3 dB | 64.8 dB | 66.7 dB | 62.9 dB | 49.5 dB |
+| ss_cold | 33.2 dB | 53.7 dB | 62.9 dB | 65.5 dB | 65.2 dB | 60.6 dB | 49.5 dB |
+| ff_hot | 30.3 dB | 49.9 dB | 60.6 dB | 63.2 dB | 65.4 dB | 60.9 dB | 41.4 dB |
+
+The loop overloads at full scale at every corner, worst at ff_hot (41.4 dB). With 65,536 bits and a
+Blackman-Harris window (tone at 20.70 kHz, tt), SNDR reads 63.6 dB; the longer record reaches down to
+0.8 kHz, where the estimated flicker noise of the full-scale current is larger.
+
+![Spectrum of the model's bitstream](doc/model_spectrum.png)
+
+Offset study: at zero input, tt, an input offset moves the bitstream mean by the offset over the full scale
+to within 0.06% FS from −15 to +15 mV (3,584 bits after 512), so the loop passes an offset as DC and a
+trim by a digital offset in the decimator's words, or by a current into the first integrator, removes it
+one for one. With the transistor offset bench's ±3σ of −10.3 and +11.0 mV at tt, the mean moves by 3.6% FS.
+SNDR at −6 dBFS with −11, 0 and +11 mV of offset reads 67.1, 66.2 and 65.8 dB (Blackman-Harris, whose DC
+lobe is left out; with the Hann window the offset's own lobe fills the first bin and the figure falls to
+24.5 dB, a measurement effect). The spread of about 1 dB between those three runs is that of the seeded
+noise. No trim circuit is built.
+
 ### Crossings
 
 `make crossings` was run whole (`signoff sim crossings/crossings.toml`, extracted gm1, on 2026-12-24):
