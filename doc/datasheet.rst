@@ -282,6 +282,14 @@ SNDR against input level is from the model with the parameters that ``model_sndr
 the printed digits). It peaks at 66.7 dB at −3 dBFS in range A and at 62.5 dB at −3 dBFS in range B, and falls
 to 49.5 and 50.0 dB at 0 dBFS, where the loop overloads. The dynamic range is about 72 dB in range A.
 
+.. image:: model_spectrum.png
+   :alt: spectrum of the model's bitstream, 65,536 bits
+
+The model's spectrum (``make sweeps``, run while designing at commit bfc1cd1) covers 65,536 bits at tt,
+range A, −6 dBFS, with a Blackman-Harris window, and holds the noise estimate. SNDR reads 63.6 dB, lower
+than the 64.8 dB of ``model_sndr`` because the longer record reaches down to 0.8 kHz, where the estimated
+flicker noise of the full-scale current is larger.
+
 .. image:: gm1_thd.png
    :alt: gm1 THD against amplitude, extracted gm1, tt
 

@@ -34,6 +34,18 @@ def thd_db(time, signal, fundamental, harmonics=9):
     return 10 * np.log10(max(distortion, 1e-30) / fundamental_power)
 
 
+def window_shape(window, count):
+    """A periodic window of count points: hann, rect or the four-term blackman-harris."""
+    angle = 2 * np.pi * np.arange(count) / count
+    if window == "hann":
+        return 0.5 - 0.5 * np.cos(angle)
+    if window == "rect":
+        return np.ones(count)
+    if window == "blackman-harris":
+        return 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
+    raise MeasureError(f"unknown window {window}")
+
+
 def sqndr_db(bits, tone_bin, band_bins, window="hann"):
     """In-band signal to noise and distortion of a +-1 bitstream with a coherent tone.
 
@@ -50,14 +62,7 @@ def sqndr_db(bits, tone_bin, band_bins, window="hann"):
         raise MeasureError(f"tone bin {tone_bin} must lie inside the band clear of DC and the band edge")
     if count < 4 * band_bins:
         raise MeasureError(f"{count} bits are too few for a band of {band_bins} bins")
-    if window == "hann":
-        shape = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    elif window == "rect":
-        shape = np.ones(count)
-    else:
-        angle = 2 * np.pi * np.arange(count) / count
-        shape = 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
-    power = np.abs(np.fft.rfft(bits * shape)) ** 2
+    power = np.abs(np.fft.rfft(bits * window_shape(window, count))) ** 2
     signal_bins = list(range(tone_bin - lobe, tone_bin + lobe + 1))
     signal = power[signal_bins].sum()
     noise = sum(power[index] for index in range(lobe, band_bins + 1) if index not in signal_bins)

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from measure import MeasureError  # noqa: E402
-from measure.spectrum import sqndr_db  # noqa: E402
+from measure.spectrum import sqndr_db, window_shape  # noqa: E402
 
 from .__main__ import BAND_BINS, PERIOD, RECORD, SKIP, model_sndr, run_model  # noqa: E402
 
@@ -85,9 +85,7 @@ def main(argv):
     print(f"SNDR at -6 dBFS, tt, {LONG:,} bits, Blackman-Harris, tone at "
           f"{LONG_BIN / (LONG * PERIOD) / 1e3:.2f} kHz: {long_sndr:.1f} dB")
 
-    angle = 2 * np.pi * np.arange(LONG) / LONG
-    shape = 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
-    spectrum = np.abs(np.fft.rfft(long_bits * shape)) ** 2
+    spectrum = np.abs(np.fft.rfft(long_bits * window_shape("blackman-harris", LONG))) ** 2
     spectrum /= spectrum.max()
     hertz = np.arange(len(spectrum)) / (LONG * PERIOD)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)

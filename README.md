@@ -168,8 +168,7 @@ same in all twelve; `dsm_power` read 361.7 µW against 361.4 µW.
 ### Model sweeps
 
 `make sweeps` runs `model_sndr` at the three corners and then the model, outside CI, with the parameters
-that each run extracted. The figures below are from one such run while designing, on the sources of the
-sign-off run's commit with `make sweeps` added. All are model figures, with noise from `.noise` (an
+that each run extracted. The figures below are from one such run while designing, at commit bfc1cd1. All are model figures, with noise from `.noise` (an
 estimate), range A, 16,384 bits after 512 with a Hann window unless a line says otherwise.
 
 | tone at −6 dBFS, tt | 4.7 kHz | 7.8 kHz | 14.1 kHz | 20.3 kHz | 32.8 kHz | 48.4 kHz | 64.1 kHz | 79.7 kHz | 95.3 kHz |
