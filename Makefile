@@ -12,7 +12,9 @@ all: tone
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-test: measure-tests kit-rules rtl signoff
+# the tests and lint run beside the sign-off runs, which start as soon as gm1 is extracted
+test:
+	$(MAKE) -j4 measure-tests kit-rules rtl signoff
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
@@ -40,12 +42,11 @@ tone: extract
 		$(TONE_BITS) build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
 
-# the model at tt with its parameters from model_sndr's block simulations: SNDR against input level in
-# both ranges, drawn into build/sndr_level.png (committed as doc/sndr_level.png)
-MODEL_RUN := build/signoff/dsm.sim.model_sndr/spec/model_sndr/tt
+# the model at tt with parameters from block simulations in both ranges: SNDR against input level,
+# drawn into build/sndr_level.png (committed as doc/sndr_level.png)
 model: extract
-	signoff sim signoff/dsm.toml model_sndr --corner tt
-	$(PYTHON) -m model.levels $(MODEL_RUN)/params_a.txt $(MODEL_RUN)/params_b.txt build/model_levels build/sndr_level.png
+	signoff sim signoff/dsm.toml model_curves --corner tt
+	cp build/signoff/dsm.sim.model_curves/spec/model_curves/tt/sndr_level.png build/sndr_level.png
 
 # the model's longer records, outside CI: SNDR against tone frequency, against level at each corner,
 # the bitstream mean against an input offset, and a spectrum of 65,536 bits (build/model_spectrum.png,

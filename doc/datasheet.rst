@@ -175,7 +175,8 @@ the extracted gm1.
      - 61.4 dB
      - 59.6 dB
      - none
-     - model, as above
+     - model, as above; ``model_curves`` at tt, and at ss_cold and ff_hot the run of commit 9e1dd53, whose
+       ``model_sndr`` still printed range B
    * - in-band SQNDR, −6 dBFS, range A
      - 64.95 dB
      - 
@@ -277,9 +278,9 @@ Transistors are silent in an ngspice transient, so it holds quantisation noise a
 .. image:: sndr_level.png
    :alt: SNDR against input level, model, both ranges
 
-SNDR against input level is from the model with the parameters that ``model_sndr`` extracted at tt
-(``make model``, run while designing at commit aafedf2, whose tt parameters equal the sign-off run's to
-the printed digits). It peaks at 66.7 dB at −3 dBFS in range A and at 62.5 dB at −3 dBFS in range B, and falls
+SNDR against input level is from the model with the parameters that ``model_curves`` extracted at tt
+(``make model``, run while designing; its range A parameters equal those of the sign-off run's
+``model_sndr`` to the printed digits). It peaks at 66.7 dB at −3 dBFS in range A and at 62.5 dB at −3 dBFS in range B, and falls
 to 49.5 and 50.0 dB at 0 dBFS, where the loop overloads. The dynamic range is about 72 dB in range A.
 
 .. image:: model_spectrum.png
@@ -427,7 +428,8 @@ resistance are added at the input as white noise of equal power in the band. At 
 held at one code reads 115 µV at the input, which would put the chain's flicker noise in the band at full
 strength.
 
-Three command benches use the model. ``model_sndr`` extracts both ranges and prints the SNDR at −6 dBFS.
+The command benches that use the model are these. ``model_sndr`` extracts range A and prints the SNDR at
+−6 dBFS. ``model_curves`` (``make model``, in no row) extracts both ranges and sweeps the input level.
 ``model_agree`` runs the whole modulator on transistors and the model at the same DC input and compares
 their bitstream means over the same 256 cycles after 64. The decimator's testbench runs the model with
 ``model/nominal.params``, the design values typed in by hand. A run of 16,896 cycles takes about 8 s in

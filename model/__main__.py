@@ -1,6 +1,6 @@
-"""python3 -m model sndr | agree | levels: the model's benches.
+"""python3 -m model sndr | agree | curves: the model's benches.
 
-sndr and agree are signoff command benches and work in $SIGNOFF_DIR at the corner that signoff sets.
+Each is a signoff command bench and works in $SIGNOFF_DIR at the corner that signoff sets.
 """
 
 import argparse
@@ -86,9 +86,15 @@ def sndr_bench(folder):
     print_parameters(parameters, rms)
     print(f"sndr_db = {model_sndr(folder, params_a, 0.30, -6):.6g}")
 
-    # range B for the datasheet's curves; no row reads it
+
+def curves_bench(folder):
+    """Both ranges' parameters, then SNDR against input level for the datasheet; no row reads it."""
+    from .levels import draw
+
+    params_a, parameters, rms = corner_parameters(folder, 0)
+    print_parameters(parameters, rms)
     params_b, _, _ = corner_parameters(folder, 1)
-    print(f"sndr_b_db = {model_sndr(folder, params_b, 0.15, -6, 'b'):.6g}")
+    draw(params_a, params_b, folder / "levels", folder / "sndr_level.png")
 
 
 def agree_bench(folder):
@@ -115,11 +121,11 @@ def agree_bench(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("bench", choices=["sndr", "agree"])
+    parser.add_argument("bench", choices=["sndr", "agree", "curves"])
     arguments = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        {"sndr": sndr_bench, "agree": agree_bench}[arguments.bench](folder)
+        {"sndr": sndr_bench, "agree": agree_bench, "curves": curves_bench}[arguments.bench](folder)
     except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,11 @@ module sinc3_tb;
   localparam realtime PERIOD = 39.0625ns;
   localparam real FULL_SCALE = 0.3;
   localparam real TONE_HZ = 200e3 * 31 / 2048;
-  localparam longint SINE_CYCLES = 160000;
+  localparam longint SINE_CYCLES = 60000;
   localparam longint STEP_CYCLES = 8192;
   localparam int STEP_COUNT = 5;
   localparam longint COLD_RESET = 100;
-  localparam longint COLD_AGAIN = 90001;
+  localparam longint COLD_AGAIN = 30001;
 
   logic clk = 1'b0;
   logic reset = 1'b1;

@@ -70,9 +70,9 @@ to the other input's trunk) is caught by LVS in `signoff/gm1.toml`.
 
 ![SNDR against input level, model](doc/sndr_level.png)
 
-SNDR against input level is from the model with the parameters that `model_sndr` extracted at tt (`make
-model`, run while designing at commit aafedf2, whose tt parameters equal the sign-off run's to the printed
-digits). It peaks at 66.7 dB at −3 dBFS in range A and 62.5 dB in range B.
+SNDR against input level is from the model with the parameters that `model_curves` extracted at tt (`make
+model`, run while designing; its range A parameters equal those of the sign-off run's `model_sndr` to the
+printed digits). It peaks at 66.7 dB at −3 dBFS in range A and 62.5 dB in range B.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
@@ -254,7 +254,7 @@ crossings that the sign-off corners do not reach. `make layout` draws gm1 into `
 
 | command | what it does |
 |---|---|
-| `make model` | `model_sndr` at tt, then the model over input levels from −80 to 0 dBFS in both ranges with those parameters; prints the curve and draws `build/sndr_level.png` (committed as `doc/sndr_level.png`) |
+| `make model` | the bench `model_curves` at tt: the model's parameters in both ranges, then the model over input levels from −80 to 0 dBFS; prints the curve and draws `build/sndr_level.png` (committed as `doc/sndr_level.png`) |
 | `make thd-png` | `gm1_thd` at tt at 10 to 120% of full scale, drawn into `build/gm1_thd.png` (committed as `doc/gm1_thd.png`) |
 | `make rtl` | lints `rtl/sinc3.sv` with Icarus Verilog and with Yosys's `read_slang` |
 | `make decimator` | the decimator's self-checking testbench around the model, and its reset test |
@@ -356,7 +356,8 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded |
 | dsm_power | supply power averaged over 128 cycles, the larger of the two ranges |
 | gm1_alone (signoff/gm1.toml) | gm1_thd's deck on gm1 alone, for the row on the drawn cell; the bias cell's schematic is part of the bench, so signoff judges gm1's extracted layout |
-| model_sndr | the model's parameters from block simulations at the corner (`model/extract.py`, both ranges), then the model at −6 dBFS: SNDR in 100 kHz from 16,384 bits after 512 with a Hann window |
+| model_sndr | the model's parameters from block simulations at the corner (`model/extract.py`, range A), then the model at −6 dBFS: SNDR in 100 kHz from 16,384 bits after 512 with a Hann window |
+| model_curves (in no row) | both ranges' parameters at the corner, then SNDR against input level (`make model`) |
 | model_agree | the whole modulator on transistors at ±half scale in range A (`benches/model_agree.sp`, dsm_dc's deck with its settled-bias test) and the model with parameters extracted at the same corner; difference of the two bitstream means over the same 256 cycles after 64 |
 | decimator_sim | `rtl/tb/sinc3_tb.sv` in Icarus: the model's bitstream into two decimators, every word against a sum computed in the testbench, the valid timing, and a reset test that counts unknown outputs |
 | decimator_flow | `flow/run.sh`: the stock flow on `rtl/sinc3.sv` at 25.6 MHz, then OpenROAD's timing at the slow and fast corners with a 5% derate, and the detailed router's violations |
