@@ -303,3 +303,10 @@ Unknown outputs counted on known values
    another process on the same edge printed a real computed from a signed vector. A test case of a dozen
    lines showed the same, and neither separate ``$isunknown`` calls nor a reduction XOR compared with x
    did. Fix: the checker tests for unknown bits with a reduction XOR.
+
+The flow stopped under the parallel test target
+   Once ``make test`` ran its parts with ``make -j4``, the clean-clone CI run failed ``decimator_flow``
+   within a second: the stock flow's make stopped with "No rule to make target ... 2_1_floorplan.sdc".
+   The job server and flags of the calling make reached the stock flow through MAKEFLAGS, since signoff
+   runs the bench's command inside it. Fix: ``flow/run.sh`` unsets MAKEFLAGS, MFLAGS and MAKELEVEL before
+   it calls the stock flow.

@@ -15,7 +15,9 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# stock flow
+# stock flow; a caller's make (make -j4 test) would hand its job server and flags down through
+# MAKEFLAGS, and the stock flow's rules then stop on a missing floorplan SDC
+unset MAKEFLAGS MFLAGS MAKELEVEL
 status=0
 /usr/bin/time -f "%e %U %S" -o time.txt \
 	make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" DECIMATOR_ROOT="$root" \
