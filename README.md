@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-25, at commit 9e1dd53 (the run called "sign-off run" below), which runs `signoff run` on both
+2026-12-25, at commit ec0c942 (the run called "sign-off run" below), which runs `signoff run` on both
 configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
@@ -53,7 +53,7 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 | sndr, −6 dBFS, range A | ≥ 60 dB | 63.2 dB, ff_hot | 63.2 to 65.5 dB | model, parameters extracted at each corner (noise from `.noise`, an estimate) | met |
 | sndr_stretch | ≥ 64 dB | 63.2 dB, ff_hot | 63.2 to 65.5 dB | model | not met at ff_hot (stretch, gates nothing) |
 | model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (−half scale) and ff_hot (both) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 3,116 words, 0 unknowns | tt only (Icarus) | RTL around the model | met |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
 | gm1_drain_stability (project row) | ≥ 45° | 55.2°, ff_hot | 55.2 to 61.5° | extracted gm1 | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | met |
@@ -91,16 +91,19 @@ and DAC1's PMOS cascodes on the VDDA well (0.13 V/V of common mode at 10 MHz, of
 with gm1 carrying the whole DAC1 current, turns about 6% into a difference; Design review, R-3).
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-9e1dd53; the commits after it change documents only) took 28 minutes 34 s of wall time and 117.8
-core-minutes (7,002 s of user and 64 s of system time, the CPU time of all its runs, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 0. `dsm_tone` runs all of its 2,176
-cycles in about 20.5 minutes; signoff starts it only when the runs of the rows before it in the
-specification (`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc` points) free a core, 6.2 minutes into
-the run. The model's six transistor runs of `model_agree`, the decimator's flow (138 s on two threads) and
-`signoff/gm1.toml` (at the lowest priority) run on the cores beside it, and the three faults of
-`signoff/dsm.toml` take 114 s after it. The previous landing's run, without the model and the decimator,
-took 26 minutes 11 s and 85.5 core-minutes. It was not run on a two-core machine; its core-minutes bound
-such a run to about 59 minutes of wall time.
+ec0c942; the commits after it change documents only) took 25 minutes 32 s of wall time and 105.9
+core-minutes (6,304 s of user and 52 s of system time, the CPU time of all its runs, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 0. `make test` runs the tests and the
+RTL lint beside `signoff run`, which starts 40 s in. `dsm_tone` runs all of its 2,176 cycles in about 19.8
+minutes; signoff starts it only when the runs of the rows before it in the specification (`gm1_thd`, 60
+`psrr` samples and the twelve `dsm_dc` points) free a core, 4.9 minutes into the run. The model's six
+transistor runs of `model_agree`, the decimator's flow (133 s on two threads) and `signoff/gm1.toml` (at
+the lowest priority) run on the cores beside it, and the three faults of `signoff/dsm.toml` take 53 s
+after it. The machine's speed varies: the same design at commit ec4f56c, with a longer decimator testbench
+and range B in `model_sndr`, took 32 minutes 15 s and 139.6 core-minutes, with every whole-modulator run
+about 25% slower than in the run before it (commit 9e1dd53, 28 minutes 34 s, 117.8 core-minutes). It was
+not run on a two-core machine; the sign-off run's core-minutes bound such a run to about 53 minutes of wall
+time.
 
 ### Run time
 
