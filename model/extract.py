@@ -187,7 +187,7 @@ wrdata comparator.txt v(clk) v(bs) v(dp) v(dn) v(ramp)
 """
 
 
-def odd_fit(x, y, order):
+def polynomial_fit(x, y, order):
     """Least-squares polynomial coefficients, lowest power first."""
     return np.polynomial.polynomial.polyfit(x, y, order)
 
@@ -204,15 +204,15 @@ def frontend_parameters(folder, range_b, vdd, fullscale):
     inside = np.abs(u) <= fullscale * (1 + 1e-9)
     centre = np.argmin(np.abs(u))
     middle = (up1 + down1) / 2
-    i01, g1, g1q, g1c = odd_fit(u[inside], middle[inside], 3)
+    i01, g1, g1q, g1c = polynomial_fit(u[inside], middle[inside], 3)
     d1 = (up1[centre] - down1[centre]) / 2
     d2 = (up2[centre] - down2[centre]) / 2
 
     v1, first1, first2 = record("first_output.txt")
-    go1 = odd_fit(v1, first1, 3)
-    i02, g2, _, g2c = odd_fit(v1, first2 - d2, 3)
+    go1 = polynomial_fit(v1, first1, 3)
+    i02, g2, _, g2c = polynomial_fit(v1, first2 - d2, 3)
     v2, _, second2 = record("second_output.txt")
-    go2 = odd_fit(v2, second2, 3)
+    go2 = polynomial_fit(v2, second2, 3)
 
     _, c1 = columns.read(folder / "first_ac.txt", 2)
     _, c2 = columns.read(folder / "second_ac.txt", 2)
@@ -288,8 +288,7 @@ def comparator_parameters(folder, vdd):
     k = changes[0]
     threshold = (at_edge[k] + at_edge[k + 1]) / 2
     cmp_sign = 1.0 if decided[k + 1] else -1.0
-    high = decided & (np.arange(len(decided)) > k) if decided[k + 1] else decided
-    code_bs1 = 1.0 if np.mean(dp[late][high] > half) > 0.5 else -1.0
+    code_bs1 = 1.0 if np.mean(dp[late][decided] > half) > 0.5 else -1.0
 
     # dac switching: dp and dn cross after the edge at which the decision changed
     start = edges[k + 1]
