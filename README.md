@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-25, at commit ec0c942 (the run called "sign-off run" below), which runs `signoff run` on both
+2026-12-25, at commit b8ee21a (the run called "sign-off run" below), which runs `signoff run` on both
 configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
@@ -91,19 +91,20 @@ and DAC1's PMOS cascodes on the VDDA well (0.13 V/V of common mode at 10 MHz, of
 with gm1 carrying the whole DAC1 current, turns about 6% into a difference; Design review, R-3).
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-ec0c942; the commits after it change documents only) took 25 minutes 32 s of wall time and 105.9
-core-minutes (6,304 s of user and 52 s of system time, the CPU time of all its runs, measured by
+b8ee21a; the commit after it changes documents only) took 26 minutes 22 s of wall time and 110.8
+core-minutes (6,593 s of user and 53 s of system time, the CPU time of all its runs, measured by
 `/usr/bin/time -v` over the whole job), and ended with exit status 0. `make test` runs the tests and the
-RTL lint beside `signoff run`, which starts 40 s in. `dsm_tone` runs all of its 2,176 cycles in about 19.8
-minutes; signoff starts it only when the runs of the rows before it in the specification (`gm1_thd`, 60
-`psrr` samples and the twelve `dsm_dc` points) free a core, 4.9 minutes into the run. The model's six
-transistor runs of `model_agree`, the decimator's flow (133 s on two threads) and `signoff/gm1.toml` (at
-the lowest priority) run on the cores beside it, and the three faults of `signoff/dsm.toml` take 53 s
-after it. The machine's speed varies: the same design at commit ec4f56c, with a longer decimator testbench
-and range B in `model_sndr`, took 32 minutes 15 s and 139.6 core-minutes, with every whole-modulator run
-about 25% slower than in the run before it (commit 9e1dd53, 28 minutes 34 s, 117.8 core-minutes). It was
-not run on a two-core machine; the sign-off run's core-minutes bound such a run to about 53 minutes of wall
-time.
+RTL lint beside `signoff run`, which starts about 40 s in. `dsm_tone` runs all of its 2,176 cycles in about
+20 minutes; signoff starts it only when the runs of the rows before it in the specification (`gm1_thd`, 60
+`psrr` samples and the twelve `dsm_dc` points) free a core, 5.6 minutes into the run. The model's six
+transistor runs of `model_agree`, the decimator's flow (122 s on two threads) and `signoff/gm1.toml` (at
+the lowest priority) run on the cores beside it, and the three faults of `signoff/dsm.toml` take 48 s
+after it. The run before it (commit ec0c942, the same figures) took 25 minutes 32 s and 105.9
+core-minutes. The machine's speed varies: the same design at commit ec4f56c, with a longer decimator
+testbench and range B in `model_sndr`, took 32 minutes 15 s and 139.6 core-minutes, with every
+whole-modulator run about 25% slower than in the run before it (commit 9e1dd53, 28 minutes 34 s, 117.8
+core-minutes). It was not run on a two-core machine; the sign-off run's core-minutes bound such a run to
+about 56 minutes of wall time.
 
 ### Run time
 
