@@ -14,9 +14,11 @@ for line in open(os.path.join(root, "spice", "gm1.spice")):
     if not fields or not fields[0].upper().startswith("X"):
         continue
     values = dict(re.findall(r"(\w+)=([\d.]+)u?", " ".join(fields)))
+    model = next(index for index, field in enumerate(fields) if index and "=" not in field and
+                 field.startswith(("sg13_", "cap_", "rppd")))
     devices[fields[0].upper()] = {
-        "nets": fields[1:5] if "mos" in fields[5] else fields[1:3],
-        "kind": "pmos" if "pmos" in fields[5] else "nmos" if "nmos" in fields[5] else "cmim",
+        "nets": fields[1:model] if "mos" in fields[model] else fields[1:3],
+        "kind": fields[model].split("_")[-1] if "mos" in fields[model] else fields[model].replace("cap_c", "c"),
         "w": float(values["w"]), "l": float(values["l"]), "ng": int(values.get("ng", 1))}
 
 layout = pya.Layout()
@@ -255,6 +257,34 @@ def place(key, items, taps, spacing=0.0):
     y += max(heights) + 3.6 + spacing
 
 
+def resistor_row(name):
+    """a poly resistor laid along its own row over a tie bar; its VSSA end is strapped down to the bar"""
+    global y
+    device = devices[name]
+    net, ground = device["nets"][:2]
+    assert ground == "VSSA", name
+    rows[name] = y
+    x = centre - device["l"] / 2
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": microns(device["w"]), "l": microns(device["l"]), "b": "0"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R270, pya.DVector(x, y))))
+    heads = {net: x - 0.28, ground: x + device["l"] + 0.28}
+    middle = y - device["w"] / 2
+    rect("m1", heads[ground] - 0.15, y - 1.4, heads[ground] + 0.15, middle + 0.2)
+    resistors.append((net, heads[net], middle))
+    tap("ptap1", *extent["ptap1"], y, spines["ptap1"][0])
+    y += device["w"] + 3.6
+
+
+def connect_resistor(net, x, middle):
+    """m1 from the head to a free metal3 place, then up to the net's trunk"""
+    drop(net, [x - 0.65 * index for index in range(8)], middle, 1)
+    chosen = verticals[-1][0]
+    rect("m1", min(x, chosen) - 0.2, middle - 0.2, max(x, chosen) + 0.2, middle + 0.2)
+
+
+resistors = []
+
+
 # sinks, one piece a row with strips alternating between sinkp and sinkn
 assert devices["XM31"]["ng"] % 2 == 0 and devices["XM31"] == dict(devices["XM33"], nets=devices["XM31"]["nets"])
 total = 2 * devices["XM31"]["ng"]
@@ -274,13 +304,13 @@ place("collect", each("XM29", "XM37"), "ptap1")
 place("trim", balanced(each("XM38", "XM45"), each("XM46", "XM39", "XM41", "XM40", "XM47"), each("XM42", "XM34")),
       "ptap1")
 
-# tails and drain followers, input pair between its degeneration devices, input-gated pair
+# tails and drain followers, input pair, input-gated pair and its degeneration resistors
 place("tail", each("XM20", "XM19") + [edge("XM8")] + each("XM8", "XM7", "XM9", "XM10") + [edge("XM10")] +
       each("XM21", "XM22"), "ptap1")
-pair = devices["XM1"]["l"]
-place("input", [edge("XM3", pair)] + each("XM3") + [edge("XM1")] + each("XM1", "XM2") + [edge("XM2")] + each("XM4") +
-      [edge("XM4", pair)], "ptap1")
-place("triode", [edge("XM5", pair)] + each("XM5", "XM6") + [edge("XM6", pair)], "ptap1")
+place("input", [edge("XM1")] + each("XM1", "XM2") + [edge("XM2")], "ptap1")
+place("triode", [edge("XM5")] + each("XM5", "XM6") + [edge("XM6")], "ptap1")
+for name in ("XR5", "XR6"):
+    resistor_row(name)
 tap("ptap1", *extent["ptap1"], y, spines["ptap1"][0])
 ring_sides("ptap1", *extent["ptap1"])
 y += 2.0
@@ -312,8 +342,8 @@ tracks = {
     "cascode": ("cascode3", 2), "cascodemid": ("collect", 6), "drainp": ("trim", 0), "drainn": ("trim", 1),
     "trim": ("trim", 3), "cmtail": ("trim", 4), "VCM1": ("trim", 5), "OUTP": ("trim", 6), "OUTN": ("trim", 7),
     "VBN": ("tail", 0), "stackp": ("tail", 3), "stackn": ("tail", 4), "sense": ("tail", 9),
-    "sourcep": ("input", 1), "sourcen": ("input", 2), "middle": ("input", 4), "INP": ("input", 5),
-    "INN": ("input", 6), "mirror": ("triode", 2), "VBP": ("load", 1), "pullp": ("load", 2), "pulln": ("load", 3),
+    "sourcep": ("input", 1), "sourcen": ("input", 2), "INP": ("input", 5), "INN": ("input", 6),
+    "mirror": ("triode", 2), "degenp": ("triode", 4), "degenn": ("triode", 5), "VBP": ("load", 1), "pullp": ("load", 2), "pulln": ("load", 3),
     "VBLA": ("load", 4), "VBL": ("load", 5), "loadp": ("cascode", 1), "rangep": ("cascode", 2),
     "loadn": ("cascode", 3), "rangen": ("cascode", 4), "gatep": ("cascode", 20), "gaten": ("cascode", 21),
     "copyp": ("copy", 1), "copyn": ("copy", 2)}
@@ -324,6 +354,8 @@ assert all(upper - lower > 0.6 for lower, upper in zip(levels, levels[1:])), "tw
 
 for piece in pieces.values():
     connect(piece)
+for net, x, middle in resistors:
+    connect_resistor(net, x, middle)
 
 # drain capacitors over the sinks: bottom plates on VDDA from below, top plates to islands on their trunks
 for name, side in (("XC52", -1), ("XC53", 1)):

@@ -78,25 +78,25 @@ XMCV2 VSSA VCM2 VSSA VSSA sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68
 
 * gm1 replica, range a, inputs on the references
 * as gm1 input pair
-XMR1 rdrainp VREFP rsourcep VSSA sg13_lv_nmos w=2.5u l=2.88u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMR1 rdrainp VREFP rsourcep VSSA sg13_lv_nmos w=48u l=2u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u
 * as gm1 input pair
-XMR2 rdrainn VREFN rsourcen VSSA sg13_lv_nmos w=2.5u l=2.88u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMR2 rdrainn VREFN rsourcen VSSA sg13_lv_nmos w=48u l=2u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u
+* as gm1 input-gated pair
+XMR5 rsourcep VREFP rdegenp VSSA sg13_lv_nmos w=28.8u l=10u ng=4 as=6.12p ad=6.12p ps=37.7u pd=37.7u
+* as gm1 input-gated pair
+XMR6 rsourcen VREFN rdegenn VSSA sg13_lv_nmos w=28.8u l=10u ng=4 as=6.12p ad=6.12p ps=37.7u pd=37.7u
 * as gm1 degeneration
-XMR3 rsourcep VREFP rmiddle VSSA sg13_lv_nmos w=2.4u l=30.8u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XRR5 rdegenp VSSA VSSA rppd w=0.5u l=75u
 * as gm1 degeneration
-XMR4 rsourcen VREFN rmiddle VSSA sg13_lv_nmos w=2.4u l=30.8u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-* as gm1 triode pair
-XMR5 rsourcep VREFP VSSA VSSA sg13_lv_nmos w=5.1u l=48.7u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u
-* as gm1 triode pair
-XMR6 rsourcen VREFN VSSA VSSA sg13_lv_nmos w=5.1u l=48.7u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u
+XRR6 rdegenn VSSA VSSA rppd w=0.5u l=75u
 * as gm1 tail
-XMR7 rsourcep VBN rstackp VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMR7 rsourcep VBN rstackp VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 tail
-XMR8 rstackp VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMR8 rstackp VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 tail
-XMR9 rsourcen VBN rstackn VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMR9 rsourcen VBN rstackn VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 tail
-XMR10 rstackn VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMR10 rstackn VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 loads, both halves on vbla
 XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
