@@ -383,14 +383,19 @@ i is the differential current that the blocks push into that integrator's node p
 
 .. math::
 
-   i_1 = i_{01} + g_1 u + g_{1q} u^2 + g_{1c} u^3 + c\, d_1 (1 + n) - g_{o1} v_1 - g_{o1c} v_1^3
+   i_1 = i_{01} + \sum_{k=1}^{7} g_{1,k} u^k + c\, d_1 (1 + n) - \sum_{k=1}^{7} g_{o1,k} v_1^k
 
-   i_2 = i_{02} + g_2 v_1 + g_{2c} v_1^3 + c\, d_2 (1 + n) - g_{o2} v_2 - g_{o2c} v_2^3
+   i_2 = i_{02} + \sum_{k=1}^{7} g_{2,k} v_1^k + c\, d_2 (1 + n) - \sum_{k=1}^{7} g_{o2,k} v_2^k
 
 u is the input plus white input noise, c = ±1 is the DAC code, and n is the relative noise of the
 full-scale current, which the bitstream multiplies. The comparator compares v2 with its threshold on the
 rising edge of CLK, and the code and BS change a fixed delay later. Neither integrator swings beyond the
 supply. Noise is seeded, so a run repeats exactly.
+
+The coefficients of the powers 1 to 7 carry the suffixes "", q, c, quartic, quintic, sextic and septic
+(g1, g1q, g1c, g1quartic to g1septic, and likewise go1, g2 and go2). Each polynomial holds over the range it
+was fitted on (u_limit, v1_limit, v2_limit). Beyond it the transfer follows its tangent at the limit,
+because a 7th-order polynomial diverges quickly outside its range.
 
 Each parameter is measured at the corner by the bench that uses it, on the cells that signoff hands over
 (``model/extract.py``):
@@ -400,14 +405,15 @@ Each parameter is measured at the corner by the bench that uses it, on the cells
 
    * - parameter
      - simulation
-   * - g1, g1q, g1c, i01; d1
-     - DC sweep of the input over the range's full scale with v1 held at zero by a source between the
-       nodes, at both DAC codes; the mean of the two is gm1's transfer and half the difference is d1
-   * - go1, go1c; g2, g2c, i02
-     - DC sweep of v1 over ±0.3 V: the first integrator's current gives its output conductance, and the
-       second integrator's current gives gm2's transfer
-   * - go2, go2c; d2
-     - DC sweep of v2 over ±0.3 V; d2 from the input sweep at both codes
+   * - g1 to g1septic, i01; d1
+     - DC sweep of the input over 1.1 times the range's full scale with v1 held at zero by a source between
+       the nodes, at both DAC codes; the mean of the two is gm1's transfer, fitted over full scale, and half
+       the difference is d1
+   * - go1 to go1septic; g2 to g2septic, i02
+     - DC sweep of v1 over ±0.3 V in 5 mV steps, fitted over ±0.15 V: the first integrator's current gives
+       its output conductance, and the second integrator's current gives gm2's transfer
+   * - go2 to go2septic; d2
+     - DC sweep of v2 over ±0.3 V in 5 mV steps, fitted over ±0.25 V; d2 from the input sweep at both codes
    * - C1, C2
      - AC admittance of each node pair at 1 MHz, with the MIM capacitors, plate and wire estimates and the
        blocks' own capacitance
@@ -418,6 +424,17 @@ Each parameter is measured at the corner by the bench that uses it, on the cells
      - transient of the comparator with the clock buffer: a ±2 mV ramp over 32 cycles gives the threshold
        to 0.125 mV, the polarity of BS and the DAC code it sets, and the time from the clock edge to the
        crossing of DP and DN
+
+Every transfer is a least-squares 7th-order polynomial, and the extraction fails when a fit misses the
+swept points by more than −80 dB of the integrator's full-scale current (ID1 for gm1 and go1, ID2 for gm2
+and go2). The miss is taken in two ways: as the rms residual over the fitted range, and at 0.1, 0.25, 0.5,
+0.75 and 1.0 of that range as the harmonics of a sine through the polynomial less those through a cubic
+spline of the swept points, against the fundamental that a full-scale current would give at that level.
+The bound is 20 dB under the 60 dB SNDR that the model must show at −6 dBFS, so a fit that passes moves
+that SNDR by less than 1 dB. ``model_sndr`` prints each fit's residual, its largest miss and gm1's HD3 at
+−6 dBFS from the swept points and from the polynomial. At −6 dBFS v1 swings up to about 0.14 V and v2 up to
+about 0.30 V in the model. The fitted ranges stop short of the knees where the output stages leave
+saturation at ss_cold, which no 7th-order polynomial follows within the bound.
 
 The noise figures are estimates from ``.noise``, because ngspice has no periodic noise analysis. The
 devices of the bias cell, the reference resistors and DAC1's sink move the full-scale current, so the
@@ -432,8 +449,8 @@ The command benches that use the model are these. ``model_sndr`` extracts range 
 −6 dBFS. ``model_curves`` (``make model``, in no row) extracts both ranges and sweeps the input level.
 ``model_agree`` runs the whole modulator on transistors and the model at the same DC input and compares
 their bitstream means over the same 256 cycles after 64. The decimator's testbench runs the model with
-``model/nominal.params``, the design values typed in by hand. A run of 16,896 cycles takes about 8 s in
-Icarus Verilog.
+``model/nominal.params``, the design values typed in by hand. A run of 16,896 cycles took 17 s of CPU in
+Icarus Verilog on a loaded machine.
 
 Integration
 -----------

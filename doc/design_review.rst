@@ -95,8 +95,8 @@ eased. The last column names the test or run in this project that covers the fin
      - The THD bench holds gm1's outputs at VCM1 and the model had no output-swing term, so compression near
        the compliance reached no row.
      - C1 = 6 pF halves the swing, and a sweep of gm1's output voltage feeds the model.
-     - ``model_sndr``: the first integrator's current against v1 over ±0.3 V gives the model a linear and a
-       cubic output conductance at each corner
+     - ``model_sndr``: the first integrator's current against v1, swept over ±0.3 V and fitted to 7th order
+       over ±0.15 V, gives the model its output conductance at each corner
    * - DR-12
      - minor
      - valid rose 15 µs after reset while the bias may settle for 30 µs, so a monitor could latch a start-up

@@ -59,15 +59,31 @@ def model_sndr(folder, params, fullscale, level_db, label="a"):
 
 
 def corner_parameters(folder, range_b):
-    parameters, rms = extract.extract(folder, range_b)
+    parameters, rms, fits = extract.extract(folder, range_b)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     path = folder / f"params_{'ab'[range_b]}.txt"
     extract.write(path, parameters, f"model parameters at {corner}, range {'AB'[range_b]}, "
                                     f"written by python3 -m model from block simulations")
-    return path, parameters, rms
+    return path, parameters, rms, fits
 
 
-def print_parameters(parameters, rms):
+def print_fits(fits):
+    """Each fit's residual and harmonics, swept points against the polynomial, at each level of its range."""
+    for name, report in fits.items():
+        print(f"# {name}: order-{extract.FIT_ORDER} fit, {report['residual'] * 1e9:.3g} nA rms "
+              f"({report['residual_db']:.1f} dB of full scale)")
+        for level in extract.FIT_LEVELS:
+            row = report["levels"][level]
+            print(f"#   {level:4.2f} of range: HD2 {row['swept'][0]:7.1f} / {row['fit'][0]:7.1f} dB, "
+                  f"HD3 {row['swept'][1]:7.1f} / {row['fit'][1]:7.1f} dB, miss {row['miss_db']:6.1f} dB")
+        print(f"{name}_fit_residual_na = {report['residual'] * 1e9:.6g}")
+        print(f"{name}_fit_miss_db = {report['miss_db']:.6g}")
+    at_minus_6 = fits["gm1"]["levels"][extract.MINUS_6_DBFS]
+    print(f"gm1_hd3_swept_db = {at_minus_6['swept'][1]:.6g}")
+    print(f"gm1_hd3_fit_db = {at_minus_6['fit'][1]:.6g}")
+
+
+def print_parameters(parameters, rms, fits):
     print(f"gm1_us = {parameters['g1'] * 1e6:.6g}")
     print(f"gm1_cubic_per_v2 = {parameters['g1c'] / parameters['g1']:.6g}")
     print(f"id1_ua = {abs(parameters['d1']) * 1e6:.6g}")
@@ -79,11 +95,12 @@ def print_parameters(parameters, rms):
     print(f"input_noise_estimate_uv = {rms['direct'] * 1e6:.6g}")
     print(f"chain_noise_estimate_uv = {rms['chain'] * 1e6:.6g}")
     print(f"held_code_noise_estimate_uv = {rms['total'] * 1e6:.6g}")
+    print_fits(fits)
 
 
 def sndr_bench(folder):
-    params_a, parameters, rms = corner_parameters(folder, 0)
-    print_parameters(parameters, rms)
+    params_a, parameters, rms, fits = corner_parameters(folder, 0)
+    print_parameters(parameters, rms, fits)
     print(f"sndr_db = {model_sndr(folder, params_a, 0.30, -6):.6g}")
 
 
@@ -91,16 +108,16 @@ def curves_bench(folder):
     """Both ranges' parameters, then SNDR against input level for the datasheet; no row reads it."""
     from .levels import draw
 
-    params_a, parameters, rms = corner_parameters(folder, 0)
-    print_parameters(parameters, rms)
-    params_b, _, _ = corner_parameters(folder, 1)
+    params_a, parameters, rms, fits = corner_parameters(folder, 0)
+    print_parameters(parameters, rms, fits)
+    params_b, _, _, _ = corner_parameters(folder, 1)
     draw(params_a, params_b, folder / "levels", folder / "sndr_level.png")
 
 
 def agree_bench(folder):
     dc_fs = float(os.environ["SIGNOFF_DC_FS"])
-    params_a, parameters, rms = corner_parameters(folder, 0)
-    print_parameters(parameters, rms)
+    params_a, parameters, rms, fits = corner_parameters(folder, 0)
+    print_parameters(parameters, rms, fits)
 
     deck = (ROOT / "benches" / "model_agree.sp").read_text().split("\n", 1)[1]
     deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")

@@ -4,8 +4,16 @@
 // integrators, and each i is the differential current that the blocks push into its integrator's
 // node pair, as measured with that pair held: C dv/dt = i.
 //
-//   i1 = i01 + g1 u + g1q u^2 + g1c u^3 + code d1 (1 + n) - go1 v1 - go1c v1^3
-//   i2 = i02 + g2 v1 + g2c v1^3          + code d2 (1 + n) - go2 v2 - go2c v2^3
+//   i1 = i01 + g1 u + g1q u^2 + g1c u^3 + g1quartic u^4 + g1quintic u^5 + g1sextic u^6 + g1septic u^7
+//        + code d1 (1 + n)
+//        - (go1 v1 + go1q v1^2 + go1c v1^3 + go1quartic v1^4 + go1quintic v1^5 + go1sextic v1^6 + go1septic v1^7)
+//
+//   i2 = i02 + g2 v1 + g2q v1^2 + g2c v1^3 + g2quartic v1^4 + g2quintic v1^5 + g2sextic v1^6 + g2septic v1^7
+//        + code d2 (1 + n)
+//        - (go2 v2 + go2q v2^2 + go2c v2^3 + go2quartic v2^4 + go2quintic v2^5 + go2sextic v2^6 + go2septic v2^7)
+//
+// Each polynomial was fitted over |u| <= u_limit, |v1| <= v1_limit or |v2| <= v2_limit. Beyond its limit a
+// transfer runs on along its tangent at the limit, because a 7th-order fit swings wildly outside its range.
 //
 // u is vin plus the white input noise of gm1 and the DAC's sources, and n is the relative noise of the
 // full-scale current (white, plus 1/f from a bank of first-order processes a half decade apart), which
@@ -22,18 +30,21 @@ module dsm_model #(
   output logic bs
 );
 
-  localparam integer COUNT = 25;
+  localparam integer COUNT = 47;
   localparam integer POLES = 9;
 
-  real period, steps, vdd, c1, c2;
-  real i01, g1, g1q, g1c, d1, go1, go1c;
-  real i02, g2, g2c, d2, go2, go2c;
+  real period, steps, vdd, c1, c2, u_limit, v1_limit, v2_limit;
+  real i01, g1, g1q, g1c, g1quartic, g1quintic, g1sextic, g1septic, d1;
+  real go1, go1q, go1c, go1quartic, go1quintic, go1sextic, go1septic;
+  real i02, g2, g2q, g2c, g2quartic, g2quintic, g2sextic, g2septic, d2;
+  real go2, go2q, go2c, go2quartic, go2quintic, go2sextic, go2septic;
   real vth, cmp_sign, code_bs1, delay, noise_density, chain_white, chain_flicker;
 
   real v1 = 0.0;
   real v2 = 0.0;
   real code = 0.0;
-  real h, sigma, u, i1, i2;
+  real h, sigma, u, i1, i2, held_u, held_v1, held_v2;
+  real gm1_below, gm1_above, go1_below, go1_above, gm2_below, gm2_above, go2_below, go2_above;
   real white_sigma, pole_sigma, chain = 0.0, flicker = 0.0;
   real pole_state[POLES], pole_decay[POLES], pole_step[POLES];
   integer seed = SEED;
@@ -68,33 +79,55 @@ module dsm_model #(
         "vdd":           begin vdd = value;           seen[2] = 1; end
         "c1":            begin c1 = value;            seen[3] = 1; end
         "c2":            begin c2 = value;            seen[4] = 1; end
-        "i01":           begin i01 = value;           seen[5] = 1; end
-        "g1":            begin g1 = value;            seen[6] = 1; end
-        "g1q":           begin g1q = value;           seen[7] = 1; end
-        "g1c":           begin g1c = value;           seen[8] = 1; end
-        "d1":            begin d1 = value;            seen[9] = 1; end
-        "go1":           begin go1 = value;           seen[10] = 1; end
-        "go1c":          begin go1c = value;          seen[11] = 1; end
-        "i02":           begin i02 = value;           seen[12] = 1; end
-        "g2":            begin g2 = value;            seen[13] = 1; end
-        "g2c":           begin g2c = value;           seen[14] = 1; end
-        "d2":            begin d2 = value;            seen[15] = 1; end
-        "go2":           begin go2 = value;           seen[16] = 1; end
-        "go2c":          begin go2c = value;          seen[17] = 1; end
-        "vth":           begin vth = value;           seen[18] = 1; end
-        "cmp_sign":      begin cmp_sign = value;      seen[19] = 1; end
-        "code_bs1":      begin code_bs1 = value;      seen[20] = 1; end
-        "delay":         begin delay = value;         seen[21] = 1; end
-        "noise_density": begin noise_density = value; seen[22] = 1; end
-        "chain_white":   begin chain_white = value;   seen[23] = 1; end
-        "chain_flicker": begin chain_flicker = value; seen[24] = 1; end
+        "u_limit":       begin u_limit = value;       seen[5] = 1; end
+        "v1_limit":      begin v1_limit = value;      seen[6] = 1; end
+        "v2_limit":      begin v2_limit = value;      seen[7] = 1; end
+        "i01":           begin i01 = value;           seen[8] = 1; end
+        "g1":            begin g1 = value;            seen[9] = 1; end
+        "g1q":           begin g1q = value;           seen[10] = 1; end
+        "g1c":           begin g1c = value;           seen[11] = 1; end
+        "g1quartic":     begin g1quartic = value;     seen[12] = 1; end
+        "g1quintic":     begin g1quintic = value;     seen[13] = 1; end
+        "g1sextic":      begin g1sextic = value;      seen[14] = 1; end
+        "g1septic":      begin g1septic = value;      seen[15] = 1; end
+        "d1":            begin d1 = value;            seen[16] = 1; end
+        "go1":           begin go1 = value;           seen[17] = 1; end
+        "go1q":          begin go1q = value;          seen[18] = 1; end
+        "go1c":          begin go1c = value;          seen[19] = 1; end
+        "go1quartic":    begin go1quartic = value;    seen[20] = 1; end
+        "go1quintic":    begin go1quintic = value;    seen[21] = 1; end
+        "go1sextic":     begin go1sextic = value;     seen[22] = 1; end
+        "go1septic":     begin go1septic = value;     seen[23] = 1; end
+        "i02":           begin i02 = value;           seen[24] = 1; end
+        "g2":            begin g2 = value;            seen[25] = 1; end
+        "g2q":           begin g2q = value;           seen[26] = 1; end
+        "g2c":           begin g2c = value;           seen[27] = 1; end
+        "g2quartic":     begin g2quartic = value;     seen[28] = 1; end
+        "g2quintic":     begin g2quintic = value;     seen[29] = 1; end
+        "g2sextic":      begin g2sextic = value;      seen[30] = 1; end
+        "g2septic":      begin g2septic = value;      seen[31] = 1; end
+        "d2":            begin d2 = value;            seen[32] = 1; end
+        "go2":           begin go2 = value;           seen[33] = 1; end
+        "go2q":          begin go2q = value;          seen[34] = 1; end
+        "go2c":          begin go2c = value;          seen[35] = 1; end
+        "go2quartic":    begin go2quartic = value;    seen[36] = 1; end
+        "go2quintic":    begin go2quintic = value;    seen[37] = 1; end
+        "go2sextic":     begin go2sextic = value;     seen[38] = 1; end
+        "go2septic":     begin go2septic = value;     seen[39] = 1; end
+        "vth":           begin vth = value;           seen[40] = 1; end
+        "cmp_sign":      begin cmp_sign = value;      seen[41] = 1; end
+        "code_bs1":      begin code_bs1 = value;      seen[42] = 1; end
+        "delay":         begin delay = value;         seen[43] = 1; end
+        "noise_density": begin noise_density = value; seen[44] = 1; end
+        "chain_white":   begin chain_white = value;   seen[45] = 1; end
+        "chain_flicker": begin chain_flicker = value; seen[46] = 1; end
         default: $fatal(1, "dsm_model: unknown parameter '%s' in %s", name, PARAMS);
       endcase
     end
     $fclose(file);
     if (seen != '1) $fatal(1, "dsm_model: %s lacks parameters (found mask %b)", PARAMS, seen);
-    if (period <= 0 || steps < 4 || c1 <= 0 || c2 <= 0 || delay < 0 || delay >= period || noise_density < 0 ||
-        chain_white < 0 || chain_flicker < 0)
+    if (period <= 0 || steps < 4 || c1 <= 0 || c2 <= 0 || u_limit <= 0 || v1_limit <= 0 || v2_limit <= 0 ||
+        delay < 0 || delay >= period || noise_density < 0 || chain_white < 0 || chain_flicker < 0)
       $fatal(1, "dsm_model: a parameter in %s is out of its range", PARAMS);
 
     // white input noise of the given density up to half the step rate
@@ -115,12 +148,29 @@ module dsm_model #(
       pole_sigma = chain_flicker / $sqrt(band);
       for (int k = 0; k < POLES; k++) pole_step[k] = pole_sigma * $sqrt(1.0 - pole_decay[k] ** 2);
     end
+
+    // tangents at the limits of the fits
+    gm1_below = slope_at(-u_limit, g1, g1q, g1c, g1quartic, g1quintic, g1sextic, g1septic);
+    gm1_above = slope_at(u_limit, g1, g1q, g1c, g1quartic, g1quintic, g1sextic, g1septic);
+    go1_below = slope_at(-v1_limit, go1, go1q, go1c, go1quartic, go1quintic, go1sextic, go1septic);
+    go1_above = slope_at(v1_limit, go1, go1q, go1c, go1quartic, go1quintic, go1sextic, go1septic);
+    gm2_below = slope_at(-v1_limit, g2, g2q, g2c, g2quartic, g2quintic, g2sextic, g2septic);
+    gm2_above = slope_at(v1_limit, g2, g2q, g2c, g2quartic, g2quintic, g2sextic, g2septic);
+    go2_below = slope_at(-v2_limit, go2, go2q, go2c, go2quartic, go2quintic, go2sextic, go2septic);
+    go2_above = slope_at(v2_limit, go2, go2q, go2c, go2quartic, go2quintic, go2sextic, go2septic);
+
     code = -code_bs1;
     loaded = 1'b1;
   end
 
   function automatic real limited(input real v, input real limit);
     return v > limit ? limit : (v < -limit ? -limit : v);
+  endfunction
+
+  // slope of a fitted polynomial, for its tangents at the limits
+  function automatic real slope_at(input real x, input real p1, input real p2, input real p3, input real p4,
+                                   input real p5, input real p6, input real p7);
+    return p1 + x * (2.0 * p2 + x * (3.0 * p3 + x * (4.0 * p4 + x * (5.0 * p5 + x * (6.0 * p6 + x * 7.0 * p7)))));
   endfunction
 
   // loop filter, forward Euler at steps points a clock period; neither integrator can swing
@@ -131,8 +181,22 @@ module dsm_model #(
       #(h * 1e12);
       u = vin + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
       chain = flicker + white_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      i1 = i01 + g1 * u + g1q * u * u + g1c * u * u * u + code * d1 * (1.0 + chain) - go1 * v1 - go1c * v1 * v1 * v1;
-      i2 = i02 + g2 * v1 + g2c * v1 * v1 * v1 + code * d2 * (1.0 + chain) - go2 * v2 - go2c * v2 * v2 * v2;
+
+      // polynomials inside the fitted ranges, tangents beyond them
+      held_u = limited(u, u_limit);
+      held_v1 = limited(v1, v1_limit);
+      held_v2 = limited(v2, v2_limit);
+      i1 = i01 + held_u * (g1 + held_u * (g1q + held_u * (g1c + held_u * (g1quartic + held_u * (g1quintic +
+           held_u * (g1sextic + held_u * g1septic)))))) + (u - held_u) * (u > 0 ? gm1_above : gm1_below)
+           + code * d1 * (1.0 + chain)
+           - held_v1 * (go1 + held_v1 * (go1q + held_v1 * (go1c + held_v1 * (go1quartic + held_v1 * (go1quintic +
+           held_v1 * (go1sextic + held_v1 * go1septic)))))) - (v1 - held_v1) * (v1 > 0 ? go1_above : go1_below);
+      i2 = i02 + held_v1 * (g2 + held_v1 * (g2q + held_v1 * (g2c + held_v1 * (g2quartic + held_v1 * (g2quintic +
+           held_v1 * (g2sextic + held_v1 * g2septic)))))) + (v1 - held_v1) * (v1 > 0 ? gm2_above : gm2_below)
+           + code * d2 * (1.0 + chain)
+           - held_v2 * (go2 + held_v2 * (go2q + held_v2 * (go2c + held_v2 * (go2quartic + held_v2 * (go2quintic +
+           held_v2 * (go2sextic + held_v2 * go2septic)))))) - (v2 - held_v2) * (v2 > 0 ? go2_above : go2_below);
+
       v1 = limited(v1 + h * i1 / c1, vdd);
       v2 = limited(v2 + h * i2 / c2, vdd);
     end

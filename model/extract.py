@@ -103,9 +103,9 @@ wrdata input_down.txt i(vhold1) i(vhold2)
 alter @vdp[dc]={vdd}
 alter @vdn[dc]=0
 
-dc vhold1 -0.3 0.3 0.02
+dc vhold1 -0.3 0.3 0.005
 wrdata first_output.txt i(vhold1) i(vhold2)
-dc vhold2 -0.3 0.3 0.02
+dc vhold2 -0.3 0.3 0.005
 wrdata second_output.txt i(vhold1) i(vhold2)
 
 alter @vhold1[acmag]=1
@@ -187,9 +187,108 @@ wrdata comparator.txt v(clk) v(bs) v(dp) v(dn) v(ramp)
 """
 
 
+# every fitted transfer is a polynomial of this order; its rms residual over the fitted range, and at each
+# level the harmonics of the fit less those of the swept points through a sine, must stay this far below
+# the integrator's full-scale current (scaled by the level). -80 dB is 20 dB under the 60 dB SNDR that the
+# model must show at -6 dBFS, so a fit that passes moves that figure by less than 1 dB.
+FIT_ORDER = 7
+FIT_ERROR_DB = -80.0
+FIT_LEVELS = (0.1, 0.25, 0.5, 0.75, 1.0)
+HARMONICS = 9
+MINUS_6_DBFS = 10 ** (-6 / 20)
+
+# fitted ranges of v1 and v2 inside their +-0.3 V sweeps. v1 reaches about 0.14 V at -6 dBFS and v2 about
+# 0.30 V, but at ss_cold the output stages leave saturation just beyond these limits, in knees that no
+# 7th-order polynomial follows within the bound.
+V1_LIMIT = 0.15
+V2_LIMIT = 0.25
+
+TERMS = ("", "q", "c", "quartic", "quintic", "sextic", "septic")
+
+
 def polynomial_fit(x, y, order):
     """Least-squares polynomial coefficients, lowest power first."""
     return np.polynomial.polynomial.polyfit(x, y, order)
+
+
+def spline(x, y):
+    """Natural cubic spline through the points (x rising), as a function."""
+    step = np.diff(x)
+    if len(x) < 4 or np.any(step <= 0):
+        raise MeasureError("a swept transfer needs four or more points in rising order")
+    count = len(x)
+    matrix = np.zeros((count, count))
+    right = np.zeros(count)
+    matrix[0, 0] = matrix[-1, -1] = 1.0
+    for k in range(1, count - 1):
+        matrix[k, k - 1:k + 2] = step[k - 1], 2 * (step[k - 1] + step[k]), step[k]
+        right[k] = 6 * ((y[k + 1] - y[k]) / step[k] - (y[k] - y[k - 1]) / step[k - 1])
+    curvature = np.linalg.solve(matrix, right)
+
+    def value(t):
+        k = np.clip(np.searchsorted(x, t) - 1, 0, count - 2)
+        d = t - x[k]
+        slope = (y[k + 1] - y[k]) / step[k] - step[k] * (2 * curvature[k] + curvature[k + 1]) / 6
+        return (y[k] + slope * d + curvature[k] / 2 * d ** 2
+                + (curvature[k + 1] - curvature[k]) / (6 * step[k]) * d ** 3)
+    return value
+
+
+def harmonics(transfer, amplitude, count=256):
+    """Amplitudes of the fundamental and its harmonics up to HARMONICS in transfer(amplitude sin)."""
+    phase = 2 * np.pi * np.arange(count) / count
+    return np.fft.rfft(transfer(amplitude * np.sin(phase)))[1:HARMONICS + 1] * 2 / count
+
+
+def distortion_db(spectrum):
+    """HD2 and HD3 in dB below the fundamental."""
+    return tuple(20 * np.log10(max(abs(spectrum[order - 1]), 1e-30) / abs(spectrum[0])) for order in (2, 3))
+
+
+def fit_transfer(name, x, y, limit, fullscale):
+    """Coefficients of the fit over |x| <= limit, lowest power first, and what it missed.
+
+    fullscale is the current that the bound refers to. MeasureError when the fit misses the swept points
+    by more than FIT_ERROR_DB at any level.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    inside = np.abs(x) <= limit * (1 + 1e-9)
+    covered = x[0] <= -limit * (1 - 1e-9) and x[-1] >= limit * (1 - 1e-9)
+    if not covered or np.count_nonzero(inside) < 3 * (FIT_ORDER + 1):
+        raise MeasureError(f"{name}: the sweep does not cover +-{limit:.4g} with {3 * (FIT_ORDER + 1)} points")
+    if not fullscale > 0:
+        raise MeasureError(f"{name}: full-scale current {fullscale:.4g} A")
+    coefficients = polynomial_fit(x[inside], y[inside], FIT_ORDER)
+
+    def fitted(t):
+        return np.polynomial.polynomial.polyval(t, coefficients)
+
+    swept = spline(x, y)
+    bound = 10 ** (FIT_ERROR_DB / 20) * fullscale
+    residual = float(np.sqrt(np.mean((y[inside] - fitted(x[inside])) ** 2)))
+    report = {"residual": residual, "residual_db": 20 * np.log10(max(residual, 1e-30) / fullscale), "levels": {}}
+    for level in FIT_LEVELS + (MINUS_6_DBFS,):
+        measured = harmonics(swept, level * limit)
+        modelled = harmonics(fitted, level * limit)
+        miss = float(np.sqrt(np.sum(np.abs(modelled[1:] - measured[1:]) ** 2)))
+        report["levels"][level] = {"swept": distortion_db(measured), "fit": distortion_db(modelled),
+                                   "miss_db": 20 * np.log10(max(miss, 1e-30) / (level * fullscale))}
+    report["miss_db"] = max(report["levels"][level]["miss_db"] for level in FIT_LEVELS)
+
+    if residual > bound:
+        raise MeasureError(f"{name}: the order-{FIT_ORDER} fit leaves {residual * 1e9:.4g} nA rms, "
+                           f"{report['residual_db']:.1f} dB of full scale (bound {FIT_ERROR_DB:g} dB)")
+    for level in FIT_LEVELS:
+        if report["levels"][level]["miss_db"] > FIT_ERROR_DB:
+            raise MeasureError(f"{name}: the order-{FIT_ORDER} fit misses the swept harmonics by "
+                               f"{report['levels'][level]['miss_db']:.1f} dB at {level:g} of +-{limit:.4g} "
+                               f"(bound {FIT_ERROR_DB:g} dB)")
+    return coefficients, report
+
+
+def named(prefix, coefficients):
+    """Coefficients of powers 1 and up under the model's names: g1, g1q, g1c, g1quartic and so on."""
+    return {prefix + term: float(value) for term, value in zip(TERMS, coefficients[1:])}
 
 
 def frontend_parameters(folder, range_b, vdd, fullscale):
@@ -201,29 +300,26 @@ def frontend_parameters(folder, range_b, vdd, fullscale):
 
     u, up1, up2 = record("input_up.txt")
     _, down1, down2 = record("input_down.txt")
-    inside = np.abs(u) <= fullscale * (1 + 1e-9)
     centre = np.argmin(np.abs(u))
     middle = (up1 + down1) / 2
-    i01, g1, g1q, g1c = polynomial_fit(u[inside], middle[inside], 3)
     d1 = (up1[centre] - down1[centre]) / 2
     d2 = (up2[centre] - down2[centre]) / 2
+    gm1, gm1_fit = fit_transfer("gm1", u, middle, fullscale, abs(d1))
 
     v1, first1, first2 = record("first_output.txt")
-    go1 = polynomial_fit(v1, first1, 3)
-    i02, g2, _, g2c = polynomial_fit(v1, first2 - d2, 3)
+    go1, go1_fit = fit_transfer("leak1", v1, first1, V1_LIMIT, abs(d1))
+    gm2, gm2_fit = fit_transfer("gm2", v1, first2 - d2, V1_LIMIT, abs(d2))
     v2, _, second2 = record("second_output.txt")
-    go2 = polynomial_fit(v2, second2, 3)
+    go2, go2_fit = fit_transfer("leak2", v2, second2, V2_LIMIT, abs(d2))
 
     _, c1 = columns.read(folder / "first_ac.txt", 2)
     _, c2 = columns.read(folder / "second_ac.txt", 2)
     omega = 2 * np.pi * 1e6
-    return {
-        "c1": float(c1[0, 1]) / omega, "c2": float(c2[0, 1]) / omega,
-        "i01": i01, "g1": g1, "g1q": g1q, "g1c": g1c, "d1": d1,
-        "go1": -go1[1], "go1c": -go1[3],
-        "i02": i02, "g2": g2, "g2c": g2c, "d2": d2,
-        "go2": -go2[1], "go2c": -go2[3],
-    }
+    parameters = {"c1": float(c1[0, 1]) / omega, "c2": float(c2[0, 1]) / omega,
+                  "u_limit": fullscale, "v1_limit": V1_LIMIT, "v2_limit": V2_LIMIT}
+    parameters.update({"i01": gm1[0], **named("g1", gm1), "d1": d1, **named("go1", -go1)})
+    parameters.update({"i02": gm2[0], **named("g2", gm2), "d2": d2, **named("go2", -go2)})
+    return parameters, {"gm1": gm1_fit, "gm2": gm2_fit, "leak1": go1_fit, "leak2": go2_fit}
 
 
 SUFFIXES = ("flicker", "idid", "ididedge", "igig", "igs", "igd", "ibd", "ibs", "rgate", "rbulk", "rdrain", "rsource",
@@ -307,14 +403,15 @@ def extract(folder, range_b):
     vdd = float(os.environ["SIGNOFF_VDD"])
     fullscale = 0.30 / (1 + range_b)
     parameters = {"period": PERIOD, "steps": 64, "vdd": vdd}
-    parameters.update(frontend_parameters(folder, range_b, vdd, fullscale))
+    frontend, fits = frontend_parameters(folder, range_b, vdd, fullscale)
+    parameters.update(frontend)
     noise, rms = noise_parameters(folder, range_b, fullscale)
     parameters.update(noise)
     parameters.update(comparator_parameters(folder, vdd))
     for name, value in parameters.items():
         if not np.isfinite(value):
             raise MeasureError(f"parameter {name} is {value}")
-    return parameters, rms
+    return parameters, rms, fits
 
 
 def write(path, parameters, note):

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from model import extract
 from model.__main__ import run_model
 
 NOMINAL = Path(__file__).parent.parent / "model" / "nominal.params"
@@ -52,6 +53,64 @@ def test_seeded_noise_repeats_and_moves_the_bits(tmp_path):
     quiet = run_model(tmp_path, NOMINAL, 512, "quiet", dc=0.03)
     assert np.array_equal(first, again)
     assert not np.array_equal(first, quiet)
+
+
+# a gm1-like transfer over the input sweep's +-1.1 full scale: 25 uS, compressing, with every power to 7
+SWEEP = np.linspace(-0.33, 0.33, 81)
+SMOOTH = [2e-9, 25e-6, 1e-6, -2.8e-6, 2e-6, 5e-5, -4e-6, -2e-4]
+ID1 = 7.5e-6
+
+
+def smooth(u):
+    return np.polynomial.polynomial.polyval(u, SMOOTH)
+
+
+def test_fit_reproduces_a_smooth_transfer():
+    coefficients, report = extract.fit_transfer("gm1", SWEEP, smooth(SWEEP), 0.3, ID1)
+    assert np.allclose(coefficients, SMOOTH, rtol=1e-6, atol=1e-12)
+
+    # HD3 at -6 dBFS from the expansion of sin^3, sin^5 and sin^7
+    amplitude = 0.3 * 10 ** (-6 / 20)
+    _, c1, _, c3, _, c5, _, c7 = SMOOTH
+    fundamental = c1 * amplitude + 3 / 4 * c3 * amplitude ** 3 + 5 / 8 * c5 * amplitude ** 5 + \
+        35 / 64 * c7 * amplitude ** 7
+    third = c3 * amplitude ** 3 / 4 + 5 / 16 * c5 * amplitude ** 5 + 21 / 64 * c7 * amplitude ** 7
+    hd3 = 20 * np.log10(abs(third / fundamental))
+    at_minus_6 = report["levels"][extract.MINUS_6_DBFS]
+    assert at_minus_6["fit"][1] == pytest.approx(hd3, abs=0.01)
+    assert at_minus_6["swept"][1] == pytest.approx(hd3, abs=0.05)
+    assert report["miss_db"] < extract.FIT_ERROR_DB
+
+
+@pytest.mark.parametrize("flaw, message", [("kink", "rms"), ("noise", "rms"), ("notch", "harmonics")])
+def test_fit_fails_beyond_its_bound(flaw, message):
+    if flaw == "kink":
+        # a slope step of 1 uS at 0.1 V, as when an output device leaves saturation
+        current = smooth(SWEEP) + 1e-6 * np.maximum(SWEEP - 0.1, 0)
+    elif flaw == "noise":
+        current = smooth(SWEEP) + np.random.default_rng(1).normal(0, 1e-3 * ID1, len(SWEEP))
+    else:
+        # a 30 nS vee at zero, as at a crossover: within the rms bound, but clear in the harmonics at 0.1 of
+        # full scale
+        current = smooth(SWEEP) + 3e-8 * np.abs(SWEEP)
+    with pytest.raises(MeasureError, match=f"gm1: .*{message}"):
+        extract.fit_transfer("gm1", SWEEP, current, 0.3, ID1)
+
+
+@pytest.mark.parametrize("term, value", [("g1quintic", "5e-4"), ("g1septic", "-5e-3")])
+def test_higher_terms_move_the_bits(tmp_path, term, value):
+    shaped = parameters(tmp_path, f"{term}.params", **{term: value})
+    tone = {"amplitude": 0.15, "freq": 13 / (16384 * 39.0625e-9)}
+    plain = run_model(tmp_path, NOMINAL, 1024, "plain", **tone)
+    bent = run_model(tmp_path, shaped, 1024, term, **tone)
+    assert not np.array_equal(plain, bent)
+
+
+def test_transfer_follows_its_tangent_beyond_the_limit(tmp_path):
+    # extrapolated, this septic term would turn gm1 over at 0.2 V; along the tangent at 0.1 V the input
+    # current is 2.4 uA + 18 uS x 0.1 V
+    steep = parameters(tmp_path, "steep.params", u_limit="0.1", g1septic="-1")
+    assert mean(tmp_path, steep, 0.2) == pytest.approx(4.2 / 7.5, abs=0.01)
 
 
 def test_missing_parameter_fails(tmp_path):
