@@ -83,15 +83,17 @@ psrr-png:
 	$(PYTHON) -m measure.rejection_plot --fmax 10e6 --title "frontend_psrr, worst of 20 samples, extracted gm1" \
 		'tt=$(PSRR_RUNS)/tt_sample_*' 'ss_cold=$(PSRR_RUNS)/ss_cold_sample_*' 'ff_hot=$(PSRR_RUNS)/ff_hot_sample_*' doc/psrr.png
 
-# gm1's THD against amplitude at tt, both ranges, from gm1_thd at levels of its full scale; the picture is
-# committed as doc/gm1_thd.png
-THD_LEVELS := 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2
+# gm1's THD against amplitude at the three corners, both ranges, and against the bias unit current at tt and
+# at the crossing ff_cold_high (range A, full scale), from gm1_thd; the picture is committed as doc/gm1_thd.png
+THD_LEVELS := 0.1,0.25,0.5,0.75,1.0
+THD_UNITS := -1,-0.5,0,0.5,1,2
 thd-png: extract
-	signoff sim signoff/dsm.toml gm1_thd --corner tt --at level=$(THD_LEVELS)
-	$(PYTHON) -m measure.level_plot --param level --scale 100 --xlabel "amplitude (% of full scale)" \
-		--ylabel "THD (dB)" --title "gm1_thd at tt, 33 kHz, extracted gm1" \
-		build/signoff/dsm.sim.gm1_thd/spec/values.csv "gm1_thd_a=range A, 0.6 Vpp" "gm1_thd_b=range B, 0.3 Vpp" \
-		build/gm1_thd.png
+	signoff sim signoff/dsm.toml gm1_thd --corner tt,ss_cold,ff_hot -j 3 --at level=$(THD_LEVELS) --out build/thd_levels
+	signoff sim crossings/crossings.toml gm1_thd --corner tt,ff_cold_high -j 3 --at unit_ua=$(THD_UNITS) --out build/thd_units
+	$(PYTHON) -m measure.level_plot --by-corner --param level --scale 100 --xlabel "amplitude (% of full scale)" \
+		--panel build/thd_units/spec/values.csv unit_ua 1 "bias unit current above its own (uA)" \
+		--ylabel "THD (dB)" --title "gm1_thd, 33 kHz, extracted gm1" \
+		build/thd_levels/spec/values.csv "gm1_thd_a=range A" "gm1_thd_b=range B" build/gm1_thd.png
 
 # one bench at one corner while designing: make bench BENCH=gm1_thd CORNER=tt
 bench: extract

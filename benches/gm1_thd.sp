@@ -1,6 +1,6 @@
 gm1_thd: circulating output current of gm1 at full scale and 33 kHz, outputs held at vcm1
 
-.param range_b=0 level=1
+.param range_b=0 level=1 unit_ua=0
 .param f0=33e3 fullscale={0.30/(1+range_b)}
 
 * supply
@@ -16,6 +16,10 @@ Crefn vrefn 0 1p
 Vrange range_source 0 {range_b*vdd}
 Rrange range_source range 1k
 Xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
+
+* extra current into the bias unit's diode for the datasheet's sweep against the unit current; zero in
+* every row
+Iunit vdda vbn dc {unit_ua*1e-6}
 
 
 * inputs through the source impedance

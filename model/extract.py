@@ -193,6 +193,11 @@ wrdata comparator.txt v(clk) v(bs) v(dp) v(dn) v(ramp)
 # model must show at -6 dBFS, so a fit that passes moves that figure by less than 1 dB.
 FIT_ORDER = 7
 FIT_ERROR_DB = -80.0
+
+# a current error in the second integrator reaches the input divided by the first integrator's gain
+# Gm2/(2 pi f C1), over 20 dB at the third harmonic of an in-band tone, so its transfers are held to
+# -60 dB of the second DAC's current
+SECOND_FIT_ERROR_DB = -60.0
 FIT_LEVELS = (0.1, 0.25, 0.5, 0.75, 1.0)
 HARMONICS = 9
 MINUS_6_DBFS = 10 ** (-6 / 20)
@@ -245,11 +250,11 @@ def distortion_db(spectrum):
     return tuple(20 * np.log10(max(abs(spectrum[order - 1]), 1e-30) / abs(spectrum[0])) for order in (2, 3))
 
 
-def fit_transfer(name, x, y, limit, fullscale):
+def fit_transfer(name, x, y, limit, fullscale, bound_db=FIT_ERROR_DB):
     """Coefficients of the fit over |x| <= limit, lowest power first, and what it missed.
 
     fullscale is the current that the bound refers to. MeasureError when the fit misses the swept points
-    by more than FIT_ERROR_DB at any level.
+    by more than bound_db at any level.
     """
     x, y = np.asarray(x, float), np.asarray(y, float)
     inside = np.abs(x) <= limit * (1 + 1e-9)
@@ -264,7 +269,7 @@ def fit_transfer(name, x, y, limit, fullscale):
         return np.polynomial.polynomial.polyval(t, coefficients)
 
     swept = spline(x, y)
-    bound = 10 ** (FIT_ERROR_DB / 20) * fullscale
+    bound = 10 ** (bound_db / 20) * fullscale
     residual = float(np.sqrt(np.mean((y[inside] - fitted(x[inside])) ** 2)))
     report = {"residual": residual, "residual_db": 20 * np.log10(max(residual, 1e-30) / fullscale), "levels": {}}
     for level in FIT_LEVELS + (MINUS_6_DBFS,):
@@ -277,12 +282,12 @@ def fit_transfer(name, x, y, limit, fullscale):
 
     if residual > bound:
         raise MeasureError(f"{name}: the order-{FIT_ORDER} fit leaves {residual * 1e9:.4g} nA rms, "
-                           f"{report['residual_db']:.1f} dB of full scale (bound {FIT_ERROR_DB:g} dB)")
+                           f"{report['residual_db']:.1f} dB of full scale (bound {bound_db:g} dB)")
     for level in FIT_LEVELS:
-        if report["levels"][level]["miss_db"] > FIT_ERROR_DB:
+        if report["levels"][level]["miss_db"] > bound_db:
             raise MeasureError(f"{name}: the order-{FIT_ORDER} fit misses the swept harmonics by "
                                f"{report['levels'][level]['miss_db']:.1f} dB at {level:g} of +-{limit:.4g} "
-                               f"(bound {FIT_ERROR_DB:g} dB)")
+                               f"(bound {bound_db:g} dB)")
     return coefficients, report
 
 
@@ -308,9 +313,9 @@ def frontend_parameters(folder, range_b, vdd, fullscale):
 
     v1, first1, first2 = record("first_output.txt")
     go1, go1_fit = fit_transfer("leak1", v1, first1, V1_LIMIT, abs(d1))
-    gm2, gm2_fit = fit_transfer("gm2", v1, first2 - d2, V1_LIMIT, abs(d2))
+    gm2, gm2_fit = fit_transfer("gm2", v1, first2 - d2, V1_LIMIT, abs(d2), SECOND_FIT_ERROR_DB)
     v2, _, second2 = record("second_output.txt")
-    go2, go2_fit = fit_transfer("leak2", v2, second2, V2_LIMIT, abs(d2))
+    go2, go2_fit = fit_transfer("leak2", v2, second2, V2_LIMIT, abs(d2), SECOND_FIT_ERROR_DB)
 
     _, c1 = columns.read(folder / "first_ac.txt", 2)
     _, c2 = columns.read(folder / "second_ac.txt", 2)

@@ -2,8 +2,8 @@
 * junction estimate for finger width wf: as = ad = wf*0.34u*(ng+1)/2, ps = pd = 2*(wf+0.34u)*(ng+1)/2
 
 * The unit current that VBN and VBP carry mixes a threshold-referenced current (0.84) with a
-* constant-gm current (0.16): the first falls and the second rises with temperature and mobility, and
-* gm1's linearity needs its tail within about 5% of 2 uA at every corner.
+* constant-gm current (0.16): the first falls and the second rises with temperature and mobility, which
+* holds the unit near 2 uA. gm1's linearity no longer depends on it.
 
 * constant-gm core
 * core unit, 2 uA
