@@ -88,8 +88,8 @@ psrr-png:
 THD_LEVELS := 0.1,0.25,0.5,0.75,1.0
 THD_UNITS := -1,-0.5,0,0.5,1,2
 thd-png: extract
-	signoff sim signoff/dsm.toml gm1_thd --corner tt,ss_cold,ff_hot -j 3 --at level=$(THD_LEVELS) --out build/thd_levels
-	signoff sim crossings/crossings.toml gm1_thd --corner tt,ff_cold_high -j 3 --at unit_ua=$(THD_UNITS) --out build/thd_units
+	-signoff sim signoff/dsm.toml gm1_thd --corner tt,ss_cold,ff_hot -j 3 --at level=$(THD_LEVELS) --out build/thd_levels
+	-signoff sim crossings/crossings.toml gm1_thd --corner tt,ff_cold_high -j 3 --at level=1 --at unit_ua=$(THD_UNITS) --out build/thd_units
 	$(PYTHON) -m measure.level_plot --by-corner --param level --scale 100 --xlabel "amplitude (% of full scale)" \
 		--panel build/thd_units/spec/values.csv unit_ua 1 "bias unit current above its own (uA)" \
 		--ylabel "THD (dB)" --title "gm1_thd, 33 kHz, extracted gm1" \
