@@ -53,13 +53,31 @@ XMM2 VBN cgp VDDA VDDA sg13_lv_pmos w=0.68u l=2u ng=1 as=0.231p ad=0.231p ps=2.0
 * bias unit, 2 uA
 XMNB1 VBN VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bias unit into the vbp diode
-XMNB2 VBP VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB2 vbpcopy VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode, holds the copy's drain at vbn
+* It is wide for a low vdsat, because vbp sits only 0.1 V above vbn at ss, -40 C, 1.08 V with bcs
+* passives.
+XMNB2C VBP vbnc vbpcopy VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * bias unit, diode
 XMPB2 VBP VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * decoupling to vssa, MIM for no gate leakage on the tail bias
 XCN VBN VSSA cap_cmim w=30u l=30u
 * decoupling to vdda
 XCP VBP VDDA cap_cmim w=30u l=30u
+
+* cascode gate for the unit copies, one cascode vgs above vbn
+* The stack is fed from vbn rather than vbp, so that the vbp branch does not wait on its own cascode
+* bias at power-up.
+* bias unit
+XMNC1 cascodemirror VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* diode
+XMPC1 cascodemirror cascodemirror VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* copy into the stack
+XMPC2 vbnc cascodemirror VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* diode, sized as the cascodes
+XMNC2 vbnc vbnc cascodestack VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+* diode, as xmnb1, puts the stack's foot at vbn
+XMNC3 cascodestack cascodestack VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * common-mode references, fed from the constant-gm core so that the threshold of each diode
 * meets a current that falls where the threshold rises
@@ -98,13 +116,13 @@ XMR9 rsourcen VBN rstackn VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps
 * as gm1 tail
 XMR10 rstackn VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 * as gm1 loads, both halves on vbla
-XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
-XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
-XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
-XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 load cascodes
 XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
@@ -122,9 +140,9 @@ XMR21 VDDA rdrainn rgaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps
 * as gm1 level shift
 XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
-XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * two copy fingers of gm1's ten
-XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * copy cascode, gm1 density
 XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * copy cascode, gm1 density
@@ -190,9 +208,12 @@ XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=80u l=40u ng=4 as=17p ad=17p ps=101.7u p
 
 * vbla: the replica loads run at v = ir*rv on average
 * sets v of the replica loads; rppd is flat over temperature, so range b keeps its load headroom at ss_cold
-XRV VDDA vref VSSA rppd w=0.5u l=28u
+* 36 um for v = 37 mV at tt
+XRV VDDA vref VSSA rppd w=0.5u l=36u
 * bias unit through rv
-XMNR vref VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR vrefcopy VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode, so that v follows the unit current
+XMNRC vref vbnc vrefcopy VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * bias unit
 XMAT atail VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * large overdrive, averages the two loads

@@ -20,10 +20,12 @@ XM9 sourcen VBN stackn VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21
 XM10 stackn VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u ; stacked for area against flicker
 
 * class-ab triode loads, one half on VBLA and one half on VBL
-XM11 loadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, fixed half
-XM12 rangep VBL VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, off in range b
-XM13 loadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, fixed half
-XM14 rangen VBL VDDA VDDA sg13_lv_pmos w=8u l=6u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, off in range b
+* The loads and their copies are 5 um long so that they need less gate drive and vbla's sink stays
+* saturated at ff, 85 C, 1.08 V. 4 um costs about 4 dB of range b thd at ss_cold.
+XM11 loadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, fixed half
+XM12 rangep VBL VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, off in range b
+XM13 loadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, fixed half
+XM14 rangen VBL VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u ; triode, off in range b
 
 * load cascodes and drain level shift
 XM15 drainp gatep loadp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u ; current density of the output cascode
@@ -42,8 +44,8 @@ XC52 drainp VDDA cap_cmim w=32u l=63u ; about 3 pf with the faster follower, 55 
 XC53 drainn VDDA cap_cmim w=32u l=63u ; about 3 pf with the faster follower, 55 deg or more in gm1_loop
 
 * output copies
-XM23 copyp VBLA VDDA VDDA sg13_lv_pmos w=40u l=6u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
-XM24 copyn VBLA VDDA VDDA sg13_lv_pmos w=40u l=6u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
+XM23 copyp VBLA VDDA VDDA sg13_lv_pmos w=40u l=5u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
+XM24 copyn VBLA VDDA VDDA sg13_lv_pmos w=40u l=5u ng=10 as=7.48p ad=7.48p ps=47.74u pd=47.74u ; ten load fingers, gm ratio 2.5
 XM25 OUTP gatep copyp VDDA sg13_lv_pmos w=135u l=6u ng=9 as=25.5p ad=25.5p ps=153.4u pd=153.4u ; nine tenths to the output
 XM26 collect gatep copyp VDDA sg13_lv_pmos w=15u l=6u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; one tenth to the common-mode copy
 XM27 OUTN gaten copyn VDDA sg13_lv_pmos w=135u l=6u ng=9 as=25.5p ad=25.5p ps=153.4u pd=153.4u ; nine tenths to the output

@@ -42,6 +42,6 @@ XM26 NM NM VSSA VSSA sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XM27 CMC NM VSSA VSSA sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the nm diode
 
 * dominant pole and zero
-XR2 CMC CZ VSSA rhigh w=0.5u l=24u ; zero below crossover
-XM28 VDDA CZ VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u ; mos cap to vdda, dominant pole
+XR2 CMC CZ VSSA rhigh w=0.5u l=16u ; zero below crossover, short for the gm of a trim at a full unit
+XM28 VDDA CZ VDDA VDDA sg13_lv_pmos w=30u l=10u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; mos cap to vdda, dominant pole, sized with xr2 for the zero
 .ends gm2
