@@ -41,6 +41,10 @@ Cwp outp 0 20f
 Cwn outn 0 20f
 X2 vdda 0 outp outn 0 0 bs dp dn comparator
 
+* bias core operating point: without it the op fails at tt and ss_cold
+.nodeset v(xbias.cgn)=0.33 v(xbias.cgp)=0.7 v(xbias.start)=0.006
+.nodeset v(xbias.tp)=0.7 v(xbias.tx)=0.31 v(xbias.tstart)=0.004 v(vbn)=0.33
+
 .control
 set num_threads=1
 save outp outn x1.cmc

@@ -321,8 +321,8 @@ y += 1.5
 pmos_bottom = y - 3.0
 place("load", each("XM48", "XM49", "XM35", "XM43") + [edge("XM12")] + each("XM12", "XM11", "XM13", "XM14") +
       [edge("XM14")] + each("XM44", "XM36", "XM51", "XM50"), "ntap1", 0.5)
-place("cascode", each("XM26") + [edge("XM16")] + each("XM16", "XM15", "XM17", "XM18") + [edge("XM18")] +
-      each("XM28"), "ntap1", 0.5)
+place("cascode", each("XM26") + [("space", 0.65), edge("XM16")] + each("XM16", "XM15", "XM17", "XM18") +
+      [edge("XM18"), ("space", 0.65)] + each("XM28"), "ntap1", 0.5)
 
 # output copies in one piece, drain strips in the order p n n p p n n p ...
 copy_strips = ["copyn" if (index + 1) // 2 % 2 else "copyp" for index in range(devices["XM23"]["ng"])]

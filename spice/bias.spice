@@ -96,9 +96,9 @@ XMCV2 VSSA VCM2 VSSA VSSA sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68
 
 * gm1 replica, range a, inputs on the references
 * as gm1 input pair
-XMR1 rdrainp VREFP rsourcep VSSA sg13_lv_nmos w=48u l=2u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u
+XMR1 rdrainp VREFP rsourcep VSSA sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u
 * as gm1 input pair
-XMR2 rdrainn VREFN rsourcen VSSA sg13_lv_nmos w=48u l=2u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u
+XMR2 rdrainn VREFN rsourcen VSSA sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u
 * as gm1 input-gated pair
 XMR5 rsourcep VREFP rdegenp VSSA sg13_lv_nmos w=28.8u l=10u ng=4 as=6.12p ad=6.12p ps=37.7u pd=37.7u
 * as gm1 input-gated pair
@@ -116,21 +116,21 @@ XMR9 rsourcen VBN rstackn VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11
 * as gm1 tail
 XMR10 rstackn VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 loads, both halves on vbla
-XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
-XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
-XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 loads, both halves on vbla
-XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 load cascodes
-XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
-XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
-XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
-XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 level shift
 XMR19 VDDA rdrainp rgatep VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
 * as gm1 level shift
@@ -140,21 +140,21 @@ XMR21 VDDA rdrainn rgaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps
 * as gm1 level shift
 XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
-XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * two copy fingers of gm1's ten
-XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=5u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * copy cascode, gm1 density
-XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * copy cascode, gm1 density
-XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=6u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * drain compensation, twice gm1's, MIM to vdda: with gm1's value the load-bias loop kept 42 deg at ss_cold
 XCR27 rdrainp VDDA cap_cmim w=63u l=63u
 * drain compensation, twice gm1's, MIM to vdda
 XCR29 rdrainn VDDA cap_cmim w=63u l=63u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
-XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=6u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
+XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=4u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
-XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=120u l=6u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
+XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=120u l=4u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
 
 * replica outputs held near vcm1 by pmos followers, each in its own well
 * follower, vhold = vcm1 - vgs
