@@ -197,3 +197,99 @@ The last column names the run or row that now covers each; the sign-off run name
        the stopped sign-off runs ran through; at the crossing ss_cold_bcs one step between edges still
        diverges (Design failures, Timestep too small).
      - the README's Run time section, with the bitstream comparison and the CI figures of the last run
+
+Review of the landed corners, layout, model and decimator
+---------------------------------------------------------
+
+A second review of the landed circuit, layout, model and decimator, made by reading them and by short runs of
+the project's own decks with one change each, found eight faults, R-6 to R-13. R-6, R-7 (its first part),
+R-10 and R-11 are mended here; the others are open and name the row or run that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R-6
+     - blocker
+     - gm1's THD came from a null between two opposite third-order terms: the compression of the triode
+       degeneration and the expansion as the stacked tails left saturation at full scale (the pair's sources
+       at 0.105 V, the tail current 8.9% down). With ideal tails THD read −39 dB, the null sat at one tail
+       unit current, eight of nine crossings missed (−37.5 dB worst), and at ss_cold THD was worse at half
+       scale (−59.4 dB) than at full scale (−64.2 dB).
+     - Linearity by degeneration depth. The reference paper's ratios were swept with ideal tails at tt,
+       ss_cold and ff_cold_high (Design failures, THD held by a null between two errors): at a 0.70 V input
+       common mode and 1.08 V no ratio holds −54 dB at the cold corners, because Krummenacher's cancellation
+       needs more overdrive on the pair than a saturated tail leaves room for. The pair (12 µm) now follows
+       the inputs with its tails at two units and 54 mV of saturation margin at full scale at ss_cold, the
+       input-gated pair carries the signal current into poly resistors of about 39 kΩ with a gm about ten
+       times 1/R, and the triode link between the sources is gone. The bias unit is still the mixed
+       threshold-referenced and constant-gm current: THD no longer depends on it (within 0.5 dB from 1 to
+       4 µA in range A, ``make thd-png``), so it was not derived from devices. THD falls steadily with
+       level.
+     - ``gm1_thd_a``, ``gm1_thd_b``, ``gm1_thd_levels_a`` and ``gm1_thd_levels_b`` (10 to 100% of full
+       scale, three corners) in the sign-off run; ``make crossings``; ``make thd-png``. Range B misses at
+       the crossing ff, 85 C, 1.08 V (open, ``signoff/pending``)
+   * - R-7
+     - blocker
+     - The sndr row passed through a cubic least-squares fit of gm1 over ±full scale, which put HD3 at
+       −6 dBFS about 20 dB below the transistors' (tt −86.6 against −64.3 dB). On ``dsm_tone``'s own
+       measurement at tt the noise-free model read 78.4 dB against the transistors' 63.4 dB, whose largest
+       in-band bin is the second harmonic's; ``model_agree`` compares DC means only.
+     - Every transfer of the model is a 7th-order fit whose residual and harmonic miss at 10 to 100% of its
+       range must stay 80 dB under the first DAC's current (60 dB under the second's for the second
+       integrator's transfers), or the extraction fails; the third-order coefficient is still printed.
+       The even-order bin and the spectral comparison are open.
+     - ``model_sndr`` at the three corners and ``tests/test_model.py``; open: the mechanism of the
+       even-order bin and a spectral comparison of the noise-free model with ``tone_typical``
+   * - R-8
+     - blocker
+     - The supply-rejection bench holds both DACs at one code, so its servo drives gm1 to ±full scale and
+       integrator 2 saturates (0.381 and 1.108 V): the row measures a state the loop never runs in.
+     - open
+     - open: ``frontend_psrr`` in ``signoff/pending``
+   * - R-9
+     - major
+     - At the NRZ average the 10 MHz difference is made inside gm1: the drain followers carry the drains'
+       supply swing to the cascode gates and their mismatch differs between the halves, a pole of a few MHz
+       in the drain loop takes 13 dB of the input transfer at 10 MHz, and the extracted wiring is asymmetric
+       (OUTP and OUTN 14.0 and 12.3 fF to VDDA, copyp and copyn 18.3 and 22.3 fF).
+     - open
+     - open: ``frontend_psrr`` in ``signoff/pending``; ``gm1_drain_stability`` and ``cmfb1_stability``
+       hold the loops meanwhile
+   * - R-10
+     - major
+     - At ff, 85 C, 1.08 V the bias loop had no unity crossing (loop gain 0.86): VBLA sat at 0.106 V with
+       its sink in triode, because the triode loads needed 0.97 V of gate drive.
+     - The loads and copies are 4 µm long instead of 6 µm in gm1 and its replica, and the unit copy that
+       sets the loads' target voltage is cascoded with its resistor lengthened to keep that target. VBLA now
+       sits at 0.18 V or more at every corner and crossing (0.183 V at ff, 85 C, 1.08 V).
+     - ``bias_stability`` in the sign-off run; ``bias_loop`` at every crossing in ``make crossings``
+   * - R-11
+     - major
+     - At ff, −40 C, 1.32 V CMFB2 had no unity crossing: the unit copy XMNB2 ran at 0.84 V of drain voltage
+       against its diode's 0.315 V and delivered 23% more, which took gm2's trim range (XMNR likewise, +28%
+       at ff_hot_low).
+     - XMNB2 and XMNR are cascoded from a gate one cascode VGS above VBN, and CMFB2 is compensated again
+       for the larger trim current (shorter zero resistor, larger MOS capacitor). gm2's own unit copies
+       have no room for a cascode at ss_cold and are left as they are.
+     - ``cmfb2_stability`` and ``bias_stability`` in the sign-off run; ``cmfb2_loop`` and ``bias_loop`` at
+       every crossing in ``make crossings``
+   * - R-12
+     - major
+     - Layout: the pair and the degeneration devices were not placed for matching, dummies had the pair's
+       length, and the common-mode copies sat away from the output copies.
+     - open. The layout script draws the changed schematic (the input-gated pair in its own row, each
+       resistor in a row of its own over a tie bar); DRC and LVS pass and the layout fault is caught.
+     - open: ``input_offset`` (stretch) and a THD run over mismatch
+   * - R-13
+     - minor
+     - ``model_agree``'s windows are one cycle apart, the comparator offset reads the midpoint of its ramp's
+       step at every corner, the reset row misses a register without reset, and ``measure psrr`` stops on
+       a sweep with no point at exactly 10 MHz.
+     - open
+     - open: ``model_agree``, the model's tests and ``decimator_sim``

@@ -158,14 +158,23 @@ VBLA loop railed when its sink was doubled
    Doubling the VBLA sink to speed start-up drove VBLA to 0.05 V, where the loop has no gain. The sink was
    restored, and the loop's dominant MOS capacitor was halved instead, which keeps 92 to 164 degrees.
 
-VBLA at its amplifier's lower rail at ff, 85 C, 1.08 V (open)
+VBLA at its amplifier's lower rail at ff, 85 C, 1.08 V
    Found by ``make crossings`` with bcs passives. The replica loads carry the tail current set by the
    constant-gm reference, with the PMOS mobility low at 85 C, and their bias settled at 0.99 V of
-   source-gate voltage; at 1.08 V that puts VBLA at 0.09 V, with the loop's sink device left only 0.09 V
-   across it, and the loop loses its gain. The range ratio reads 1.769, the bias loop's gain stays below
-   one and start-up takes 25.5 µs. Not mended: the fix is more load width per unit of current (wider or
-   shorter loads in gm1 and its replica together), so that VBLA sits higher at every corner, a gm1 change
-   that needs its THD and range ratio measured again.
+   source-gate voltage; at 1.08 V that put VBLA at 0.09 V, with the loop's sink device left only 0.09 V
+   across it, and the loop lost its gain (0.86 at 1 Hz). The loads and copies are now 4 um long instead of
+   6 um in gm1 and its replica, and the unit copy that sets the loads' target is cascoded (its error moved
+   the target by up to 28%), with the target resistor lengthened from 28 um to 36 um to keep the target at
+   tt. A wide, short sink that would have given VBLA's driver more headroom was tried first: its low output
+   resistance cost loop gain, and VBLA fell to 0.07 V. VBLA now sits at 0.18 V or more at every corner and
+   crossing.
+
+Unit copies far from their diodes' drain voltage
+   At ff, −40 C, 1.32 V the copy of the bias unit into VBP ran at 0.84 V of drain voltage against its
+   diode's 0.315 V and delivered 23% more, which took the whole trim range of CMFB2, and CMFB2 had no unity
+   crossing. That copy and the one that sets VBLA's target are cascoded from a gate one cascode VGS above
+   VBN. CMFB2's trim then carries the full unit it was sized for, its crossover moved up (62 to 53 degrees
+   at ss_cold), and it was compensated again with a shorter zero resistor and a larger MOS capacitor.
 
 Start-up beyond 20 µs at two crossings
    Found by ``make crossings``: 20.05 µs at ss, −40 C, 1.08 V with bcs passives, where VBLA settled last,
