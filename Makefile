@@ -91,7 +91,7 @@ thd-png: extract
 	-signoff sim signoff/dsm.toml gm1_thd --corner tt,ss_cold,ff_hot -j 3 --at level=$(THD_LEVELS) --out build/thd_levels
 	-signoff sim crossings/crossings.toml gm1_thd --corner tt,ff_cold_high -j 3 --at level=1 --at unit_ua=$(THD_UNITS) --out build/thd_units
 	$(PYTHON) -m measure.level_plot --by-corner --param level --scale 100 --xlabel "amplitude (% of full scale)" \
-		--panel build/thd_units/spec/values.csv unit_ua 1 "bias unit current above its own (uA)" \
+		--panel build/thd_units/spec/values.csv unit_ua 1 "current added to the 2 uA bias unit (uA)" \
 		--ylabel "THD (dB)" --title "gm1_thd, 33 kHz, extracted gm1" \
 		build/thd_levels/spec/values.csv "gm1_thd_a=range A" "gm1_thd_b=range B" build/gm1_thd.png
 

@@ -1,11 +1,12 @@
 * the modulator with its supplies, references, range pin and clock; the deck adds the inputs
 .include ../spice/dsm.spice
 
-.option reltol=1e-3 abstol=1e-13 pivrel=0.1
+.option reltol=1e-3 abstol=1e-12 pivrel=0.1
 * the whole-modulator runs solve to 1e-3 rather than the 1e-4 of the block benches (0.61 s of CPU a
 * cycle against 0.70 at 5e-4, and at every dsm_dc point the same count of ones over 256 cycles, with at
 * most one bit of running difference; README, Run time), with currents to
-* 0.1 pA, a pivot of at least a tenth of its column's largest, the bias placed last in the front end,
+* 1 pA (0.1 pA stopped the ss_cold, range-B, +half-scale point of dsm_dc at 94 ns with the resistor-
+* degenerated gm1), a pivot of at least a tenth of its column's largest, the bias placed last in the front end,
 * and a 2 ns step ceiling on .tran: a 1 ns ceiling (at 5e-4) took the crossing ss_cold_bcs through but stopped a
 * range-B point of dsm_dc at ss_cold instead (README, Run time)
 * ngspice's OSDI load starts the models (PSP 103, R3-CMC) from the previous Newton iterate, and after a

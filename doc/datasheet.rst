@@ -292,11 +292,19 @@ than the 64.8 dB of ``model_sndr`` because the longer record reaches down to 0.8
 flicker noise of the full-scale current is larger.
 
 .. image:: gm1_thd.png
-   :alt: gm1 THD against amplitude, extracted gm1, tt
+   :alt: gm1 THD against amplitude at three corners and against the bias unit current
 
-gm1's THD against amplitude is from ``gm1_thd`` at tt with the extracted gm1 (``make thd-png``, run while
-designing at commit aafedf2; at full scale it reads the sign-off run's −63.8 and −68.0 dB). The THD
-in range A has a shallow null near 85% of full scale, and reads −58.4 dB at 120%.
+gm1's THD is from ``gm1_thd`` with the extracted gm1 (``make thd-png``, run while designing at commit 90add41,
+whose netlists the sign-off run's equal). On the left it is drawn against amplitude at the three corners:
+THD falls by about 12 dB for each halving of the amplitude in both ranges, the slope of a third-order
+term, and reads −60.0 to −61.4 dB at full scale in range A and −59.7 to −74.2 dB in range B. On the right it
+is drawn at full scale against current added to the 2 µA bias unit, which moves every current that the
+bias cell sets. Range A stays within 2.5 dB over 1 to 4 µA at tt and at ff, −40 C, 1.32 V; range B holds
+to about 3 µA, above which the larger pair current leaves the input pair's drains no room.
+
+The input pair follows the inputs, and the input-gated pair carries the signal current from the pair's
+sources into poly resistors of about 39 kΩ. The input-gated pair's gm is about ten times 1/R, so Gm1 is
+set by the resistors and the linearity by that degeneration depth, not by a balance of two errors.
 
 .. image:: psrr.png
    :alt: supply rejection against frequency, worst sample at each corner
@@ -310,14 +318,14 @@ movement into a difference.
 .. image:: gm1_layout.png
    :alt: layout of gm1 with CMFB1
 
-gm1 with CMFB1 is 154 by 154 µm, drawn from the kit's PCells by ``layout/gm1.py``. It passes the kit's DRC
+gm1 with CMFB1 is 154 by 168 µm, drawn from the kit's PCells by ``layout/gm1.py``. It passes the kit's DRC
 and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
 
 Power and start-up
 ------------------
 
 The modulator draws 248 µA from 1.2 V in range A and 301 µA in range B at tt (``dsm_power``). gm1 takes
-the largest share, 102 µA in range A and 156 µA in range B, because range B turns off half of each load
+the largest share, 115 µA in range A and 175 µA in range B, because range B turns off half of each load
 and raises the copies' current. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
 current and reference is within 1% of its final value 9.3 to 12.0 µs after the supply reaches 90%
 (``startup``, both ranges, worst at ff_hot).
@@ -426,12 +434,13 @@ Each parameter is measured at the corner by the bench that uses it, on the cells
        crossing of DP and DN
 
 Every transfer is a least-squares 7th-order polynomial, and the extraction fails when a fit misses the
-swept points by more than −80 dB of the integrator's full-scale current (ID1 for gm1 and go1, ID2 for gm2
-and go2). The miss is taken in two ways: as the rms residual over the fitted range, and at 0.1, 0.25, 0.5,
+swept points by more than −80 dB of the first integrator's full-scale current (ID1, for gm1 and go1) or
+−60 dB of the second's (ID2, for gm2 and go2). A current error in the second integrator reaches the input
+divided by the first integrator's gain, which is more than 20 dB at the third harmonic of an in-band tone. The miss is taken in two ways: as the rms residual over the fitted range, and at 0.1, 0.25, 0.5,
 0.75 and 1.0 of that range as the harmonics of a sine through the polynomial less those through a cubic
 spline of the swept points, against the fundamental that a full-scale current would give at that level.
-The bound is 20 dB under the 60 dB SNDR that the model must show at −6 dBFS, so a fit that passes moves
-that SNDR by less than 1 dB. ``model_sndr`` prints each fit's residual, its largest miss and gm1's HD3 at
+The first bound is 20 dB under the 60 dB SNDR that the model must show at −6 dBFS, so a fit that passes
+moves that SNDR by less than 1 dB. ``model_sndr`` prints each fit's residual, its largest miss and gm1's HD3 at
 −6 dBFS from the swept points and from the polynomial. At −6 dBFS v1 swings up to about 0.14 V and v2 up to
 about 0.30 V in the model. The fitted ranges stop short of the knees where the output stages leave
 saturation at ss_cold, which no 7th-order polynomial follows within the bound.
@@ -485,9 +494,8 @@ Supply
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB. Three recorded attempts and an
-analysis show it out of reach with this front end. gm1's THD misses −54 dB at eight of nine process,
-supply and passive crossings outside the sign-off corners (``make crossings``). The bias loop has no
-unity crossing at ff with bcs passives at 85 C and 1.08 V, and CMFB2 has none at ff with bcs passives at
-−40 C and 1.32 V. gm1's input noise estimate is above its block target of 30 µV at every corner. Each is
-listed in ``signoff/pending`` or in the design failures with its figure.
+The front end's supply rejection misses the specification's 45 dB (open). Outside the sign-off corners
+(``make crossings``), gm1's THD in range B misses −54 dB at ff, 85 C, 1.08 V with bcs passives, where the
+input pair's drains run out of room, and the range ratio reads 2.13 at sf against 2.1. gm1's input noise
+estimate is above its block target of 30 µV at every corner, and the input offset's ±3σ exceeds its
+stretch limit of ±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its figure.

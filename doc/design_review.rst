@@ -228,7 +228,7 @@ R-10 and R-11 are mended here; the others are open and name the row or run that 
        the inputs with its tails at two units and 54 mV of saturation margin at full scale at ss_cold, the
        input-gated pair carries the signal current into poly resistors of about 39 kΩ with a gm about ten
        times 1/R, and the triode link between the sources is gone. The bias unit is still the mixed
-       threshold-referenced and constant-gm current: THD no longer depends on it (within 0.5 dB from 1 to
+       threshold-referenced and constant-gm current: THD no longer depends on it (within 2.5 dB from 1 to
        4 µA in range A, ``make thd-png``), so it was not derived from devices. THD falls steadily with
        level.
      - ``gm1_thd_a``, ``gm1_thd_b``, ``gm1_thd_levels_a`` and ``gm1_thd_levels_b`` (10 to 100% of full

@@ -202,34 +202,33 @@ noise. No trim circuit is built.
 
 ### Crossings
 
-`make crossings` was run whole (`signoff sim crossings/crossings.toml`, extracted gm1, on 2026-12-24):
-each block's shortest bench at every crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at
-100 kHz for 320 cycles, which prints figures and judges none. After the whole-modulator decks got the clock
-edges in pieces and `noopiter` (Run time), `dsm_swing` was run again at the nine crossings with the
-same command that make uses, at reltol 5e-4 (the decks went to 1e-3 after it, and were not run again at
-the crossings); its column is from that run, the other columns from the
-whole run, whose blocks that change did not touch. Figures in bold miss their limit; each miss is a row of
-`crossings/crossings.toml` and stands in `signoff/pending` under a key starting `crossings:`.
+`make crossings` was run whole at commit 90add41 (`signoff sim crossings/crossings.toml`, extracted gm1, on
+2026-12-25, 22 minutes 27 s of wall time beside a sign-off run): each block's shortest bench at every
+crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints
+figures and judges none. Figures in bold miss their limit; each miss is a row of
+`crossings/crossings.toml` and stands in `signoff/pending` under a key starting `crossings:`, with its
+analysis and three attempts.
 
 | crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) |
 |---|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | **−43.1**, −64.9 | 1.930 | 68.3°, 98.6° | 61.2°, 14.4 µs | 0.75 ns, 2.50 ns | 73, 207 |
-| ff, −40 C, 1.32 V, bcs (ff_cold_high) | **−37.5**, **−49.5** | 2.051 | 64.0°, **no unity crossing** | 51.9°, 8.4 µs | 0.41 ns, 1.14 ns | 175, 516 |
-| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −67.0, **−45.2** | 1.936 | 69.0°, 82.5° | **no unity crossing**, 14.2 µs | 0.78 ns, 1.83 ns | 93, 240 |
-| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | **−41.1**, **−48.7** | 1.926 | 63.3°, 78.3° | 48.6°, 15.0 µs | 0.29 ns, 2.21 ns | run stopped at 4.9 µs |
-| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | **−43.4**, −54.4 | 2.050 | 70.2°, 79.2° | 63.3°, 12.2 µs | 0.63 ns, 1.39 ns | 79, 166 |
-| slow n, fast p, 1.2 V, 27 C (sf) | **−44.7**, **−52.3** | 2.056 | 65.3°, 80.6° | 56.3°, 19.7 µs | 0.57 ns, 1.68 ns | 93, 226 |
-| fast n, slow p, 1.2 V, 27 C (fs) | **−45.7**, **−51.6** | 1.978 | 65.8°, 77.0° | 57.9°, 9.1 µs | 0.57 ns, 1.65 ns | 110, 261 |
-| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | **−48.2**, −55.7 | 2.000 | 66.3°, 75.7° | 58.1°, 9.6 µs | 0.57 ns, 1.66 ns | 103, 231 |
-| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | **−45.0**, −54.7 | 1.964 | 64.4°, 81.3° | 55.8°, 9.4 µs | 0.57 ns, 1.66 ns | 139, 400 |
+| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −60.5, −56.3 | 1.964 | 65.7°, 106.9° | 61.2°, 14.6 µs | 0.75 ns, 2.50 ns | 72, 227 |
+| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −59.5, −74.7 | 2.028 | 60.0°, 70.3° | 51.9°, 5.4 µs | 0.41 ns, 1.14 ns | 129, 398 |
+| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −60.3, **−43.2** | 1.945 | 68.4°, 86.7° | 61.8°, 11.8 µs | 0.78 ns, 1.83 ns | 98, 242 |
+| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −61.1, −64.3 | 1.964 | 60.7°, 87.4° | 48.6°, 11.9 µs | 0.29 ns, 2.21 ns | run stopped at 4.3 µs |
+| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −60.4, −74.8 | 2.041 | 68.4°, 75.0° | 63.3°, 11.6 µs | 0.63 ns, 1.39 ns | 75, 166 |
+| slow n, fast p, 1.2 V, 27 C (sf) | −59.9, −70.4 | **2.131** | 62.9°, 82.5° | 56.3°, 10.3 µs | 0.57 ns, 1.68 ns | 77, 208 |
+| fast n, slow p, 1.2 V, 27 C (fs) | −64.0, −64.0 | 1.955 | 63.2°, 77.4° | 57.9°, 9.7 µs | 0.57 ns, 1.65 ns | 102, 259 |
+| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −60.5, −72.7 | 1.992 | 63.5°, 74.1° | 58.1°, 9.8 µs | 0.57 ns, 1.66 ns | 74, 167 |
+| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −60.1, −72.5 | 1.992 | 61.7°, 83.6° | 55.8°, 9.6 µs | 0.57 ns, 1.66 ns | 116, 335 |
 
-gm1's THD meets its limit at the three sign-off corners but misses at eight of the nine crossings: it has a
-sharp null near a tail unit of 2.0 µA, and the bias cell's unit current moves with the resistors and with
-the skewed processes. The range-A load bias VBLA at ff, 85 C, 1.08 V still sits near its amplifier's lower
-rail, where that loop loses its gain. CMFB2 at ff, −40 C, 1.32 V shows no loop gain at 1 Hz, which is not
-analysed yet. Start-up meets 20 µs at every crossing now (19.7 µs at sf is the closest). `dsm_swing` runs through at
-eight of the nine crossings (it stopped at 4.9 µs at ss, −40 C, 1.08 V, bcs; Run time); the largest swings,
-175 mV on v1 and 516 mV on v2, are at ff, −40 C, 1.32 V.
+gm1's THD in range A is −59.5 dB or better at every crossing; its linearity comes from the resistor
+degeneration of the input-gated pair, not from a null. Range B misses at ff, 85 C, 1.08 V: with the whole
+pair current in one load half, fast hot devices and 1.08 V, the input pair's drains run out of room and it
+leaves saturation. The range ratio reads 2.131 at sf, where fast PMOS devices leave the range-A load
+cascodes 70 mV under saturation. The bias loop and CMFB2 cross unity with 48.6° or more at every crossing.
+Start-up meets 20 µs at every crossing (14.6 µs at ss, 85 C, 1.08 V is the slowest). `dsm_swing` runs through
+at eight of the nine crossings; at ss, −40 C, 1.08 V, bcs it stopped at 4.3 µs with a timestep too small on
+gm1's drain node (Run time); the largest swings, 129 mV on v1 and 398 mV on v2, are at ff, −40 C, 1.32 V.
 
 ## Sign-off
 
