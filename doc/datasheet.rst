@@ -279,14 +279,16 @@ Transistors are silent in an ngspice transient, so it holds quantisation noise a
    :alt: SNDR against input level, model, both ranges
 
 SNDR against input level is from the model with the parameters that ``model_curves`` extracted at tt
-(``make model``, run while designing; its range A parameters equal those of the sign-off run's
-``model_sndr`` to the printed digits). It peaks at 66.7 dB at −3 dBFS in range A and at 62.5 dB at −3 dBFS in range B, and falls
-to 49.5 and 50.0 dB at 0 dBFS, where the loop overloads. The dynamic range is about 72 dB in range A.
+(``make model``, run while designing at commit 90add41, whose netlists the sign-off run's equal). It peaks at
+62.9 dB at −5 dBFS in range A and at 61.9 dB at −1 dBFS in range B, and falls to 50.0 and 50.6 dB at
+0 dBFS, where the loop overloads. The estimated noise sets the peak. The dynamic range is about 72 dB in
+range A.
 
 .. image:: model_spectrum.png
    :alt: spectrum of the model's bitstream, 65,536 bits
 
-The model's spectrum (``make sweeps``, run while designing at commit bfc1cd1) covers 65,536 bits at tt,
+The model's spectrum (``make sweeps``, run while designing at commit bfc1cd1, before gm1's input stage was
+redesigned and the model's fits became 7th order, and not run again) covers 65,536 bits at tt,
 range A, −6 dBFS, with a Blackman-Harris window, and holds the noise estimate. SNDR reads 63.6 dB, lower
 than the 64.8 dB of ``model_sndr`` because the longer record reaches down to 0.8 kHz, where the estimated
 flicker noise of the full-scale current is larger.

@@ -293,11 +293,41 @@ No operating point for the whole modulator at ss_cold in range B
    ``benches/modulator.inc`` goes straight to gmin stepping: all 26 operating points of the whole-modulator
    benches, at the three corners and the nine crossings, converged, with VBLA at tt as before (0.2078 V).
 
-gm1's THD at the crossings (open)
+Timestep too small at ss_cold
+   With the resistor-degenerated gm1, four of eight ss_cold points of ``dsm_dc`` (plus and minus a quarter
+   and a half of full scale, both ranges) stopped with 'timestep too small', at 0.94, 5.94, 7.04 and
+   11.3 us. With a resistor of 1e15 ohm placed first in the netlist, a stopped run stopped at the same time
+   and named the new first node, and the kit's R3-CMC resistors printed during the failing step that their
+   terminals had passed 9.9e9 V: one solve diverged from a converged point and every retry started from it
+   (Timestep too small at the first node of the matrix, above). PSP 103 and R3-CMC in the kit hold no
+   ``$limit`` on their voltages. The stop at 0.94 us, examined point by point, came 0.98 ns after a rising
+   clock edge began, while the StrongARM latch regenerated and the delay chain switched (its nodes
+   overshooting to -0.17 and 1.22 V), after the steps had grown to 74 and 92 ps; the other stops came 0.8 to
+   1.1 ns after an edge, or 1 to 3.5 ns before one in a quiet stretch (4.26 us in five runs of different
+   settings and inputs), whose trigger was not found.
+   Single changes on the same eight points each moved the stops: with KLU two stopped, with a gmin of
+   1e-10 two, with a shunt of 1 Gohm on every node three (and the range-B half-scale points moved to 2.34%),
+   with a 1 ns ceiling three, with the trapezoidal rule two, and with 1 fF of wire load on every
+   comparator and clock-buffer node two, with or without the fix below. With PSP 103's induced-gate-noise
+   node switched off in a copy of the kit's model cards six stopped, at the baseline's own times where both stopped, so that node is not the cause.
+   Fix: ``trtol=1`` in ``benches/modulator.inc`` (ngspice's default is 7) holds the truncation error to a
+   seventh, which keeps the steps short through the latch's regeneration. All 16 ss_cold points (plus and
+   minus 0.1, 0.25, 0.4 and 0.5 of full scale, both ranges) and the eight points of tt and ff_hot at plus
+   and minus a half ran through. The quiet-stretch stops are not explained, and with the comparator's added
+   wire loads two points still stopped, so this is a measured cure for the circuit as it stands, not a
+   proven one; a change to the comparator or the clock buffer has to run the ss_cold points again.
+
+gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB
-   in range A), while the three sign-off corners read −58.5 dB or better. The THD has a sharp null near a
-   tail unit of 2.0 µA; the bias cell's unit current holds within 3% at the sign-off corners, but the
-   resistor corners and the skewed processes move it further. Not mended.
+   in range A), while the three sign-off corners read −58.5 dB or better. The THD had a sharp null near a
+   tail unit of 2.0 µA, where the tail stack leaving saturation cancelled the degeneration's compression;
+   the resistor corners and the skewed processes moved the unit away from it.
+   Fix: gm1 was designed again so that its linearity comes from the degeneration depth (an rppd resistor
+   of about 39 kΩ under each input device, with an input-gated pair for the large-signal current) and
+   every tail and sink device keeps its headroom at full scale (datasheet, Curves). THD
+   then falls steadily with the level and no longer depends on the unit current. In ``make crossings`` at
+   commit 90add41 range A met −54 dB at all nine crossings; range B at ff, 85 C, 1.08 V reads
+   −43.2 dB at full scale and stays open in ``signoff/pending`` with its three attempts.
 
 Real-number model
 -----------------

@@ -65,14 +65,15 @@ pair) is a patch to gm1's schematic that the layout script then draws as well (i
 schematic's nets), so the extracted gm1 carries it; it fails cmfb1_stability. `dac1_sink_one_unit` (the DAC1
 sink entered as one unit instead of two) reaches the model through its extracted ID1 and leakage and fails
 sndr (34 to 47 dB in a run of the patched copy while designing). `sinc3_comb_top_bit` (the second comb one
-bit short) fails decimator_bench. The layout fault `gm1_degeneration_crossed` (a degeneration gate strapped
-to the other input's trunk) is caught by LVS in `signoff/gm1.toml`.
+bit short) fails decimator_bench. The layout fault `gm1_input_gate_crossed` (the gate of one device of the
+input-gated pair strapped to the other input's trunk) is caught by LVS in `signoff/gm1.toml`.
 
 ![SNDR against input level, model](doc/sndr_level.png)
 
 SNDR against input level is from the model with the parameters that `model_curves` extracted at tt (`make
-model`, run while designing; its range A parameters equal those of the sign-off run's `model_sndr` to the
-printed digits). It peaks at 66.7 dB at −3 dBFS in range A and 62.5 dB in range B.
+model`, run while designing at commit 90add41, whose netlists the sign-off run's equal). It peaks at 62.9 dB at
+−5 dBFS in range A and 61.9 dB at −1 dBFS in range B, and reads 62.7 and 59.5 dB at −6 dBFS. The estimated
+noise sets it: the input-referred noise estimate is 65 to 72 µV in the band.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
@@ -151,7 +152,16 @@ at the crossing ss_cold_bcs one 1.7 ns step between edges still diverged. A 1 ns
 through (same bits as 2 ns over 320 cycles in two tt points, 5% more CPU) but stopped the ss_cold, range-B,
 +half-scale point of `dsm_dc` 0.7 ns before an edge in a clean-clone CI run; running the transient again
 inside the deck after a stop does not help, since signoff voids a run whose log holds an ngspice error. The
-decks keep the 2 ns ceiling, with which every run at the sign-off corners went through.
+decks keep the 2 ns ceiling.
+
+With the resistor-degenerated gm1 the stops came back at ss_cold: four of eight `dsm_dc` points (plus and
+minus a quarter and a half of full scale, both ranges) stopped, one of them examined point by point 1 ns
+after a rising edge, after the steps had grown to 74 and 92 ps while the StrongARM latch regenerated. KLU,
+gmin, a shunt on every node, a 1 ns ceiling, the trapezoidal rule and 1 fF on every comparator node each
+left two or three of the eight stopped. `trtol=1` (ngspice's default is 7) holds the truncation error to a
+seventh and keeps the steps short through the regeneration: all 16 ss_cold points and the eight of tt and
+ff_hot ran through (Design failures, Timestep too small at ss_cold). Some stops had come in a quiet stretch
+before an edge, for a reason not found, so the cure is measured, not proven.
 
 The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
 320 cycles at tt, in all four `dsm_dc` points: the bits agree for the first 12 to 222 cycles, after which
@@ -172,7 +182,9 @@ same in all twelve; `dsm_power` read 361.7 µW against 361.4 µW.
 ### Model sweeps
 
 `make sweeps` runs `model_sndr` at the three corners and then the model, outside CI, with the parameters
-that each run extracted. The figures below are from one such run while designing, at commit bfc1cd1. All are model figures, with noise from `.noise` (an
+that each run extracted. The figures below are from one such run while designing, at commit bfc1cd1, before
+gm1's input stage was redesigned and before the model's transfers became 7th-order fits; they were not run
+again, and the figures of `model_sndr` and `model_curves` above supersede them. All are model figures, with noise from `.noise` (an
 estimate), range A, 16,384 bits after 512 with a Hann window unless a line says otherwise.
 
 | tone at −6 dBFS, tt | 4.7 kHz | 7.8 kHz | 14.1 kHz | 20.3 kHz | 32.8 kHz | 48.4 kHz | 64.1 kHz | 79.7 kHz | 95.3 kHz |
@@ -402,7 +414,7 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 ## Open items
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
-front end's supply rejection is not met, with three recorded attempts and an analysis (Design review, R-3).
-The crossings of `make crossings`, outside the sign-off corners, miss gm1's THD at eight crossings and find
-no unity crossing in the bias loop at one crossing and in CMFB2 at another. Only gm1 with CMFB1 is drawn; the
+front end's supply rejection is not met, with three recorded attempts and an analysis (Design review, R-3); its bench and gm1's drain loop are open findings of the design review (R-8, R-9).
+The crossings of `make crossings`, outside the sign-off corners, miss gm1's range-B THD at ff, 85 C,
+1.08 V and the range ratio at sf, each with its analysis and three attempts. Only gm1 with CMFB1 is drawn; the
 other blocks are simulated as schematics with junction areas and estimated wire loads.
