@@ -1,7 +1,7 @@
 * the modulator with its supplies, references, range pin and clock; the deck adds the inputs
 .include ../spice/dsm.spice
 
-.option reltol=1e-3 abstol=1e-12 pivrel=0.1 trtol=1
+.option reltol=1e-3 abstol=1e-12 pivrel=0.1
 * the whole-modulator runs solve to 1e-3 rather than the 1e-4 of the block benches (0.61 s of CPU a
 * cycle against 0.70 at 5e-4, and at every dsm_dc point the same count of ones over 256 cycles, with at
 * most one bit of running difference; README, Run time), with currents to
@@ -9,11 +9,19 @@
 * degenerated gm1), a pivot of at least a tenth of its column's largest, the bias placed last in the front end,
 * and a 2 ns step ceiling on .tran: a 1 ns ceiling (at 5e-4) took the crossing ss_cold_bcs through but stopped a
 * range-B point of dsm_dc at ss_cold instead (README, Run time)
-* trtol=1 holds the truncation error to a seventh of ngspice's default, which keeps the steps short
-* through the comparator's regeneration: at 7, four of eight ss_cold points of dsm_dc stopped; the stop
-* examined point by point came 1 ns after a rising edge, after the steps had grown to 70 to 90 ps while
-* the latch regenerated; at 1, all 16 ss_cold points and the eight of tt and ff_hot ran through (Design
-* failures, Timestep too small at ss_cold)
+* at a 1.08 V supply the truncation error is held to trtol 1, a seventh of ngspice's default, which keeps
+* the steps short through the comparator's regeneration, slowest at the low supply: at 7, four of eight
+* ss_cold points of dsm_dc stopped; the stop examined point by point came 1 ns after a rising edge, after
+* the steps had grown to 70 to 90 ps while the latch regenerated; at 1, all 16 ss_cold points ran through
+* (Design failures, Timestep too small at ss_cold). At 1.2 and 1.32 V the default stays: fourteen tt and
+* eight ff_hot points of dsm_dc ran through at 7, and trtol 1 costs 1.03 s of CPU a cycle against 0.65,
+* which the tone's 2176 cycles at tt cannot afford in CI
+.csparam supply_for_trtol={vdd}
+.control
+if supply_for_trtol < 1.1
+  option trtol=1
+end
+.endc
 * ngspice's OSDI load starts the models (PSP 103, R3-CMC) from the previous Newton iterate, and after a
 * failed solve that iterate is the failed one, so one diverged solve can leave every later attempt
 * starting from nonsense or NaN: at ss_cold in range B the direct operating-point solve ended in NaN and

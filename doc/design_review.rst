@@ -191,11 +191,14 @@ The last column names the run or row that now covers each; the sign-off run name
      - Profiled with ngspice's counters (README, Run time): nine tenths of the time went into device
        evaluation, and Magic's netlist of the drawn gm1 doubled it again. The modulator's benches simulate
        that netlist with fingers merged by multiplier, solve to reltol 1e-3 with a 2 ns step ceiling and
-       currents to 0.1 pA, and start from the bias core's operating point: 0.61 s of CPU a cycle at tt. The transients that stopped on a
+       currents to 1 pA, and start from the bias core's operating point: 0.61 s of CPU a cycle at tt. The transients that stopped on a
        timestep too small did so because ngspice restarts its OSDI models from a failed Newton iterate; the
        clock's edges are drawn in five pieces and the operating point goes straight to gmin stepping, and
        the stopped sign-off runs ran through; at the crossing ss_cold_bcs one step between edges still
-       diverges (Design failures, Timestep too small).
+       diverged (Design failures, Timestep too small). With the resistor-degenerated gm1 the stops came back
+       at ss_cold, and at a 1.08 V supply the decks now hold the truncation error to ``trtol=1``, with
+       which every ss_cold point of ``dsm_dc`` tried and the crossing ss_cold_bcs ran through (Design failures, Timestep too small at
+       ss_cold).
      - the README's Run time section, with the bitstream comparison and the CI figures of the last run
 
 Review of the landed corners, layout, model and decimator

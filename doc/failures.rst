@@ -309,13 +309,18 @@ Timestep too small at ss_cold
    1e-10 two, with a shunt of 1 Gohm on every node three (and the range-B half-scale points moved to 2.34%),
    with a 1 ns ceiling three, with the trapezoidal rule two, and with 1 fF of wire load on every
    comparator and clock-buffer node two, with or without the fix below. With PSP 103's induced-gate-noise
-   node switched off in a copy of the kit's model cards six stopped, at the baseline's own times where both stopped, so that node is not the cause.
-   Fix: ``trtol=1`` in ``benches/modulator.inc`` (ngspice's default is 7) holds the truncation error to a
-   seventh, which keeps the steps short through the latch's regeneration. All 16 ss_cold points (plus and
-   minus 0.1, 0.25, 0.4 and 0.5 of full scale, both ranges) and the eight points of tt and ff_hot at plus
-   and minus a half ran through. The quiet-stretch stops are not explained, and with the comparator's added
-   wire loads two points still stopped, so this is a measured cure for the circuit as it stands, not a
-   proven one; a change to the comparator or the clock buffer has to run the ss_cold points again.
+   node switched off in a copy of the kit's model cards six stopped, at the baseline's own times where both
+   stopped, so that node is not the cause.
+   Fix: at a 1.08 V supply, where the latch regenerates slowest, ``benches/modulator.inc`` sets
+   ``trtol=1`` (ngspice's default is 7), which holds the truncation error to a seventh and keeps the steps
+   short through the regeneration. All 16 ss_cold points (plus and minus 0.1, 0.25, 0.4 and 0.5 of full
+   scale, both ranges) ran through, and so did the eight of tt and ff_hot at plus and minus a half with
+   it. At 1.2 and 1.32 V the default stays, since trtol 1 costs 1.03 s of CPU a cycle against 0.65 and the
+   tone's 2176 cycles at tt would take 37 minutes instead of 24; fourteen tt points of ``dsm_dc`` (seven
+   levels, both ranges) and eight ff_hot points ran through at 7. The quiet-stretch stops are not
+   explained, and with the comparator's added wire loads two points still stopped, so this is a measured
+   cure for the circuit as it stands, not a proven one; a change to the comparator or the clock buffer has
+   to run the ss_cold points again.
 
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

@@ -158,10 +158,13 @@ With the resistor-degenerated gm1 the stops came back at ss_cold: four of eight 
 minus a quarter and a half of full scale, both ranges) stopped, one of them examined point by point 1 ns
 after a rising edge, after the steps had grown to 74 and 92 ps while the StrongARM latch regenerated. KLU,
 gmin, a shunt on every node, a 1 ns ceiling, the trapezoidal rule and 1 fF on every comparator node each
-left two or three of the eight stopped. `trtol=1` (ngspice's default is 7) holds the truncation error to a
-seventh and keeps the steps short through the regeneration: all 16 ss_cold points and the eight of tt and
-ff_hot ran through (Design failures, Timestep too small at ss_cold). Some stops had come in a quiet stretch
-before an edge, for a reason not found, so the cure is measured, not proven.
+left two or three of the eight stopped. At a 1.08 V supply, where the latch regenerates slowest, the decks
+set `trtol=1` (ngspice's default is 7), which holds the truncation error to a seventh and keeps the steps
+short through the regeneration: all 16 ss_cold points ran through (Design failures, Timestep too small at
+ss_cold). It costs 1.03 s of CPU a cycle against 0.65 (320 cycles of `dsm_dc` at tt: 330 s against 209 s),
+so at 1.2 and 1.32 V, where fourteen tt points and eight ff_hot points at 7 ran through, the default stays and `dsm_tone` keeps its
+24 minutes. Some stops had come in a quiet stretch before an edge, for a reason not found, so the cure is
+measured, not proven.
 
 The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
 320 cycles at tt, in all four `dsm_dc` points: the bits agree for the first 12 to 222 cycles, after which
@@ -217,7 +220,9 @@ noise. No trim circuit is built.
 `make crossings` was run whole at commit 90add41 (`signoff sim crossings/crossings.toml`, extracted gm1, on
 2026-12-25, 22 minutes 27 s of wall time beside a sign-off run): each block's shortest bench at every
 crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints
-figures and judges none. Figures in bold miss their limit; each miss is a row of
+figures and judges none. The decks of gm1, the bias cell and the comparator have not changed since; the
+whole-modulator decks have (`trtol=1` at 1.08 V, Run time), and `dsm_swing` at ss, −40 C, 1.08 V, bcs, which had
+stopped, was run again alone at commit a493fda. Figures in bold miss their limit; each miss is a row of
 `crossings/crossings.toml` and stands in `signoff/pending` under a key starting `crossings:`, with its
 analysis and three attempts.
 
@@ -226,7 +231,7 @@ analysis and three attempts.
 | ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −60.5, −56.3 | 1.964 | 65.7°, 106.9° | 61.2°, 14.6 µs | 0.75 ns, 2.50 ns | 72, 227 |
 | ff, −40 C, 1.32 V, bcs (ff_cold_high) | −59.5, −74.7 | 2.028 | 60.0°, 70.3° | 51.9°, 5.4 µs | 0.41 ns, 1.14 ns | 129, 398 |
 | ff, 85 C, 1.08 V, bcs (ff_hot_low) | −60.3, **−43.2** | 1.945 | 68.4°, 86.7° | 61.8°, 11.8 µs | 0.78 ns, 1.83 ns | 98, 242 |
-| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −61.1, −64.3 | 1.964 | 60.7°, 87.4° | 48.6°, 11.9 µs | 0.29 ns, 2.21 ns | run stopped at 4.3 µs |
+| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −61.1, −64.3 | 1.964 | 60.7°, 87.4° | 48.6°, 11.9 µs | 0.29 ns, 2.21 ns | 130, 397 (a493fda) |
 | ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −60.4, −74.8 | 2.041 | 68.4°, 75.0° | 63.3°, 11.6 µs | 0.63 ns, 1.39 ns | 75, 166 |
 | slow n, fast p, 1.2 V, 27 C (sf) | −59.9, −70.4 | **2.131** | 62.9°, 82.5° | 56.3°, 10.3 µs | 0.57 ns, 1.68 ns | 77, 208 |
 | fast n, slow p, 1.2 V, 27 C (fs) | −64.0, −64.0 | 1.955 | 63.2°, 77.4° | 57.9°, 9.7 µs | 0.57 ns, 1.65 ns | 102, 259 |
@@ -239,8 +244,9 @@ pair current in one load half, fast hot devices and 1.08 V, the input pair's dra
 leaves saturation. The range ratio reads 2.131 at sf, where fast PMOS devices leave the range-A load
 cascodes 70 mV under saturation. The bias loop and CMFB2 cross unity with 48.6° or more at every crossing.
 Start-up meets 20 µs at every crossing (14.6 µs at ss, 85 C, 1.08 V is the slowest). `dsm_swing` runs through
-at eight of the nine crossings; at ss, −40 C, 1.08 V, bcs it stopped at 4.3 µs with a timestep too small on
-gm1's drain node (Run time); the largest swings, 129 mV on v1 and 398 mV on v2, are at ff, −40 C, 1.32 V.
+at all nine crossings (at ss, −40 C, 1.08 V, bcs only with `trtol=1`; at commit 90add41 it had stopped at
+4.3 µs, Run time); the largest swings are 130 mV on v1 at ss, −40 C, 1.08 V, bcs and 398 mV on v2 at ff,
+−40 C, 1.32 V.
 
 ## Sign-off
 
