@@ -147,7 +147,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run named in the README (commit b8ee21a), at the three sign-off corners: tt
+Every figure below comes from the sign-off run named in the README (commit 32301dd), at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -165,88 +165,89 @@ the extracted gm1.
      - limit
      - source and condition
    * - SNDR in 100 kHz, −6 dBFS, range A
-     - 64.8 dB
-     - 65.5 dB
-     - 63.2 dB
+     - 62.7 dB
+     - 62.9 dB
+     - 62.0 dB
      - ≥ 60 dB (64 dB stretch)
-     - model, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from ``.noise`` (an estimate)
+     - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
+       ``.noise`` (an estimate)
    * - SNDR in 100 kHz, −6 dBFS, range B
-     - 60.9 dB
-     - 61.4 dB
-     - 59.6 dB
+     - 59.5 dB
+     - not run
+     - not run
      - none
-     - model, as above; ``model_curves`` at tt, and at ss_cold and ff_hot the run of commit 9e1dd53, whose
-       ``model_sndr`` still printed range B
+     - model, as above; ``model_curves`` at tt (``make model`` at commit 90add41); ``model_sndr`` extracts
+       range A only, so ss_cold and ff_hot were not run for the redesigned gm1
    * - in-band SQNDR, −6 dBFS, range A
-     - 64.95 dB
+     - 65.17 dB
      - 
      - 
      - ≥ 60 dB at tt
      - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
    * - bitstream mean error at ±half scale
-     - 1.56%
-     - 1.56%
+     - 0.78%
+     - 2.34%
      - 1.56%
      - ≤ 4% FS
      - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
-     - 0%
+     - 0.78%
      - 0.78%
      - ≤ 2% FS
      - model and extracted gm1 over the same 256 bits, range A
    * - gm1 THD at full scale, 33 kHz, range A
-     - −63.8 dB
-     - −63.9 dB
-     - −66.4 dB
+     - −60.3 dB
+     - −61.4 dB
+     - −60.0 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at VCM1
    * - gm1 THD at full scale, 33 kHz, range B
-     - −68.0 dB
-     - −58.5 dB
-     - −70.6 dB
+     - −72.7 dB
+     - −59.7 dB
+     - −74.2 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at VCM1
    * - range B to range A Gm1 ratio
-     - 
-     - 1.967
-     - 
+     - 1.992
+     - 1.962
+     - 2.040
      - 1.9 to 2.1
      - extracted gm1, DC sweeps over full scale
    * - front-end supply rejection, DC to 10 MHz
+     - −1.7 dB
+     - −6.3 dB
      - 0.1 dB
-     - 0.3 dB
-     - 0.9 dB
      - ≥ 45 dB
      - extracted gm1, worst of 20 mismatch samples, both ranges and DAC1 codes; not met
    * - supply power, range A / range B
-     - 297 / 362 µW
+     - 310 / 381 µW
      - 
      - 
      - ≤ 500 µW at tt
      - extracted gm1, whole modulator, 128 cycles
    * - bias start-up, supply ramp of 10 µs
-     - 9.34 µs
-     - 11.81 µs
-     - 11.97 µs
+     - 9.78 µs
+     - 9.87 µs
+     - 10.55 µs
      - ≤ 20 µs
      - extracted gm1, from 90% of the supply until every bias is within 1%
    * - input offset before trim, ±3σ
-     - −10.3 / +11.0 mV
+     - −12.9 / +13.4 mV
      - 
      - 
      - ±6 mV (stretch)
      - extracted gm1, 20 mismatch samples at tt; not met
    * - phase margin, CMFB1 / CMFB2 / bias loops
      - 
-     - 64.8° / 62.1° / 52.1°
+     - 62.1° / 72.3° / 52.1°
      - 
      - ≥ 45°
      - least over corners (all at ss_cold)
    * - phase margin, gm1's drain loop
      - 
      - 
-     - 55.2°
+     - 63.7°
      - ≥ 45°
      - extracted gm1, least over corners (ff_hot)
    * - DAC switching after the rising edge of CLK
@@ -290,7 +291,7 @@ range A.
 The model's spectrum (``make sweeps``, run while designing at commit bfc1cd1, before gm1's input stage was
 redesigned and the model's fits became 7th order, and not run again) covers 65,536 bits at tt,
 range A, −6 dBFS, with a Blackman-Harris window, and holds the noise estimate. SNDR reads 63.6 dB, lower
-than the 64.8 dB of ``model_sndr`` because the longer record reaches down to 0.8 kHz, where the estimated
+than the 64.8 dB that ``model_sndr`` read in that run because the longer record reaches down to 0.8 kHz, where the estimated
 flicker noise of the full-scale current is larger.
 
 .. image:: gm1_thd.png
@@ -312,10 +313,11 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
    :alt: supply rejection against frequency, worst sample at each corner
 
 The curve is the worst of the 20 mismatch samples at each corner in the sign-off run's ``psrr`` bench
-(``make psrr-png``). The supply rejection holds above 45 dB up to about 30 kHz at ss_cold and ff_hot and 60 kHz at tt, and
-falls to 0 dB near 10 MHz. The supply reaches v1 through the junction capacitance of gm1's output
-cascodes and DAC1's PMOS cascodes on the VDDA well, and a held DAC1 code turns about 6% of that common-mode
-movement into a difference.
+(``make psrr-png``). The worst sample holds above 45 dB up to about 20 kHz at tt and 10 kHz at ff_hot;
+at ss_cold it reads 30 dB at low frequency. All fall to about 0 dB near 10 MHz. The supply reaches v1
+through the junction capacitance of gm1's output cascodes and DAC1's PMOS cascodes on the VDDA well, and a
+held DAC1 code turns part of that common-mode movement into a difference. The bench holds the DAC at one
+code, a state the running loop never holds (an open finding of the design review, R-8).
 
 .. image:: gm1_layout.png
    :alt: layout of gm1 with CMFB1
@@ -326,11 +328,11 @@ and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
 Power and start-up
 ------------------
 
-The modulator draws 248 µA from 1.2 V in range A and 301 µA in range B at tt (``dsm_power``). gm1 takes
-the largest share, 115 µA in range A and 175 µA in range B, because range B turns off half of each load
-and raises the copies' current. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
-current and reference is within 1% of its final value 9.3 to 12.0 µs after the supply reaches 90%
-(``startup``, both ranges, worst at ff_hot).
+The modulator draws 258 µA from 1.2 V in range A and 317 µA in range B at tt (``dsm_power``, 309.8 and
+380.8 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
+and raises the copies' current; the sign-off run does not split the current by block. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
+current and reference is within 1% of its final value 9.8 to 10.6 µs after the supply reaches 90%
+(``startup``, both ranges, worst at ff_hot), and within 14.6 µs at every crossing of ``make crossings``.
 
 Decimator
 ---------
@@ -486,12 +488,14 @@ Range
    simulated.
 
 Start-up
-   The bias needs up to 12 µs after a 10 µs supply ramp. The decimator's ``valid`` rises 1024 cycles after
+   The bias needs up to 10.6 µs after a 10 µs supply ramp at the sign-off corners, and up to 14.6 µs at
+   the crossings. The decimator's ``valid`` rises 1024 cycles after
    reset, so a reset released when the supply is good gives a first word after the bias has settled.
 
 Supply
-   The front end's supply rejection is below 45 dB above about 30 kHz, and near 0 dB at 10 MHz. Supply
-   noise between 30 kHz and 10 MHz must therefore be filtered before VDDA.
+   The front end's supply rejection is below 45 dB above about 10 kHz (20 kHz at tt), at every
+   frequency for the worst mismatch sample at ss_cold (30 dB at low frequency), and near 0 dB at 10 MHz.
+   Supply noise must therefore be filtered before VDDA down to the band.
 
 Limits
 ------

@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-25, at commit b8ee21a (the run called "sign-off run" below), which runs `signoff run` on both
+2026-12-25, at commit 32301dd (the run called "sign-off run" below), which runs `signoff run` on both
 configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
@@ -37,25 +37,27 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 
 | row | limit | figure, worst corner | three corners | source | status |
 |---|---|---|---|---|---|
-| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −63.8 dB, tt | −66.4 to −63.8 dB | extracted gm1 | met |
-| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −58.5 dB, ss_cold | −70.6 to −58.5 dB | extracted gm1 | met |
-| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −58.5 dB, ss_cold (range B) | −70.6 to −58.5 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | 0.1 dB, tt sample 16 | worst sample 0.1 dB at tt, 0.3 dB at ss_cold, 0.9 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 1.56%, tt (range A, −half scale) | 0.78 to 1.56% over all twelve points | extracted gm1 | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 64.95 dB SQNDR, tt | tt only | extracted gm1 | met |
-| gm_ratio | 1.9 to 2.1 | 1.967, ss_cold | 1.967 to 2.028 | extracted gm1 | met |
-| power, tt, larger range | ≤ 500 µW | 361.7 µW (range B; 297.4 µW in range A) | tt only | extracted gm1 | met |
-| cmfb1_stability | ≥ 45° | 64.8°, ss_cold | 64.8 to 67.9° | extracted gm1 | met |
-| cmfb2_stability | ≥ 45° | 62.1°, ss_cold | 62.1 to 78.5° | schematic | met |
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.0 dB, ff_hot | −61.4 to −60.0 dB | extracted gm1 | met |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −59.7 dB, ss_cold | −74.2 to −59.7 dB | extracted gm1 | met |
+| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.0 dB, ff_hot at full scale | −102.0 to −60.0 dB over 15 points | extracted gm1 | met |
+| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −59.7 dB, ss_cold at full scale | −114.3 to −59.7 dB over 15 points | extracted gm1 | met |
+| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −59.7 dB, ss_cold (range B) | −74.2 to −59.7 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
+| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | −6.3 dB, ss_cold sample 8 | worst sample −1.7 dB at tt, −6.3 dB at ss_cold, 0.1 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34%, ss_cold (range B, both signs) | 0 to 2.34% over all twelve points | extracted gm1 | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 65.17 dB SQNDR, tt | tt only | extracted gm1 | met |
+| gm_ratio | 1.9 to 2.1 | 1.962, ss_cold; 2.040, ff_hot | 1.962 to 2.040 | extracted gm1 | met |
+| power, tt, larger range | ≤ 500 µW | 380.8 µW (range B; 309.8 µW in range A) | tt only | extracted gm1 | met |
+| cmfb1_stability | ≥ 45° | 62.1°, ss_cold | 62.1 to 65.9° | extracted gm1 | met |
+| cmfb2_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 79.7° | schematic | met |
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.4° | schematic | met |
-| bias_startup | ≤ 20 µs | 11.97 µs, ff_hot | 9.34 to 11.97 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
-| input_offset, 3 sigma, stretch | ±6 mV | −10.3 / +11.0 mV, tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A | ≥ 60 dB | 63.2 dB, ff_hot | 63.2 to 65.5 dB | model, parameters extracted at each corner (noise from `.noise`, an estimate) | met |
-| sndr_stretch | ≥ 64 dB | 63.2 dB, ff_hot | 63.2 to 65.5 dB | model | not met at ff_hot (stretch, gates nothing) |
-| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (−half scale) and ff_hot (both) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
+| bias_startup | ≤ 20 µs | 10.55 µs, ff_hot | 9.78 to 10.55 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
+| input_offset, 3 sigma, stretch | ±6 mV | −12.9 / +13.4 mV, tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
+| sndr, −6 dBFS, range A | ≥ 60 dB | 62.0 dB, ff_hot | 62.0 to 62.9 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch | ≥ 64 dB | 62.0 dB, ff_hot | 62.0 to 62.9 dB | model | not met at any corner (stretch, gates nothing) |
+| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (−half scale), ss_cold (+half) and ff_hot (both) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
 | decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
-| gm1_drain_stability (project row) | ≥ 45° | 55.2°, ff_hot | 55.2 to 61.5° | extracted gm1 | met |
+| gm1_drain_stability (project row) | ≥ 45° | 63.7°, ff_hot | 63.7 to 72.6° | extracted gm1 | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | met |
 | dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | met |
 
@@ -78,34 +80,36 @@ noise sets it: the input-referred noise estimate is 65 to 72 µV in the band.
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 64.95 dB SQNDR), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 65.17 dB SQNDR), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![Supply rejection against frequency](doc/psrr.png)
 
 The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the sign-off run's
 `psrr` bench (extracted gm1, both ranges and both DAC1 codes, the least of the four), drawn by `make
-psrr-png` from `build/signoff/dsm/spec/psrr`. The rejection holds above 45 dB to about 30 kHz (ss_cold,
-ff_hot) or 60 kHz (tt), and falls to 0 dB near 10 MHz: gm1's input transfer falls after a pole of a few MHz
-in its signal path, while the supply reaches v1 through the junction capacitance of gm1's output cascodes
-and DAC1's PMOS cascodes on the VDDA well (0.13 V/V of common mode at 10 MHz, of which a held DAC1 code,
-with gm1 carrying the whole DAC1 current, turns about 6% into a difference; Design review, R-3).
+psrr-png` from `build/signoff/dsm/spec/psrr`. The worst sample holds above 45 dB to about 20 kHz at tt
+(53 dB at low frequency) and 10 kHz at ff_hot (47 dB); at ss_cold the worst sample reads 30 dB at low
+frequency. All fall to about 0 dB near 10 MHz: gm1's input transfer falls after a pole of a few MHz in its
+drain loop, while the supply reaches v1 through the junction capacitance of gm1's output cascodes and
+DAC1's PMOS cascodes on the VDDA well, and a held DAC1 code, with gm1 carrying the whole DAC1 current,
+turns part of that common mode into a difference (Design review, R-3). The bench's held code and the drain
+loop are open findings of the design review (R-8, R-9).
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-b8ee21a; the commit after it changes documents only) took 26 minutes 22 s of wall time and 110.8
-core-minutes (6,593 s of user and 53 s of system time, the CPU time of all its runs, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 0. `make test` runs the tests and the
-RTL lint beside `signoff run`, which starts about 40 s in. `dsm_tone` runs all of its 2,176 cycles in about
-20 minutes; signoff starts it only when the runs of the rows before it in the specification (`gm1_thd`, 60
-`psrr` samples and the twelve `dsm_dc` points) free a core, 5.6 minutes into the run. The model's six
-transistor runs of `model_agree`, the decimator's flow (122 s on two threads) and `signoff/gm1.toml` (at
-the lowest priority) run on the cores beside it, and the three faults of `signoff/dsm.toml` take 48 s
-after it. The run before it (commit ec0c942, the same figures) took 25 minutes 32 s and 105.9
-core-minutes. The machine's speed varies: the same design at commit ec4f56c, with a longer decimator
-testbench and range B in `model_sndr`, took 32 minutes 15 s and 139.6 core-minutes, with every
-whole-modulator run about 25% slower than in the run before it (commit 9e1dd53, 28 minutes 34 s, 117.8
-core-minutes). It was not run on a two-core machine; the sign-off run's core-minutes bound such a run to
-about 56 minutes of wall time.
+32301dd; the commit after it changes documents only) took 29 minutes 15 s of wall time and 129.8
+core-minutes (7,731 s of user and 57 s of system time, the CPU time of all its runs, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else ran on the machine.
+`make test` runs the tests and the RTL lint beside `signoff run`. `dsm_tone` runs all of its 2,176 cycles
+in 20.3 minutes; signoff starts it only when the runs of the rows before it in the specification
+(`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc` points, of which the four at ss_cold run at
+`trtol=1` in about 300 s against 190 s for the others) free a core, 7.7 minutes into the run. The model's
+six transistor runs of `model_agree`, the decimator's flow and `signoff/gm1.toml` (at the lowest priority)
+run on the cores beside it, and the three faults of `signoff/dsm.toml` take 76 s after it. The run before
+it (commit a493fda, with `trtol=1` at every corner) took 51 minutes 32 s and 194.7 core-minutes, with
+`dsm_tone` alone 39 minutes and other runs of the design work on the machine beside it; that setting is
+why the decks now keep ngspice's default at 1.2 and 1.32 V (Run time). The last landing's run (commit
+b8ee21a, before gm1 was designed again) took 26 minutes 22 s and 110.8 core-minutes. It was not run on a
+two-core machine; the sign-off run's core-minutes bound such a run to about 65 minutes of wall time.
 
 ### Run time
 
@@ -402,18 +406,20 @@ explains.
 ## Layout
 
 `layout/gm1.py` is a KLayout script that draws gm1 with CMFB1 from the kit's PCells: rows of devices that the
-script places in an order balanced about the centre line, the input pair with its degeneration and the
-input-gated triode pair among them, with a dummy at each row end, the loads and the output copies in rows of
-their own (the copies' drain strips alternating between OUTP and OUTN), OUTP and OUTN on mirrored tracks, a
+script places in an order balanced about the centre line, the input pair among them, the input-gated
+pair in a row of its own and each degeneration resistor in a row of its own over a tie bar, with a dummy at
+each row end, the loads and the output copies in rows of their own (the copies' drain strips alternating between OUTP and OUTN), OUTP and OUTN on mirrored tracks, a
 substrate-tie ring round the NMOS rows and an n-well tie ring round the PMOS rows, and pins labelled on
-metal in the top cell. It reads every size and net from `spice/gm1.spice`. The cell is 154 by 154 µm
-(23,767 µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched)
-and extraction (1,949 fF of wiring) in the sign-off run.
+metal in the top cell. It reads every size and net from `spice/gm1.spice`. The cell is 154 by 168 µm
+(25,894 µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched)
+and extraction (1,789 fF of wiring) in the sign-off run. The placement is that of the earlier gm1 with the
+changed devices put in rows of their own; drawing it again for matching and symmetry is an open finding
+of the design review (R-12).
 
 ![Layout of gm1 with CMFB1](doc/gm1_layout.png)
 
 `layout/kit_rules.py` measures two of the kit's rules on the GDS: every part of an N+ area outside a well
-lies within 20 µm of a substrate tie (LU.b; the farthest point in gm1 is 3.95 µm away), and the space beside
+lies within 20 µm of a substrate tie (LU.b; the farthest point in gm1 is 5.0 µm away), and the space beside
 a wide line on Metal1 to Metal5 and TopMetal2; `tests/test_kit_rules.py` draws cases that pass and fail each
 rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 
