@@ -315,9 +315,10 @@ Timestep too small at ss_cold
    ``trtol=1`` (ngspice's default is 7), which holds the truncation error to a seventh and keeps the steps
    short through the regeneration. All 16 ss_cold points (plus and minus 0.1, 0.25, 0.4 and 0.5 of full
    scale, both ranges) ran through, and so did the eight of tt and ff_hot at plus and minus a half with
-   it. At 1.2 and 1.32 V the default stays, since trtol 1 costs 1.03 s of CPU a cycle against 0.65 and the
-   tone's 2176 cycles at tt would take 37 minutes instead of 24; fourteen tt points of ``dsm_dc`` (seven
-   levels, both ranges) and eight ff_hot points ran through at 7. The quiet-stretch stops are not
+   it. At 1.2 and 1.32 V the default stays, since trtol 1 costs 1.03 s of CPU a cycle against 0.65: the
+   tone's 2176 cycles at tt took 39 minutes at trtol 1 in the CI run of commit a493fda (with design runs
+   beside it) and 20.3 minutes at 7 in the sign-off run of 32301dd; fourteen tt points of ``dsm_dc``
+   (seven levels, both ranges) and eight ff_hot points ran through at 7. The quiet-stretch stops are not
    explained, and with the comparator's added wire loads two points still stopped, so this is a measured
    cure for the circuit as it stands, not a proven one; a change to the comparator or the clock buffer has
    to run the ss_cold points again.

@@ -166,8 +166,9 @@ left two or three of the eight stopped. At a 1.08 V supply, where the latch rege
 set `trtol=1` (ngspice's default is 7), which holds the truncation error to a seventh and keeps the steps
 short through the regeneration: all 16 ss_cold points ran through (Design failures, Timestep too small at
 ss_cold). It costs 1.03 s of CPU a cycle against 0.65 (320 cycles of `dsm_dc` at tt: 330 s against 209 s),
-so at 1.2 and 1.32 V, where fourteen tt points and eight ff_hot points at 7 ran through, the default stays and `dsm_tone` keeps its
-24 minutes. Some stops had come in a quiet stretch before an edge, for a reason not found, so the cure is
+so at 1.2 and 1.32 V, where fourteen tt points and eight ff_hot points at 7 ran through, the default
+stays: `dsm_tone` took 20.3 minutes in the sign-off run, against 39 minutes at trtol 1 in the CI run of
+commit a493fda (with design runs beside it). Some stops had come in a quiet stretch before an edge, for a reason not found, so the cure is
 measured, not proven.
 
 The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
