@@ -11,7 +11,7 @@ vrange range 0 {{range_b}*vdd}
 xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc {drive} loop_gate bias_open
 
 * the dac on vbd and vbdc, outputs held at the common modes
-xdac vdda 0 0 vdda o1p o1n o2p o2n vbd vbdc dac
+xdac vdda 0 0 vdda 0 vdda o1p o1n o2p o2n vbd vbdc dac
 vo1p o1p 0 0.60
 vo1n o1n 0 0.60
 vo2p o2p 0 0.65

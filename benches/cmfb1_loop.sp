@@ -53,7 +53,7 @@ Cwiren outn 0 20f
 * DAC1 at one code, and gm2 with the second integrator, its outputs held at VCM2
 Vdp dp 0 {vdd}
 Vdn dn 0 0
-Xdac vdda 0 dp dn outp outn o2p o2n vbd vbdc dac
+Xdac vdda 0 dp dn dp dn outp outn o2p o2n vbd vbdc dac
 X2 vdda 0 outp outn o2p o2n vbn vbp vcm2 gm2
 XC2a o2p o2n cap_cmim w=18.3u l=18.3u
 XC2b o2n o2p cap_cmim w=18.3u l=18.3u

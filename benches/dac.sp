@@ -21,7 +21,7 @@ Rdn dnin dn 1k
 Cdn dn 0 1p
 
 Vdac vdac 0 {vdd}
-X1 vdac vssa dp dn o1p o1n o2p o2n vbd vbdc dac
+X1 vdac vssa dp dn dp dn o1p o1n o2p o2n vbd vbdc dac
 
 V1p o1p 0 {vcm1}
 V1n o1n 0 {vcm1}

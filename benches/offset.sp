@@ -2,7 +2,7 @@ offset: input-referred offset of the front end before trim, DAC1 at both codes
 .include ../spice/frontend.spice
 
 .param range_b=0 code=1
-xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn frontend
+xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn dp dn frontend
 vdda vdda 0 {vdd}
 vdp dp 0 {code*vdd}
 vdn dn 0 {(1-code)*vdd}

@@ -1,25 +1,30 @@
-psrr: front-end supply rejection, differential integrator output referred to the input
+psrr: front-end supply rejection at the NRZ average, differential integrator output referred to the input
 .include ../spice/frontend.spice
 
-.param range_b=0 code=1
-
-* front end with integrator 1 closed by CMFB1; DAC1 holds one code, since with both switches on the
-* switch pair would join the two integrator nodes
-xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn frontend
+* the row's state is the NRZ average: the two halves of each DAC sink are steered to opposite sides,
+* so each integrator node sees one on-drain and one off-drain of half width, as in the running loop
+* on average. The difference of the supply transfers at the two held codes, within 400 kHz of fs/2,
+* is what the bitstream folds into the band, and is printed beside the row for range A. In range B a
+* held code puts gm1 at the edge of its full scale, where the operating point's search failed at most
+* mismatch samples, even in steps from the average
+.param range_b=0
+xfront vdda 0 inp inn vrefp vrefn range o2p o2n dpa dna dpb dnb frontend
 vdda vdda 0 {vdd} ac 0
-vdp dp 0 {code*vdd}
-vdn dn 0 {(1-code)*vdd}
+vdpa dpa 0 {vdd}
+vdna dna 0 0
+vdpb dpb 0 0
+vdnb dnb 0 {vdd}
 vrefp vrefp 0 0.85
 vrefn vrefn 0 0.55
 vrange range 0 {range_b*vdd}
 
-* bench-only DC servo: nulls v1 through a 1e9 s low-pass, so it is open at every AC frequency and
-* holds the input at the level that balances DAC1
-bservo servo_raw 0 v=0.6*tanh(1e3*(v(xfront.o1n)-v(xfront.o1p))/0.6)
-rservo servo_raw servo 1e9
-cservo servo 0 1
-* the servo can also settle at its limit with gm1 overdriven, so its search starts at the balance
-.nodeset v(servo_raw)=0 v(servo)=0 v(xfront.o1p)=0.6 v(xfront.o1n)=0.6
+* bench-only DC servos on v1 and v2, through unit gains into 1 ohm: each operating point is found
+* with them closed, and each AC run holds their outputs where they settled, so they are open at every
+* AC frequency. A gain of 10 or more, a limit or a 1e9 s low-pass stopped the operating point's
+* search at some mismatch samples. Servo 1 sets gm1's input to the level that balances DAC1
+gservo 0 servo xfront.o1n xfront.o1p 1
+iservo 0 servo 0
+rservo servo 0 1
 einp inp_mid 0 servo 0 0.5
 einn inn_mid 0 servo 0 -0.5
 vinp inp_ac inp_mid dc 0.70 ac 0
@@ -29,33 +34,118 @@ rinn inn_ac inn 1k
 cinp inp 0 1p
 cinn inn 0 1p
 
+* servo 2 drives a current into the second integrator in place of gm2's offset and DAC2's held
+* current, so integrator 2 stays off its rails
+gservo2 0 servo2 o2p o2n 1
+iservo2 0 servo2 0
+rservo2 servo2 0 1
+gdrive2 o2p o2n servo2 0 50u
+
+* the range-B halves of the loads are off, and their nodes need a start near their level
+.nodeset v(servo)=0 v(xfront.o1p)=0.6 v(xfront.o1n)=0.6
+.nodeset v(xfront.xgm1.rangep)={1.13 - 0.5*range_b} v(xfront.xgm1.rangen)={1.13 - 0.5*range_b}
+
 .control
-foreach range 0 1
-  foreach state 0 1
-    alterparam range_b = $range
-    alterparam code = $state
+* passes 0 and 1 are the row, ranges A and B at the NRZ average. Pass 2 takes range A from the
+* average to the two held codes in steps of the second halves' switch drive and of servo 1's start,
+* each operating point starting from the last
+foreach pass 0 1 2
+  if $pass = 2
+    echo "psrr: held codes"
+    set rangeb = 0
+    set states = ( 0 1 2 )
+  else
+    set rangeb = $pass
+    set states = ( 0 )
+  end
+  * range B starts from range A's operating point, which its own search missed at some samples
+  if $pass = 1
+    let range_drive = @vdda[dc]
+    alter vrange dc = $&range_drive
+  else
+    alterparam range_b = $rangeb
     reset
+    alter vrange dc = 0
+  end
+  let fullscale = 0.30/(1 + $rangeb)
+  let vddval = @vdda[dc]
+
+  foreach state $states
+    alter @gservo[gain] = 1
+    alter @gservo2[gain] = 1
+    if $state = 1
+      set steps = ( 0.25 0.5 0.75 1 )
+    end
+    if $state = 2
+      set steps = ( 0.75 0.5 0.25 0 -0.25 -0.5 -0.75 -1 )
+    end
+    if $state ne 0
+      foreach step $steps
+        let share = $step
+        let drive = (share gt 0)*share*vddval
+        let drive_rest = vddval - drive
+        let back = (share lt 0)*(0 - share)*vddval
+        let back_rest = vddval - back
+        let preset = share*fullscale
+        alter vdpb dc = $&drive
+        alter vdnb dc = $&drive_rest
+        alter vdpa dc = $&back_rest
+        alter vdna dc = $&back
+        alter iservo dc = $&preset
+        op
+      end
+    end
+
+    * settle with the servos closed, then hold them
     op
-    print v(servo)
+    print v(servo) v(servo2) v(xfront.o1p) v(xfront.o1n) v(o2p) v(o2n)
+    let servo_value = v(servo)
+    let servo2_value = v(servo2)
+    alter @gservo[gain] = 0
+    alter @gservo2[gain] = 0
+    alter iservo dc = $&servo_value
+    alter iservo2 dc = $&servo2_value
 
-    alter vinp acmag = 0.5
-    alter vinn acmag = 0.5
-    ac dec 10 1 10meg
-    let hin = mag(v(xfront.o1p) - v(xfront.o1n))
-    set input_plot = $curplot
-    alter vinp acmag = 0
-    alter vinn acmag = 0
-
-    alter vdda acmag = 1
-    ac dec 10 1 10meg
-    let hsup = mag(v(xfront.o1p) - v(xfront.o1n))
+    if $state = 0
+      * input transfer at the NRZ average, DC to 10 MHz and near fs/2
+      alter vdda acmag = 0
+      alter vinp acmag = 0.5
+      alter vinn acmag = 0.5
+      ac dec 10 1 10meg
+      let hin = mag(v(xfront.o1p) - v(xfront.o1n))
+      set input_plot = $curplot
+      ac lin 9 12.4meg 13.2meg
+      let hin = mag(v(xfront.o1p) - v(xfront.o1n))
+      set input_fold_plot = $curplot
+      alter vinp acmag = 0
+      alter vinn acmag = 0
+    end
+    if $pass ne 2
+      * the row: supply transfer at the NRZ average
+      alter vdda acmag = 1
+      ac dec 10 1 10meg
+      let hsup = mag(v(xfront.o1p) - v(xfront.o1n))
+      let hin_run = {$input_plot}.hin
+      set wr_singlescale
+      set wr_vecnames
+      wrdata psrr_{$rangeb}.txt hin_run hsup
+    end
+    if $state ne 0
+      * a held code, supply transfer within 400 kHz of fs/2
+      alter vdda acmag = 1
+      ac lin 9 12.4meg 13.2meg
+      let hsup = v(xfront.o1p) - v(xfront.o1n)
+      set supply_plot_{$state} = $curplot
+    end
     alter vdda acmag = 0
-
-    let hin_run = {$input_plot}.hin
-    set wr_singlescale
-    set wr_vecnames
-    wrdata psrr_{$range}_{$state}.txt hin_run hsup
+    alter iservo dc = 0
+    alter iservo2 dc = 0
   end
 end
+
+* held-code difference: the bitstream folds supply ripple near fs/2 into the band
+let hin_run = {$input_fold_plot}.hin
+let held_run = mag({$supply_plot_1}.hsup - {$supply_plot_2}.hsup)
+wrdata held_0.txt hin_run held_run
 .endc
 .end

@@ -22,7 +22,7 @@ X1 vdda vssa vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
 * dac as the load of vbd and vbdc, outputs held at the common modes
 Vdp dp 0 pwl(0 0 10u {vdd})
 Vdn dn 0 0
-X2 vdda vssa dp dn o1p o1n o2p o2n vbd vbdc dac
+X2 vdda vssa dp dn dp dn o1p o1n o2p o2n vbd vbdc dac
 Vo1p o1p 0 0.60
 Vo1n o1n 0 0.60
 Vo2p o2p 0 0.65

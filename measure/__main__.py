@@ -43,6 +43,17 @@ def check_bias(path, start, end, span, tolerance):
         raise MeasureError(f"{path}: biases not settled at the window's start: " + ", ".join(moved))
 
 
+def least_ratio_db(path, fmax):
+    """Least ratio of the second column to the third, in dB, over a sweep that reaches fmax."""
+    _, data = columns.read(path, 3)
+    kept = data[data[:, 0] <= fmax * 1.0001]
+    if len(kept) < 2 or np.any(kept[:, 2] <= 0) or np.any(kept[:, 1] <= 0):
+        raise MeasureError(f"{path}: no usable points up to {fmax:g} Hz")
+    if kept[-1, 0] < fmax * 0.9999:
+        raise MeasureError(f"{path}: the sweep stops at {kept[-1, 0]:g} Hz, short of {fmax:g} Hz")
+    return float(np.min(20 * np.log10(kept[:, 1] / kept[:, 2])))
+
+
 def run(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,6 +76,14 @@ def run(argv):
 
     rejection = commands.add_parser("psrr", help="least ratio of input to supply transfer")
     rejection.add_argument("--fmax", type=float, required=True)
+    rejection.add_argument("--held", nargs="+", default=[],
+                           help="records of the input transfer and the difference of the supply transfers "
+                                "at the two held codes; their least ratio is printed as held_code_min_db")
+    rejection.add_argument("--held-fmax", type=float, default=12.8e6)
+    rejection.add_argument("--log", nargs="+", default=[],
+                           help="simulator logs whose operating points must converge up to the held-code marker; "
+                                "after it, operating points found by ngspice's transient fallback are counted")
+    rejection.add_argument("--held-marker", default="psrr: held codes")
     rejection.add_argument("records", nargs="+")
 
     steady = commands.add_parser("steady", help="fail where a bias node moves inside a window")
@@ -121,16 +140,22 @@ def run(argv):
             raise MeasureError(f"{arguments.record}: no column beside the time")
         printed.append(("settle_us", 1e6 * settle.settle_time(data[:, 0], data[:, 1:].T, arguments.start, arguments.tolerance)))
     elif arguments.command == "psrr":
-        least = []
-        for path in arguments.records:
-            _, data = columns.read(path, 3)
-            kept = data[data[:, 0] <= arguments.fmax * 1.0001]
-            if len(kept) < 2 or np.any(kept[:, 2] <= 0) or np.any(kept[:, 1] <= 0):
-                raise MeasureError(f"{path}: no usable points up to {arguments.fmax:g} Hz")
-            if kept[-1, 0] < arguments.fmax * 0.9999:
-                raise MeasureError(f"{path}: the sweep stops at {kept[-1, 0]:g} Hz, short of {arguments.fmax:g} Hz")
-            least.append(float(np.min(20 * np.log10(kept[:, 1] / kept[:, 2]))))
+        held_fallbacks = 0
+        for path in arguments.log:
+            with open(path) as log:
+                held = False
+                for line in log:
+                    held = held or line.startswith(arguments.held_marker)
+                    if "Transient op" in line or "source stepping failed" in line:
+                        if not held:
+                            raise MeasureError(f"{path}: an operating point of the row did not converge")
+                        held_fallbacks += "Transient op started" in line
+        least = [least_ratio_db(path, arguments.fmax) for path in arguments.records]
         printed.append(("psrr_min_db", min(least)))
+        if arguments.held:
+            least = [least_ratio_db(path, arguments.held_fmax) for path in arguments.held]
+            printed.append(("held_code_min_db", min(least)))
+            printed.append(("held_code_transient_ops", held_fallbacks))
     elif arguments.command == "steady":
         for path in arguments.records:
             check_bias(path, arguments.start, arguments.end, arguments.span, arguments.tolerance)

@@ -82,7 +82,7 @@ def frontend_deck(range_b, vdd, fullscale):
     return head(f"model parameters: front end, range_b={range_b}") + probe_frontend() + f"""
 .param range_b={range_b} input_ac=0
 {SUPPLIES}{INPUTS}
-xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn o1p o1n frontend_probe
+xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn dp dn o1p o1n frontend_probe
 vdp dp 0 {vdd}
 vdn dn 0 0
 vhold1 o1p o1n dc 0 ac 0
@@ -131,7 +131,7 @@ def noise_deck(range_b):
     return head(f"model parameters: input noise, range_b={range_b}") + probe_frontend() + f"""
 .param range_b={range_b} input_ac=1
 {SUPPLIES}{INPUTS}
-xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn o1p o1n frontend_probe
+xfront vdda 0 inp inn vrefp vrefn range o2p o2n dp dn dp dn o1p o1n frontend_probe
 vdp dp 0 {{vdd}}
 vdn dn 0 0
 lhold1 o1p o1n 1e9

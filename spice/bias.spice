@@ -100,9 +100,9 @@ XMR1 rdrainp VREFP rsourcep VSSA sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p 
 * as gm1 input pair
 XMR2 rdrainn VREFN rsourcen VSSA sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u
 * as gm1 input-gated pair
-XMR5 rsourcep VREFP rdegenp VSSA sg13_lv_nmos w=28.8u l=10u ng=4 as=6.12p ad=6.12p ps=37.7u pd=37.7u
+XMR5 rsourcep VREFP rdegenp VSSA sg13_lv_nmos w=8.64u l=3u ng=4 as=1.836p ad=1.836p ps=12.5u pd=12.5u
 * as gm1 input-gated pair
-XMR6 rsourcen VREFN rdegenn VSSA sg13_lv_nmos w=28.8u l=10u ng=4 as=6.12p ad=6.12p ps=37.7u pd=37.7u
+XMR6 rsourcen VREFN rdegenn VSSA sg13_lv_nmos w=8.64u l=3u ng=4 as=1.836p ad=1.836p ps=12.5u pd=12.5u
 * as gm1 degeneration
 XRR5 rdegenp VSSA VSSA rppd w=0.5u l=75u
 * as gm1 degeneration
@@ -124,19 +124,19 @@ XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.
 * as gm1 loads, both halves on vbla
 XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * as gm1 load cascodes
-XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * as gm1 load cascodes
-XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * as gm1 load cascodes
-XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * as gm1 load cascodes
-XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * as gm1 level shift
-XMR19 VDDA rdrainp rgatep VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
+XMR19 VDDA rdrainp rgatep rgatep sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
 * as gm1 level shift
 XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 level shift
-XMR21 VDDA rdrainn rgaten VSSA sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
+XMR21 VDDA rdrainn rgaten rgaten sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
 * as gm1 level shift
 XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
@@ -144,17 +144,17 @@ XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.
 * two copy fingers of gm1's ten
 XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 * copy cascode, gm1 density
-XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
+XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * copy cascode, gm1 density
-XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
-* drain compensation, twice gm1's, MIM to vdda: with gm1's value the load-bias loop kept 42 deg at ss_cold
-XCR27 rdrainp VDDA cap_cmim w=63u l=63u
+XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+* drain compensation, twice gm1's area, MIM to vdda: with gm1's value the load-bias loop kept 42 deg at ss_cold
+XCR27 rdrainp VDDA cap_cmim w=31u l=31u
 * drain compensation, twice gm1's, MIM to vdda
-XCR29 rdrainn VDDA cap_cmim w=63u l=63u
+XCR29 rdrainn VDDA cap_cmim w=31u l=31u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
-XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=4u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
+XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=60u l=2u ng=8 as=11.475p ad=11.475p ps=70.56u pd=70.56u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
-XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=120u l=4u ng=8 as=22.44p ad=22.44p ps=141.2u pd=141.2u
+XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=60u l=2u ng=8 as=11.475p ad=11.475p ps=70.56u pd=70.56u
 
 * replica outputs held near vcm1 by pmos followers, each in its own well
 * follower, vhold = vcm1 - vgs

@@ -1,4 +1,8 @@
-.subckt dac VDDA VSSA DP DN O1P O1N O2P O2N VBD VBDC
+.subckt dac VDDA VSSA DP DN DPB DNB O1P O1N O2P O2N VBD VBDC
+* each sink is two halves with their own switch pair: DP and DN steer the first halves and DPB and DNB
+* the second. The modulator ties DPB to DP and DNB to DN; the supply-rejection bench steers the halves
+* to opposite sides, so that each integrator node sees the NRZ average: one on-drain and one off-drain
+* of half width
 * junction estimate for finger width wf: as = ad = wf*0.34u*(ng+1)/2, ps = pd = 2*(wf+0.34u)*(ng+1)/2
 
 * pmos gate reference
@@ -39,31 +43,43 @@ XMP2N a2n pgate VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.0
 * cascode, rout
 XMP2NC O2N pcas a2n VDDA sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 
-* id1 sink, 15 uA from two sink units (w=4u l=4u ng=2 at 7.5 uA)
-* two units
-XMS1 s1 VBD VSSA VSSA sg13_lv_nmos w=8u l=4u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-* regulated cascode, wide for low vdsat
-XMS1C c1 g1 s1 VSSA sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u
-* booster, four fingers, sets sink vds as in bias
-XMB1 g1 s1 VSSA VSSA sg13_lv_nmos w=0.6u l=10u ng=4 as=0.1275p ad=0.1275p ps=2.45u pd=2.45u
-* booster load, 0.19 uA
-XMBL1 g1 pgate VDDA VDDA sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch, small drop
-XMW1P O1P DP c1 VSSA sg13_lv_nmos w=4u l=0.2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-* switch, small drop
-XMW1N O1N DN c1 VSSA sg13_lv_nmos w=4u l=0.2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+* id1 sink, 15 uA, two halves of 7.5 uA
+xs1a VDDA VSSA DP DN O1P O1N VBD pgate dac_sink1
+xs1b VDDA VSSA DPB DNB O1P O1N VBD pgate dac_sink1
 
-* id2 sink, 6 uA
-* unit width, 0.8 by length
-XMS2 s2 VBD VSSA VSSA sg13_lv_nmos w=4u l=5.2u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-* regulated cascode, unit density
-XMS2C c2 g2 s2 VSSA sg13_lv_nmos w=12.8u l=1u ng=4 as=2.72p ad=2.72p ps=17.7u pd=17.7u
-* booster, two fingers
-XMB2 g2 s2 VSSA VSSA sg13_lv_nmos w=0.3u l=10u ng=2 as=0.0765p ad=0.0765p ps=1.47u pd=1.47u
-* booster load, 0.094 uA
-XMBL2 g2 pgate VDDA VDDA sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch, small drop
-XMW2P O2P DP c2 VSSA sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch, small drop
-XMW2N O2N DN c2 VSSA sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* id2 sink, 6 uA, two halves of 3 uA
+xs2a VDDA VSSA DP DN O2P O2N VBD pgate dac_sink2
+xs2b VDDA VSSA DPB DNB O2P O2N VBD pgate dac_sink2
 .ends dac
+
+.subckt dac_sink1 VDDA VSSA DP DN OP ON VBD PGATE
+* half of the id1 sink, 7.5 uA
+* one unit (w=4u l=4u ng=2 at 7.5 uA)
+XMS s VBD VSSA VSSA sg13_lv_nmos w=4u l=4u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+* regulated cascode, wide for low vdsat
+XMSC c g s VSSA sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
+* booster, two fingers, sets sink vds as in bias
+XMB g s VSSA VSSA sg13_lv_nmos w=0.3u l=10u ng=2 as=0.0765p ad=0.0765p ps=1.47u pd=1.47u
+* booster load, 0.094 uA
+XMBL g PGATE VDDA VDDA sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch, small drop
+XMWP OP DP c VSSA sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* switch, small drop
+XMWN ON DN c VSSA sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends dac_sink1
+
+.subckt dac_sink2 VDDA VSSA DP DN OP ON VBD PGATE
+* half of the id2 sink, 3 uA
+* half a unit width, 0.8 by length
+XMS s VBD VSSA VSSA sg13_lv_nmos w=2u l=5.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* regulated cascode, unit density
+XMSC c g s VSSA sg13_lv_nmos w=6.4u l=1u ng=2 as=1.632p ad=1.632p ps=10.62u pd=10.62u
+* booster, one finger
+XMB g s VSSA VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* booster load, 0.047 uA
+XMBL g PGATE VDDA VDDA sg13_lv_pmos w=0.25u l=4u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* switch, small drop
+XMWP OP DP c VSSA sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch, small drop
+XMWN ON DN c VSSA sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends dac_sink2

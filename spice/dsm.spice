@@ -1,7 +1,7 @@
 .include frontend.spice
 
 .subckt dsm VDDA VSSA INP INN VREFP VREFN RANGE CLK BS
-xfront VDDA VSSA INP INN VREFP VREFN RANGE o2p o2n dp dn frontend
+xfront VDDA VSSA INP INN VREFP VREFN RANGE o2p o2n dp dn dp dn frontend
 
 * quantiser, retiming and feedback drive
 xclk VDDA VSSA CLK ck ckr clkgen

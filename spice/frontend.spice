@@ -1,4 +1,4 @@
-.subckt frontend VDDA VSSA INP INN VREFP VREFN RANGE O2P O2N DP DN
+.subckt frontend VDDA VSSA INP INN VREFP VREFN RANGE O2P O2N DP DN DPB DNB
 
 * first integrator: C1 = 6 pF from two anti-parallel 3 pF halves
 xgm1 VDDA VSSA INP INN o1p o1n vbl vbla vbn vbp vcm1 gm1
@@ -11,7 +11,7 @@ xc2a O2P O2N cap_cmim w=18.3u l=18.3u
 xc2b O2N O2P cap_cmim w=18.3u l=18.3u
 
 * feedback currents
-xdac VDDA VSSA DP DN o1p o1n O2P O2N vbd vbdc dac
+xdac VDDA VSSA DP DN DPB DNB o1p o1n O2P O2N vbd vbdc dac
 
 * bias, references and full-scale current; listed after the blocks that it feeds, which puts its nodes
 * last in ngspice's matrix: listed first, more of the whole-modulator runs stopped on a timestep too small

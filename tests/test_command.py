@@ -55,6 +55,21 @@ def test_supply_rejection_takes_the_worst_frequency_in_both_orders(tmp_path):
     assert values(measure("psrr", "--fmax", 1e7, path)[1])["psrr_min_db"] == pytest.approx(40.0)
 
 
+def test_held_code_difference_and_the_operating_points_of_the_row(tmp_path):
+    frequency = np.array([1e3, 1e5, 1e7])
+    row = write(tmp_path / "psrr_0.txt", "frequency hin hsup", np.column_stack([frequency, [1.0] * 3, [1e-3] * 3]))
+    fold = np.linspace(12.4e6, 13.2e6, 9)
+    held = write(tmp_path / "held_0.txt", "frequency hin held", np.column_stack([fold, [0.1] * 9, [1e-3] * 9]))
+    log = tmp_path / "run.log"
+    log.write_text("Note: Dynamic gmin stepping completed\npsrr: held codes\nNote: Transient op started\n")
+    code, text = measure("psrr", "--fmax", 1e7, row, "--held", held, "--held-fmax", 13.2e6, "--log", log)
+    assert code == 0
+    assert values(text) == pytest.approx({"psrr_min_db": 60.0, "held_code_min_db": 40.0, "held_code_transient_ops": 1})
+    log.write_text("Note: Transient op started\npsrr: held codes\n")
+    code, text = measure("psrr", "--fmax", 1e7, row, "--log", log)
+    assert code != 0 and "psrr_min_db" not in text
+
+
 @pytest.mark.parametrize("case", ["garbled_row.txt", "ragged_row.txt", "empty.txt", "absent.txt"])
 def test_a_missing_or_garbled_record_fails(case):
     code, text = measure("thd", "--f0", 33e3, f"thd_a_db={CASES / case}")
