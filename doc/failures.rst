@@ -225,18 +225,63 @@ CMFB2 lost the common mode at large swing
 CMFB2 phase margin of 35 degrees at ss_cold
    Lengthening the CMFB amplifier's mirrors to 4 um added a pole near 6 MHz. The mirrors went back to 2 um.
 
+Input transfer 14 dB down at 10 MHz
+   On the schematic at tt, with its outputs held at VCM1, gm1's current transfer fell by 1.2 dB at 3.2 MHz
+   and by 14.5 dB at 10 MHz. Two poles sat near 4 MHz. The 3 pF of drain MIM held the drain loop to a few
+   MHz. Above about 5 MHz the gate capacitance of the 10 um long input-gated pair also carried the
+   resistors' current straight from the inputs, past the pair's drains. Fix: 0.73 pF of drain MIM, load
+   and output cascodes 2 um long at the same W/L (a quarter of the gate area that the followers drive),
+   and an input-gated pair 3 um long at the same W/L. The transfer is now 0.09 dB down at 10 MHz at tt and
+   0.24 dB down at ss_cold, and its loss reaches 3 dB near 25 MHz. The bias cell's replica was changed
+   to match.
+
+Supply difference from the drain followers
+   The drain followers had their bodies on VSSA, so their body effect let the cascode gates follow the
+   drains at about 0.8 V/V. Mismatch between the halves then turned the supply swing into a difference.
+   With 20 mismatch samples on the schematic, the worst sample read 43.6 dB at ss_cold, 47.3 dB at tt and
+   46.7 dB at ff_hot. Fix: each follower sits in an isolated p-well (nBuLay under an n-well ring on VDDA)
+   with its body tied to its source. On the schematic the worst sample then reads 45.7 dB at ss_cold,
+   52.8 dB at tt and 54.5 dB at ff_hot.
+
+Drain loop at 37 degrees with the body-tied followers
+   Without body effect the followers' gain rose to one and the drain loop crossed higher. ``gm1_loop`` read
+   37.3 degrees at ff_hot with 0.3 pF of drain MIM, and the bias loop, which closes through the replica's
+   drain loop, read 43.5 degrees. The drain MIM is now 0.73 pF (the replica's twice that area), and the
+   margins read 56.5 and 52.1 degrees.
+
+Range B THD over mismatch at ss_cold (open)
+   The project rows ``gm1_thd_mismatch_a`` and ``_b`` run 20 mismatch samples at tt, where range B reads
+   −69 dB or better. Run at ss_cold on the schematic, range B read −17.9 dB at its worst sample and 5 of
+   the 20 samples were above −54 dB (the design landed before the supply-rejection changes: −20.7 dB and 6
+   of 20). At full scale the heavy side needs more current than its one load half gives at 1.08 V and
+   −40 C. At the worst sample its pair drain sits 35 mV above the source and its follower's output at
+   0.02 V. The nominal ss_cold run reads −63.9 dB. Not mended, and no row gates it at ss_cold.
+
 Benches
 -------
 
 Supply rejection with both DAC1 switches on
    The plan held DAC1 with both switches on, so that gm1 would sit at zero input. In this DAC the switch pair
    shares the sink's cascode node, so both switches on join OUTP and OUTN through two switch resistances and
-   the first integrator loses its gain: the bench read −22 dB. The bench holds DAC1 at each code in turn,
-   with the servo setting gm1's input to balance it, and takes the worse of the two.
+   the first integrator loses its gain: the bench read −22 dB. The bench then held DAC1 at each code in
+   turn, which drove gm1 to full scale and put integrator 2 on its rails, a state the loop never runs in.
+   Each DAC sink is now built of two halves with a switch pair each. The bench steers the halves to
+   opposite sides, so that each integrator node sees one on-drain and one off-drain of half width, the NRZ
+   average.
 
 DC servo found a false operating point
    The unbounded servo of the offset bench converged to ±645 V with gm1's outputs at the rails. The servo is
    now limited to ±0.6 V by a tanh, and finds the balance at every corner.
+
+Supply-rejection bench at the NRZ average: operating points
+   The bench's first servo, a gain of 1000 limited to ±0.6 V through a 1e9 s low-pass, found operating
+   points that were not solutions. When ngspice's search failed it fell back to a transient start, which
+   left the 1 F servo capacitor at its initial value. At three of 20 samples at tt the input transfer then
+   read 5.8 to 12.2 at low frequency against about 48 at the others. A gain of 10 still failed in range B,
+   and a repeated AC run could fail an operating point that the first run had found. Fix: both servos are
+   static unit gains, every AC run holds their outputs at the values that they settled to, range B starts
+   from range A's operating point, and the held codes are reached from the average in steps. ``measure
+   psrr`` fails a run whose row needed the transient fallback, and counts those of the held codes.
 
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not

@@ -1,3 +1,5 @@
+import itertools
+import math
 import os
 import re
 
@@ -50,35 +52,57 @@ def microns(value):
     return "%gu" % round(value, 3)
 
 
-# vertical metal3 drops, checked against each other as they are drawn
+# floorplan: nmos rows from the bottom, pmos rows above them, every row centred on one line
+centre = 75.0
+extent = {"ptap1": (centre - 74.1, centre + 72.6), "ntap1": (centre - 72.6, centre + 72.6)}
+spines = {"ptap1": (centre - 73.5,), "ntap1": (centre - 72.0, centre + 72.0)}
+bars = {}
+trunks = {}
+twins = {}
+pieces = {}
+rows = {}
+resistors = []
+y = 0.0
+
+# metal3 drops as x, lowest, highest and net, checked against each other as they are drawn
 verticals = []
+drops = []
 trunk_x = {}
 
 
-def free(x, y0, y1, net):
-    for other_x, other_y0, other_y1, other_net in verticals:
-        near = abs(other_x - x) < 0.62 and (other_net != net or other_x != x)
-        if near and y0 < other_y1 + 0.35 and other_y0 < y1 + 0.35:
-            return False
-    return True
+def trunk_y(net, x):
+    """the net's metal4 track at x, the tracks of a twisted pair swapped right of the centre line"""
+    return trunks[twins[net]] if net in twins and x > centre else trunks[net]
 
 
-def drop(net, candidates, y, level):
+def line(net, x, y):
+    return (x, min(y, trunk_y(net, x)) - 0.25, max(y, trunk_y(net, x)) + 0.25, net)
+
+
+def clash(new, old):
+    x, y0, y1, net = new
+    other_x, other_y0, other_y1, other_net = old
+    near = abs(other_x - x) < 0.62 and (other_net != net or other_x != x)
+    return near and y0 < other_y1 + 0.35 and other_y0 < y1 + 0.35
+
+
+def near_twist(new):
+    """whether a drop would pass a crossing of two twisted trunks at the centre line"""
+    x, y0, y1, _ = new
+    return abs(x - centre) < 1.2 and any(y0 < trunks[net] < y1 for net in twins)
+
+
+def drop(net, x, y, level):
     """stacks vias from metal1 or metal2 up to metal3 at y and runs metal3 to the net's metal4 trunk"""
-    target = trunks[net]
-    y0, y1 = min(y, target) - 0.25, max(y, target) + 0.25
-    for x in candidates:
-        if free(x, y0, y1, net):
-            break
-    else:
-        raise RuntimeError("no free metal3 slot for %s near x=%.2f y=%.2f" % (net, candidates[0], y))
-    verticals.append((x, y0, y1, net))
+    verticals.append(line(net, x, y))
+    drops.append((net, x, y))
+    _, y0, y1, _ = verticals[-1]
     rect("m3", x - 0.15, y0, x + 0.15, y1)
     if level == 1:
         square("via1", x, y, 0.095)
         rect("m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
     square("via2", x, y, 0.095)
-    square("via3", x, target, 0.095)
+    square("via3", x, trunk_y(net, x), 0.095)
     trunk_x.setdefault(net, []).append(x)
 
 
@@ -90,7 +114,7 @@ def slots(x0, x1, pitch=0.65):
     return [middle + sign * index * pitch for index in range(count + 1) for sign in signs][1:] or [middle]
 
 
-def mos(name, x, y, fingers=None, drains=None, gate=None):
+def mos(name, x, y, fingers=None, drains=None, gate=None, tied=False):
     """one piece of a device: gate strap on top, source strips down to a metal1 bus, drains to metal2 buses"""
     device = devices[name]
     drain_net, gate_net, source_net = device["nets"][:3]
@@ -107,6 +131,10 @@ def mos(name, x, y, fingers=None, drains=None, gate=None):
     drains = drains or [drain_net] * (fingers // 2 + fingers % 2)
     height = finger
 
+    # a piece right of the centre line is wired as the mirror image of one on the left
+    if x + width / 2 > centre + 0.01:
+        strips.reverse()
+
     # gate strap
     for index in range(fingers):
         gx = x + 0.34 + index * pitch
@@ -116,7 +144,7 @@ def mos(name, x, y, fingers=None, drains=None, gate=None):
     rect("m1", x, y + height + 0.35, x + width, y + height + 0.65)
 
     # sources, on a rail straight into the tie bar below
-    rail = source_net in ("VSSA", "VDDA")
+    rail = tied or source_net in ("VSSA", "VDDA")
     for sx in strips[0::2]:
         rect("m1", sx - 0.08, y - (1.4 if rail else 0.8), sx + 0.08, y)
     rect("m1", x, y - (1.4 if rail else 0.8), x + width, y - 0.5)
@@ -139,16 +167,44 @@ def mos(name, x, y, fingers=None, drains=None, gate=None):
             "source": source_net, "drains": nets}
 
 
-def connect(piece):
-    """drops from a piece's buses to its nets' trunks"""
+def needs(piece):
+    """the drops of a piece as net, metal3 places, height and the metal they start from"""
     y, height = piece["y"], piece["height"]
-    clear = [x for x in slots(piece["x0"], piece["x1"]) if all(abs(x - drain) > 0.52 for drain in piece["strips"][1::2])]
-    drop(piece["gate"], clear, y + height + 0.5, 1)
+    places = slots(piece["x0"], piece["x1"])
+    clear = [x for x in places if all(abs(x - drain) > 0.52 for drain in piece["strips"][1::2])]
+    wanted = [(piece["gate"], clear, y + height + 0.5, 1)]
     if piece["source"] not in ("VSSA", "VDDA"):
-        drop(piece["source"], slots(piece["x0"], piece["x1"]), y - 0.65, 1)
-    drop(piece["drains"][0], slots(piece["x0"], piece["x1"]), y + height + 1.15, 2)
+        wanted.append((piece["source"], places, y - 0.65, 1))
+    wanted.append((piece["drains"][0], places, y + height + 1.15, 2))
     if len(piece["drains"]) > 1:
-        drop(piece["drains"][1], slots(piece["x0"], piece["x1"]), y - 0.65, 2)
+        wanted.append((piece["drains"][1], places, y - 0.65, 2))
+    return wanted
+
+
+def connect(*halves):
+    """drops from the buses of one piece, or of a piece on the left and its mirror image on the right"""
+    wanted = [needs(piece) for piece in halves]
+    assert len(set(map(len, wanted))) == 1, halves[0]["key"]
+    for requests in zip(*wanted):
+        for x in requests[0][1]:
+            lines = [line(net, place_x, height) for (net, _, height, _), place_x in zip(requests, (x, 2 * centre - x))]
+            crossed = any(clash(new, old) for new in lines for old in verticals) or any(map(near_twist, lines))
+            if not crossed and not (len(lines) == 2 and clash(*lines)):
+                break
+        else:
+            raise RuntimeError("no free metal3 place for %s of %s" % (requests[0][0], halves[0]["key"]))
+        for (net, _, height, level), new in zip(requests, lines):
+            drop(net, new[0], height, level)
+
+
+def partner(piece):
+    """the piece at the mirror place in the same row, if there is one"""
+    for other in pieces.values():
+        facing = (abs(other["x0"] + piece["x1"] - 2 * centre) < 0.001 and
+                  abs(other["x1"] + piece["x0"] - 2 * centre) < 0.001)
+        if other is not piece and other["y"] == piece["y"] and facing:
+            return other
+    return None
 
 
 def dummy(kind, x, y, l, finger):
@@ -163,14 +219,15 @@ def dummy(kind, x, y, l, finger):
     return width
 
 
-def tap(kind, x0, x1, y, spine):
-    """a tie bar below a row, reaching the rail's metal3 spine"""
+def tap(kind, x0, x1, y):
+    """a tie bar below a row, reaching the rails' metal3 spines"""
     height = 0.8 if kind == "ptap1" else 1.0
     pcell(kind, x0, y - 1.1 - height, w=microns(x1 - x0), l=microns(height))
     bar = y - 1.1 - height / 2
-    square("via1", spine, bar, 0.095)
-    rect("m2", spine - 0.25, bar - 0.25, spine + 0.25, bar + 0.25)
-    square("via2", spine, bar, 0.095)
+    for spine in spines[kind]:
+        square("via1", spine, bar, 0.095)
+        rect("m2", spine - 0.25, bar - 0.25, spine + 0.25, bar + 0.25)
+        square("via2", spine, bar, 0.095)
     bars.setdefault(kind, []).append((y - 1.1 - height, y - 1.1))
 
 
@@ -194,10 +251,11 @@ def item_width(item):
     return fingers * (device["l"] + 0.38) + 0.3
 
 
-def row(y, items, gap=1.0, taps=None):
+def row(y, items, taps, gap=1.0):
     """places pieces left to right about the centre line and returns them by name"""
     placed = {}
     x = centre - (sum(item_width(item) for item in items) + gap * (len(items) - 1)) / 2
+    assert extent[taps][0] + 1.0 < x < centre, "row too wide at y=%.2f" % y
     for item in items:
         if item[0] == "space":
             x += item[1] + gap
@@ -208,10 +266,9 @@ def row(y, items, gap=1.0, taps=None):
             continue
         key, name = item[0], item[1]
         options = item[2] if len(item) > 2 else {}
-        placed[key] = mos(name, x, y, **options)
+        placed[key] = dict(mos(name, x, y, **options), key=key)
         x = placed[key]["x1"] + gap
-    if taps:
-        tap(taps, *extent[taps], y, spines[taps][0])
+    tap(taps, *extent[taps], y)
     return placed
 
 
@@ -225,39 +282,48 @@ def balanced(left, middle, right, gap=1.0):
     return left + middle + right
 
 
-# floorplan: nmos rows from the bottom, pmos rows above them, metal3 rails at both sides
-spines = {"ptap1": (-2.0,), "ntap1": (150.0,)}
-extent = {"ptap1": (-2.6, 143.0), "ntap1": (-0.6, 150.6)}
-bars = {}
-centre = 73.0
-trunks = {}
-pieces = {}
-rows = {}
-y = 0.0
-
-
 def finger(name):
     return devices[name]["w"] / devices[name]["ng"]
 
 
-def edge(name, length=None):
-    """a dummy finger as wide as the device beside it"""
-    return ("dummy", devices[name]["kind"], length or devices[name]["l"], finger(name))
+def edge(name):
+    """a dummy finger with the length and width of the device beside it"""
+    return ("dummy", devices[name]["kind"], devices[name]["l"], finger(name))
 
 
 def each(*names):
     return [(name, name) for name in names]
 
 
+def group(key, order, **options):
+    """a matched group, its pieces in the given order between two dummies"""
+    items = [edge(order[0])]
+    for index, name in enumerate(order):
+        count = order.count(name)
+        assert devices[name]["ng"] % count == 0, "%s does not split into %d pieces" % (name, count)
+        extra = {option: value[name] for option, value in options.items() if name in value}
+        items.append(("%s_%d" % (key, index), name, dict(extra, fingers=devices[name]["ng"] // count)))
+    return items + [edge(order[-1])]
+
+
+def interleave(first, second, count):
+    """count pieces of each device, every piece facing one of the other device across the centre line"""
+    order = [None] * (2 * count)
+    for index in range(count):
+        outer = index % 4 in (0, 3)
+        order[index], order[-1 - index] = (first, second) if outer else (second, first)
+    return order
+
+
 def place(key, items, taps, spacing=0.0):
     global y
     rows[key] = y
-    pieces.update(row(y, items, taps=taps))
+    pieces.update(row(y, items, taps))
     heights = [item[3] if item[0] == "dummy" else finger(item[1]) for item in items if item[0] != "space"]
     y += max(heights) + 3.6 + spacing
 
 
-def resistor_row(name):
+def resistor_row(name, mirrored=False):
     """a poly resistor laid along its own row over a tie bar; its VSSA end is strapped down to the bar"""
     global y
     device = devices[name]
@@ -266,23 +332,80 @@ def resistor_row(name):
     rows[name] = y
     x = centre - device["l"] / 2
     cell = layout.create_cell("rppd", "SG13_dev", {"w": microns(device["w"]), "l": microns(device["l"]), "b": "0"})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R270, pya.DVector(x, y))))
+    placement = pya.DTrans(pya.DTrans.R270, pya.DVector(x, y))
     heads = {net: x - 0.28, ground: x + device["l"] + 0.28}
+    if mirrored:
+        placement = pya.DTrans(pya.DTrans.M90, pya.DVector(2 * centre, 0)) * placement
+        heads = {key: 2 * centre - value for key, value in heads.items()}
+    top.insert(pya.DCellInstArray(cell.cell_index(), placement))
     middle = y - device["w"] / 2
     rect("m1", heads[ground] - 0.15, y - 1.4, heads[ground] + 0.15, middle + 0.2)
     resistors.append((net, heads[net], middle))
-    tap("ptap1", *extent["ptap1"], y, spines["ptap1"][0])
+    tap("ptap1", *extent["ptap1"], y)
     y += device["w"] + 3.6
 
 
-def connect_resistor(net, x, middle):
-    """m1 from the head to a free metal3 place, then up to the net's trunk"""
-    drop(net, [x - 0.65 * index for index in range(8)], middle, 1)
-    chosen = verticals[-1][0]
-    rect("m1", min(x, chosen) - 0.2, middle - 0.2, max(x, chosen) + 0.2, middle + 0.2)
+def isolated(key, pairs):
+    """each follower over its own sink, in a p-well of its own whose tap is strapped to the source"""
+    global y
+    rows[key] = y
+    tap("ptap1", *extent["ptap1"], y)
+
+    # the rings keep NW.f and NBL.f clear of the tie bars below and above the row
+    base = y + 2.6
+    for name, sink in pairs:
+        assert devices[name]["nets"][0] == "VDDA" and devices[name]["nets"][2:] == [devices[sink]["nets"][0]] * 2, name
+        width, height = item_width((name, name)), finger(name)
+        x = round((pieces[sink]["x0"] + pieces[sink]["x1"] - width) / 2, 3)
+        pieces[name] = dict(mos(name, x, base, tied=True), key=name)
+
+        # Magic joins the p-wells that it grows around active areas only across gaps of about 1.1 um, and a
+        # body cut off from its tap extracts as a floating net. The tap therefore sits 0.9 um under the device.
+        pcell("ptap1", x, base - 1.7, w=microns(width), l="0.8u")
+
+        # The hole clears every active area by 0.6 um, which with the ring's 0.65 um over the buried layer
+        # meets the 1.24 um enclosure of nmosi.b. Its top puts the ring's metal1 under the drain bus.
+        left, bottom, right, top = x - 0.6, base - 2.3, x + width + 0.6, base + height + 0.61
+        pcell("isolbox", left, bottom, l=microns(right - left + 2.1), w=microns(top - bottom + 2.1), cont_ring="O")
+        for via_x in (x + 0.15, x + width - 0.15):
+            square("via1", via_x, base + height + 1.15, 0.095)
+    y = base + max(finger(name) for name, _ in pairs) + 3.9
 
 
-resistors = []
+def connect_resistors(heads):
+    """m1 from each head to a metal3 place, the same distance out for every head, then to the net's trunk"""
+    for index in range(8):
+        places = [x + (0.65 if x > centre else -0.65) * index for _, x, _ in heads]
+        if not any(clash(line(net, place_x, middle), old) for (net, _, middle), place_x in zip(heads, places)
+                   for old in verticals):
+            break
+    else:
+        raise RuntimeError("no free metal3 places for the resistor heads")
+    for (net, x, middle), place_x in zip(heads, places):
+        drop(net, place_x, middle, 1)
+        rect("m1", min(x, place_x) - 0.2, middle - 0.2, max(x, place_x) + 0.2, middle + 0.2)
+
+    # every drop runs up to the highest head, so that the drops of the two rows have the same length
+    highest = max(middle for _, _, middle in heads) + 0.25
+    for (net, _, middle), place_x in zip(heads, places):
+        if middle + 0.25 < highest:
+            verticals.append((place_x, middle, highest, net))
+            rect("m3", place_x - 0.15, middle, place_x + 0.15, highest)
+
+
+def stub(net, x, y0, y1):
+    """a metal3 stub hanging from the net's trunk, as long as the drops around it allow"""
+    level = trunk_y(net, x)
+    far = y1 if abs(y0 - level) < abs(y1 - level) else y0
+    while abs(far - level) > 1.5:
+        new = (x, min(level - 0.25, far), max(level + 0.25, far), net)
+        if not any(clash(new, old) for old in verticals):
+            verticals.append(new)
+            rect("m3", x - 0.15, new[1], x + 0.15, new[2])
+            square("via3", x, level, 0.095)
+            trunk_x[net].append(x)
+            return
+        far += 0.1 if far < level else -0.1
 
 
 # sinks, one piece a row with strips alternating between sinkp and sinkn
@@ -291,105 +414,203 @@ total = 2 * devices["XM31"]["ng"]
 sink_strips = ["sinkp", "sinkn"] * (devices["XM31"]["ng"] // 2)
 for index, start in enumerate(range(0, total, 14)):
     fingers = min(14, total - start)
-    place("sink%d" % index, [edge("XM31"), ("sink%d" % index, "XM31", {"fingers": fingers,
-          "drains": sink_strips[start // 2:(start + fingers) // 2]}), edge("XM31")], "ptap1")
+    place("sinks_%d" % index, [edge("XM31"), ("sinks_%d" % index, "XM31", {
+        "fingers": fingers, "drains": sink_strips[start // 2:(start + fingers) // 2]}), edge("XM33")], "ptap1")
+last_sinks = "sinks_%d" % index
 
-# sink cascodes, common centroid over four rows
-for index, name in enumerate(["XM30", "XM32", "XM32", "XM30"]):
-    half = devices[name]["ng"] // 2 + (devices[name]["ng"] % 2 if index < 2 else 0)
-    place("cascode%d" % index, [edge(name), ("%s_%d" % (name, index), name, {"fingers": half}), edge(name)], "ptap1")
+# sink cascodes, a quad over four rows with the odd fingers in the outer rows
+assert devices["XM30"] == dict(devices["XM32"], nets=devices["XM30"]["nets"])
+share, extra = divmod(devices["XM30"]["ng"], 4)
+for index, order in enumerate((["XM30", "XM32"], ["XM32", "XM30"], ["XM32", "XM30"], ["XM30", "XM32"])):
+    key = "sink_cascodes_%d" % index
+    fingers = share + ((0, 3, 1, 2).index(index) < extra)
+    place(key, [edge(order[0])] + [("%s_%d" % (key, side), name, {"fingers": fingers})
+                                   for side, name in enumerate(order)] + [edge(order[1])], "ptap1")
 
-# collector diode and cascode bias, then the cmfb1 trim amplifier
-place("collect", each("XM29", "XM37"), "ptap1")
-place("trim", balanced(each("XM38", "XM45"), each("XM46", "XM39", "XM41", "XM40", "XM47"), each("XM42", "XM34")),
-      "ptap1")
+# collector diode split to both sides of the cascode bias
+assert devices["XM29"]["ng"] % 2 == 0
+halves = {"fingers": devices["XM29"]["ng"] // 2}
+place("collector", [("collector_0", "XM29", halves), ("XM37", "XM37"), ("collector_1", "XM29", halves)], "ptap1")
 
-# tails and drain followers, input pair, input-gated pair and its degeneration resistors
-place("tail", each("XM20", "XM19") + [edge("XM8")] + each("XM8", "XM7", "XM9", "XM10") + [edge("XM10")] +
-      each("XM21", "XM22"), "ptap1")
-place("input", [edge("XM1")] + each("XM1", "XM2") + [edge("XM2")], "ptap1")
-place("triode", [edge("XM5")] + each("XM5", "XM6") + [edge("XM6")], "ptap1")
-for name in ("XR5", "XR6"):
-    resistor_row(name)
-tap("ptap1", *extent["ptap1"], y, spines["ptap1"][0])
+# cmfb1 trim amplifier, the reference XM41 split to both sides of the sense pair
+assert devices["XM41"]["ng"] % 2 == 0
+reference = {"fingers": devices["XM41"]["ng"] // 2}
+single = {"fingers": 1}
+padding = ("space", item_width(("XM45", "XM45")) - item_width(("XM42", "XM42")) - 1.0)
+assert padding[1] >= 0
+# the cascode bias diode and the mirror's sink are split the same way, each half beside its own image
+assert devices["XM38"]["ng"] == devices["XM34"]["ng"] == 2
+place("trim_amplifier", balanced(
+    [edge("XM38"), ("cascodemid_0", "XM38", single), ("mirror_0", "XM34", single)] + each("XM45", "XM46") +
+    [("reference_0", "XM41", reference)],
+    group("sense_pair", interleave("XM39", "XM40", devices["XM39"]["ng"])),
+    [("reference_1", "XM41", reference)] + each("XM47", "XM42") + [padding] +
+    [("mirror_1", "XM34", single), ("cascodemid_1", "XM38", single), edge("XM34")]),
+    "ptap1")
+
+# tails in common centroid between the followers' sinks
+place("tails", [edge("XM20")] + each("XM20") +
+      group("tails", ["XM8", "XM7", "XM9", "XM10"] * 2) +
+      each("XM22") + [edge("XM22")], "ptap1")
+
+# drain followers, bodies on their sources
+isolated("followers", [("XM19", "XM20"), ("XM21", "XM22")])
+
+# input-gated pair, with room above it for the trunks that it shares with the input pair
+place("gated_pair", group("gated_pair", interleave("XM5", "XM6", 2)), "ptap1", 1.3)
+
+# input pair and the degeneration resistors
+place("input_pair", group("input_pair", interleave("XM1", "XM2", devices["XM1"]["ng"])), "ptap1")
+# the second resistor is mirrored, so that the two heads and their drops face each other across the centre line
+resistor_row("XR5")
+resistor_row("XR6", mirrored=True)
+tap("ptap1", *extent["ptap1"], y)
 ring_sides("ptap1", *extent["ptap1"])
 y += 2.0
 nmos_top = y
 
-# pmos loads with the cmfb1 mirror and pull-ups, load cascodes with the common-mode copies
+# pmos loads with the cmfb1 mirror and pull-ups, then the load cascodes
 y += 1.5
 pmos_bottom = y - 3.0
-place("load", each("XM48", "XM49", "XM35", "XM43") + [edge("XM12")] + each("XM12", "XM11", "XM13", "XM14") +
-      [edge("XM14")] + each("XM44", "XM36", "XM51", "XM50"), "ntap1", 0.5)
-place("cascode", each("XM26") + [("space", 0.65), edge("XM16")] + each("XM16", "XM15", "XM17", "XM18") +
-      [edge("XM18"), ("space", 0.65)] + each("XM28"), "ntap1", 0.5)
+# the cmfb1 diode and its copy are split to both sides, so that sense and trim drop on both halves
+assert devices["XM43"]["ng"] == devices["XM44"]["ng"] == 2
+place("loads", [edge("XM48")] + each("XM48", "XM49", "XM35") + [("sense_0", "XM43", single), ("trim_0", "XM44", single)] +
+      group("triode_loads", ["XM12", "XM11", "XM13", "XM14"] * 2) +
+      [("trim_1", "XM44", single), ("sense_1", "XM43", single)] + each("XM36", "XM51", "XM50") + [edge("XM50")],
+      "ntap1", 0.5)
+place("load_cascodes", group("load_cascodes", ["XM16", "XM15", "XM17", "XM18"]), "ntap1", 0.5)
 
-# output copies in one piece, drain strips in the order p n n p p n n p ...
-copy_strips = ["copyn" if (index + 1) // 2 % 2 else "copyp" for index in range(devices["XM23"]["ng"])]
-place("copy", [edge("XM23"), ("copy", "XM23", {"fingers": 2 * devices["XM23"]["ng"], "drains": copy_strips}),
-               edge("XM24")], "ntap1", 0.5)
-place("output", [edge("XM25")] + each("XM25", "XM27") + [edge("XM27")], "ntap1")
-tap("ntap1", *extent["ntap1"], y, spines["ntap1"][0])
+# output copies, the common-mode copies beside them in the same row
+# The copy trunks are the only trunks over the copies and sit midway between the VDDA rail below and the tie
+# bar above, so that copyp and copyn couple equally to VDDA. The row spacing is chosen to put two tracks there.
+assert devices["XM23"]["ng"] % 2 == 0
+copy_track = math.ceil((finger("XM23") + 3.45) / 1.3)
+place("copies", group("copies", interleave("XM23", "XM24", devices["XM23"]["ng"] // 2)), "ntap1",
+      1.3 * copy_track - finger("XM23") - 2.95)
+place("output_copies", [edge("XM26"), ("common_mode_copies_0", "XM26"), ("output_copies_0", "XM25"),
+                        ("output_copies_1", "XM27"), ("common_mode_copies_1", "XM28"), edge("XM28")], "ntap1")
+tap("ntap1", *extent["ntap1"], y)
 ring_sides("ntap1", *extent["ntap1"])
 pmos_top = y
 
 # n-well over the pmos rows and their ties
-rect("nwell", extent["ntap1"][0] - 0.5, pmos_bottom, extent["ntap1"][1] + 0.9, pmos_top - 0.5)
+rect("nwell", extent["ntap1"][0] - 0.9, pmos_bottom, extent["ntap1"][1] + 0.9, pmos_top - 0.5)
 
-# metal4 trunks, one track each, by row and track
+# metal4 trunks by row and track
+# gatep and gaten drop only on their own halves of the cell, so they share one track.
 tracks = {
-    "sinkp": ("sink5", 2), "sinkn": ("sink5", 5), "VDDA": ("cascode3", 6), "collect": ("cascode1", 2),
-    "cascode": ("cascode3", 2), "cascodemid": ("collect", 6), "drainp": ("trim", 0), "drainn": ("trim", 1),
-    "trim": ("trim", 3), "cmtail": ("trim", 4), "VCM1": ("trim", 5), "OUTP": ("trim", 6), "OUTN": ("trim", 7),
-    "VBN": ("tail", 0), "stackp": ("tail", 3), "stackn": ("tail", 4), "sense": ("tail", 9),
-    "sourcep": ("input", 1), "sourcen": ("input", 2), "INP": ("input", 5), "INN": ("input", 6),
-    "mirror": ("triode", 2), "degenp": ("triode", 4), "degenn": ("triode", 5), "VBP": ("load", 1), "pullp": ("load", 2), "pulln": ("load", 3),
-    "VBLA": ("load", 4), "VBL": ("load", 5), "loadp": ("cascode", 1), "rangep": ("cascode", 2),
-    "loadn": ("cascode", 3), "rangen": ("cascode", 4), "gatep": ("cascode", 20), "gaten": ("cascode", 21),
-    "copyp": ("copy", 1), "copyn": ("copy", 2)}
+    "sinkp": (last_sinks, 2), "sinkn": (last_sinks, 5),
+    "collect": ("sink_cascodes_1", 2), "cascode": ("sink_cascodes_1", 5),
+    "OUTP": ("collector", 3), "OUTN": ("collector", 4), "cascodemid": ("collector", 6),
+    "trim": ("trim_amplifier", 3), "cmtail": ("trim_amplifier", 4), "VCM1": ("trim_amplifier", 5),
+    "sense": ("trim_amplifier", 6),
+    "VBN": ("tails", 0), "stackp": ("tails", 3), "stackn": ("tails", 4),
+    "degenp": ("gated_pair", 0), "degenn": ("gated_pair", 1), "INP": ("gated_pair", 8), "INN": ("gated_pair", 9),
+    "sourcep": ("input_pair", 0), "sourcen": ("input_pair", 1), "VDDA": ("input_pair", 8),
+    "drainp": ("input_pair", 13), "drainn": ("input_pair", 14),
+    "mirror": ("XR6", 2),
+    "VBP": ("loads", 1), "pullp": ("loads", 2), "pulln": ("loads", 3), "VBLA": ("loads", 4), "VBL": ("loads", 5),
+    "loadp": ("load_cascodes", 1), "loadn": ("load_cascodes", 2), "rangep": ("load_cascodes", 3),
+    "rangen": ("load_cascodes", 4), "gatep": ("load_cascodes", 8), "gaten": ("load_cascodes", 8),
+    "copyp": ("copies", copy_track), "copyn": ("copies", copy_track + 1)}
 for net, (key, track) in tracks.items():
     trunks[net] = round(rows[key] - 1.3 + 0.65 * track, 3)
-levels = sorted(trunks.values())
-assert all(upper - lower > 0.6 for lower, upper in zip(levels, levels[1:])), "two trunks too close"
 
-for piece in pieces.values():
-    connect(piece)
-for net, x, middle in resistors:
-    connect_resistor(net, x, middle)
+# The nets of a pair swap tracks at the centre line, so that every drop on one half crosses the mirror
+# image of what its partner's drop crosses on the other half.
+for first, second in (("OUTP", "OUTN"), ("stackp", "stackn"), ("degenp", "degenn"), ("INP", "INN"),
+                      ("sourcep", "sourcen"), ("drainp", "drainn"), ("pullp", "pulln"), ("loadp", "loadn"),
+                      ("rangep", "rangen"), ("copyp", "copyn")):
+    assert abs(abs(trunks[first] - trunks[second]) - 0.65) < 0.001, first
+    twins[first], twins[second] = second, first
 
-# drain capacitors over the sinks: bottom plates on VDDA from below, top plates to islands on their trunks
+# narrow pieces have the fewest metal3 places, so they are connected first
+connected = set()
+for piece in sorted(pieces.values(), key=lambda item: item["x1"] - item["x0"]):
+    if piece["key"] not in connected:
+        pair = sorted(filter(None, (piece, partner(piece))), key=lambda item: item["x0"])
+        connect(*pair)
+        connected.update(item["key"] for item in pair)
+connect_resistors(resistors)
+
+# A net that serves both halves gets a stub at the mirror place of every drop that has no image of its
+# own, so that the nets of a pair see the same wiring of it on their two sides.
+for x, y0, y1, net in list(verticals):
+    single = net not in twins and net not in ("gatep", "gaten", "sinkp", "sinkn", "VSSA")
+    image = [old for old in verticals if old[3] == net and abs(old[0] + x - 2 * centre) < 0.01]
+    if single and abs(x - centre) > 0.7 and not image:
+        stub(net, 2 * centre - x, y0, y1)
+
+# drain capacitors at the outer edges, hung below the drain trunks so that the VDDA trunk runs under them
+cap_top = min(trunks["drainp"], trunks["drainn"]) - 2.0
 for name, side in (("XC52", -1), ("XC53", 1)):
     net, width, length = devices[name]["nets"][0], devices[name]["w"], devices[name]["l"]
-    x0 = centre + 1.5 if side > 0 else centre - 1.5 - width
-    assert trunks["VDDA"] < length - 2.0 and trunks[net] > length + 0.2, name
-    pcell("cmim", x0, -1.5, w=microns(width), l=microns(length))
-    for index in range(int(width // 5)):
-        square("via4", x0 + 2.0 + 5.0 * index, trunks["VDDA"], 0.095)
-        trunk_x["VDDA"].append(x0 + 2.0 + 5.0 * index)
-    island = x0 + width / 2
-    rect("tm1", island - 0.82, length - 2.5, island + 0.82, trunks[net] + 0.82)
-    square("topvia1", island, trunks[net], 0.21)
-    square("m5", island, trunks[net], 0.5)
-    square("via4", island, trunks[net], 0.095)
+    x0 = centre - 71.0 if side < 0 else centre + 71.0 - width
+    assert cap_top - length + 1.0 < trunks["VDDA"] < cap_top - 1.0 and width < 70.0, name
+    pcell("cmim", x0, cap_top - length, w=microns(width), l=microns(length))
+    island = round((x0 + width / 2) / 0.005) * 0.005
+    count = max(1, int(width // 5))
+    for index in range(count):
+        square("via4", island + 5.0 * (index - (count - 1) / 2), trunks["VDDA"], 0.095)
+        trunk_x["VDDA"].append(island + 5.0 * (index - (count - 1) / 2))
+    rect("tm1", island - 0.82, cap_top - 1.0, island + 0.82, trunk_y(net, island) + 0.82)
+    square("topvia1", island, trunk_y(net, island), 0.21)
+    square("m5", island, trunk_y(net, island), 0.5)
+    square("via4", island, trunk_y(net, island), 0.095)
     trunk_x[net].append(island)
 
 # rails
-nmos_bottom = -1.9 - 0.1
-rect("m3", spines["ptap1"][0] - 0.4, nmos_bottom, spines["ptap1"][0] + 0.4, nmos_top)
-rect("m3", spines["ntap1"][0] - 0.4, trunks["VDDA"] - 0.4, spines["ntap1"][0] + 0.4, pmos_top - 1.0)
-square("via3", spines["ntap1"][0], trunks["VDDA"], 0.095)
-trunk_x["VDDA"].append(spines["ntap1"][0])
+rect("m3", spines["ptap1"][0] - 0.4, -2.0, spines["ptap1"][0] + 0.4, nmos_top)
+for spine in spines["ntap1"]:
+    rect("m3", spine - 0.4, trunks["VDDA"] - 0.4, spine + 0.4, pmos_top - 1.0)
+    square("via3", spine, trunks["VDDA"], 0.095)
+    trunk_x["VDDA"].append(spine)
+
+# trunks from the first drop to the last
+spans = []
+
+
+def trunk(net, y, x0, x1):
+    rect("m4", x0, y - 0.15, x1, y + 0.15)
+    spans.append((net, y, x0, x1))
+
 
 for net, xs in trunk_x.items():
-    middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.2, 1.0)
-    rect("m4", middle - half, trunks[net] - 0.15, middle + half, trunks[net] + 0.15)
+    left, right = [x for x in xs if x < centre], [x for x in xs if x > centre]
+    if net not in twins or not left or not right:
+        middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.2, 1.0)
+        trunk(net, trunk_y(net, xs[0]), middle - half, middle + half)
+        continue
+    assert len(left) + len(right) == len(xs), net
+    lower, upper = trunks[net], trunks[twins[net]]
+
+    # a twisted pair crosses at the centre line, the first net in metal4 and the second over it in metal5
+    if lower < upper:
+        trunk(net, lower, min(left) - 0.2, centre + 0.15)
+        trunk(net, upper, centre - 0.15, max(right) + 0.2)
+        rect("m4", centre - 0.15, lower - 0.15, centre + 0.15, upper + 0.15)
+    else:
+        trunk(net, lower, min(left) - 0.2, centre - 0.6)
+        trunk(net, upper, centre + 0.6, max(right) + 0.2)
+        for x, y in ((centre - 0.8, lower), (centre + 0.8, upper)):
+            square("via4", x, y, 0.095)
+        rect("m5", centre - 0.95, upper - 0.15, centre - 0.65, lower + 0.15)
+        rect("m5", centre - 0.95, upper - 0.15, centre + 0.95, upper + 0.15)
+for (first, first_y, first_x0, first_x1), (second, second_y, second_x0, second_x1) in itertools.combinations(spans, 2):
+    apart = first_x1 + 0.3 < second_x0 or second_x1 + 0.3 < first_x0
+    assert abs(first_y - second_y) > 0.6 or apart or first == second, "trunks of %s and %s too close" % (first, second)
+
+# mirror pairs and VDDA must come out as mirror images about the centre line
+for first, second in (("OUTP", "OUTN"), ("copyp", "copyn"), ("drainp", "drainn"), ("gatep", "gaten"), ("VDDA", "VDDA")):
+    image = sorted((round(2 * centre - x, 3), round(y, 3)) for net, x, y in drops if net == first)
+    assert image == sorted((round(x, 3), round(y, 3)) for net, x, y in drops if net == second), first
 
 # port labels
 for net in ("VDDA", "INP", "INN", "OUTP", "OUTN", "VBL", "VBLA", "VBN", "VBP", "VCM1"):
-    x = (min(trunk_x[net]) + max(trunk_x[net])) / 2
-    rect("m4pin", x - 0.5, trunks[net] - 0.15, x + 0.5, trunks[net] + 0.15)
+    x = min(trunk_x[net]) + 0.3 if net in twins else (min(trunk_x[net]) + max(trunk_x[net])) / 2
+    rect("m4pin", x - 0.5, trunk_y(net, x) - 0.15, x + 0.5, trunk_y(net, x) + 0.15)
     for layer in ("m4pin", "m4text"):
-        top.shapes(layers[layer]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, trunks[net]))))
+        top.shapes(layers[layer]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, trunk_y(net, x)))))
 x, y = spines["ptap1"][0], nmos_top / 2
 rect("m3pin", x - 0.4, y - 0.5, x + 0.4, y + 0.5)
 for layer in ("m3pin", "m3text"):
