@@ -44,6 +44,8 @@ X2 vdda 0 outp outn 0 0 bs dp dn comparator
 * bias core operating point: without it the op fails at tt and ss_cold
 .nodeset v(xbias.cgn)=0.33 v(xbias.cgp)=0.7 v(xbias.start)=0.006
 .nodeset v(xbias.tp)=0.7 v(xbias.tx)=0.31 v(xbias.tstart)=0.004 v(vbn)=0.33
+* the latch starts in one state, without which the operating point's search failed at ss_cold
+.nodeset v(x2.q)=0 v(x2.qb)={vdd} v(x2.qi)=0 v(x2.l)=0 v(x2.lb)={vdd} v(x2.lf)=0 v(dp)=0 v(dn)={vdd} v(x2.pi)=0 v(x2.ni)={vdd}
 
 .control
 set num_threads=1

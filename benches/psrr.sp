@@ -74,10 +74,10 @@ foreach pass 0 1 2
     alter @gservo[gain] = 1
     alter @gservo2[gain] = 1
     if $state = 1
-      set steps = ( 0.25 0.5 0.75 1 )
+      set steps = ( 0.5 1 )
     end
     if $state = 2
-      set steps = ( 0.75 0.5 0.25 0 -0.25 -0.5 -0.75 -1 )
+      set steps = ( 0 -1 )
     end
     if $state ne 0
       foreach step $steps

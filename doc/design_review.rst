@@ -253,17 +253,28 @@ R-10 and R-11 are mended here; the others are open and name the row or run that 
      - blocker
      - The supply-rejection bench holds both DACs at one code, so its servo drives gm1 to ±full scale and
        integrator 2 saturates (0.381 and 1.108 V): the row measures a state the loop never runs in.
-     - open
-     - open: ``frontend_psrr`` in ``signoff/pending``
+     - Each DAC sink is built of two halves with a switch pair each, and the bench steers the halves to
+       opposite sides, so each integrator node sees one on-drain and one off-drain of half width. Both
+       integrators are held by bench-only unit-gain servos whose outputs every AC run holds. The
+       difference of the supply transfers at the two held codes of range A, within 400 kHz of fs/2, is
+       printed beside the row (``held_code_min_db``, 22 to 41 dB over the three corners).
+     - ``frontend_psrr`` at the three corners, 20 samples, both ranges; the running-loop transient with a
+       supply tone is not built (open)
    * - R-9
      - major
      - At the NRZ average the 10 MHz difference is made inside gm1: the drain followers carry the drains'
        supply swing to the cascode gates and their mismatch differs between the halves, a pole of a few MHz
        in the drain loop takes 13 dB of the input transfer at 10 MHz, and the extracted wiring is asymmetric
        (OUTP and OUTN 14.0 and 12.3 fF to VDDA, copyp and copyn 18.3 and 22.3 fF).
-     - open
-     - open: ``frontend_psrr`` in ``signoff/pending``; ``gm1_drain_stability`` and ``cmfb1_stability``
-       hold the loops meanwhile
+     - The followers sit in isolated p-wells with their bodies on their sources. The drain loop closes
+       above 30 MHz (0.73 pF of drain MIM, 2 µm cascodes, a 3 µm input-gated pair), and gm1's transfer is
+       0.09 dB down at 10 MHz at tt instead of 14.5 dB. Every extracted coupling matches its mirror within
+       0.1 fF or 5% except three in the output sinks' rows (OUTP and OUTN 3.20 fF to VDDA, copyp and
+       copyn 8.85 fF). Without mismatch the extracted front end reads 64.5 dB or more at every corner. The
+       common mode of v1 still peaks near 2.5 MHz in range B, and range B at ss_cold with mismatch misses
+       45 dB (37.7 dB worst of 20).
+     - ``frontend_psrr`` (met at tt and ff_hot, open at ss_cold in ``signoff/pending``),
+       ``gm1_drain_stability``, ``cmfb1_stability``
    * - R-10
      - major
      - At ff, 85 C, 1.08 V the bias loop had no unity crossing (loop gain 0.86): VBLA sat at 0.106 V with
@@ -286,9 +297,14 @@ R-10 and R-11 are mended here; the others are open and name the row or run that 
      - major
      - Layout: the pair and the degeneration devices were not placed for matching, dummies had the pair's
        length, and the common-mode copies sat away from the output copies.
-     - open. The layout script draws the changed schematic (the input-gated pair in its own row, each
-       resistor in a row of its own over a tie bar); DRC and LVS pass and the layout fault is caught.
-     - open: ``input_offset`` (stretch) and a THD run over mismatch
+     - gm1 is drawn again about one centre line. The input pair and the sense pair are interdigitated, the
+       input-gated pair, the triode loads and the tails alternate so that each piece faces its partner
+       across the line, every matched group has dummies of its devices' own length, the common-mode
+       copies share the output copies' row, and the trunks of each p/n pair swap tracks at the centre so
+       that both halves cross the same wiring. The tails are one piece pitch (about 6 µm) from common
+       centroid.
+     - ``input_offset`` (stretch) and ``gm1_thd_mismatch_a`` and ``_b`` (20 samples at tt, project rows);
+       DRC, LVS and the layout fault in ``signoff/gm1.toml``
    * - R-13
      - minor
      - ``model_agree``'s windows are one cycle apart, the comparator offset reads the midpoint of its ramp's

@@ -243,6 +243,17 @@ Supply difference from the drain followers
    with its body tied to its source. On the schematic the worst sample then reads 45.7 dB at ss_cold,
    52.8 dB at tt and 54.5 dB at ff_hot.
 
+Extracted supply rejection of 42 dB without mismatch
+   With gm1 drawn again for matching, the extracted front end read 42.2 dB at tt with no mismatch, against
+   about 170 dB when every coupling capacitance was replaced by the mean of it and its mirror (p and n
+   swapped in both nets). Fifty pairs differed by more than 0.1 fF and 5%, among them VDDA to sourcep
+   2.62 fF against 0.49 fF to sourcen: supply current into the input pair's sources reaches the output as
+   an input does. Each p/n pair of trunks ran on two tracks across the whole cell, so the drops of the two
+   halves crossed different wiring. Fix: the two trunks of a pair swap tracks at the centre line, every
+   piece faces its partner across the line, and a shared net gets a stub at the mirror of a drop that has
+   none. Three pairs in the output sinks' rows still differ (VSSA to sinkn 67.0 fF against 61.9 fF to
+   sinkp), and the front end reads 64.5 dB or more at every corner without mismatch.
+
 Drain loop at 37 degrees with the body-tied followers
    Without body effect the followers' gain rose to one and the drain loop crossed higher. ``gm1_loop`` read
    37.3 degrees at ff_hot with 0.3 pF of drain MIM, and the bias loop, which closes through the replica's

@@ -186,11 +186,18 @@ def connect(*halves):
     wanted = [needs(piece) for piece in halves]
     assert len(set(map(len, wanted))) == 1, halves[0]["key"]
     for requests in zip(*wanted):
-        for x in requests[0][1]:
-            lines = [line(net, place_x, height) for (net, _, height, _), place_x in zip(requests, (x, 2 * centre - x))]
-            crossed = any(clash(new, old) for new in lines for old in verticals) or any(map(near_twist, lines))
-            if not crossed and not (len(lines) == 2 and clash(*lines)):
-                break
+        # a rail's drop may pass a twist only when nothing else is free, as in a netlist with a slip in it
+        for strict in (True, False):
+            for x in requests[0][1]:
+                lines = [line(net, place_x, height) for (net, _, height, _), place_x in zip(requests, (x, 2 * centre - x))]
+                crossed = any(clash(new, old) for new in lines for old in verticals)
+                if strict or requests[0][0] not in ("VDDA", "VSSA"):
+                    crossed = crossed or any(map(near_twist, lines))
+                if not crossed and not (len(lines) == 2 and clash(*lines)):
+                    break
+            else:
+                continue
+            break
         else:
             raise RuntimeError("no free metal3 place for %s of %s" % (requests[0][0], halves[0]["key"]))
         for (net, _, height, level), new in zip(requests, lines):
@@ -524,9 +531,10 @@ for first, second in (("OUTP", "OUTN"), ("stackp", "stackn"), ("degenp", "degenn
     assert abs(abs(trunks[first] - trunks[second]) - 0.65) < 0.001, first
     twins[first], twins[second] = second, first
 
-# narrow pieces have the fewest metal3 places, so they are connected first
+# narrow pieces have the fewest metal3 places, so they are connected first, and of equal widths the input
+# pair's pieces at the centre line, whose places the twisted trunks narrow further
 connected = set()
-for piece in sorted(pieces.values(), key=lambda item: item["x1"] - item["x0"]):
+for piece in sorted(pieces.values(), key=lambda item: (item["x1"] - item["x0"], not item["key"].startswith("input_pair"))):
     if piece["key"] not in connected:
         pair = sorted(filter(None, (piece, partner(piece))), key=lambda item: item["x0"])
         connect(*pair)

@@ -407,21 +407,35 @@ explains.
 
 ## Layout
 
-`layout/gm1.py` is a KLayout script that draws gm1 with CMFB1 from the kit's PCells: rows of devices that the
-script places in an order balanced about the centre line, the input pair among them, the input-gated
-pair in a row of its own and each degeneration resistor in a row of its own over a tie bar, with a dummy at
-each row end, the loads and the output copies in rows of their own (the copies' drain strips alternating between OUTP and OUTN), OUTP and OUTN on mirrored tracks, a
-substrate-tie ring round the NMOS rows and an n-well tie ring round the PMOS rows, and pins labelled on
-metal in the top cell. It reads every size and net from `spice/gm1.spice`. The cell is 154 by 168 µm
-(25,894 µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched)
-and extraction (1,789 fF of wiring) in the sign-off run. The placement is that of the earlier gm1 with the
-changed devices put in rows of their own; drawing it again for matching and symmetry is an open finding
-of the design review (R-12).
+`layout/gm1.py` is a KLayout script that draws gm1 with CMFB1 from the kit's PCells about one centre line,
+with every right-hand piece wired as the mirror image of its partner. It reads every size and net from
+`spice/gm1.spice`, and stops when a mirrored pair of nets stops being drawn as mirror images.
+
+| group | order, left to right (d is a dummy of the device's own length) |
+|---|---|
+| input_pair | d XM1 XM2 XM1 XM2 d |
+| gated_pair | d XM5 XM6 XM5 XM6 d (two fingers a piece) |
+| tails | d XM8 XM7 XM9 XM10 XM8 XM7 XM9 XM10 d |
+| sense_pair | d XM39 XM40 XM39 XM40 d, with the halves of XM41 outside the dummies |
+| triode_loads | d XM12 XM11 XM13 XM14 XM12 XM11 XM13 XM14 d |
+| output_copies | d XM26 XM25 XM27 XM28 d |
+| followers | XM19 and XM21, each in an isolated p-well (nBuLay under an n-well ring on VDDA) with its body on its source |
+
+The two metal4 trunks of each p/n pair swap tracks at the centre line, so the drops of both halves cross
+the same wiring, and a net shared by both halves carries a stub at the mirror of any drop that has none.
+In the extraction every coupling capacitance matches its mirror within 0.1 fF or 5% except three in the
+output sinks' rows (VSSA to sinkn 67.0 fF against 61.9 fF to sinkp). OUTP and OUTN see 3.20 fF to VDDA
+and copyp and copyn 8.85 fF. The tails are not common-centroid: each device's two pieces are one piece
+pitch (about 6 µm) apart, because a row of mirrored partners and a common centroid could not both be had
+with two pieces a device. The junction between each follower's p-well and the buried layer is not in
+Magic's netlist, since the kit's extraction has no value for it. The cell is 147.6 by 158.0 µm (23,327
+µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched, the
+followers' bodies included) and the extraction in the sign-off run.
 
 ![Layout of gm1 with CMFB1](doc/gm1_layout.png)
 
 `layout/kit_rules.py` measures two of the kit's rules on the GDS: every part of an N+ area outside a well
-lies within 20 µm of a substrate tie (LU.b; the farthest point in gm1 is 5.0 µm away), and the space beside
+lies within 20 µm of a substrate tie (LU.b; the farthest point in gm1 is 4.4 µm away), and the space beside
 a wide line on Metal1 to Metal5 and TopMetal2; `tests/test_kit_rules.py` draws cases that pass and fail each
 rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 
