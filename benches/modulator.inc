@@ -16,9 +16,15 @@
 * (Design failures, Timestep too small at ss_cold). At 1.2 and 1.32 V the default stays: fourteen tt and
 * eight ff_hot points of dsm_dc ran through at 7, and trtol 1 costs 1.03 s of CPU a cycle against 0.65,
 * which the tone's 2176 cycles at tt cannot afford in CI
+* range B is held to trtol 1 as well: at 7 the tt, +half-scale point of dsm_dc stopped at 4.3 us once
+* the drain followers had their bodies on their sources (Design failures, Timestep too small in range B)
 .csparam supply_for_trtol={vdd}
+.csparam range_for_trtol={range_b}
 .control
 if supply_for_trtol < 1.1
+  option trtol=1
+end
+if range_for_trtol > 0.5
   option trtol=1
 end
 .endc
