@@ -147,7 +147,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run named in the README (commit 32301dd), at the three sign-off corners: tt
+Every figure below comes from the sign-off run named in the README (commit 9063276), at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -165,8 +165,8 @@ the extracted gm1.
      - limit
      - source and condition
    * - SNDR in 100 kHz, −6 dBFS, range A
-     - 62.7 dB
-     - 62.9 dB
+     - 61.9 dB
+     - 61.4 dB
      - 62.0 dB
      - ≥ 60 dB (64 dB stretch)
      - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
@@ -176,78 +176,91 @@ the extracted gm1.
      - not run
      - not run
      - none
-     - model, as above; ``model_curves`` at tt (``make model`` at commit 90add41); ``model_sndr`` extracts
-       range A only, so ss_cold and ff_hot were not run for the redesigned gm1
+     - model, as above; ``model_curves`` at tt (``make model`` at commit 90add41, before gm1's drain loop
+       was changed, not run again); ``model_sndr`` extracts range A only
    * - in-band SQNDR, −6 dBFS, range A
-     - 65.17 dB
+     - 65.98 dB
      - 
      - 
      - ≥ 60 dB at tt
      - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
    * - bitstream mean error at ±half scale
-     - 0.78%
-     - 2.34%
      - 1.56%
+     - 2.34%
+     - 0.78%
      - ≤ 4% FS
      - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
-     - 0.78%
-     - 0.78%
+     - 0%
+     - 1.56%
      - ≤ 2% FS
      - model and extracted gm1 over the same 256 bits, range A
    * - gm1 THD at full scale, 33 kHz, range A
-     - −60.3 dB
-     - −61.4 dB
+     - −62.4 dB
      - −60.0 dB
+     - −64.0 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at VCM1
    * - gm1 THD at full scale, 33 kHz, range B
-     - −72.7 dB
-     - −59.7 dB
-     - −74.2 dB
+     - −72.3 dB
+     - −63.8 dB
+     - −74.7 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at VCM1
+   * - gm1 THD at full scale over 20 mismatch samples, range A / range B
+     - −62.2 / −68.5 dB
+     - 
+     - 
+     - ≤ −54 dB
+     - extracted gm1, worst sample at tt; at ss_cold on the schematic range B misses at 5 of 20 samples
+       (Limits)
    * - range B to range A Gm1 ratio
-     - 1.992
-     - 1.962
-     - 2.040
+     - 1.968
+     - 1.957
+     - 1.973
      - 1.9 to 2.1
      - extracted gm1, DC sweeps over full scale
    * - front-end supply rejection, DC to 10 MHz
-     - −1.7 dB
-     - −6.3 dB
-     - 0.1 dB
+     - 50.8 dB
+     - 37.7 dB
+     - 54.7 dB
      - ≥ 45 dB
-     - extracted gm1, worst of 20 mismatch samples, both ranges and DAC1 codes; not met
+     - extracted gm1, worst of 20 mismatch samples at the NRZ average, both ranges; not met at ss_cold
+   * - held-code difference within 400 kHz of fs/2, referred to the input
+     - 30.9 dB
+     - 22.0 dB
+     - 34.0 dB
+     - none
+     - extracted gm1, range A, worst of 20 mismatch samples
    * - supply power, range A / range B
-     - 310 / 381 µW
+     - 304 / 373 µW
      - 
      - 
      - ≤ 500 µW at tt
      - extracted gm1, whole modulator, 128 cycles
    * - bias start-up, supply ramp of 10 µs
-     - 9.78 µs
-     - 9.87 µs
-     - 10.55 µs
+     - 9.75 µs
+     - 9.80 µs
+     - 10.71 µs
      - ≤ 20 µs
      - extracted gm1, from 90% of the supply until every bias is within 1%
    * - input offset before trim, ±3σ
-     - −12.9 / +13.4 mV
+     - ±16.7 mV (samples −11.1 to +8.6 mV)
      - 
      - 
      - ±6 mV (stretch)
      - extracted gm1, 20 mismatch samples at tt; not met
    * - phase margin, CMFB1 / CMFB2 / bias loops
      - 
-     - 62.1° / 72.3° / 52.1°
+     - 56.6° / 72.3° / 52.1°
      - 
      - ≥ 45°
      - least over corners (all at ss_cold)
    * - phase margin, gm1's drain loop
      - 
      - 
-     - 63.7°
+     - 57.0°
      - ≥ 45°
      - extracted gm1, least over corners (ff_hot)
    * - DAC switching after the rising edge of CLK
@@ -312,17 +325,18 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
 .. image:: psrr.png
    :alt: supply rejection against frequency, worst sample at each corner
 
-The curve is the worst of the 20 mismatch samples at each corner in the sign-off run's ``psrr`` bench
-(``make psrr-png``). The worst sample holds above 45 dB up to about 20 kHz at tt and 10 kHz at ff_hot;
-at ss_cold it reads 30 dB at low frequency. All fall to about 0 dB near 10 MHz. The supply reaches v1
-through the junction capacitance of gm1's output cascodes and DAC1's PMOS cascodes on the VDDA well, and a
-held DAC1 code turns part of that common-mode movement into a difference. The bench holds the DAC at one
-code, a state the running loop never holds (an open finding of the design review, R-8).
+The curve is the worst of the 20 mismatch samples at each corner in the sign-off run's ``psrr`` bench,
+which holds the front end at the NRZ average: each DAC sink's two halves are steered to opposite sides.
+The worst samples read 50.8 dB at tt and 54.7 dB at ff_hot. At ss_cold the worst reads 37.7 dB at 10 MHz in
+range B, where only one half of each load conducts, gm1's transfer is 4.4 dB down at 10 MHz and the load
+bias follows the supply less closely near 1 MHz. Without mismatch the front end reads 64.5 dB or more at
+every corner.
 
 .. image:: gm1_layout.png
    :alt: layout of gm1 with CMFB1
 
-gm1 with CMFB1 is 154 by 168 µm, drawn from the kit's PCells by ``layout/gm1.py``. It passes the kit's DRC
+gm1 with CMFB1 is 147.6 by 158.0 µm, drawn from the kit's PCells by ``layout/gm1.py`` about one centre
+line, with its matched devices interdigitated and the drain followers in isolated p-wells. It passes the kit's DRC
 and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
 
 Power and start-up
@@ -493,15 +507,17 @@ Start-up
    reset, so a reset released when the supply is good gives a first word after the bias has settled.
 
 Supply
-   The front end's supply rejection is below 45 dB above about 10 kHz (20 kHz at tt), at every
-   frequency for the worst mismatch sample at ss_cold (30 dB at low frequency), and near 0 dB at 10 MHz.
-   Supply noise must therefore be filtered before VDDA down to the band.
+   The front end's supply rejection is 50.8 dB or more from DC to 10 MHz at tt and ff_hot for every one of
+   20 mismatch samples, and falls to 37.7 dB near 10 MHz at ss_cold in range B. Supply noise above 1 MHz
+   must be filtered before VDDA at the low supply and cold.
 
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB (open). Outside the sign-off corners
-(``make crossings``), gm1's THD in range B misses −54 dB at ff, 85 C, 1.08 V with bcs passives, where the
-input pair's drains run out of room, and the range ratio reads 2.13 at sf against 2.1. gm1's input noise
-estimate is above its block target of 30 µV at every corner, and the input offset's ±3σ exceeds its
-stretch limit of ±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its figure.
+The front end's supply rejection misses the specification's 45 dB at ss_cold in range B (open). gm1's
+THD in range B misses −54 dB at 5 of 20 mismatch samples at ss_cold on the schematic, because the heavy
+side at full scale needs more current than its load half gives at 1.08 V and −40 C. Outside the sign-off
+corners (``make crossings``, at the revision before the drain loop was changed), gm1's THD in range B
+missed −54 dB at ff, 85 C, 1.08 V with bcs passives, and the range ratio read 2.13 at sf against 2.1.
+gm1's input noise estimate is above its block target of 30 µV at every corner, and the input offset's ±3σ
+exceeds its stretch limit of ±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its figure.

@@ -379,6 +379,13 @@ Timestep too small at ss_cold
    cure for the circuit as it stands, not a proven one; a change to the comparator or the clock buffer has
    to run the ss_cold points again.
 
+Timestep too small in range B
+   Once the drain followers had their bodies on their sources, the tt, +half-scale, range-B point of
+   ``dsm_dc`` stopped at 4.26 µs with a timestep of 2.5e-21 s at gm1's degeneration node, the same at each
+   repeat. Range B now runs at ``trtol=1`` at every supply, as 1.08 V already did, and the four range-B
+   points at tt and ff_hot run through (1.56% FS at worst). ``dsm_tone`` is in range A and keeps the
+   default.
+
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB
    in range A), while the three sign-off corners read −58.5 dB or better. The THD had a sharp null near a

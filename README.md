@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-25, at commit 32301dd (the run called "sign-off run" below), which runs `signoff run` on both
+2026-12-25, at commit 9063276 (the run called "sign-off run" below), which runs `signoff run` on both
 configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
@@ -37,27 +37,28 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 
 | row | limit | figure, worst corner | three corners | source | status |
 |---|---|---|---|---|---|
-| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.0 dB, ff_hot | −61.4 to −60.0 dB | extracted gm1 | met |
-| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −59.7 dB, ss_cold | −74.2 to −59.7 dB | extracted gm1 | met |
-| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.0 dB, ff_hot at full scale | −102.0 to −60.0 dB over 15 points | extracted gm1 | met |
-| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −59.7 dB, ss_cold at full scale | −114.3 to −59.7 dB over 15 points | extracted gm1 | met |
-| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −59.7 dB, ss_cold (range B) | −74.2 to −59.7 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, 20 samples | ≥ 45 dB | −6.3 dB, ss_cold sample 8 | worst sample −1.7 dB at tt, −6.3 dB at ss_cold, 0.1 dB at ff_hot, each near 10 MHz | extracted gm1 | not met |
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.0 dB, ss_cold | −64.0 to −60.0 dB | extracted gm1 | met |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −63.8 dB, ss_cold | −74.7 to −63.8 dB | extracted gm1 | met |
+| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.0 dB, ss_cold at full scale | −104.3 to −60.0 dB over 15 points | extracted gm1 | met |
+| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −63.8 dB, ss_cold at full scale | −114.8 to −63.8 dB over 15 points | extracted gm1 | met |
+| gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.2 dB (range A, sample 20), −68.5 dB (range B, sample 13) | tt only | extracted gm1 | met |
+| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.0 dB, ss_cold (range A) | −74.7 to −60.0 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
+| frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average | ≥ 45 dB | 37.7 dB, ss_cold sample 2 (range B, 10 MHz) | worst sample 50.8 dB at tt, 37.7 dB at ss_cold, 54.7 dB at ff_hot; held-code difference 30.9, 22.0 and 34.0 dB | extracted gm1 | not met at ss_cold |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34%, ss_cold (range B, both signs) | 0 to 2.34% over all twelve points | extracted gm1 | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 65.17 dB SQNDR, tt | tt only | extracted gm1 | met |
-| gm_ratio | 1.9 to 2.1 | 1.962, ss_cold; 2.040, ff_hot | 1.962 to 2.040 | extracted gm1 | met |
-| power, tt, larger range | ≤ 500 µW | 380.8 µW (range B; 309.8 µW in range A) | tt only | extracted gm1 | met |
-| cmfb1_stability | ≥ 45° | 62.1°, ss_cold | 62.1 to 65.9° | extracted gm1 | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 65.98 dB SQNDR, tt | tt only | extracted gm1 | met |
+| gm_ratio | 1.9 to 2.1 | 1.957, ss_cold; 1.973, ff_hot | 1.957 to 1.973 | extracted gm1 | met |
+| power, tt, larger range | ≤ 500 µW | 373.4 µW (range B; 304.3 µW in range A) | tt only | extracted gm1 | met |
+| cmfb1_stability | ≥ 45° | 56.6°, ss_cold | 56.6 to 63.2° | extracted gm1 | met |
 | cmfb2_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 79.7° | schematic | met |
-| bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.4° | schematic | met |
-| bias_startup | ≤ 20 µs | 10.55 µs, ff_hot | 9.78 to 10.55 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
-| input_offset, 3 sigma, stretch | ±6 mV | −12.9 / +13.4 mV, tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A | ≥ 60 dB | 62.0 dB, ff_hot | 62.0 to 62.9 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
-| sndr_stretch | ≥ 64 dB | 62.0 dB, ff_hot | 62.0 to 62.9 dB | model | not met at any corner (stretch, gates nothing) |
-| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (−half scale), ss_cold (+half) and ff_hot (both) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
+| bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.3° | schematic | met |
+| bias_startup | ≤ 20 µs | 10.71 µs, ff_hot | 9.75 to 10.71 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
+| input_offset, 3 sigma, stretch | ±6 mV | ±16.7 mV (3σ), tt; samples −11.1 to +8.6 mV | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
+| sndr, −6 dBFS, range A | ≥ 60 dB | 61.4 dB, ss_cold | 61.4 to 62.0 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch | ≥ 64 dB | 61.4 dB, ss_cold | 61.4 to 62.0 dB | model | not met at any corner (stretch, gates nothing) |
+| model_agreement, ±half scale, range A | ≤ 2% FS | 1.56%, ff_hot (−half scale) | 0 to 1.56% (at most two bits in 256) | model against extracted gm1 | met |
 | decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
-| gm1_drain_stability (project row) | ≥ 45° | 63.7°, ff_hot | 63.7 to 72.6° | extracted gm1 | met |
+| gm1_drain_stability (project row) | ≥ 45° | 57.0°, ff_hot | 57.0 to 70.2° | extracted gm1 | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | met |
 | dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | met |
 
@@ -65,51 +66,52 @@ Four faults are planted, each a patch applied by signoff to a copy of the projec
 the sign-off run. `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
 pair) is a patch to gm1's schematic that the layout script then draws as well (it wires each device from the
 schematic's nets), so the extracted gm1 carries it; it fails cmfb1_stability. `dac1_sink_one_unit` (the DAC1
-sink entered as one unit instead of two) reaches the model through its extracted ID1 and leakage and fails
-sndr (34 to 47 dB in a run of the patched copy while designing). `sinc3_comb_top_bit` (the second comb one
+sink entered with one of its two halves) reaches the model through its extracted ID1 and leakage and fails
+sndr. `sinc3_comb_top_bit` (the second comb one
 bit short) fails decimator_bench. The layout fault `gm1_input_gate_crossed` (the gate of one device of the
 input-gated pair strapped to the other input's trunk) is caught by LVS in `signoff/gm1.toml`.
 
 ![SNDR against input level, model](doc/sndr_level.png)
 
 SNDR against input level is from the model with the parameters that `model_curves` extracted at tt (`make
-model`, run while designing at commit 90add41, whose netlists the sign-off run's equal). It peaks at 62.9 dB at
+model`, run while designing at commit 90add41, before gm1's drain loop and followers were changed; it was
+not run again). It peaks at 62.9 dB at
 −5 dBFS in range A and 61.9 dB at −1 dBFS in range B, and reads 62.7 and 59.5 dB at −6 dBFS. The estimated
 noise sets it: the input-referred noise estimate is 65 to 72 µV in the band.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 65.17 dB SQNDR), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 65.98 dB SQNDR), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![Supply rejection against frequency](doc/psrr.png)
 
 The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the sign-off run's
-`psrr` bench (extracted gm1, both ranges and both DAC1 codes, the least of the four), drawn by `make
-psrr-png` from `build/signoff/dsm/spec/psrr`. The worst sample holds above 45 dB to about 20 kHz at tt
-(53 dB at low frequency) and 10 kHz at ff_hot (47 dB); at ss_cold the worst sample reads 30 dB at low
-frequency. All fall to about 0 dB near 10 MHz: gm1's input transfer falls after a pole of a few MHz in its
-drain loop, while the supply reaches v1 through the junction capacitance of gm1's output cascodes and
-DAC1's PMOS cascodes on the VDDA well, and a held DAC1 code, with gm1 carrying the whole DAC1 current,
-turns part of that common mode into a difference (Design review, R-3). The bench's held code and the drain
-loop are open findings of the design review (R-8, R-9).
+`psrr` bench (extracted gm1, at the NRZ average, both ranges, the lesser of the two), drawn by `python3 -m
+measure.rejection_plot` with the arguments of `make psrr-png` from the sign-off run's records. The worst
+samples read 50.8 dB at tt and 54.7 dB at ff_hot, and 37.7 dB at ss_cold (range B, at 10 MHz). Without
+mismatch the extracted front end reads 67.3, 64.5 and 70.2 dB (runs while designing, same netlists). At
+ss_cold in range B only the VBLA half of each load conducts and half the load cascodes close gm1's drain
+loop, so gm1's transfer is 4.4 dB down at 10 MHz, and the cascode gates follow VDDA only to within 0.13 to
+0.15 V/V near 1 MHz, because VBLA moves with the load-bias loop. With mismatch the two halves differ there,
+and gm1 makes 280 to 400 nA/V of difference current from 1 to 10 MHz, against 14 nA/V from DAC1 and 7 nA/V
+from gm2 (worst sample, runs while designing). The row is in `signoff/pending` with its three attempts.
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-32301dd; the commit after it changes documents only) took 29 minutes 15 s of wall time and 129.8
-core-minutes (7,731 s of user and 57 s of system time, the CPU time of all its runs, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else ran on the machine.
-`make test` runs the tests and the RTL lint beside `signoff run`. `dsm_tone` runs all of its 2,176 cycles
-in 20.3 minutes; signoff starts it only when the runs of the rows before it in the specification
-(`gm1_thd`, 60 `psrr` samples and the twelve `dsm_dc` points, of which the four at ss_cold run at
-`trtol=1` in about 300 s against 190 s for the others) free a core, 7.7 minutes into the run. The model's
-six transistor runs of `model_agree`, the decimator's flow and `signoff/gm1.toml` (at the lowest priority)
-run on the cores beside it, and the three faults of `signoff/dsm.toml` take 76 s after it. The run before
-it (commit a493fda, with `trtol=1` at every corner) took 51 minutes 32 s and 194.7 core-minutes, with
-`dsm_tone` alone 39 minutes and other runs of the design work on the machine beside it; that setting is
-why the decks now keep ngspice's default at 1.2 and 1.32 V (Run time). The last landing's run (commit
-b8ee21a, before gm1 was designed again) took 26 minutes 22 s and 110.8 core-minutes. It was not run on a
-two-core machine; the sign-off run's core-minutes bound such a run to about 65 minutes of wall time.
+9063276; the commit after it changes documents and plots only) took 30 minutes 41 s of wall time and 146.9
+core-minutes (8,748 s of user and 65 s of system time, the CPU time of all its runs, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else of the design work
+ran on the machine. The wall time is 41 s over the 30 minutes that a run may take on eight cores; the
+core-minutes are within their 160. `dsm_tone` started 8.3 minutes into the run, when the rows before it in the
+specification (`gm1_thd` with its 20 mismatch samples, 60 `psrr` samples and the twelve `dsm_dc` points,
+of which the six in range B and the two other ss_cold points run at `trtol=1`) freed a core, and ran its
+2,176 cycles in 21.1 minutes. The two runs before it, on the same design without the last fixes,
+took 31 minutes 53 s (142.7 core-minutes, `dsm_tone` 22.7 minutes) and 36 minutes 54 s (153.7
+core-minutes, `dsm_tone` 26.5 minutes), with nothing else of the design work running. The run at commit
+32301dd, before gm1's drain loop was changed, took 29 minutes 15 s and 129.8 core-minutes with `dsm_tone`
+at 20.3 minutes. It was not run on a two-core machine; the sign-off run's core-minutes bound such a run
+to about 75 minutes of wall time.
 
 ### Run time
 
@@ -442,7 +444,11 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 ## Open items
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
-front end's supply rejection is not met, with three recorded attempts and an analysis (Design review, R-3); its bench and gm1's drain loop are open findings of the design review (R-8, R-9).
-The crossings of `make crossings`, outside the sign-off corners, miss gm1's range-B THD at ff, 85 C,
-1.08 V and the range ratio at sf, each with its analysis and three attempts. Only gm1 with CMFB1 is drawn; the
+front end's supply rejection is met at tt and ff_hot and missed at ss_cold in range B with mismatch, with
+three recorded attempts and an analysis. The running-loop transient with a supply tone (Design review,
+R-8) is not built. gm1's range-B THD over mismatch at ss_cold misses −54 dB at 5 of 20 samples on the
+schematic (Design failures); its project rows run at tt only.
+The crossings of `make crossings`, outside the sign-off corners, missed gm1's range-B THD at ff, 85 C,
+1.08 V and the range ratio at sf, each with its analysis and three attempts, at the revision before the
+supply-rejection changes; `make crossings` was not run again at this revision. Only gm1 with CMFB1 is drawn; the
 other blocks are simulated as schematics with junction areas and estimated wire loads.
