@@ -311,7 +311,7 @@ flicker noise of the full-scale current is larger.
    :alt: gm1 THD against amplitude at three corners and against the bias unit current
 
 gm1's THD is from ``gm1_thd`` with the extracted gm1 (``make thd-png``, run while designing at commit 90add41,
-whose netlists the sign-off run's equal). On the left it is drawn against amplitude at the three corners:
+before gm1's drain loop and followers were changed; not run again). On the left it is drawn against amplitude at the three corners:
 THD falls by about 12 dB for each halving of the amplitude in both ranges, the slope of a third-order
 term, and reads −60.0 to −61.4 dB at full scale in range A and −59.7 to −74.2 dB in range B. On the right it
 is drawn at full scale against current added to the 2 µA bias unit, which moves every current that the
