@@ -99,7 +99,7 @@ and gm1 makes 280 to 400 nA/V of difference current from 1 to 10 MHz, against 14
 from gm2 (worst sample, runs while designing). The row is in `signoff/pending` with its three attempts.
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-9063276; the commit after it changes documents and plots only) took 30 minutes 41 s of wall time and 146.9
+9063276; the commits after it change documents and plots only) took 30 minutes 41 s of wall time and 146.9
 core-minutes (8,748 s of user and 65 s of system time, the CPU time of all its runs, measured by
 `/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else of the design work
 ran on the machine. The wall time is 41 s over the 30 minutes that a run may take on eight cores; the
