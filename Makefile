@@ -3,9 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TONE_BITS := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/bits.txt
+TONE_PAIR := build/signoff/dsm.sim.dsm_tone/spec/dsm_tone/tt/tone_bits.txt
 
 .PHONY: all setup test measure-tests kit-rules signoff tone bench crossings clean layout layout-png extract psrr-png \
-	model sweeps thd-png rtl decimator flow
+	model sweeps thd-png rtl decimator flow running running-overload running-range running-clock running-supply
 
 all: tone
 
@@ -34,13 +35,16 @@ signoff: extract
 	done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# whole modulator at tt, range A, -6 dBFS tone: SQNDR, bitstream mean and a spectrum plot
+# whole modulator at tt, range A, -6 dBFS tone: SQNDR, bitstream mean and a spectrum plot, and the
+# noise-free model's spectrum on the same input beside the transistors' (committed as doc/model_tone.png)
 tone: extract
 	signoff sim signoff/dsm.toml dsm_tone --corner tt
 	$(PYTHON) -m measure.plot --period 39.0625e-9 --first-edge 5.25e-9 --skip 128 --count 2048 \
 		--bin 2 --band-bins 8 --threshold 0.6 --title "dsm_tone, tt, extracted gm1" \
 		$(TONE_BITS) build/spectrum.png
-	@echo "spectrum: build/spectrum.png"
+	$(PYTHON) -m measure.tone_pair --period 39.0625e-9 --skip 128 --bin 2 --band-bins 8 \
+		--title "dsm_tone at tt: extracted gm1 and the noise-free model" $(TONE_PAIR) build/model_tone.png
+	@echo "spectra: build/spectrum.png build/model_tone.png"
 
 # the model at tt with parameters from block simulations in both ranges: SNDR against input level,
 # drawn into build/sndr_level.png (committed as doc/sndr_level.png)
@@ -76,11 +80,11 @@ extract: layout
 layout-png:
 	$(KLAYOUT_ENV) GM1_PNG=doc/gm1_layout.png klayout -zz -r layout/gm1.py
 
-# supply rejection against frequency, the worst mismatch sample at each corner, from the last
-# signoff run of signoff/dsm.toml; the picture is committed as doc/psrr.png
+# supply rejection to 20 MHz, the worst mismatch sample at each corner up to the row's 10 MHz, from the
+# last signoff run of signoff/dsm.toml; the picture is committed as doc/psrr.png
 PSRR_RUNS := build/signoff/dsm/spec/psrr
 psrr-png:
-	$(PYTHON) -m measure.rejection_plot --fmax 10e6 --title "frontend_psrr, worst of 20 samples, extracted gm1" \
+	$(PYTHON) -m measure.rejection_plot --fmax 20e6 --row-fmax 10e6 --title "frontend_psrr, worst of 20 samples, extracted gm1" \
 		'tt=$(PSRR_RUNS)/tt_sample_*' 'ss_cold=$(PSRR_RUNS)/ss_cold_sample_*' 'ff_hot=$(PSRR_RUNS)/ff_hot_sample_*' doc/psrr.png
 
 # gm1's THD against amplitude at the three corners, both ranges, and against the bias unit current at tt and
@@ -110,6 +114,27 @@ crossings: extract
 		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && { git ls-files; echo build/layout/gm1.gds; echo build/extracted/gm1.merged.spice; } | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
 		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 > ../$$0.$$1.log 2>&1; \
 		grep -E "^row |^$$0 " ../$$0.$$1.log | sed "s/^/$$1: /"' | tee build/crossings/summary.txt
+
+# the running loop outside normal conversion, outside CI: overload, RANGE changed, the clock stopped and
+# tones on the supply, whole modulator with extracted gm1 (make extract first). The supply target runs
+# its two records side by side, so four jobs hold at most five simulations
+RUNNING := signoff sim running/running.toml
+
+running:
+	$(MAKE) -k -j4 running-overload running-range running-clock running-supply
+
+running-overload:
+	$(RUNNING) run_overload --corner $(CORNER) --out build/running/overload
+
+running-range:
+	$(RUNNING) run_range --corner $(CORNER) --out build/running/range
+
+running-clock:
+	$(RUNNING) run_clock --corner $(CORNER) --out build/running/clock
+
+running-supply:
+	signoff sim signoff/dsm.toml psrr --corner $(CORNER) --samples 0 -j 1 --out build/running_psrr
+	$(RUNNING) run_supply run_supply_fold --corner $(CORNER) -j 2 --out build/running/supply
 
 # sinc3 decimator: lint with both front ends, the self-checking bench, and the routed and timed block
 rtl:

@@ -46,6 +46,7 @@ X2 vdda 0 outp outn 0 0 bs dp dn comparator
 .nodeset v(xbias.tp)=0.7 v(xbias.tx)=0.31 v(xbias.tstart)=0.004 v(vbn)=0.33
 * the latch starts in one state, without which the operating point's search failed at ss_cold
 .nodeset v(x2.q)=0 v(x2.qb)={vdd} v(x2.qi)=0 v(x2.l)=0 v(x2.lb)={vdd} v(x2.lf)=0 v(dp)=0 v(dn)={vdd} v(x2.pi)=0 v(x2.ni)={vdd}
+.nodeset v(x2.qin)={vdd} v(x2.ln)={vdd} v(x2.lnb)=0 v(x2.lnf)={vdd}
 
 .control
 set num_threads=1

@@ -33,6 +33,7 @@ Cbs bs 0 50f
 
 * start the latches in a known state to help the operating point
 .nodeset v(x2.q)=0 v(x2.qb)={vdd} v(x2.qi)=0 v(x2.l)=0 v(x2.lb)={vdd} v(x2.lf)=0
+.nodeset v(x2.qin)={vdd} v(x2.ln)={vdd} v(x2.lnb)=0 v(x2.lnf)={vdd}
 .nodeset v(dp)=0 v(dn)={vdd} v(x2.pi)=0 v(x2.ni)={vdd}
 
 * threshold for the timing measurements

@@ -1,8 +1,9 @@
 """Self-checking Icarus bench of the sinc3 decimator, fed by the modulator's real-number model.
 
-    python3 benches/decimator_sim.py [--model model/dsm_model.sv] [--params model/nominal.params]
+    python3 benches/decimator_sim.py [--model model/dsm_model.sv] [--params model/nominal.params] [--cycles N]
 
-Works in $SIGNOFF_DIR, or build/decimator_sim without it, and keeps the simulator's output in sim.log.
+Works in $SIGNOFF_DIR, or build/decimator_sim without it, and keeps the simulator's output in sim.log, with
+the unknowns after reset of each register. --cycles cuts the run short, which only a look at the reset wants.
 """
 
 import argparse
@@ -30,7 +31,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", default="model/dsm_model.sv")
     parser.add_argument("--params", default="model/nominal.params")
+    parser.add_argument("--cycles", type=int)
     options = parser.parse_args()
+    if options.cycles is not None and options.cycles < 1:
+        sys.exit("decimator_sim: --cycles must be at least 1")
 
     model = (ROOT / options.model).resolve()
     params = (ROOT / options.params).resolve()
@@ -44,7 +48,8 @@ def main():
     with open(folder / "sim.log", "w") as log:
         run(["iverilog", "-g2012", "-Wall", "-o", "sinc3_tb.vvp", "-s", "sinc3_tb", f'-DPARAMS_FILE="{params}"',
              *(str(ROOT / source) for source in SOURCES), str(model)], log, folder)
-        output = run(["vvp", "-n", "sinc3_tb.vvp"], log, folder)
+        length = [] if options.cycles is None else [f"+cycles={options.cycles}"]
+        output = run(["vvp", "-n", "sinc3_tb.vvp", *length], log, folder)
 
     values = {}
     for name in FIGURES:

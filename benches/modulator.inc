@@ -71,4 +71,5 @@ cbs bs 0 50f
 * left free, the operating point rails both integrators against the held DAC code, and the biases then
 * take microseconds to recover from the gate currents of that state
 .ic v(xdsm.xcmp.q)={vdd} v(xdsm.xcmp.qb)=0 v(xdsm.xcmp.l)={vdd} v(xdsm.xcmp.lb)=0
+.ic v(xdsm.xcmp.ln)=0 v(xdsm.xcmp.lnb)={vdd}
 .ic v(xdsm.xfront.o1p)=0.6 v(xdsm.xfront.o1n)=0.6 v(xdsm.o2p)=0.65 v(xdsm.o2n)=0.65

@@ -415,8 +415,15 @@ i is the differential current that the blocks push into that integrator's node p
 
 u is the input plus white input noise, c = ±1 is the DAC code, and n is the relative noise of the
 full-scale current, which the bitstream multiplies. The comparator compares v2 with its threshold on the
-rising edge of CLK, and the code and BS change a fixed delay later. Neither integrator swings beyond the
-supply. Noise is seeded, so a run repeats exactly.
+rising edge of CLK. Each DAC's code changes at its equivalent step time after the edge, the instant of an
+ideal step that carries the same charge as the simulated edge, which may differ between a change to the
+code of BS = 1 (rise) and to that of BS = 0 (fall). A step that holds the change takes the code's mean over
+the step, so a difference of a few picoseconds keeps its charge. A difference between rise and fall gives
+every transition the same charge error whatever its direction, and because the transition density falls
+with the input's magnitude, it appears as a second harmonic. Neither integrator swings beyond the supply.
+Noise is seeded, so a run repeats exactly. The model writes each cycle's bit at the end of the cycle, the
+decision of that cycle's rising edge, which is the bit that the transistor benches read three quarters of
+the way through the cycle.
 
 The coefficients of the powers 1 to 7 carry the suffixes "", q, c, quartic, quintic, sextic and septic
 (g1, g1q, g1c, g1quartic to g1septic, and likewise go1, g2 and go2). Each polynomial holds over the range it
@@ -446,10 +453,15 @@ Each parameter is measured at the corner by the bench that uses it, on the cells
    * - noise_density; chain_white, chain_flicker
      - ``.noise`` from 1 to 100 kHz at one DAC code, every device's contribution summed in two groups (see
        below); the chain's white part from a second run between 1 and 2 MHz
-   * - vth, cmp_sign, code_bs1, delay
-     - transient of the comparator with the clock buffer: a ±2 mV ramp over 32 cycles gives the threshold
-       to 0.125 mV, the polarity of BS and the DAC code it sets, and the time from the clock edge to the
-       crossing of DP and DN
+   * - vth, cmp_sign
+     - the comparator with the clock buffer, one decision from rest at a DC input, bisected 14 times between
+       ±2 mV: the threshold to 0.24 µV (printed as ``comparator_offset_resolution_uv``) and the polarity of BS
+   * - code_bs1; delay_rise, delay_fall, delay2_rise, delay2_fall
+     - transient of the comparator, the clock buffer, the bias cell and both DACs over 14 decisions of 0.5
+       and 20 mV, with the integrator nodes held at their common modes: the DAC code that BS = 1 sets, and
+       each DAC's equivalent step time after the clock edge for a change of each direction, solved from the
+       charge of each cycle. The spread between decisions of 0.5 and 20 mV is printed as
+       ``dac_delay_spread_ps``
 
 Every transfer is a least-squares 7th-order polynomial, and the extraction fails when a fit misses the
 swept points by more than −80 dB of the first integrator's full-scale current (ID1, for gm1 and go1) or

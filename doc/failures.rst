@@ -210,6 +210,21 @@ Comparator operating point at ss_cold
    The comparator bench's operating point did not converge at ss_cold with both latch sides balanced. The
    bench sets the latch nodes with ``.nodeset``.
 
+Second harmonic of −66 dBc from the DAC drivers
+   The whole modulator's tone at tt read 66.0 dB SQNDR with a second harmonic of −66.4 dBc, where the model
+   read 73.8 dB and −98 dBc. Both switch drivers started from the one retiming latch, DP's through its
+   inverted output and DN's from the latch node itself, so DN rose a stage earlier than DP. The DAC's
+   equivalent step time after the clock edge (the instant of an ideal step of the same charge, from a
+   transient of the comparator and both DACs with the integrator nodes held) was 1747 ps for a change to
+   BS = 1 and 1639 ps for a change to BS = 0. Each transition therefore lost the same charge whatever its
+   direction, and the transition density, which falls with the input's magnitude, turned that into an
+   even-order error. With the two step times in the model it read 64.4 dB and −67.2 dBc. A second retiming
+   latch on Q, the mirror of the first, now starts DN's driver through the same four stages as DP's, with a
+   dummy of the BS buffer on its output. The step times are 1732 ps for both directions (−0.08 ps apart),
+   and the tone reads 72.2 dB with a second harmonic of −79.4 dBc, at the level of one bin of quantisation
+   noise. The retiming itself was not a cause: the step times of decisions of 0.5 and 20 mV differ by
+   1.5 ps or less.
+
 Second integrator
 -----------------
 

@@ -44,14 +44,25 @@ def check_bias(path, start, end, span, tolerance):
 
 
 def least_ratio_db(path, fmax):
-    """Least ratio of the second column to the third, in dB, over a sweep that reaches fmax."""
+    """Least ratio of the second column to the third, in dB, over a sweep that reaches fmax.
+
+    A sweep with no point at fmax that runs beyond it gets one there, interpolated in dB against the
+    logarithm of frequency between the points on either side.
+    """
     _, data = columns.read(path, 3)
-    kept = data[data[:, 0] <= fmax * 1.0001]
-    if len(kept) < 2 or np.any(kept[:, 2] <= 0) or np.any(kept[:, 1] <= 0):
+    if np.any(data[:, 1] <= 0) or np.any(data[:, 2] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: a transfer that is not positive, or frequencies out of order")
+    ratio = 20 * np.log10(data[:, 1] / data[:, 2])
+    kept = data[:, 0] <= fmax * 1.0001
+    if np.count_nonzero(kept) < 2:
         raise MeasureError(f"{path}: no usable points up to {fmax:g} Hz")
-    if kept[-1, 0] < fmax * 0.9999:
-        raise MeasureError(f"{path}: the sweep stops at {kept[-1, 0]:g} Hz, short of {fmax:g} Hz")
-    return float(np.min(20 * np.log10(kept[:, 1] / kept[:, 2])))
+    least = float(np.min(ratio[kept]))
+    if data[kept][-1, 0] >= fmax * 0.9999:
+        return least
+    if data[-1, 0] < fmax:
+        raise MeasureError(f"{path}: the sweep stops at {data[-1, 0]:g} Hz, short of {fmax:g} Hz")
+    at_fmax = np.interp(np.log(fmax), np.log(data[:, 0]), ratio)
+    return min(least, float(at_fmax))
 
 
 def run(argv):

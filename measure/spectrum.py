@@ -69,3 +69,12 @@ def sqndr_db(bits, tone_bin, band_bins, window="hann"):
     if signal == 0:
         raise MeasureError("the bitstream holds no tone in its bin")
     return 10 * np.log10(signal / max(noise, 1e-30))
+
+
+def harmonic_dbc(bits, tone_bin, order, window="hann"):
+    """A coherent tone's harmonic against the tone, each read in its own centre bin."""
+    bits = np.asarray(bits, dtype=float)
+    spectrum = np.abs(np.fft.rfft(bits * window_shape(window, len(bits))))
+    if order * tone_bin >= len(spectrum) or spectrum[tone_bin] == 0:
+        raise MeasureError(f"harmonic {order} of bin {tone_bin} lies beyond the record, or the tone is missing")
+    return 20 * np.log10(max(spectrum[order * tone_bin], 1e-30) / spectrum[tone_bin])

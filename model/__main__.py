@@ -1,4 +1,4 @@
-"""python3 -m model sndr | agree | curves: the model's benches.
+"""python3 -m model sndr | agree | curves | tone: the model's benches.
 
 Each is a signoff command bench and works in $SIGNOFF_DIR at the corner that signoff sets.
 """
@@ -13,7 +13,7 @@ import numpy as np
 
 from measure import MeasureError, bitstream, columns
 from measure.__main__ import check_bias
-from measure.spectrum import sqndr_db
+from measure.spectrum import harmonic_dbc, sqndr_db
 
 from . import extract
 
@@ -91,7 +91,12 @@ def print_parameters(parameters, rms, fits):
     print(f"leak1_us = {parameters['go1'] * 1e6:.6g}")
     print(f"leak2_us = {parameters['go2'] * 1e6:.6g}")
     print(f"comparator_offset_mv = {parameters['vth'] * 1e3:.6g}")
-    print(f"dac_delay_model_ns = {parameters['delay'] * 1e9:.6g}")
+    print(f"comparator_offset_resolution_uv = {rms['threshold_resolution'] * 1e6:.6g}")
+    for dac, suffix in (("dac1", ""), ("dac2", "2")):
+        print(f"{dac}_delay_rise_ns = {parameters['delay' + suffix + '_rise'] * 1e9:.6g}")
+        print(f"{dac}_delay_fall_ns = {parameters['delay' + suffix + '_fall'] * 1e9:.6g}")
+    print(f"dac_edge_asymmetry_ps = {(parameters['delay_rise'] - parameters['delay_fall']) * 1e12:.6g}")
+    print(f"dac_delay_spread_ps = {rms['delay_spread'] * 1e12:.6g}")
     print(f"input_noise_estimate_uv = {rms['direct'] * 1e6:.6g}")
     print(f"chain_noise_estimate_uv = {rms['chain'] * 1e6:.6g}")
     print(f"held_code_noise_estimate_uv = {rms['total'] * 1e6:.6g}")
@@ -136,13 +141,67 @@ def agree_bench(folder):
     print(f"mean_diff_pct = {100 * abs(model_mean - transistor_mean):.6g}")
 
 
+# dsm_tone's input and measurement: half of range A's full scale (0.25 fullscale on each input) in bin 2
+# of 2048 bits after 128, Hann window, 8 bins in band
+TONE_SKIP, TONE_COUNT, TONE_BIN, TONE_BAND = 128, 2048, 2, 8
+TONE_AMPLITUDE = 0.15
+FIRST_EDGE = 5.25e-9
+QUIET = {"noise_density": 0.0, "chain_white": 0.0, "chain_flicker": 0.0}
+
+
+def tone_bench(folder):
+    """tone_typical's transistor run, and the noise-free model on the same input and measurement.
+
+    The model's parameters are extracted while the transistors run. The model's thermal and flicker
+    noise are set to zero, since the transient holds none.
+    """
+    deck = (ROOT / "benches" / "dsm_tone.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
+    (folder / "transistors.sp").write_text(extract.head("dsm_tone: whole modulator on transistors") + deck)
+    with open(folder / "transistors.log", "w") as log:
+        transistors = subprocess.Popen(["ngspice", "-b", "transistors.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+        try:
+            params_a, parameters, rms, fits = corner_parameters(folder, 0)
+        except BaseException:
+            transistors.kill()
+            transistors.wait()
+            raise
+        status = transistors.wait()
+    if status != 0 or extract.failed((folder / "transistors.log").read_text()):
+        raise MeasureError(f"ngspice failed on the transistors; see {folder / 'transistors.log'}")
+    print_parameters(parameters, rms, fits)
+
+    quiet = folder / "params_a_quiet.txt"
+    extract.write(quiet, {**parameters, **QUIET}, "model parameters without noise, for the tone against the transistors")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    _, level = columns.read(folder / "bits.txt", 2)
+    transistor = bitstream.sample(level[:, 0], level[:, 1], FIRST_EDGE, PERIOD, vdd / 2, TONE_SKIP + TONE_COUNT)
+    check_bias(folder / "bias.txt", FIRST_EDGE + TONE_SKIP * PERIOD, FIRST_EDGE + (TONE_SKIP + TONE_COUNT) * PERIOD,
+               16 * PERIOD, 3e-4)
+    model = run_model(folder, quiet, TONE_SKIP + TONE_COUNT, "model_tone", amplitude=TONE_AMPLITUDE,
+                      freq=TONE_BIN / (TONE_COUNT * PERIOD))
+    figures = {}
+    for name, bits in (("transistor", transistor), ("model", model)):
+        window = bits[TONE_SKIP:]
+        figures[name] = sqndr_db(window, TONE_BIN, TONE_BAND)
+        print(f"{name}_hd2_dbc = {harmonic_dbc(window, TONE_BIN, 2):.6g}")
+        print(f"{name}_hd3_dbc = {harmonic_dbc(window, TONE_BIN, 3):.6g}")
+    np.savetxt(folder / "tone_bits.txt", np.column_stack([transistor, model]), fmt="%d",
+               header="transistor model: +-1 a cycle, from the first edge")
+    print(f"sqndr_db = {figures['transistor']:.6g}")
+    print(f"mean_fs = {float(np.mean(transistor[TONE_SKIP:])):.6g}")
+    print(f"model_sqndr_db = {figures['model']:.6g}")
+    print(f"sqndr_gap_db = {abs(figures['model'] - figures['transistor']):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("bench", choices=["sndr", "agree", "curves"])
+    parser.add_argument("bench", choices=["sndr", "agree", "curves", "tone"])
     arguments = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        {"sndr": sndr_bench, "agree": agree_bench, "curves": curves_bench}[arguments.bench](folder)
+        {"sndr": sndr_bench, "agree": agree_bench, "curves": curves_bench, "tone": tone_bench}[arguments.bench](folder)
     except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,12 @@
 // the bitstream multiplies.
 //
 // The comparator samples v2 on the rising clock edge against its threshold vth, and the retiming
-// latch switches both DACs (code = +-1) and BS a fixed delay later.
+// latch switches BS and each DAC's code (+-1) a delay later. The delay of each DAC is its equivalent
+// step time, the instant of an ideal step that carries the same charge as the drawn edge, and it
+// differs between a change to the BS = 1 code (rise) and to the BS = 0 code (fall). The driver of one
+// switch is a stage deeper than the other's, so every transition loses the same charge whatever its
+// direction, and the transition density, which falls with the input's magnitude, makes an even-order
+// error. The code enters each step as its mean over the step, so that sub-step delays keep their charge.
 module dsm_model #(
   parameter string  PARAMS = "",
   parameter integer SEED = 1
@@ -30,7 +35,7 @@ module dsm_model #(
   output logic bs
 );
 
-  localparam integer COUNT = 47;
+  localparam integer COUNT = 50;
   localparam integer POLES = 9;
 
   real period, steps, vdd, c1, c2, u_limit, v1_limit, v2_limit;
@@ -38,11 +43,14 @@ module dsm_model #(
   real go1, go1q, go1c, go1quartic, go1quintic, go1sextic, go1septic;
   real i02, g2, g2q, g2c, g2quartic, g2quintic, g2sextic, g2septic, d2;
   real go2, go2q, go2c, go2quartic, go2quintic, go2sextic, go2septic;
-  real vth, cmp_sign, code_bs1, delay, noise_density, chain_white, chain_flicker;
+  real vth, cmp_sign, code_bs1, delay_rise, delay_fall, delay2_rise, delay2_fall;
+  real noise_density, chain_white, chain_flicker;
 
   real v1 = 0.0;
   real v2 = 0.0;
-  real code = 0.0;
+  real code1 = 0.0, next1 = 0.0, switch1 = 0.0, mean1;
+  real code2 = 0.0, next2 = 0.0, switch2 = 0.0, mean2;
+  real now, edge_time;
   real h, sigma, u, i1, i2, held_u, held_v1, held_v2;
   real gm1_below, gm1_above, go1_below, go1_above, gm2_below, gm2_above, go2_below, go2_above;
   real white_sigma, pole_sigma, chain = 0.0, flicker = 0.0;
@@ -117,17 +125,22 @@ module dsm_model #(
         "vth":           begin vth = value;           seen[40] = 1; end
         "cmp_sign":      begin cmp_sign = value;      seen[41] = 1; end
         "code_bs1":      begin code_bs1 = value;      seen[42] = 1; end
-        "delay":         begin delay = value;         seen[43] = 1; end
-        "noise_density": begin noise_density = value; seen[44] = 1; end
-        "chain_white":   begin chain_white = value;   seen[45] = 1; end
-        "chain_flicker": begin chain_flicker = value; seen[46] = 1; end
+        "delay_rise":    begin delay_rise = value;    seen[43] = 1; end
+        "delay_fall":    begin delay_fall = value;    seen[44] = 1; end
+        "delay2_rise":   begin delay2_rise = value;   seen[45] = 1; end
+        "delay2_fall":   begin delay2_fall = value;   seen[46] = 1; end
+        "noise_density": begin noise_density = value; seen[47] = 1; end
+        "chain_white":   begin chain_white = value;   seen[48] = 1; end
+        "chain_flicker": begin chain_flicker = value; seen[49] = 1; end
         default: $fatal(1, "dsm_model: unknown parameter '%s' in %s", name, PARAMS);
       endcase
     end
     $fclose(file);
     if (seen != '1) $fatal(1, "dsm_model: %s lacks parameters (found mask %b)", PARAMS, seen);
     if (period <= 0 || steps < 4 || c1 <= 0 || c2 <= 0 || u_limit <= 0 || v1_limit <= 0 || v2_limit <= 0 ||
-        delay < 0 || delay >= period || noise_density < 0 || chain_white < 0 || chain_flicker < 0)
+        delay_rise < 0 || delay_rise >= period / 2 || delay_fall < 0 || delay_fall >= period / 2 ||
+        delay2_rise < 0 || delay2_rise >= period / 2 || delay2_fall < 0 || delay2_fall >= period / 2 ||
+        noise_density < 0 || chain_white < 0 || chain_flicker < 0)
       $fatal(1, "dsm_model: a parameter in %s is out of its range", PARAMS);
 
     // white input noise of the given density up to half the step rate
@@ -159,12 +172,22 @@ module dsm_model #(
     go2_below = slope_at(-v2_limit, go2, go2q, go2c, go2quartic, go2quintic, go2sextic, go2septic);
     go2_above = slope_at(v2_limit, go2, go2q, go2c, go2quartic, go2quintic, go2sextic, go2septic);
 
-    code = -code_bs1;
+    code1 = -code_bs1;
+    next1 = code1;
+    code2 = code1;
+    next2 = code1;
     loaded = 1'b1;
   end
 
   function automatic real limited(input real v, input real limit);
     return v > limit ? limit : (v < -limit ? -limit : v);
+  endfunction
+
+  // share of the step from t to t + h that lies after a switching instant
+  function automatic real after_switch(input real t, input real instant);
+    real share;
+    share = (t + h - instant) / h;
+    return share > 1.0 ? 1.0 : (share < 0.0 ? 0.0 : share);
   endfunction
 
   // slope of a fitted polynomial, for its tangents at the limits
@@ -179,6 +202,11 @@ module dsm_model #(
     wait (loaded);
     forever begin
       #(h * 1e12);
+      now = $realtime * 1e-12;
+      mean1 = code1 + (next1 - code1) * after_switch(now, switch1);
+      mean2 = code2 + (next2 - code2) * after_switch(now, switch2);
+      if (now + h >= switch1) code1 = next1;
+      if (now + h >= switch2) code2 = next2;
       u = vin + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
       chain = flicker + white_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
@@ -188,12 +216,12 @@ module dsm_model #(
       held_v2 = limited(v2, v2_limit);
       i1 = i01 + held_u * (g1 + held_u * (g1q + held_u * (g1c + held_u * (g1quartic + held_u * (g1quintic +
            held_u * (g1sextic + held_u * g1septic)))))) + (u - held_u) * (u > 0 ? gm1_above : gm1_below)
-           + code * d1 * (1.0 + chain)
+           + mean1 * d1 * (1.0 + chain)
            - held_v1 * (go1 + held_v1 * (go1q + held_v1 * (go1c + held_v1 * (go1quartic + held_v1 * (go1quintic +
            held_v1 * (go1sextic + held_v1 * go1septic)))))) - (v1 - held_v1) * (v1 > 0 ? go1_above : go1_below);
       i2 = i02 + held_v1 * (g2 + held_v1 * (g2q + held_v1 * (g2c + held_v1 * (g2quartic + held_v1 * (g2quintic +
            held_v1 * (g2sextic + held_v1 * g2septic)))))) + (v1 - held_v1) * (v1 > 0 ? gm2_above : gm2_below)
-           + code * d2 * (1.0 + chain)
+           + mean2 * d2 * (1.0 + chain)
            - held_v2 * (go2 + held_v2 * (go2q + held_v2 * (go2c + held_v2 * (go2quartic + held_v2 * (go2quintic +
            held_v2 * (go2sextic + held_v2 * go2septic)))))) - (v2 - held_v2) * (v2 > 0 ? go2_above : go2_below);
 
@@ -211,8 +239,12 @@ module dsm_model #(
         flicker += pole_state[k];
       end
       decision = cmp_sign * (v2 - vth) > 0;
-      code <= #(delay * 1e12) (decision ? code_bs1 : -code_bs1);
-      bs <= #(delay * 1e12) decision;
+      edge_time = $realtime * 1e-12;
+      next1 = decision ? code_bs1 : -code_bs1;
+      next2 = next1;
+      switch1 = edge_time + (decision ? delay_rise : delay_fall);
+      switch2 = edge_time + (decision ? delay2_rise : delay2_fall);
+      bs <= #((decision ? delay_rise : delay_fall) * 1e12) decision;
     end
   end
 

@@ -65,13 +65,17 @@ def head(title):
             f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n")
 
 
+def failed(log):
+    return bool(re.search(r"(?im)^\s*error|timestep too small|singular matrix", log))
+
+
 def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", log):
+    if done.returncode != 0 or failed(log):
         raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
     return log
 
@@ -152,36 +156,111 @@ print all > noise_high.txt
 """
 
 
-def comparator_deck(vdd):
-    """A slow ramp through the comparator's threshold, clocked as in the modulator."""
-    cycles = 32
-    return head("model parameters: comparator threshold and dac delay") + f"""
+# comparator threshold by bisection: one decision from rest at each step, the window halved each time
+THRESHOLD_SPAN = 2e-3
+THRESHOLD_STEPS = 14
+
+# decisions of the edge bench, one a cycle: the bit and the differential input in volts. Each bit is
+# reached from both codes and from inputs of 0.5 and 20 mV, so that a retiming that let the
+# regeneration time through would show as a spread between the small and large decisions.
+EDGE_PATTERN = ((1, 20e-3), (1, 20e-3), (0, 20e-3), (0, 20e-3), (1, 0.5e-3), (0, 0.5e-3), (1, 20e-3),
+                (0, 20e-3), (0, 0.5e-3), (1, 0.5e-3), (1, 0.5e-3), (0, 20e-3), (1, 20e-3), (0, 0.5e-3))
+EDGE_START = 2
+
+
+def clocked_comparator(vdd):
+    return f"""
 vdda vdda 0 {vdd}
 .param period={PERIOD}
 vclk clk_source 0 pulse(0 {vdd} 5n 0.5n 0.5n {{period/2-0.5n}} {{period}})
 rclk clk_source clk 50
 vcm vcm 0 0.65
-vramp ramp 0 pwl(0 -2m {{5.25n+{cycles}*period}} 2m)
-bp sp 0 v=v(vcm)+v(ramp)/2
-bn sn 0 v=v(vcm)-v(ramp)/2
+bp sp 0 v=v(vcm)+v(dif)/2
+bn sn 0 v=v(vcm)-v(dif)/2
 rp sp inp 1k
 rn sn inn 1k
 cp inp 0 1p
 cn inn 0 1p
 xclk vdda 0 clk ck ckr clkgen
 xcmp vdda 0 inp inn ck ckr bs dp dn comparator
+cwireck ck 0 20f
+cwireckr ckr 0 20f
+cbs bs 0 50f
+"""
+
+
+def threshold_deck(vdd):
+    """The comparator's first decision from rest against a DC input, bisected in one session."""
+    return head("model parameters: comparator threshold") + clocked_comparator(vdd) + f"""
+vdif dif 0 dc 0
 cdp dp 0 30f
 cdn dn 0 30f
-cbs bs 0 50f
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.l)=0 v(xcmp.lb)={vdd}
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.l)=0 v(xcmp.lb)={vdd} v(xcmp.ln)={vdd} v(xcmp.lnb)=0
+.control
+set num_threads=1
+* each tran opens a new plot, so the bisection's state is kept in variables
+set low = {-THRESHOLD_SPAN}
+set high = {THRESHOLD_SPAN}
+alter vdif dc = $low
+tran 20p 36n 0 0.2n
+meas tran bit find v(bs) at=35n
+set bit_low = "$&bit"
+alter vdif dc = $high
+tran 20p 36n 0 0.2n
+meas tran bit find v(bs) at=35n
+set bit_high = "$&bit"
+echo "threshold_ends $bit_low $bit_high"
+repeat {THRESHOLD_STEPS}
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vdif dc = $middle
+  tran 20p 36n 0 0.2n
+  meas tran bit find v(bs) at=35n
+  if abs(bit - $bit_high) < abs(bit - $bit_low)
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+echo "threshold_window $low $high"
+.endc
+.end
+"""
+
+
+def edge_deck(vdd, range_b):
+    """The comparator driving both DACs, whose outputs are held at the integrators' common modes."""
+    points = [(0.0, 0.0)]
+    for index, (bit, size) in enumerate(EDGE_PATTERN):
+        level = size if bit else -size
+        change = 5.25e-9 + (index - 0.25) * PERIOD
+        points += [(max(change, 1e-12), points[-1][1]), (max(change, 1e-12) + 0.2e-9, level)]
+    wave = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+    end = 5.25e-9 + len(EDGE_PATTERN) * PERIOD
+    return head(f"model parameters: dac edges, range_b={range_b}") + clocked_comparator(vdd) + f"""
+.param range_b={range_b}
+vrefp vrefp_source 0 0.85
+rrefp vrefp_source vrefp 1k
+vrefn vrefn_source 0 0.55
+rrefn vrefn_source vrefn 1k
+vrange range_source 0 {{range_b*{vdd}}}
+rrange range_source range 1k
+xbias vdda 0 vrefp vrefn range vbl vbla vbn vbp vcm1 vcm2 vbd vbdc bias
+xdac vdda 0 dp dn dp dn o1p o1n o2p o2n vbd vbdc dac
+vdif dif 0 pwl({wave})
+v1p o1p 0 0.6
+v1n o1n 0 0.6
+v2p o2p 0 0.65
+v2n o2n 0 0.65
+.ic v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.l)={vdd} v(xcmp.lb)=0 v(xcmp.ln)=0 v(xcmp.lnb)={vdd}
+{NODESETS.replace("xfront.", "")}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk bs dp dn ramp
-tran 20p {5.25e-9 + cycles * PERIOD} 0 0.2n
-linearize clk bs dp dn ramp
-wrdata comparator.txt v(clk) v(bs) v(dp) v(dn) v(ramp)
+save clk bs dp i(v1p) i(v1n) i(v2p) i(v2n)
+tran 20p {end:.6e} 0 50p
+wrdata edges.txt v(clk) v(bs) v(dp) i(v1p) i(v1n) i(v2p) i(v2n)
 .endc
 .end
 """
@@ -368,39 +447,85 @@ def noise_parameters(folder, range_b, fullscale):
     return parameters, {"total": total, "direct": direct, "chain": chain_band}
 
 
-def comparator_parameters(folder, vdd):
-    run(folder, "comparator", comparator_deck(vdd))
-    _, data = columns.read(folder / "comparator.txt", 6)
-    time, clk, bs, dp, dn, ramp = data.T
+def comparator_threshold(folder, vdd):
+    """Threshold and sense of the comparator, and the bisection's final window."""
+    log = run(folder, "threshold", threshold_deck(vdd))
+    ends = re.findall(r"(?m)^threshold_ends (\S+) (\S+)\s*$", log)
+    window = re.findall(r"(?m)^threshold_window (\S+) (\S+)\s*$", log)
+    if len(ends) != 1 or len(window) != 1:
+        raise MeasureError(f"the threshold bisection printed no result; see {folder / 'threshold.log'}")
+    low_bit, high_bit = (float(value) > vdd / 2 for value in ends[0])
+    if low_bit == high_bit:
+        raise MeasureError(f"the comparator gave the same decision at -{THRESHOLD_SPAN:g} and +{THRESHOLD_SPAN:g} V")
+    low, high = map(float, window[0])
+    if not -THRESHOLD_SPAN <= low < high <= THRESHOLD_SPAN:
+        raise MeasureError(f"the bisection ended on the window {low:g} to {high:g} V")
+    return (low + high) / 2, (high - low), 1.0 if high_bit else -1.0
+
+
+def equivalent_delays(time, clk, bs, currents, vdd, pattern, start):
+    """Each DAC's equivalent step time after the clock edge, for a change to BS = 1 and to BS = 0.
+
+    A cycle from one rising clock edge to the next carries the charge Q = I0 t + I1 (T - t) when the
+    current steps from I0 to I1 at t; t is solved from each cycle's integral, with I0 and I1 the mean
+    currents over the last 8 ns of the cycles before and after. Cycles without a change must carry
+    the held current.
+    """
     half = vdd / 2
     rises = np.flatnonzero((clk[:-1] < half) & (clk[1:] >= half))
     edges = time[rises] + (half - clk[rises]) / (clk[rises + 1] - clk[rises]) * (time[rises + 1] - time[rises])
-    if len(edges) < 24:
-        raise MeasureError(f"the comparator run holds {len(edges)} clock edges, too few")
+    if len(edges) < len(pattern):
+        raise MeasureError(f"the edge run holds {len(edges)} clock edges, fewer than its {len(pattern)} decisions")
 
-    # each decision read just before the next edge
-    late = np.searchsorted(time, edges + 0.9 * PERIOD)
-    late = late[late < len(time)]
-    decided = bs[late] > half
-    at_edge = np.interp(edges[:len(late)], time, ramp)
-    changes = np.flatnonzero(decided[1:] != decided[:-1])
-    if len(changes) != 1:
-        raise MeasureError(f"the comparator's output changed {len(changes)} times on a monotonic ramp")
-    k = changes[0]
-    threshold = (at_edge[k] + at_edge[k + 1]) / 2
-    cmp_sign = 1.0 if decided[k + 1] else -1.0
-    code_bs1 = 1.0 if np.mean(dp[late][decided] > half) > 0.5 else -1.0
+    def integral(first, last, current):
+        inside = (time > first) & (time < last)
+        points = np.concatenate([[first], time[inside], [last]])
+        return float(np.trapezoid(np.interp(points, time, current), points))
 
-    # dac switching: dp and dn cross after the edge at which the decision changed
-    start = edges[k + 1]
-    after = np.flatnonzero(time > start)
-    difference = dp[after] - dn[after]
-    cross = np.flatnonzero(np.sign(difference[1:]) != np.sign(difference[:-1]))
-    if len(cross) == 0:
-        raise MeasureError("the dac drivers never crossed after the decision changed")
-    j = after[cross[0]]
-    t_cross = time[j] + (0 - (dp[j] - dn[j])) / ((dp[j + 1] - dn[j + 1]) - (dp[j] - dn[j])) * (time[j + 1] - time[j])
-    return {"vth": threshold, "cmp_sign": cmp_sign, "code_bs1": code_bs1, "delay": t_cross - start}
+    def held(index, current):
+        last = edges[index] + PERIOD
+        return integral(last - 8e-9, last, current) / 8e-9
+
+    bits = [bs[np.searchsorted(time, edges[index] + 0.75 * PERIOD)] > half for index in range(len(pattern))]
+    if bits != [bool(bit) for bit, _ in pattern]:
+        raise MeasureError(f"the comparator decided {[int(bit) for bit in bits]}, not the pattern")
+    found = {}
+    for name, current in currents.items():
+        delays = {"rise": [], "fall": []}
+        for index in range(start, len(pattern)):
+            before, after = held(index - 1, current), held(index, current)
+            charge = integral(edges[index], edges[index] + PERIOD, current)
+            if pattern[index][0] == pattern[index - 1][0]:
+                if abs(charge - after * PERIOD) > 1e-3 * abs(after) * PERIOD:
+                    raise MeasureError(f"{name}: a cycle without a change carried {charge:.4g} C, "
+                                       f"not {after * PERIOD:.4g} C")
+                continue
+            if abs(after - before) < 0.5 * abs(after):
+                raise MeasureError(f"{name}: the current did not change sign at edge {index}")
+            delays["rise" if pattern[index][0] else "fall"].append((charge - after * PERIOD) / (before - after))
+        if not delays["rise"] or not delays["fall"]:
+            raise MeasureError(f"{name}: the pattern holds no change of each direction")
+        found[name] = delays
+    return found
+
+
+def comparator_parameters(folder, vdd, range_b):
+    threshold, resolution, cmp_sign = comparator_threshold(folder, vdd)
+    run(folder, f"edges_{range_b}", edge_deck(vdd, range_b))
+    _, data = columns.read(folder / "edges.txt", 8)
+    time, clk, bs, dp = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    currents = {"dac1": (data[:, 4] - data[:, 5]) / 2, "dac2": (data[:, 6] - data[:, 7]) / 2}
+    delays = equivalent_delays(time, clk, bs, currents, vdd, EDGE_PATTERN, EDGE_START)
+    # code +1 is DP high, as in the front end's sweeps that give d1 and d2
+    last_one = max(index for index, (bit, _) in enumerate(EDGE_PATTERN) if bit)
+    code_bs1 = 1.0 if dp[np.searchsorted(time, 5.25e-9 + (last_one + 0.9) * PERIOD)] > vdd / 2 else -1.0
+    parameters = {"vth": threshold, "cmp_sign": cmp_sign, "code_bs1": code_bs1,
+                  "delay_rise": float(np.mean(delays["dac1"]["rise"])),
+                  "delay_fall": float(np.mean(delays["dac1"]["fall"])),
+                  "delay2_rise": float(np.mean(delays["dac2"]["rise"])),
+                  "delay2_fall": float(np.mean(delays["dac2"]["fall"]))}
+    spread = max(np.ptp(values) for dac in delays.values() for values in dac.values())
+    return parameters, {"threshold_resolution": resolution, "delay_spread": float(spread)}
 
 
 def extract(folder, range_b):
@@ -412,7 +537,9 @@ def extract(folder, range_b):
     parameters.update(frontend)
     noise, rms = noise_parameters(folder, range_b, fullscale)
     parameters.update(noise)
-    parameters.update(comparator_parameters(folder, vdd))
+    comparator, resolution = comparator_parameters(folder, vdd, range_b)
+    parameters.update(comparator)
+    rms.update(resolution)
     for name, value in parameters.items():
         if not np.isfinite(value):
             raise MeasureError(f"parameter {name} is {value}")

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // runs the model for +cycles= clock periods with vin = dc + amplitude sin(2 pi freq t) and writes
-// BS, one character a cycle, as sampled on each rising clock edge
+// BS, one character a cycle: the decision of that cycle's rising edge, read at the end of the cycle as
+// the transistor benches read it three quarters of the way through
 module tb_model;
 
   string params, record;
@@ -41,11 +42,11 @@ module tb_model;
     #1;
     #(5.25e-9 * 1e12);
     repeat (cycles) begin
-      $fwrite(file, "%0d", bs);
       clk = 1'b1;
       #(period * 1e12 / 2);
       clk = 1'b0;
       #(period * 1e12 / 2);
+      $fwrite(file, "%0d", bs);
     end
     $fwrite(file, "\n");
     $fclose(file);

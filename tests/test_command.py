@@ -55,6 +55,18 @@ def test_supply_rejection_takes_the_worst_frequency_in_both_orders(tmp_path):
     assert values(measure("psrr", "--fmax", 1e7, path)[1])["psrr_min_db"] == pytest.approx(40.0)
 
 
+def test_supply_rejection_between_sweep_points_is_interpolated_at_the_limit(tmp_path):
+    # 40 dB at 8 MHz and 20 dB at 12.5 MHz: 10 MHz lies at 0.5 of the way in log frequency
+    frequency = np.array([1e3, 8e6, 12.5e6, 20e6])
+    rows = np.column_stack([frequency, [1.0] * 4, [1e-3, 1e-2, 1e-1, 1e-1]])
+    path = write(tmp_path / "psrr.txt", "frequency hin hsup", rows)
+    code, text = measure("psrr", "--fmax", 1e7, path)
+    assert code == 0 and values(text)["psrr_min_db"] == pytest.approx(30.0)
+    short = write(tmp_path / "short.txt", "frequency hin hsup", rows[:2])
+    code, text = measure("psrr", "--fmax", 1e7, short)
+    assert code != 0 and "psrr_min_db" not in text
+
+
 def test_held_code_difference_and_the_operating_points_of_the_row(tmp_path):
     frequency = np.array([1e3, 1e5, 1e7])
     row = write(tmp_path / "psrr_0.txt", "frequency hin hsup", np.column_stack([frequency, [1.0] * 3, [1e-3] * 3]))

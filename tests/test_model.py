@@ -7,6 +7,7 @@ import pytest
 
 from measure import MeasureError
 from model import extract
+from measure.spectrum import harmonic_dbc
 from model.__main__ import run_model
 
 NOMINAL = Path(__file__).parent.parent / "model" / "nominal.params"
@@ -135,3 +136,40 @@ def test_missing_file_fails(tmp_path):
 
 def test_icarus_is_installed():
     assert shutil.which("iverilog") and shutil.which("vvp")
+
+
+def test_each_bit_is_the_decision_of_its_own_edge(tmp_path):
+    # without feedback a positive input holds v2 above the threshold from the first step, so the first
+    # edge already decides 1; a writer one cycle late would give the reset state, 0, as bit 0
+    open_loop = parameters(tmp_path, "open.params", d1="0", d2="0")
+    assert run_model(tmp_path, open_loop, 8, "positive", dc=0.1).tolist() == [1.0] * 8
+    assert run_model(tmp_path, open_loop, 8, "negative", dc=-0.1).tolist() == [-1.0] * 8
+
+
+def test_unequal_dac_edges_make_a_second_harmonic(tmp_path):
+    tone = {"amplitude": 0.15, "freq": 2 / (2048 * 39.0625e-9)}
+    uneven = parameters(tmp_path, "uneven.params", delay_rise="1.75e-9", delay_fall="1.65e-9",
+                        delay2_rise="1.75e-9", delay2_fall="1.65e-9")
+    even = run_model(tmp_path, NOMINAL, 2176, "even", **tone)[128:]
+    skewed = run_model(tmp_path, uneven, 2176, "skewed", **tone)[128:]
+    assert harmonic_dbc(skewed, 2, 2) > harmonic_dbc(even, 2, 2) + 15
+
+
+def test_equivalent_delays_of_stepped_currents():
+    period, vdd = extract.PERIOD, 1.2
+    pattern = ((1, 0.02), (0, 0.02), (0, 0.02), (1, 0.02), (1, 0.02), (0, 0.02))
+    time = np.arange(0, 5.25e-9 + len(pattern) * period, 5e-12)
+    edges = 5.25e-9 + period * np.arange(len(pattern))
+    phase = (time - 5e-9) % period
+    clk = vdd * np.clip(np.minimum(phase, period / 2 + 0.5e-9 - phase) / 0.5e-9, 0, 1) * (time > 5e-9)
+    bs = np.zeros_like(time)
+    current = np.full_like(time, 2e-6)
+    for index, (bit, _) in enumerate(pattern):
+        after = time >= edges[index] + (1.75e-9 if bit else 1.65e-9)
+        bs[after] = vdd if bit else 0.0
+        current[after] = 2e-6 if bit else -2e-6
+    found = extract.equivalent_delays(time, clk, bs, {"dac1": current}, vdd, pattern, 1)
+    assert np.allclose(found["dac1"]["rise"], 1.75e-9, atol=2e-12)
+    assert np.allclose(found["dac1"]["fall"], 1.65e-9, atol=2e-12)
+    with pytest.raises(MeasureError, match="not the pattern"):
+        extract.equivalent_delays(time, clk, bs, {"dac1": current}, vdd, ((0, 0.02),) + pattern[1:], 1)

@@ -5,7 +5,15 @@ module sinc3_check (
   input logic        reset,
   input logic        bs,
   input logic [21:0] data,
-  input logic        valid
+  input logic        valid,
+  input logic [21:0] integrator1,
+  input logic [21:0] integrator2,
+  input logic [21:0] integrator3,
+  input logic [21:0] delay1,
+  input logic [21:0] delay2,
+  input logic [21:0] delay3,
+  input logic [6:0]  phase,
+  input logic [2:0]  word_count
 );
 
   localparam int LENGTH = 128;
@@ -13,12 +21,14 @@ module sinc3_check (
   localparam int LATENCY = 3;
   localparam int FIRST = 1023;
   localparam int DEPTH = 512;
+  localparam int REGISTERS = 10;
 
   int kernel [TAPS];
   logic history [DEPTH];
   int failures = 0;
   int words = 0;
-  int unknowns = 0;
+  int unknowns [REGISTERS];
+  logic [REGISTERS-1:0] unknown;
   longint edges = 0;
   bit started = 0;
 
@@ -44,13 +54,24 @@ module sinc3_check (
     return sum - (longint'(1) << 20);
   endfunction
 
+  // in the order of the testbench's register names
+  assign unknown = {$isunknown(valid), $isunknown(data), $isunknown(word_count), $isunknown(phase),
+                    $isunknown(delay3), $isunknown(delay2), $isunknown(delay1),
+                    $isunknown(integrator3), $isunknown(integrator2), $isunknown(integrator1)};
+
+  initial foreach (unknowns[i]) unknowns[i] = 0;
+
   // the stimulus changes on the falling edge, so here reset and bs still hold what the last rising edge sampled
   always @(negedge clk) begin
     if (reset === 1'b1)
       started = 1;
 
-    if (started && (^{data, valid}) === 1'bx)
-      unknowns++;
+    // Icarus takes the else branch of an unknown condition, so a register left without reset need never
+    // reach data or valid; every state register is watched for that reason, from the first reset edge on
+    if (started)
+      foreach (unknowns[i])
+        if (unknown[i] !== 1'b0)
+          unknowns[i]++;
 
     if (reset === 1'b1) begin
       edges = 0;

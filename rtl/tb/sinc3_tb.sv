@@ -32,11 +32,17 @@ module sinc3_tb;
   dsm_model #(.PARAMS(`PARAMS_FILE), .SEED(1)) model (.clk, .vin, .bs(model_bs));
 
   sinc3 dut (.clk, .reset, .bs, .data, .valid);
-  sinc3_check dut_check (.clk, .reset, .bs, .data, .valid);
+  sinc3_check dut_check (.clk, .reset, .bs, .data, .valid,
+                         .integrator1(dut.integrator1), .integrator2(dut.integrator2), .integrator3(dut.integrator3),
+                         .delay1(dut.delay1), .delay2(dut.delay2), .delay3(dut.delay3),
+                         .phase(dut.phase), .word_count(dut.words));
 
   // second decimator on the same bits: no reset for its first cycles, then one at the start and one mid-stream
   sinc3 cold (.clk, .reset(cold_reset), .bs, .data(cold_data), .valid(cold_valid));
-  sinc3_check cold_check (.clk, .reset(cold_reset), .bs, .data(cold_data), .valid(cold_valid));
+  sinc3_check cold_check (.clk, .reset(cold_reset), .bs, .data(cold_data), .valid(cold_valid),
+                          .integrator1(cold.integrator1), .integrator2(cold.integrator2),
+                          .integrator3(cold.integrator3), .delay1(cold.delay1), .delay2(cold.delay2),
+                          .delay3(cold.delay3), .phase(cold.phase), .word_count(cold.words));
 
   // -6 dBFS tone, then dc steps
   function automatic real input_at(longint n);
@@ -56,11 +62,24 @@ module sinc3_tb;
     cold_reset <= (cycle + 1 >= COLD_RESET && cycle + 1 < COLD_RESET + 2) || cycle + 1 == COLD_AGAIN;
   end
 
+  // in the order of the checker's unknown flags
+  string registers [10] = '{"integrator1", "integrator2", "integrator3", "delay1", "delay2", "delay3", "phase",
+                            "words", "data", "valid"};
+  longint cycles = SINE_CYCLES + STEP_COUNT * STEP_CYCLES;
+  int unknowns = 0;
+
+  // +cycles=N cuts the run short, for a quick look at the reset alone
   initial begin
-    wait (cycle == SINE_CYCLES + STEP_COUNT * STEP_CYCLES);
+    void'($value$plusargs("cycles=%d", cycles));
+    wait (cycle >= cycles);
+
+    foreach (registers[i]) begin
+      $display("reset_unknowns.%0s = %0d", registers[i], dut_check.unknowns[i] + cold_check.unknowns[i]);
+      unknowns += dut_check.unknowns[i] + cold_check.unknowns[i];
+    end
     $display("words = %0d", dut_check.words + cold_check.words);
     $display("failures = %0d", dut_check.failures + cold_check.failures);
-    $display("reset_unknowns = %0d", dut_check.unknowns + cold_check.unknowns);
+    $display("reset_unknowns = %0d", unknowns);
     $finish;
   end
 
