@@ -22,12 +22,18 @@ measure-tests:
 
 # the configurations run side by side, each with its own log, since the whole-modulator tone of
 # signoff/dsm.toml sets the length of the run: the others run at the lowest priority, on the cores that
-# the tone leaves idle; the logs are printed in turn afterwards
+# the tone leaves idle; the logs are printed in turn afterwards.
+# signoff takes the benches in the order of the specification's rows, which puts the tone behind the twelve
+# dsm_dc points. On eight cores or more signoff/dsm.toml runs six more workers than cores, so that the tone
+# starts beside those points rather than after the first of them ends; on fewer cores the runs would be
+# slowed towards their time limits, so there it keeps one worker a core
+DSM_JOBS := $(shell cores=$$(nproc); if [ $$cores -ge 8 ]; then echo $$((cores + 6)); else echo $$cores; fi)
+
 signoff: extract
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
-		if [ $$name = dsm ]; then nice=""; else nice="nice -n 19"; fi; \
-		{ $$nice signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
+		if [ $$name = dsm ]; then nice=""; jobs="-j $(DSM_JOBS)"; else nice="nice -n 19"; jobs=""; fi; \
+		{ $$nice signoff run $$jobs $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/$$name.signoff.log; \

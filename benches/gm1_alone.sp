@@ -41,8 +41,9 @@ set wr_singlescale
 set wr_vecnames
 save i(vop) i(von)
 
-* one settling period, then four whole periods at 128 points a period
-tran 236.74242424n 151.51515152u 30.303030303u 59.185606n
+* one settling period, then two whole periods at 128 points a period: the four of an earlier revision
+* gave the same THD to 0.001 dB from either half
+tran 236.74242424n 90.909090909u 30.303030303u 59.185606n
 let icirc = (i(vop) - i(von))/2
 linearize icirc
 wrdata thd.txt icirc

@@ -42,8 +42,9 @@ set wr_singlescale
 set wr_vecnames
 save i(vop) i(von) i(vdda)
 
-* one settling period, then four whole periods at 128 points a period
-tran 236.74242424n 151.51515152u 30.303030303u 59.185606n
+* one settling period, then two whole periods at 128 points a period: the four of an earlier revision
+* gave the same THD to 0.001 dB from either half
+tran 236.74242424n 90.909090909u 30.303030303u 59.185606n
 let idd_a_ua = -mean(i(vdda))*1e6
 echo "idd_a_ua = $&idd_a_ua"
 let icirc = (i(vop) - i(von))/2
@@ -52,7 +53,7 @@ wrdata thd_a.txt icirc
 
 alterparam range_b=1
 reset
-tran 236.74242424n 151.51515152u 30.303030303u 59.185606n
+tran 236.74242424n 90.909090909u 30.303030303u 59.185606n
 let idd_b_ua = -mean(i(vdda))*1e6
 echo "idd_b_ua = $&idd_b_ua"
 let icirc = (i(vop) - i(von))/2

@@ -26,9 +26,10 @@ Block diagram
                       +------ dac: ID1 ---------+------ ID2 <------------------+
      CLK ---> clkgen ---> CK, CKR (comparator, retiming latch)
 
-The comparator samples v2 on the rising edge of CLK. A retiming latch on a delayed copy of the clock then
-switches both DACs and BS at a fixed delay after the edge, so the feedback timing does not follow the
-latch's regeneration time.
+The comparator samples v2 on the rising edge of CLK. Two mirrored retiming latches on a delayed copy of the
+clock then switch both DACs and BS at a fixed delay after the edge, so the feedback timing does not follow
+the latch's regeneration time. Each DAC switch's driver starts from its own latch through the same stages,
+so the DACs switch at the same instant for either direction of change.
 
 Ports
 -----
@@ -348,6 +349,50 @@ and raises the copies' current; the sign-off run does not split the current by b
 current and reference is within 1% of its final value 9.8 to 10.6 µs after the supply reaches 90%
 (``startup``, both ranges, worst at ff_hot), and within 14.6 µs at every crossing of ``make crossings``.
 
+Running loop
+------------
+
+The running loop was simulated outside CI (``make running``), each case as one whole-modulator transient on
+transistors at tt with the extracted gm1 and the netlists of commit ec06fb1, in range A unless stated
+(runs while designing). Normal swing is the range of each integrator's differential voltage over cycles 64
+to 192 at the case's own input, widened by 20% of its span on each side, and a recovery is counted from the
+first decision after the event until every later 32-bit window of the bitstream averages within 0.1 of
+full scale of the input and the integrator stays within its normal swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - case
+     - result
+   * - overload: +1.5 times full scale for 100 cycles, from and back to +0.5 of full scale (DC)
+     - v1 reaches 685 mV and v2 1056 mV (o2p at 1.173 V, o2n at 0.096 V), both at their limits. The
+       bitstream mean is back after 36 cycles, v1 within its normal swing after 39 and v2 after 42
+   * - RANGE taken from 0 to VDDA at cycle 192, 0.075 V DC (a quarter of range A's full scale)
+     - VBL goes from 0.366 to 1.200 V within one cycle. VBLA dips 16.6 mV and is within 1 mV of its final
+       value after 80 cycles (3.1 µs). The mean moves from 0.234 to 0.500 (ideal 0.25 and 0.5) and is
+       within 0.1 of full scale from the first decision in range B
+   * - CLK held low for 10 µs (256 edges missing), +0.5 of full scale (DC)
+     - BS holds 1. At the end of the stop v1 is −726 mV and still drifts by −0.44 mV/µs, and v2 is −1119 mV
+       with o2p at 0.079 V and o2n at 1.197 V, on the supply rails. After the restart the mean is back after
+       18 cycles and both integrators within their normal swing after 29
+   * - 10 mV peak on VDDA at 10 MHz, −6 dBFS input at 37.5 kHz
+     - SQNDR 74.2 dB. The largest in-band line that is not a harmonic reads −81.7 dBFS at 100 kHz, a
+       noise bin. A 10 MHz ripple aliases to 2.8 MHz around fs/2, out of band, and the held-code difference
+       of the psrr bench spans 12.4 to 13.2 MHz only, so no prediction is printed for it
+   * - 10 mV peak on VDDA at fs/2 − 50 kHz (12.75 MHz), −6 dBFS input at 37.5 kHz
+     - SQNDR 72.6 dB. The 50 kHz bin reads −80.9 dBFS (−74.7 dBc), at the level of its neighbours (−81.6 to
+       −86 dBFS), so no line is seen. The psrr bench's held-code difference at 12.75 MHz (tt, no mismatch)
+       is 33.0 dB, which refers 9.98 mV of ripple to 0.223 mV at the input, switched by the bitstream. The
+       simulated bits hold little at fs/2 (a mean of 0.041 after demodulation by the alternating sequence),
+       which puts the predicted line at −98 dBFS, 17 dB under the noise
+
+The last two cases use a 2048-bit record after 128 cycles with the Hann window of ``dsm_tone``. The tone
+and its harmonics are taken out before the window when the lines beside them are read, because the
+window's main lobe would otherwise spread half of the tone's bin 3 into bin 4. No run without the ripple
+was made beside them, so the 1.6 dB between the two SQNDRs is not told apart from the spread of a 2048-bit
+record.
+
 Decimator
 ---------
 
@@ -382,7 +427,7 @@ on cell and net delays.
      - value
    * - words checked against an independent sum, both decimators
      - 1554, no failure
-   * - clock cycles with an unknown output after reset
+   * - unknowns on the ten state registers from the first reset edge on, both decimators
      - 0
    * - cells, fill aside (the flow's report)
      - 1654, of which 165 flip-flops
@@ -394,6 +439,75 @@ on cell and net delays.
      - 28.40 ns, 0.314 ns
    * - setup and hold slack, fast corner (1.32 V, −40 C)
      - 28.67 ns, 0.105 ns
+
+The reset check was run once with each register's reset removed, each in a patched copy of
+``rtl/sinc3.sv``, over the full bench (runs while designing at commit ec06fb1, RTL around the model with
+``model/nominal.params``). Icarus takes the else branch of an unknown condition, so a register without
+reset need not reach ``data`` or ``valid``, and the count covers every state register for that reason.
+Every removal is caught by the count of unknowns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reset removed from
+     - words
+     - failures
+     - unknowns counted
+     - registers seen unknown
+   * - integrator1
+     - 1554
+     - 1554
+     - 1 411 171
+     - integrator1 to 3, delay1 to 3, data
+   * - integrator2
+     - 1554
+     - 1554
+     - 1 209 361
+     - integrator2 and 3, delay1 to 3, data
+   * - integrator3
+     - 1554
+     - 1554
+     - 1 007 548
+     - integrator3, delay1 to 3, data
+   * - delay1
+     - 1554
+     - 0
+     - 1796
+     - delay1 to 3, data
+   * - delay2
+     - 1554
+     - 0
+     - 1028
+     - delay2 and 3, data
+   * - delay3
+     - 1554
+     - 0
+     - 516
+     - delay3, data
+   * - phase
+     - 0
+     - 1554
+     - 201 820
+     - phase
+   * - words
+     - 0
+     - 1575
+     - 203 395
+     - words, valid
+   * - data
+     - 1554
+     - 7
+     - 260
+     - data
+   * - valid
+     - 1554
+     - 6
+     - 6
+     - valid, while reset is held
+
+The unknown words of delay1 to delay3 fall among the seven words dropped after reset, so only the count of
+unknowns sees them. With phase or words unknown no word is written, and the bench fails as well because
+it printed no word. The test ``tests/test_decimator_reset.py`` runs all ten removals over 1500 cycles.
 
 The constraints give ``bs`` and ``reset`` 0.5 to 5.0 ns after the mean clock arrival at the registers and
 ``data`` and ``valid`` 0 to 10 ns, with 0.2 ns of setup and 0.05 ns of hold uncertainty. Both corners use
@@ -457,7 +571,7 @@ Each parameter is measured at the corner by the bench that uses it, on the cells
      - the comparator with the clock buffer, one decision from rest at a DC input, bisected 14 times between
        ±2 mV: the threshold to 0.24 µV (printed as ``comparator_offset_resolution_uv``) and the polarity of BS
    * - code_bs1; delay_rise, delay_fall, delay2_rise, delay2_fall
-     - transient of the comparator, the clock buffer, the bias cell and both DACs over 14 decisions of 0.5
+     - transient of the comparator, the clock buffer, the bias cell and both DACs over 10 decisions of 0.5
        and 20 mV, with the integrator nodes held at their common modes: the DAC code that BS = 1 sets, and
        each DAC's equivalent step time after the clock edge for a change of each direction, solved from the
        charge of each cycle. The spread between decisions of 0.5 and 20 mV is printed as
@@ -487,7 +601,10 @@ strength.
 The command benches that use the model are these. ``model_sndr`` extracts range A and prints the SNDR at
 −6 dBFS. ``model_curves`` (``make model``, in no row) extracts both ranges and sweeps the input level.
 ``model_agree`` runs the whole modulator on transistors and the model at the same DC input and compares
-their bitstream means over the same 256 cycles after 64. The decimator's testbench runs the model with
+their bitstream means over the same 256 cycles after 64. ``dsm_tone`` extracts range A's parameters while
+the transistors run its tone, then runs the model with its noise set to zero on the same input, and
+measures both bitstreams in the same way: SQNDR, HD2 and HD3 of each, and the difference of the two
+SQNDRs, which the project row ``model_tone_gap`` holds within 3 dB at tt. The decimator's testbench runs the model with
 ``model/nominal.params``, the design values typed in by hand. A run of 16,896 cycles took 17 s of CPU in
 Icarus Verilog on a loaded machine.
 
@@ -497,21 +614,24 @@ Integration
 Clocking
    CLK must be a 25.6 MHz clock with a duty cycle of 40 to 60%. The comparator decides on the rising edge,
    and BS and the DACs change about 1.4 to 2.3 ns later, so the decimator samples BS on the next rising
-   edge. The decimator runs on the same clock and needs no constraint across the interface beyond the
+   edge. While CLK is held low the DACs hold the last code and both integrators run to their limits. After
+   a stop of 10 µs the loop converts again within 29 cycles at tt (Running loop). The decimator runs on the same clock and needs no constraint across the interface beyond the
    5 ns input budget given above.
 
 Input
    INP and INN must sit at 0.70 V common mode. The benches drive them through 1 kΩ with 1 pF per side,
    and the input pair takes only gate current. Above full scale the loop overloads: SNDR falls from its
-   peak at −3 dBFS to about 50 dB at 0 dBFS.
+   peak at −3 dBFS to about 50 dB at 0 dBFS. After 100 cycles at 1.5 times full scale the loop converts
+   again within 42 cycles at tt (Running loop).
 
 Reference
    VREFP and VREFN set the full scale through the bias block's replica of gm1 and drive gates only. Their
    difference of 0.30 V sets range A's full scale, and their noise moves the full-scale current.
 
 Range
-   RANGE is a static CMOS level referred to VDDA. A change of RANGE while the modulator runs has not been
-   simulated.
+   RANGE is a static CMOS level referred to VDDA. It may change while the modulator runs: at tt VBLA is
+   within 1 mV of its final value 3.1 µs after the change, and the bitstream mean follows from the next
+   decision (Running loop).
 
 Start-up
    The bias needs up to 10.6 µs after a 10 µs supply ramp at the sign-off corners, and up to 14.6 µs at

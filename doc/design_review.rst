@@ -270,8 +270,9 @@ mismatch (R-9).
        integrators are held by bench-only unit-gain servos whose outputs every AC run holds. The
        difference of the supply transfers at the two held codes of range A, within 400 kHz of fs/2, is
        printed beside the row (``held_code_min_db``, 22 to 41 dB over the three corners).
-     - ``frontend_psrr`` at the three corners, 20 samples, both ranges; the running-loop transient with a
-       supply tone is not built (open)
+     - ``frontend_psrr`` at the three corners, 20 samples, both ranges; ``make running``, whose supply tone
+       at fs/2 − 50 kHz leaves no in-band line above the noise at tt (the held-code difference predicts one
+       17 dB under it; datasheet, Running loop)
    * - R-9
      - major
      - At the NRZ average the 10 MHz difference is made inside gm1: the drain followers carry the drains'

@@ -1,10 +1,14 @@
-"""python3 -m model sndr | agree | curves | tone: the model's benches.
+"""python3 -m model sndr | agree | curves | tone | dc: the model's benches and the whole modulator's DC run.
 
 Each is a signoff command bench and works in $SIGNOFF_DIR at the corner that signoff sets.
 """
 
 import argparse
+import fcntl
+import hashlib
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +17,7 @@ import numpy as np
 
 from measure import MeasureError, bitstream, columns
 from measure.__main__ import check_bias
+from measure.__main__ import run as measure
 from measure.spectrum import harmonic_dbc, sqndr_db
 
 from . import extract
@@ -119,23 +124,72 @@ def curves_bench(folder):
     draw(params_a, params_b, folder / "levels", folder / "sndr_level.png")
 
 
+DC_SKIP, DC_COUNT = 64, 256
+SHARED_OUTPUTS = ("bits.txt", "bias.txt")
+
+
+def dc_deck(dc_fs, range_b):
+    """dsm_dc's deck at one input and range: its title line and the rest."""
+    title, body = (ROOT / "benches" / "dsm_dc.sp").read_text().split("\n", 1)
+    body = body.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
+    body, count = re.subn(r"(?im)^\.end\s*\Z", f".param dc_fs={dc_fs:g}\n.param range_b={range_b:g}\n.end\n", body)
+    if count != 1:
+        raise MeasureError("benches/dsm_dc.sp does not end in .end")
+    return title, body
+
+
+def shared_transistors(folder, title, body):
+    """Runs a whole-modulator deck once for all the benches of one signoff run that simulate it.
+
+    dsm_dc and model_agree simulate the same deck at the same corner and input in range A. The run is
+    keyed by the deck and the contents of the header and netlist that signoff hands over, and kept
+    beside the run folders of the signoff run, which signoff empties at the start of every run. The
+    first bench to take the key's lock simulates, and the other waits for it and copies its records.
+    """
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    key = hashlib.sha256("\0".join((body, header, netlist)).encode()).hexdigest()[:20]
+    shared = folder.resolve().parent.parent / "shared_transistors" / key
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (shared / "done").is_file():
+            for name in SHARED_OUTPUTS:
+                shutil.copy(shared / name, folder / name)
+            (folder / "transistors.log").write_text(f"records copied from the run in {(shared / 'done').read_text()}\n")
+            return
+        extract.run(folder, "transistors", extract.head(title) + body)
+        for name in SHARED_OUTPUTS:
+            if not (folder / name).is_file():
+                raise MeasureError(f"the transistor run wrote no {name}; see {folder / 'transistors.log'}")
+            shutil.copy(folder / name, shared / name)
+        (shared / "done").write_text(str(folder))
+
+
+def dc_bench(folder):
+    """dc_mean_error: the bitstream mean over 256 cycles after 64 against the DC input."""
+    dc_fs = float(os.environ["SIGNOFF_DC_FS"])
+    shared_transistors(folder, *dc_deck(dc_fs, float(os.environ["SIGNOFF_RANGE_B"])))
+    measure(["dcmean", "--period", f"{PERIOD}", "--first-edge", "5.25e-9", "--skip", str(DC_SKIP), "--count",
+             str(DC_COUNT), "--ideal", f"{dc_fs}", "--bias", str(folder / "bias.txt"), "--bias-tolerance", "3e-4",
+             str(folder / "bits.txt")])
+
+
 def agree_bench(folder):
+    """The model and the transistors at the same DC input in range A, over the same 256 cycles after 64."""
     dc_fs = float(os.environ["SIGNOFF_DC_FS"])
     params_a, parameters, rms, fits = corner_parameters(folder, 0)
     print_parameters(parameters, rms, fits)
 
-    deck = (ROOT / "benches" / "model_agree.sp").read_text().split("\n", 1)[1]
-    deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
-    text = extract.head(f"model_agree: transistors at dc_fs={dc_fs}") + f".param dc_fs={dc_fs}\n" + deck
-    extract.run(folder, "transistors", text)
+    shared_transistors(folder, *dc_deck(dc_fs, 0))
     _, level = columns.read(folder / "bits.txt", 2)
-    skip, count = 64, 256
     transistor = bitstream.sample(level[:, 0], level[:, 1], 5.25e-9, PERIOD, float(os.environ["SIGNOFF_VDD"]) / 2,
-                                  skip + count)
-    check_bias(folder / "bias.txt", 5.25e-9 + skip * PERIOD, 5.25e-9 + (skip + count) * PERIOD, 16 * PERIOD, 3e-4)
-    model = run_model(folder, params_a, skip + count, "agree", dc=dc_fs * 0.30)
-    transistor_mean = float(np.mean(transistor[skip:]))
-    model_mean = float(np.mean(model[skip:]))
+                                  DC_SKIP + DC_COUNT)
+    check_bias(folder / "bias.txt", 5.25e-9 + DC_SKIP * PERIOD, 5.25e-9 + (DC_SKIP + DC_COUNT) * PERIOD,
+               16 * PERIOD, 3e-4)
+    model = run_model(folder, params_a, DC_SKIP + DC_COUNT, "agree", dc=dc_fs * 0.30)
+    transistor_mean = float(np.mean(transistor[DC_SKIP:]))
+    model_mean = float(np.mean(model[DC_SKIP:]))
     print(f"transistor_mean_fs = {transistor_mean:.6g}")
     print(f"model_mean_fs = {model_mean:.6g}")
     print(f"mean_diff_pct = {100 * abs(model_mean - transistor_mean):.6g}")
@@ -197,11 +251,12 @@ def tone_bench(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("bench", choices=["sndr", "agree", "curves", "tone"])
+    parser.add_argument("bench", choices=["sndr", "agree", "curves", "tone", "dc"])
     arguments = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        {"sndr": sndr_bench, "agree": agree_bench, "curves": curves_bench, "tone": tone_bench}[arguments.bench](folder)
+        benches = {"sndr": sndr_bench, "agree": agree_bench, "curves": curves_bench, "tone": tone_bench, "dc": dc_bench}
+        benches[arguments.bench](folder)
     except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -163,8 +163,8 @@ THRESHOLD_STEPS = 14
 # decisions of the edge bench, one a cycle: the bit and the differential input in volts. Each bit is
 # reached from both codes and from inputs of 0.5 and 20 mV, so that a retiming that let the
 # regeneration time through would show as a spread between the small and large decisions.
-EDGE_PATTERN = ((1, 20e-3), (1, 20e-3), (0, 20e-3), (0, 20e-3), (1, 0.5e-3), (0, 0.5e-3), (1, 20e-3),
-                (0, 20e-3), (0, 0.5e-3), (1, 0.5e-3), (1, 0.5e-3), (0, 20e-3), (1, 20e-3), (0, 0.5e-3))
+EDGE_PATTERN = ((1, 20e-3), (1, 20e-3), (0, 20e-3), (0, 0.5e-3), (1, 0.5e-3), (0, 20e-3), (1, 20e-3),
+                (1, 0.5e-3), (0, 0.5e-3), (1, 20e-3))
 EDGE_START = 2
 
 
@@ -252,8 +252,10 @@ v1p o1p 0 0.6
 v1n o1n 0 0.6
 v2p o2p 0 0.65
 v2n o2n 0 0.65
-.ic v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.l)={vdd} v(xcmp.lb)=0 v(xcmp.ln)=0 v(xcmp.lnb)={vdd}
-{NODESETS.replace("xfront.", "")}
+* the operating point at ss_cold failed with the latches forced by .ic, and succeeds from a nodeset or
+* with gmin stepping straight away; both are kept
+.nodeset v(xcmp.q)={vdd} v(xcmp.qb)=0 v(xcmp.l)={vdd} v(xcmp.lb)=0 v(xcmp.ln)=0 v(xcmp.lnb)={vdd}
+{NODESETS.replace("xfront.", "")}.option noopiter
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,55 @@
+import pytest
+
+from measure import MeasureError
+from model import __main__ as benches
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    runs = []
+
+    def simulate(folder, name, text):
+        runs.append(folder.name)
+        if "fails" in text:
+            raise MeasureError("ngspice failed")
+        for record in benches.SHARED_OUTPUTS:
+            (folder / record).write_text(f"{record} of {folder.name}\n")
+
+    monkeypatch.setattr(benches.extract, "run", simulate)
+
+    def folder(name):
+        path = tmp_path / "spec" / name.split("/")[0] / name.split("/")[1]
+        path.mkdir(parents=True)
+        return path
+    return folder, runs
+
+
+def test_a_deck_runs_once_for_both_benches(signoff_run):
+    folder, runs = signoff_run
+    first, second = folder("dsm_dc/tt_a"), folder("model_agree/tt_a")
+    benches.shared_transistors(first, "title", "deck at +0.5")
+    benches.shared_transistors(second, "title", "deck at +0.5")
+    assert runs == ["tt_a"]
+    assert (second / "bits.txt").read_text() == "bits.txt of tt_a\n"
+
+
+def test_another_deck_or_netlist_runs_again(signoff_run, tmp_path):
+    folder, runs = signoff_run
+    benches.shared_transistors(folder("dsm_dc/one"), "title", "deck at +0.5")
+    benches.shared_transistors(folder("dsm_dc/two"), "title", "deck at -0.5")
+    (tmp_path / "cells.spice").write_text("* other cells\n")
+    benches.shared_transistors(folder("model_agree/three"), "title", "deck at +0.5")
+    assert runs == ["one", "two", "three"]
+
+
+def test_a_failed_run_is_not_shared(signoff_run):
+    folder, runs = signoff_run
+    with pytest.raises(MeasureError):
+        benches.shared_transistors(folder("dsm_dc/one"), "title", "deck that fails")
+    with pytest.raises(MeasureError):
+        benches.shared_transistors(folder("model_agree/two"), "title", "deck that fails")
+    assert runs == ["one", "two"]
