@@ -25,8 +25,9 @@ measure-tests:
 # the tone leaves idle; the logs are printed in turn afterwards.
 # signoff takes the benches in the order of the specification's rows, which puts the tone behind the twelve
 # dsm_dc points. On eight cores or more signoff/dsm.toml runs six more workers than cores, so that the tone
-# starts beside those points rather than after the first of them ends; on fewer cores the runs would be
-# slowed towards their time limits, so there it keeps one worker a core
+# starts beside those points rather than after the first of them ends, and the DC runs lower their own
+# priority, so that the tone keeps a core; on fewer cores the runs would be slowed towards their time
+# limits, so there it keeps one worker a core
 DSM_JOBS := $(shell cores=$$(nproc); if [ $$cores -ge 8 ]; then echo $$((cores + 6)); else echo $$cores; fi)
 
 signoff: extract

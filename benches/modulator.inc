@@ -20,7 +20,10 @@
 * the drain followers had their bodies on their sources (Design failures, Timestep too small in range B)
 .csparam supply_for_trtol={vdd}
 .csparam range_for_trtol={range_b}
+* one thread a run: ngspice's own threads doubled the CPU time of a run and slowed every run when the
+* runs of a signoff run shared the cores
 .control
+set num_threads=1
 if supply_for_trtol < 1.1
   option trtol=1
 end

@@ -25,6 +25,7 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 .control
+set num_threads=1
 op
 let servo_one = v(servo)
 let v1_one = v(xfront.o1p) - v(xfront.o1n)

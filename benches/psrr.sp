@@ -46,6 +46,7 @@ gdrive2 o2p o2n servo2 0 50u
 .nodeset v(xfront.xgm1.rangep)={1.13 - 0.5*range_b} v(xfront.xgm1.rangen)={1.13 - 0.5*range_b}
 
 .control
+set num_threads=1
 * passes 0 and 1 are the row, ranges A and B at the NRZ average. Pass 2 takes range A from the
 * average to the two held codes in steps of the second halves' switch drive and of servo 1's start,
 * each operating point starting from the last

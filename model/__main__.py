@@ -127,6 +127,10 @@ def curves_bench(folder):
 DC_SKIP, DC_COUNT = 64, 256
 SHARED_OUTPUTS = ("bits.txt", "bias.txt")
 
+# the DC runs lower their own priority: signoff starts them beside dsm_tone, the longest run, which then
+# keeps a core to itself
+DC_NICENESS = 10
+
 
 def dc_deck(dc_fs, range_b):
     """dsm_dc's deck at one input and range: its title line and the rest."""
@@ -168,6 +172,7 @@ def shared_transistors(folder, title, body):
 
 def dc_bench(folder):
     """dc_mean_error: the bitstream mean over 256 cycles after 64 against the DC input."""
+    os.nice(DC_NICENESS)
     dc_fs = float(os.environ["SIGNOFF_DC_FS"])
     shared_transistors(folder, *dc_deck(dc_fs, float(os.environ["SIGNOFF_RANGE_B"])))
     measure(["dcmean", "--period", f"{PERIOD}", "--first-edge", "5.25e-9", "--skip", str(DC_SKIP), "--count",
@@ -177,6 +182,7 @@ def dc_bench(folder):
 
 def agree_bench(folder):
     """The model and the transistors at the same DC input in range A, over the same 256 cycles after 64."""
+    os.nice(DC_NICENESS)
     dc_fs = float(os.environ["SIGNOFF_DC_FS"])
     params_a, parameters, rms, fits = corner_parameters(folder, 0)
     print_parameters(parameters, rms, fits)
