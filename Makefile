@@ -22,19 +22,14 @@ measure-tests:
 
 # the configurations run side by side, each with its own log, since the whole-modulator tone of
 # signoff/dsm.toml sets the length of the run: the others run at the lowest priority, on the cores that
-# the tone leaves idle; the logs are printed in turn afterwards.
-# signoff takes the benches in the order of the specification's rows, which puts the tone behind the twelve
-# dsm_dc points. On eight cores or more signoff/dsm.toml runs six more workers than cores, so that the tone
-# starts beside those points rather than after the first of them ends, and the DC runs lower their own
-# priority, so that the tone keeps a core; on fewer cores the runs would be slowed towards their time
-# limits, so there it keeps one worker a core
-DSM_JOBS := $(shell cores=$$(nproc); if [ $$cores -ge 8 ]; then echo $$((cores + 6)); else echo $$cores; fi)
-
+# the tone leaves idle; the logs are printed in turn afterwards. signoff takes the benches in the order
+# of the specification's rows, so the tone starts when the first dsm_dc point ends; the DC runs lower
+# their own priority, so that the tone keeps its core from then on
 signoff: extract
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
-		if [ $$name = dsm ]; then nice=""; jobs="-j $(DSM_JOBS)"; else nice="nice -n 19"; jobs=""; fi; \
-		{ $$nice signoff run $$jobs $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
+		if [ $$name = dsm ]; then nice=""; else nice="nice -n 19"; fi; \
+		{ $$nice signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/$$name.signoff.log; \

@@ -330,6 +330,20 @@ Whole-modulator runs at 2.9 s of CPU a cycle with the drawn gm1
    with equal fingers merged by a multiplier and the shorted dummies left out (``make extract``), which took
    the same time points and iterations in a third of the time.
 
+Whole-modulator runs on ngspice's own threads
+   The whole-modulator, supply-rejection and offset decks did not set ``num_threads``, so ngspice evaluated
+   the devices on several threads. A 64-cycle run of ``dsm_dc`` at tt took 79 s of CPU in 40 s alone,
+   against 50 s in 50 s on one thread, and eight such runs side by side ran about ten times slower than
+   alone, because the threads of every run waited on one another for the cores. Every deck now runs on
+   one thread.
+
+More workers than cores for the sign-off run
+   To start the tone beside the twelve ``dsm_dc`` points instead of after the first of them, the sign-off
+   of ``signoff/dsm.toml`` was run with fourteen workers on eight cores. The tone started 3.2 minutes in
+   rather than 8.8, but CI took 38 min 46 s and 179.6 core-minutes with ngspice's own threads, and 33 min
+   30 s and 199.7 core-minutes on one thread, because every run slowed when fourteen shared eight cores.
+   signoff keeps its own count of workers again.
+
 Timestep too small at the first node of the matrix
    With the whole-modulator runs at reltol 1e-3, and in one run at 1e-4, the transient stopped at a clock
    edge with 'timestep too small', always naming the first node of the matrix (the bias core's cgn, or

@@ -127,8 +127,8 @@ def curves_bench(folder):
 DC_SKIP, DC_COUNT = 64, 256
 SHARED_OUTPUTS = ("bits.txt", "bias.txt")
 
-# the DC runs lower their own priority: signoff starts them beside dsm_tone, the longest run, which then
-# keeps a core to itself
+# the DC runs lower their own priority, so that dsm_tone, the longest run, keeps a core to itself once it
+# starts beside them
 DC_NICENESS = 10
 
 
