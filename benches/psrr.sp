@@ -108,12 +108,13 @@ foreach pass 0 1 2
     alter iservo2 dc = $&servo2_value
 
     if $state = 0
-      * input transfer at the NRZ average, DC to 20 MHz and near fs/2. The decade steps hold a point at
-      * 10 MHz, where the row ends
+      * input transfer at the NRZ average, DC to 20 MHz and near fs/2. ngspice spreads a decade sweep's
+      * points back from its stop, so the stop is 10^7.3 Hz, which keeps 10 MHz, where the row ends, on
+      * the grid
       alter vdda acmag = 0
       alter vinp acmag = 0.5
       alter vinn acmag = 0.5
-      ac dec 10 1 20meg
+      ac dec 10 1 19.9526231497meg
       let hin = mag(v(xfront.o1p) - v(xfront.o1n))
       set input_plot = $curplot
       ac lin 9 12.4meg 13.2meg
@@ -125,7 +126,7 @@ foreach pass 0 1 2
     if $pass ne 2
       * the row: supply transfer at the NRZ average
       alter vdda acmag = 1
-      ac dec 10 1 20meg
+      ac dec 10 1 19.9526231497meg
       let hsup = mag(v(xfront.o1p) - v(xfront.o1n))
       let hin_run = {$input_plot}.hin
       set wr_singlescale

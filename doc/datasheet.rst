@@ -148,7 +148,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run named in the README (commit 9063276), at the three sign-off corners: tt
+Every figure below comes from the sign-off run named in the README (commit 22690a2), at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -166,9 +166,9 @@ the extracted gm1.
      - limit
      - source and condition
    * - SNDR in 100 kHz, −6 dBFS, range A
-     - 61.9 dB
-     - 61.4 dB
-     - 62.0 dB
+     - 60.8 dB
+     - 60.8 dB
+     - 61.2 dB
      - ≥ 60 dB (64 dB stretch)
      - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
        ``.noise`` (an estimate)
@@ -180,11 +180,23 @@ the extracted gm1.
      - model, as above; ``model_curves`` at tt (``make model`` at commit 90add41, before gm1's drain loop
        was changed, not run again); ``model_sndr`` extracts range A only
    * - in-band SQNDR, −6 dBFS, range A
-     - 65.98 dB
+     - 72.18 dB
      - 
      - 
      - ≥ 60 dB at tt
      - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
+   * - HD2, HD3 of that tone
+     - −79.4, −76.0 dBc
+     - 
+     - 
+     - none
+     - as above
+   * - noise-free model against transistors, SQNDR on that tone
+     - 1.03 dB (model 71.15 dB, HD2 −93.7, HD3 −72.6 dBc)
+     - 
+     - 
+     - ≤ 3 dB at tt
+     - model with parameters extracted at tt, same input, record and measurement
    * - bitstream mean error at ±half scale
      - 1.56%
      - 2.34%
@@ -193,8 +205,8 @@ the extracted gm1.
      - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
-     - 0%
-     - 1.56%
+     - 0.78%
+     - 0.78%
      - ≤ 2% FS
      - model and extracted gm1 over the same 256 bits, range A
    * - gm1 THD at full scale, 33 kHz, range A
@@ -235,7 +247,7 @@ the extracted gm1.
      - none
      - extracted gm1, range A, worst of 20 mismatch samples
    * - supply power, range A / range B
-     - 304 / 373 µW
+     - 307 / 375 µW
      - 
      - 
      - ≤ 500 µW at tt
@@ -246,8 +258,8 @@ the extracted gm1.
      - 10.71 µs
      - ≤ 20 µs
      - extracted gm1, from 90% of the supply until every bias is within 1%
-   * - input offset before trim, ±3σ
-     - ±16.7 mV (samples −11.1 to +8.6 mV)
+   * - input offset before trim, mean ±3σ
+     - −16.8 / +16.6 mV
      - 
      - 
      - ±6 mV (stretch)
@@ -266,13 +278,13 @@ the extracted gm1.
      - extracted gm1, least over corners (ff_hot)
    * - DAC switching after the rising edge of CLK
      - 
-     - 2.21 ns
+     - 2.19 ns
      - 
      - ≤ 3.1 ns
      - schematic, worst corner
    * - retiming margin after the slowest 1 mV decision
      - 
-     - 0.29 ns
+     - 0.28 ns
      - 
      - ≥ 0 ns
      - schematic, worst corner
@@ -290,11 +302,24 @@ The spectrum is the bitstream of ``dsm_tone`` in the sign-off run, drawn as ``ma
 with the extracted gm1, tt, range A, −6 dBFS at 25 kHz, 2048 bits after 128 with a Hann window.
 Transistors are silent in an ngspice transient, so it holds quantisation noise and distortion only.
 
+.. image:: model_tone.png
+   :alt: spectra of the transistors and of the noise-free model on the same tone
+
+The same run's bitstream beside the noise-free model's on the same input, with the parameters extracted
+at tt, both measured alike (``make tone``). The transistors read 72.18 dB SQNDR, HD2 −79.4 dBc and HD3
+−76.0 dBc, and the model 71.15 dB, −93.7 dBc and −72.6 dBc. The transistors' HD2 lies at the level of one
+bin of quantisation noise. A 2048-bit record holds the band's noise in five bins, so either SQNDR moves by
+a dB or two with any small change of the loop: the model read 73.93 dB in a run while designing whose DAC
+step times differed by 0.04 ps. With the DAC drivers of the revision before (Design failures, Second
+harmonic of −66 dBc from the DAC drivers) the transistors read 65.98 dB and −66.4 dBc of HD2, and the
+model with that circuit's step times 64.4 dB and −67.2 dBc.
+
 .. image:: sndr_level.png
    :alt: SNDR against input level, model, both ranges
 
 SNDR against input level is from the model with the parameters that ``model_curves`` extracted at tt
-(``make model``, run while designing at commit 90add41, whose netlists the sign-off run's equal). It peaks at
+(``make model``, run while designing at commit 90add41, before gm1's drain loop, the comparator's retiming
+latches and the model's DAC step times were changed, and not run again). It peaks at
 62.9 dB at −5 dBFS in range A and at 61.9 dB at −1 dBFS in range B, and falls to 50.0 and 50.6 dB at
 0 dBFS, where the loop overloads. The estimated noise sets the peak. The dynamic range is about 72 dB in
 range A.
@@ -328,6 +353,8 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
 
 The curve is the worst of the 20 mismatch samples at each corner in the sign-off run's ``psrr`` bench,
 which holds the front end at the NRZ average: each DAC sink's two halves are steered to opposite sides.
+The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
+by its least figure up to 10 MHz.
 The worst samples read 50.8 dB at tt and 54.7 dB at ff_hot. At ss_cold the worst reads 37.7 dB at 10 MHz in
 range B, where only one half of each load conducts, gm1's transfer is 4.4 dB down at 10 MHz and the load
 bias follows the supply less closely near 1 MHz. Without mismatch the front end reads 64.5 dB or more at
@@ -576,6 +603,10 @@ Each parameter is measured at the corner by the bench that uses it, on the cells
        each DAC's equivalent step time after the clock edge for a change of each direction, solved from the
        charge of each cycle. The spread between decisions of 0.5 and 20 mV is printed as
        ``dac_delay_spread_ps``
+
+In the sign-off run the threshold reads −1.10 µV at tt and −0.12 µV at ss_cold and ff_hot, each to
+0.24 µV, and DAC1's step time reads 1.732, 2.324 and 1.491 ns at tt, ss_cold and ff_hot, with rise and
+fall within 0.3 ps of each other and decisions of 0.5 and 20 mV within 1.7 ps.
 
 Every transfer is a least-squares 7th-order polynomial, and the extraction fails when a fit misses the
 swept points by more than −80 dB of the first integrator's full-scale current (ID1, for gm1 and go1) or

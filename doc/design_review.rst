@@ -255,9 +255,10 @@ mismatch (R-9).
        now takes each DAC's step time for both directions from a block transient at the corner, and with
        the old drivers it read 64.4 dB and −67.2 dBc against the transistors' 66.0 dB and −66.4 dBc. A
        second retiming latch now drives DN's switch through the same stages as DP's (Design failures,
-       Second harmonic of −66 dBc from the DAC drivers). The transistors then read 72.2 dB with −79.4 dBc of
-       HD2 and −76.0 dBc of HD3, and the noise-free model 73.9 dB, −96.2 and −75.3 dBc (runs while
-       designing, tt).
+       Second harmonic of −66 dBc from the DAC drivers). In the sign-off run the transistors read 72.18 dB
+       with −79.4 dBc of HD2 and −76.0 dBc of HD3, and the noise-free model 71.15 dB, −93.7 and −72.6 dBc,
+       1.03 dB apart. The model's figure on a 2048-bit record moves by a dB or two with any small change
+       of the loop (73.93 dB in a run while designing whose step times differed by 0.04 ps).
      - ``model_sndr`` at the three corners, ``tests/test_model.py``, and ``model_tone_gap`` (project row:
        the noise-free model and the transistors on ``dsm_tone``'s input and measurement, within 3 dB at tt,
        with both HD2 and HD3 printed)

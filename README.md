@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-25, at commit 9063276 (the run called "sign-off run" below), which runs `signoff run` on both
+2026-12-26, at commit 22690a2 (the run called "sign-off run" below), which runs `signoff run` on both
 configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
@@ -45,22 +45,23 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.0 dB, ss_cold (range A) | −74.7 to −60.0 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
 | frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average | ≥ 45 dB | 37.7 dB, ss_cold sample 2 (range B, 10 MHz) | worst sample 50.8 dB at tt, 37.7 dB at ss_cold, 54.7 dB at ff_hot; held-code difference 30.9, 22.0 and 34.0 dB | extracted gm1 | not met at ss_cold |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34%, ss_cold (range B, both signs) | 0 to 2.34% over all twelve points | extracted gm1 | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 65.98 dB SQNDR, tt | tt only | extracted gm1 | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 72.18 dB SQNDR, tt (HD2 −79.4 dBc, HD3 −76.0 dBc) | tt only | extracted gm1 | met |
+| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 1.03 dB (model 71.15 dB, HD2 −93.7 dBc, HD3 −72.6 dBc) | tt only | model against extracted gm1 | met |
 | gm_ratio | 1.9 to 2.1 | 1.957, ss_cold; 1.973, ff_hot | 1.957 to 1.973 | extracted gm1 | met |
-| power, tt, larger range | ≤ 500 µW | 373.4 µW (range B; 304.3 µW in range A) | tt only | extracted gm1 | met |
+| power, tt, larger range | ≤ 500 µW | 375.4 µW (range B; 306.5 µW in range A) | tt only | extracted gm1 | met |
 | cmfb1_stability | ≥ 45° | 56.6°, ss_cold | 56.6 to 63.2° | extracted gm1 | met |
 | cmfb2_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 79.7° | schematic | met |
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.3° | schematic | met |
 | bias_startup | ≤ 20 µs | 10.71 µs, ff_hot | 9.75 to 10.71 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
-| input_offset, 3 sigma, stretch | ±6 mV | ±16.7 mV (3σ), tt; samples −11.1 to +8.6 mV | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A | ≥ 60 dB | 61.4 dB, ss_cold | 61.4 to 62.0 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
-| sndr_stretch | ≥ 64 dB | 61.4 dB, ss_cold | 61.4 to 62.0 dB | model | not met at any corner (stretch, gates nothing) |
-| model_agreement, ±half scale, range A | ≤ 2% FS | 1.56%, ff_hot (−half scale) | 0 to 1.56% (at most two bits in 256) | model against extracted gm1 | met |
-| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns | tt only (Icarus) | RTL around the model | met |
+| input_offset, 3 sigma, stretch | ±6 mV | −16.8 / +16.6 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
+| sndr, −6 dBFS, range A | ≥ 60 dB | 60.8 dB, ss_cold | 60.8 to 61.2 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch | ≥ 64 dB | 60.8 dB, ss_cold | 60.8 to 61.2 dB | model | not met at any corner (stretch, gates nothing) |
+| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt, ss_cold and ff_hot (one point each) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
+| decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns on the ten state registers | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
 | gm1_drain_stability (project row) | ≥ 45° | 57.0°, ff_hot | 57.0 to 70.2° | extracted gm1 | met |
-| retiming_margin (project row) | ≥ 0 ns | 0.29 ns, ss_cold | 0.29 to 0.63 ns | schematic | met |
-| dac_delay (project row) | ≤ 3.1 ns | 2.21 ns, ss_cold | 1.39 to 2.21 ns | schematic | met |
+| retiming_margin (project row) | ≥ 0 ns | 0.28 ns, ss_cold | 0.28 to 0.63 ns | schematic | met |
+| dac_delay (project row) | ≤ 3.1 ns | 2.19 ns, ss_cold | 1.39 to 2.19 ns | schematic | met |
 
 Four faults are planted, each a patch applied by signoff to a copy of the project, and each was caught in
 the sign-off run. `cmfb1_reversed_sense` (the CMFB1 mirror fed by the reference device instead of the sense
@@ -74,22 +75,35 @@ input-gated pair strapped to the other input's trunk) is caught by LVS in `signo
 ![SNDR against input level, model](doc/sndr_level.png)
 
 SNDR against input level is from the model with the parameters that `model_curves` extracted at tt (`make
-model`, run while designing at commit 90add41, before gm1's drain loop and followers were changed; it was
-not run again). It peaks at 62.9 dB at
+model`, run while designing at commit 90add41, before gm1's drain loop and followers, the comparator's
+retiming latches and the model's DAC step times were changed; it was not run again). It peaks at 62.9 dB at
 −5 dBFS in range A and 61.9 dB at −1 dBFS in range B, and reads 62.7 and 59.5 dB at −6 dBFS. The estimated
 noise sets it: the input-referred noise estimate is 65 to 72 µV in the band.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 65.98 dB SQNDR), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 72.18 dB SQNDR), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
+
+![The transistors' and the noise-free model's spectra on dsm_tone's input](doc/model_tone.png)
+
+`dsm_tone` also runs the noise-free model with the parameters extracted at tt on the same input, and
+measures both bitstreams alike (drawn by `python3 -m measure.tone_pair` from the sign-off run's
+`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 72.18 dB with HD2 at
+−79.4 dBc and HD3 at −76.0 dBc, the model 71.15 dB, −93.7 dBc and −72.6 dBc. The transistors' HD2 lies at
+the level of one bin of quantisation noise. With 2048 bits the noise sits in five bins, so the SQNDR of
+either moves by a dB or two with any small change: the model read 73.93 dB in a run while designing whose
+DAC step times differed from these by 0.04 ps. Before the DAC switch drivers were made symmetric the
+transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circuit's step times (1747 and
+1639 ps) 64.4 dB and −67.2 dBc (runs while designing, Design failures).
 
 ![Supply rejection against frequency](doc/psrr.png)
 
 The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the sign-off run's
 `psrr` bench (extracted gm1, at the NRZ average, both ranges, the lesser of the two), drawn by `python3 -m
-measure.rejection_plot` with the arguments of `make psrr-png` from the sign-off run's records. The worst
+measure.rejection_plot` with the arguments of `make psrr-png` from the sign-off run's records, to 20 MHz with
+the row's end at 10 MHz marked. The worst
 samples read 50.8 dB at tt and 54.7 dB at ff_hot, and 37.7 dB at ss_cold (range B, at 10 MHz). Without
 mismatch the extracted front end reads 67.3, 64.5 and 70.2 dB (runs while designing, same netlists). At
 ss_cold in range B only the VBLA half of each load conducts and half the load cascodes close gm1's drain
