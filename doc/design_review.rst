@@ -331,7 +331,8 @@ mismatch (R-9).
        decimators from the first reset edge on, and a run with each register's reset removed in a patched
        copy is caught by that count for every one of the ten. ``measure psrr`` interpolates the rejection
        at the limit between the points on either side when a sweep has no point there, and the bench now
-       sweeps to 20 MHz with a point at 10 MHz.
+       sweeps to 20 MHz with a point at 10 MHz. ngspice spreads a decade sweep's points back from its
+       stop, so a sweep to 20 MHz had none at 10 MHz (7.96 and 10.02 MHz); the stop is 10^7.3 Hz.
      - ``model_agree`` and ``tests/test_model.py`` (each bit the decision of its own edge);
        ``comparator_offset_resolution_uv`` in every model bench; ``decimator_reset`` and
        ``tests/test_decimator_reset.py`` (the ten removals); ``tests/test_command.py``; ``doc/psrr.png``

@@ -24,7 +24,7 @@ differential.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-26, at commit 22690a2 (the run called "sign-off run" below), which runs `signoff run` on both
+2026-12-26, at commit 64e2ca9 (the run called "sign-off run" below), which runs `signoff run` on both
 configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
@@ -113,19 +113,20 @@ and gm1 makes 280 to 400 nA/V of difference current from 1 to 10 MHz, against 14
 from gm2 (worst sample, runs while designing). The row is in `signoff/pending` with its three attempts.
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-9063276; the commits after it change documents and plots only) took 30 minutes 41 s of wall time and 146.9
-core-minutes (8,748 s of user and 65 s of system time, the CPU time of all its runs, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else of the design work
-ran on the machine. The wall time is 41 s over the 30 minutes that a run may take on eight cores; the
-core-minutes are within their 160. `dsm_tone` started 8.3 minutes into the run, when the rows before it in the
-specification (`gm1_thd` with its 20 mismatch samples, 60 `psrr` samples and the twelve `dsm_dc` points,
-of which the six in range B and the two other ss_cold points run at `trtol=1`) freed a core, and ran its
-2,176 cycles in 21.1 minutes. The two runs before it, on the same design without the last fixes,
-took 31 minutes 53 s (142.7 core-minutes, `dsm_tone` 22.7 minutes) and 36 minutes 54 s (153.7
-core-minutes, `dsm_tone` 26.5 minutes), with nothing else of the design work running. The run at commit
-32301dd, before gm1's drain loop was changed, took 29 minutes 15 s and 129.8 core-minutes with `dsm_tone`
-at 20.3 minutes. It was not run on a two-core machine; the sign-off run's core-minutes bound such a run
-to about 75 minutes of wall time.
+64e2ca9; the commits after it change documents and plots only) took 43 minutes 45 s of wall time and 207.7
+core-minutes (12,387 s of user and 77 s of system time, the CPU time of all its runs, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else of the design work ran
+on the machine. Both miss their budget: the wall time is 13 minutes 45 s over the 30 minutes that a run may take on
+eight cores, and the core-minutes are 47.7 over their 160. signoff takes the benches in the order of the specification's rows, so
+`dsm_tone` started 11.4 minutes into the run, when the first of the twelve `dsm_dc` points ended, and ran
+its 2,176 cycles in 30.1 minutes on one thread; the planted faults run after the rows. Other runs of this
+work, with nothing else running: 36 min 52 s and 157.5 core-minutes with ngspice's own threads (its
+DAC edge bench failed at ss_cold, so two `model_agree` runs stopped early); 38 min 46 s and 179.6
+core-minutes, and 33 min 30 s and 199.7 core-minutes, with fourteen workers on eight cores, on ngspice's
+own threads and on one thread (Design failures, More workers than cores for the sign-off run). The run at
+commit 9063276, before the comparator's second retiming latch and with ngspice's own threads, took 30 min
+41 s and 146.9 core-minutes. It was not run on a two-core machine; the sign-off run's core-minutes bound
+such a run to about 105 minutes of wall time.
 
 ### Run time
 
@@ -407,13 +408,13 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 | comparator | decision time at ±1 mV, retiming margin, DAC switching delay and BS delay; the DAC switching delay is the crossing of DP and DN, and the model's extraction measures each DAC's equivalent step time separately |
 | psrr | AC from the supply and from the input at the NRZ average: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only unit-gain DC servos whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
 | offset | DC servo balancing DAC1 at each code; the mean of the two is the input-referred offset |
-| dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges; run through `python3 -m model dc`, which simulates each deck once for the benches of a signoff run that need it: the run is keyed by the deck and the contents of the netlists and kept in the signoff run's own folder, which signoff empties at every run |
+| dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges; run through `python3 -m model dc`, which keys each run by the deck and the contents of the header and netlist and keeps it in the signoff run's own folder, so that `model_agree` could copy it; signoff writes each bench's own parameters and title into the header, so the keys differ and each bench still simulates its own run (Design failures) |
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded; beside it, while the transistors run, the model's parameters are extracted, and the noise-free model runs on the same input with the same measurement (`python3 -m model tone`); SQNDR, HD2 and HD3 of both and the SQNDR gap |
 | dsm_power | supply power averaged over 128 cycles, the larger of the two ranges |
 | gm1_alone (signoff/gm1.toml) | gm1_thd's deck on gm1 alone, for the row on the drawn cell; the bias cell's schematic is part of the bench, so signoff judges gm1's extracted layout |
 | model_sndr | the model's parameters from block simulations at the corner (`model/extract.py`, range A), then the model at −6 dBFS: SNDR in 100 kHz from 16,384 bits after 512 with a Hann window |
 | model_curves (in no row) | both ranges' parameters at the corner, then SNDR against input level (`make model`) |
-| model_agree | the whole modulator on transistors at ±half scale in range A (dsm_dc's deck with its settled-bias test, whose run at that corner and input it shares with dsm_dc) and the model with parameters extracted at the same corner; difference of the two bitstream means over the same 256 cycles after 64 |
+| model_agree | the whole modulator on transistors at ±half scale in range A (dsm_dc's deck with its settled-bias test) and the model with parameters extracted at the same corner; difference of the two bitstream means over the same 256 cycles after 64 |
 | decimator_sim | `rtl/tb/sinc3_tb.sv` in Icarus: the model's bitstream into two decimators, every word against a sum computed in the testbench, the valid timing, and a reset test that counts unknowns on all ten state registers from the first reset edge on |
 | decimator_flow | `flow/run.sh`: the stock flow on `rtl/sinc3.sv` at 25.6 MHz, then OpenROAD's timing at the slow and fast corners with a 5% derate, and the detailed router's violations |
 | dac (design bench, in no configuration) | the DAC with the bias cell: IFS, and the supply and common-mode transfer into the output currents |
@@ -466,4 +467,7 @@ schematic (Design failures); its project rows run at tt only.
 The crossings of `make crossings`, outside the sign-off corners, missed gm1's range-B THD at ff, 85 C,
 1.08 V and the range ratio at sf, each with its analysis and three attempts, at the revision before the
 supply-rejection changes; `make crossings` was not run again at this revision. Only gm1 with CMFB1 is drawn; the
-other blocks are simulated as schematics with junction areas and estimated wire loads.
+other blocks are simulated as schematics with junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time that CI may take on eight cores
+(Results, CI time): `dsm_tone` starts only when the first `dsm_dc` point ends, and its 2,176 cycles on one
+thread take about 30 minutes, and the sign-off run took 207.7 core-minutes against 160. `doc/sndr_level.png` and `doc/gm1_thd.png` come from an earlier revision
+and were not drawn again.
