@@ -107,7 +107,7 @@ bench: extract
 
 # each block's shortest bench and a short whole-modulator run at the crossings, outside CI;
 # four runs at a time, each in a copy of the project so that their build folders stay apart
-CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs sf fs tt_wcs tt_bcs
+CROSSINGS := ss_hot_low tt_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs sf fs tt_wcs tt_bcs
 CROSSING_BENCHES := gm1_thd gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_swing
 
 crossings: extract

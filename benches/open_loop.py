@@ -5,7 +5,8 @@
 The cell comes from the netlist that signoff hands over in $SIGNOFF_NETLIST. DEVICE is an instance name
 (xm19), or GATE/END/END (drainp/vdda/gatep): every MOS whose gate is on GATE and whose drain and source are
 on the two ENDs, in either order, which finds each finger of a drawn device in an extracted netlist, where
-the instances are numbered afresh. For each loop a copy of the cell gets those gates on a port of its own
+the instances are numbered afresh. Devices joined by + (xm19+xm19s) are opened together, as the parts of
+one device that share its gate. For each loop a copy of the cell gets those gates on a port of its own
 (loop_gate) and the node the gates left on another
 (the node keeps its name, or spare_drive where it is a port already). TEMPLATE is a deck body that
 instantiates the copy as CELL_open with those two ports last, names the node as {drive}, and is run
@@ -50,6 +51,8 @@ def cell_body(netlist, cell):
 
 
 def chosen(words, device):
+    if "+" in device:
+        return any(chosen(words, part) for part in device.split("+"))
     if "/" not in device:
         return words[0].lower() == device
     gate, *ends = device.split("/")

@@ -352,31 +352,41 @@ def resistor_row(name, mirrored=False):
     y += device["w"] + 3.6
 
 
-def isolated(key, pairs):
-    """each follower over its own sink, in a p-well of its own whose tap is strapped to the source"""
+def isolated(key, groups):
+    """each follower's pieces side by side over its own sink, in a p-well of their own whose tap is strapped
+    to their source; the drain bus of a piece on VDDA is joined to the well's ring"""
     global y
     rows[key] = y
     tap("ptap1", *extent["ptap1"], y)
 
     # the rings keep NW.f and NBL.f clear of the tie bars below and above the row
     base = y + 2.6
-    for name, sink in pairs:
-        assert devices[name]["nets"][0] == "VDDA" and devices[name]["nets"][2:] == [devices[sink]["nets"][0]] * 2, name
-        width, height = item_width((name, name)), finger(name)
-        x = round((pieces[sink]["x0"] + pieces[sink]["x1"] - width) / 2, 3)
-        pieces[name] = dict(mos(name, x, base, tied=True), key=name)
+    gap = 1.0
+    for names, sink in groups:
+        source = devices[sink]["nets"][0]
+        assert all(devices[name]["nets"][2:] == [source] * 2 for name in names), names
+        assert len(set(finger(name) for name in names)) == 1, names
+        widths = [item_width((name, name)) for name in names]
+        height = finger(names[0])
+        x = round((pieces[sink]["x0"] + pieces[sink]["x1"] - sum(widths) - gap * (len(names) - 1)) / 2, 3)
+        first = x
+        for name, width in zip(names, widths):
+            pieces[name] = dict(mos(name, x, base, tied=True), key=name)
+            if devices[name]["nets"][0] == "VDDA":
+                for via_x in (x + 0.15, x + width - 0.15):
+                    square("via1", via_x, base + height + 1.15, 0.095)
+            x += width + gap
+        width = x - gap - first
 
         # Magic joins the p-wells that it grows around active areas only across gaps of about 1.1 um, and a
         # body cut off from its tap extracts as a floating net. The tap therefore sits 0.9 um under the device.
-        pcell("ptap1", x, base - 1.7, w=microns(width), l="0.8u")
+        pcell("ptap1", first, base - 1.7, w=microns(width), l="0.8u")
 
         # The hole clears every active area by 0.6 um, which with the ring's 0.65 um over the buried layer
-        # meets the 1.24 um enclosure of nmosi.b. Its top puts the ring's metal1 under the drain bus.
-        left, bottom, right, top = x - 0.6, base - 2.3, x + width + 0.6, base + height + 0.61
+        # meets the 1.24 um enclosure of nmosi.b. Its top puts the ring's metal1 under the drain buses.
+        left, bottom, right, top = first - 0.6, base - 2.3, first + width + 0.6, base + height + 0.61
         pcell("isolbox", left, bottom, l=microns(right - left + 2.1), w=microns(top - bottom + 2.1), cont_ring="O")
-        for via_x in (x + 0.15, x + width - 0.15):
-            square("via1", via_x, base + height + 1.15, 0.095)
-    y = base + max(finger(name) for name, _ in pairs) + 3.9
+    y = base + max(finger(names[0]) for names, _ in groups) + 3.9
 
 
 def connect_resistors(heads):
@@ -460,8 +470,8 @@ place("tails", [edge("XM20")] + each("XM20") +
       group("tails", ["XM8", "XM7", "XM9", "XM10"] * 2) +
       each("XM22") + [edge("XM22")], "ptap1")
 
-# drain followers, bodies on their sources
-isolated("followers", [("XM19", "XM20"), ("XM21", "XM22")])
+# drain followers, bodies on their sources: the always-on part beside the part that vbl switches off in range b
+isolated("followers", [(["XM19", "XM19S"], "XM20"), (["XM21S", "XM21"], "XM22")])
 
 # input-gated pair, with room above it for the trunks that it shares with the input pair
 place("gated_pair", group("gated_pair", interleave("XM5", "XM6", 2)), "ptap1", 1.3)
@@ -485,7 +495,8 @@ place("loads", [edge("XM48")] + each("XM48", "XM49", "XM35") + [("sense_0", "XM4
       group("triode_loads", ["XM12", "XM11", "XM13", "XM14"] * 2) +
       [("trim_1", "XM44", single), ("sense_1", "XM43", single)] + each("XM36", "XM51", "XM50") + [edge("XM50")],
       "ntap1", 0.5)
-place("load_cascodes", group("load_cascodes", ["XM16", "XM15", "XM17", "XM18"]), "ntap1", 0.5)
+# the followers' switches at the ends of the cascodes' row
+place("load_cascodes", each("XM19W") + group("load_cascodes", ["XM16", "XM15", "XM17", "XM18"]) + each("XM21W"), "ntap1", 0.5)
 
 # output copies, the common-mode copies beside them in the same row
 # The copy trunks are the only trunks over the copies and sit midway between the VDDA rail below and the tie
@@ -517,6 +528,7 @@ tracks = {
     "drainp": ("input_pair", 13), "drainn": ("input_pair", 14),
     "mirror": ("XR6", 2),
     "VBP": ("loads", 1), "pullp": ("loads", 2), "pulln": ("loads", 3), "VBLA": ("loads", 4), "VBL": ("loads", 5),
+    "followp": ("load_cascodes", 10), "follown": ("load_cascodes", 11),
     "loadp": ("load_cascodes", 1), "loadn": ("load_cascodes", 2), "rangep": ("load_cascodes", 3),
     "rangen": ("load_cascodes", 4), "gatep": ("load_cascodes", 8), "gaten": ("load_cascodes", 8),
     "copyp": ("copies", copy_track), "copyn": ("copies", copy_track + 1)}
@@ -527,7 +539,7 @@ for net, (key, track) in tracks.items():
 # image of what its partner's drop crosses on the other half.
 for first, second in (("OUTP", "OUTN"), ("stackp", "stackn"), ("degenp", "degenn"), ("INP", "INN"),
                       ("sourcep", "sourcen"), ("drainp", "drainn"), ("pullp", "pulln"), ("loadp", "loadn"),
-                      ("rangep", "rangen"), ("copyp", "copyn")):
+                      ("rangep", "rangen"), ("copyp", "copyn"), ("followp", "follown")):
     assert abs(abs(trunks[first] - trunks[second]) - 0.65) < 0.001, first
     twins[first], twins[second] = second, first
 

@@ -116,13 +116,13 @@ XMR9 rsourcen VBN rstackn VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11
 * as gm1 tail
 XMR10 rstackn VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * as gm1 loads, both halves on vbla
-XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR11 rloadp VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * as gm1 loads, both halves on vbla
-XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR12 rhalfp VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * as gm1 loads, both halves on vbla
-XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * as gm1 loads, both halves on vbla
-XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * as gm1 load cascodes
 XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * as gm1 load cascodes
@@ -131,18 +131,26 @@ XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825
 XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * as gm1 load cascodes
 XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
-* as gm1 level shift
-XMR19 VDDA rdrainp rgatep rgatep sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
+* as gm1 level shift, always-on part
+XMR19 VDDA rdrainp rgatep rgatep sg13_lv_nmos w=5.4u l=1u ng=4 as=1.148p ad=1.148p ps=8.45u pd=8.45u
+* as gm1 level shift, switched part
+XMR19S rfollowp rdrainp rgatep rgatep sg13_lv_nmos w=10.8u l=1u ng=8 as=2.066p ad=2.066p ps=15.21u pd=15.21u
+* as gm1's follower switch in range a
+XMR19W rfollowp VBLA VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
 * as gm1 level shift
 XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-* as gm1 level shift
-XMR21 VDDA rdrainn rgaten rgaten sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.7u pd=21.7u
+* as gm1 level shift, always-on part
+XMR21 VDDA rdrainn rgaten rgaten sg13_lv_nmos w=5.4u l=1u ng=4 as=1.148p ad=1.148p ps=8.45u pd=8.45u
+* as gm1 level shift, switched part
+XMR21S rfollown rdrainn rgaten rgaten sg13_lv_nmos w=10.8u l=1u ng=8 as=2.066p ad=2.066p ps=15.21u pd=15.21u
+* as gm1's follower switch in range a
+XMR21W rfollown VBLA VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
 * as gm1 level shift
 XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 * two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
-XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * two copy fingers of gm1's ten
-XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
+XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * copy cascode, gm1 density
 XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
 * copy cascode, gm1 density
@@ -206,10 +214,12 @@ XMCF1 VSSA VBD VSSA VSSA sg13_lv_nmos w=80u l=40u ng=4 as=17p ad=17p ps=101.7u p
 * filter capacitor
 XMCF2 VSSA VBD VSSA VSSA sg13_lv_nmos w=80u l=40u ng=4 as=17p ad=17p ps=101.7u pd=101.7u
 
-* vbla: the replica loads run at v = ir*rv on average
+* vbla: the replica loads run at v = ir*rv on average, plus the amplifier's systematic offset
 * sets v of the replica loads; rppd is flat over temperature, so range b keeps its load headroom at ss_cold
-* 36 um for v = 37 mV at tt
-XRV VDDA vref VSSA rppd w=0.5u l=36u
+* 9 um: ir*rv is 9.5 mv at tt and the offset adds about 33 mv, so the replica loads drop 43 mv on average.
+* A small drop leaves the loads more gate drive, which one half needs in range b at ss_cold, and leaves the
+* input pair's drains more room in range b at 1.08 v and 85 c.
+XRV VDDA vref VSSA rppd w=0.5u l=9u
 * bias unit through rv
 XMNR vrefcopy VBN VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode, so that v follows the unit current
