@@ -344,14 +344,15 @@ More workers than cores for the sign-off run
    30 s and 199.7 core-minutes on one thread, because every run slowed when fourteen shared eight cores.
    signoff keeps its own count of workers again.
 
-Shared DC run never shared (open)
+Shared DC run never shared
    ``dsm_dc`` and ``model_agree`` simulate the same deck at the same corner and input in range A, and
-   ``python3 -m model`` keys each run by the deck and the contents of the header and netlist, so that the
-   second bench copies the first one's records. The unit test shared runs between identical headers, but
-   the headers that signoff writes carry each bench's own title line and parameters (``.param
-   range_b=0`` for ``dsm_dc`` alone), so in the sign-off run every key differed and both benches simulated
-   (18 runs where 12 would do, about 25 core-minutes). The key should leave out the header's comment lines
-   and the parameters that the deck sets again at its end; that was not done or run in CI.
+   ``python3 -m model`` keys each run by the deck, the header and the netlist, so that the second bench
+   copies the first one's records. The unit test shared runs between identical headers, but the headers
+   that signoff writes carry each bench's own title line and parameters (``.param range_b=0`` for
+   ``dsm_dc`` alone), and the netlist's first line names the bench, so every key differed and both benches
+   simulated (18 runs where 12 would do, about 25 core-minutes). The key now leaves out comment lines and
+   the header's ``dc_fs`` and ``range_b``, which the deck sets again at its end; a unit test gives the two
+   benches headers and netlists of the form that signoff writes.
 
 Timestep too small at the first node of the matrix
    With the whole-modulator runs at reltol 1e-3, and in one run at 1e-4, the transient stopped at a clock

@@ -41,7 +41,7 @@ def test_another_deck_or_netlist_runs_again(signoff_run, tmp_path):
     folder, runs = signoff_run
     benches.shared_transistors(folder("dsm_dc/one"), "title", "deck at +0.5")
     benches.shared_transistors(folder("dsm_dc/two"), "title", "deck at -0.5")
-    (tmp_path / "cells.spice").write_text("* other cells\n")
+    (tmp_path / "cells.spice").write_text("* other cells\nr1 a b 2k\n")
     benches.shared_transistors(folder("model_agree/three"), "title", "deck at +0.5")
     assert runs == ["one", "two", "three"]
 
@@ -53,3 +53,23 @@ def test_a_failed_run_is_not_shared(signoff_run):
     with pytest.raises(MeasureError):
         benches.shared_transistors(folder("model_agree/two"), "title", "deck that fails")
     assert runs == ["one", "two"]
+
+
+def test_headers_that_differ_only_in_what_the_deck_sets_again_share_a_run(signoff_run, tmp_path):
+    folder, runs = signoff_run
+    corner = ".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
+    (tmp_path / "header.spice").write_text(f"* run at tt, dc_fs=0.5, range_b=0\n{corner}.param range_b=0 dc_fs=0.5\n")
+    benches.shared_transistors(folder("dsm_dc/tt_a"), "title", "deck at +0.5")
+    (tmp_path / "header.spice").write_text(f"* run at tt, dc_fs=0.5\n{corner}.param dc_fs=0.5\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench model_agree\n* cells\n")
+    benches.shared_transistors(folder("model_agree/tt_a"), "title", "deck at +0.5")
+    assert runs == ["tt_a"]
+
+
+def test_a_header_of_another_corner_runs_again(signoff_run, tmp_path):
+    folder, runs = signoff_run
+    (tmp_path / "header.spice").write_text("* run at tt\n.lib models.lib mos_tt\n.param range_b=0 dc_fs=0.5\n")
+    benches.shared_transistors(folder("dsm_dc/tt"), "title", "deck at +0.5")
+    (tmp_path / "header.spice").write_text("* run at ss\n.lib models.lib mos_ss\n.param dc_fs=0.5\n")
+    benches.shared_transistors(folder("model_agree/ss"), "title", "deck at +0.5")
+    assert runs == ["tt", "ss"]
