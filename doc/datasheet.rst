@@ -148,7 +148,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run named in the README (commit 64e2ca9), at the three sign-off corners: tt
+Every figure below comes from the sign-off run named in the README (commit d5b134d), at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -166,9 +166,9 @@ the extracted gm1.
      - limit
      - source and condition
    * - SNDR in 100 kHz, −6 dBFS, range A
-     - 60.8 dB
-     - 60.8 dB
-     - 61.2 dB
+     - 60.5 dB
+     - 60.3 dB
+     - 60.5 dB
      - ≥ 60 dB (64 dB stretch)
      - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
        ``.noise`` (an estimate)
@@ -180,100 +180,100 @@ the extracted gm1.
      - model, as above; ``model_curves`` at tt (``make model`` at commit 90add41, before gm1's drain loop
        was changed, not run again); ``model_sndr`` extracts range A only
    * - in-band SQNDR, −6 dBFS, range A
-     - 72.18 dB
+     - 70.75 dB
      - 
      - 
      - ≥ 60 dB at tt
      - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
    * - HD2, HD3 of that tone
-     - −79.4, −76.0 dBc
+     - −77.8, −71.6 dBc
      - 
      - 
      - none
      - as above
    * - noise-free model against transistors, SQNDR on that tone
-     - 1.03 dB (model 71.15 dB, HD2 −93.7, HD3 −72.6 dBc)
+     - 2.66 dB (model 73.42 dB, HD2 −86.7, HD3 −77.3 dBc)
      - 
      - 
      - ≤ 3 dB at tt
      - model with parameters extracted at tt, same input, record and measurement
    * - bitstream mean error at ±half scale
      - 1.56%
-     - 2.34%
+     - 3.13%
      - 0.78%
      - ≤ 4% FS
      - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
      - 0.78%
-     - 0.78%
+     - 1.56%
      - ≤ 2% FS
      - model and extracted gm1 over the same 256 bits, range A
    * - gm1 THD at full scale, 33 kHz, range A
-     - −62.4 dB
-     - −60.0 dB
-     - −64.0 dB
+     - −62.5 dB
+     - −60.3 dB
+     - −64.1 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at VCM1
    * - gm1 THD at full scale, 33 kHz, range B
-     - −72.3 dB
-     - −63.8 dB
-     - −74.7 dB
+     - −73.6 dB
+     - −71.0 dB
+     - −75.0 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at VCM1
    * - gm1 THD at full scale over 20 mismatch samples, range A / range B
-     - −62.2 / −68.5 dB
-     - 
+     - −62.2 / −71.8 dB
+     - −59.7 / −63.3 dB
      - 
      - ≤ −54 dB
-     - extracted gm1, worst sample at tt; at ss_cold on the schematic range B misses at 5 of 20 samples
-       (Limits)
+     - extracted gm1, worst sample; at ss_cold from ``gm1_thd --samples 20`` while designing at commit
+       d5b134d, which no row gates
    * - range B to range A Gm1 ratio
-     - 1.968
-     - 1.957
-     - 1.973
+     - 1.969
+     - 1.963
+     - 1.971
      - 1.9 to 2.1
      - extracted gm1, DC sweeps over full scale
    * - front-end supply rejection, DC to 10 MHz
-     - 50.8 dB
-     - 37.7 dB
-     - 54.7 dB
+     - 50.2 dB
+     - 44.9 dB
+     - 53.0 dB
      - ≥ 45 dB
      - extracted gm1, worst of 20 mismatch samples at the NRZ average, both ranges; not met at ss_cold
    * - held-code difference within 400 kHz of fs/2, referred to the input
-     - 30.9 dB
-     - 22.0 dB
-     - 34.0 dB
+     - 30.7 dB
+     - 21.5 dB
+     - 27.9 dB
      - none
      - extracted gm1, range A, worst of 20 mismatch samples
    * - supply power, range A / range B
-     - 307 / 375 µW
+     - 309 / 379 µW
      - 
      - 
      - ≤ 500 µW at tt
      - extracted gm1, whole modulator, 128 cycles
    * - bias start-up, supply ramp of 10 µs
-     - 9.75 µs
-     - 9.80 µs
-     - 10.71 µs
+     - 9.64 µs
+     - 11.50 µs
+     - 10.44 µs
      - ≤ 20 µs
      - extracted gm1, from 90% of the supply until every bias is within 1%
    * - input offset before trim, mean ±3σ
-     - −16.8 / +16.6 mV
+     - −17.2 / +16.6 mV
      - 
      - 
      - ±6 mV (stretch)
      - extracted gm1, 20 mismatch samples at tt; not met
    * - phase margin, CMFB1 / CMFB2 / bias loops
      - 
-     - 56.6° / 72.3° / 52.1°
+     - 57.4° / 72.3° / 52.1°
      - 
      - ≥ 45°
      - least over corners (all at ss_cold)
    * - phase margin, gm1's drain loop
      - 
      - 
-     - 57.0°
+     - 50.7°
      - ≥ 45°
      - extracted gm1, least over corners (ff_hot)
    * - DAC switching after the rising edge of CLK
@@ -306,11 +306,12 @@ Transistors are silent in an ngspice transient, so it holds quantisation noise a
    :alt: spectra of the transistors and of the noise-free model on the same tone
 
 The same run's bitstream beside the noise-free model's on the same input, with the parameters extracted
-at tt, both measured alike (``make tone``). The transistors read 72.18 dB SQNDR, HD2 −79.4 dBc and HD3
-−76.0 dBc, and the model 71.15 dB, −93.7 dBc and −72.6 dBc. The transistors' HD2 lies at the level of one
-bin of quantisation noise. A 2048-bit record holds the band's noise in five bins, so either SQNDR moves by
-a dB or two with any small change of the loop: the model read 73.93 dB in a run while designing whose DAC
-step times differed by 0.04 ps. With the DAC drivers of the revision before (Design failures, Second
+at tt, both measured alike (``make tone``). The transistors read 70.75 dB SQNDR, HD2 −77.8 dBc and HD3
+−71.6 dBc, and the model 73.42 dB, −86.7 dBc and −77.3 dBc. A 2048-bit record holds the band's noise in
+five bins, so either SQNDR moves by a dB or two with any small change of the loop. Before gm1's loads and
+followers were changed for range B's headroom (commit 64e2ca9) the transistors read 72.18 dB with HD3 at
+−76.0 dBc and the model 71.15 dB with HD3 at −72.6 dBc; the third harmonic moved by 4 to 5 dB in opposite
+directions in the two, which was not traced further. With the DAC drivers of the revision before (Design failures, Second
 harmonic of −66 dBc from the DAC drivers) the transistors read 65.98 dB and −66.4 dBc of HD2, and the
 model with that circuit's step times 64.4 dB and −67.2 dBc.
 
@@ -336,13 +337,13 @@ flicker noise of the full-scale current is larger.
 .. image:: gm1_thd.png
    :alt: gm1 THD against amplitude at three corners and against the bias unit current
 
-gm1's THD is from ``gm1_thd`` with the extracted gm1 (``make thd-png``, run while designing at commit 90add41,
-before gm1's drain loop and followers were changed; not run again). On the left it is drawn against amplitude at the three corners:
-THD falls by about 12 dB for each halving of the amplitude in both ranges, the slope of a third-order
-term, and reads −60.0 to −61.4 dB at full scale in range A and −59.7 to −74.2 dB in range B. On the right it
-is drawn at full scale against current added to the 2 µA bias unit, which moves every current that the
-bias cell sets. Range A stays within 2.5 dB over 1 to 4 µA at tt and at ff, −40 C, 1.32 V; range B holds
-to about 3 µA, above which the larger pair current leaves the input pair's drains no room.
+gm1's THD is from ``gm1_thd`` with the extracted gm1 (``make thd-png``, run while designing at commit
+d5b134d). On the left it is drawn against amplitude at the three corners: THD falls by about 12 dB for
+each halving of the amplitude in both ranges, the slope of a third-order term, and reads −60.3 to −64.1 dB
+at full scale in range A and −71.0 to −75.0 dB in range B. On the right it is drawn at full scale against
+current added to the 2 µA bias unit, which moves every current that the bias cell sets. Over 1 to 4 µA
+range A reads −61.9 to −66.0 dB at tt and −63.8 to −65.9 dB at ff, −40 C, 1.32 V, and range B stays
+within 0.6 dB at both.
 
 The input pair follows the inputs, and the input-gated pair carries the signal current from the pair's
 sources into poly resistors of about 39 kΩ. The input-gated pair's gm is about ten times 1/R, so Gm1 is
@@ -355,33 +356,32 @@ The curve is the worst of the 20 mismatch samples at each corner in the sign-off
 which holds the front end at the NRZ average: each DAC sink's two halves are steered to opposite sides.
 The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
 by its least figure up to 10 MHz.
-The worst samples read 50.8 dB at tt and 54.7 dB at ff_hot. At ss_cold the worst reads 37.7 dB at 10 MHz in
-range B, where only one half of each load conducts, gm1's transfer is 4.4 dB down at 10 MHz and the load
-bias follows the supply less closely near 1 MHz. Without mismatch the front end reads 64.5 dB or more at
-every corner.
+The worst samples read 50.2 dB at tt and 53.0 dB at ff_hot. At ss_cold the worst reads 44.9 dB near 5 MHz
+in range A; range B's worst there reads 47.2 dB.
 
 .. image:: gm1_layout.png
    :alt: layout of gm1 with CMFB1
 
-gm1 with CMFB1 is 147.6 by 158.0 µm, drawn from the kit's PCells by ``layout/gm1.py`` about one centre
+gm1 with CMFB1 is 147.6 by 163.3 µm, drawn from the kit's PCells by ``layout/gm1.py`` about one centre
 line, with its matched devices interdigitated and the drain followers in isolated p-wells. It passes the kit's DRC
 and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
 
 Power and start-up
 ------------------
 
-The modulator draws 258 µA from 1.2 V in range A and 317 µA in range B at tt (``dsm_power``, 309.8 and
-380.8 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
+The modulator draws 257 µA from 1.2 V in range A and 316 µA in range B at tt (``dsm_power``, 308.9 and
+379.4 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
 and raises the copies' current; the sign-off run does not split the current by block. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
-current and reference is within 1% of its final value 9.8 to 10.6 µs after the supply reaches 90%
-(``startup``, both ranges, worst at ff_hot), and within 14.6 µs at every crossing of ``make crossings``.
+current and reference is within 1% of its final value 9.6 to 11.5 µs after the supply reaches 90%
+(``startup``, both ranges, worst at ss_cold), and within 14.4 µs at every crossing of ``make crossings``.
 
 Running loop
 ------------
 
 The running loop was simulated outside CI (``make running``), each case as one whole-modulator transient on
 transistors at tt with the extracted gm1 and the netlists of commit ec06fb1, in range A unless stated
-(runs while designing). Normal swing is the range of each integrator's differential voltage over cycles 64
+(runs while designing, before gm1's loads and followers were changed for range B's headroom; not run
+again). Normal swing is the range of each integrator's differential voltage over cycles 64
 to 192 at the case's own input, widened by 20% of its span on each side, and a recovery is counted from the
 first decision after the event until every later 32-bit window of the bitstream averages within 0.1 of
 full scale of the input and the integrator stays within its normal swing.
@@ -625,7 +625,8 @@ devices of the bias cell, the reference resistors and DAC1's sink move the full-
 model multiplies ID1 and ID2 by their noise: the white part, and the flicker part from a bank of nine
 first-order processes a half decade apart from 100 Hz to 1 MHz. gm1, DAC1's PMOS sources and the source
 resistance are added at the input as white noise of equal power in the band. At tt the input noise reads
-59 µV and the chain's 99 µV in 1 to 100 kHz, input-referred. The same ``.noise`` run with DAC1 simply
+89.6 µV and the chain's 124.7 µV in 1 to 100 kHz, input-referred (sign-off run; 86.5 and 127.4 µV at
+ss_cold). The same ``.noise`` run with DAC1 simply
 held at one code reads 115 µV at the input, which would put the chain's flicker noise in the band at full
 strength.
 
@@ -665,22 +666,23 @@ Range
    decision (Running loop).
 
 Start-up
-   The bias needs up to 10.6 µs after a 10 µs supply ramp at the sign-off corners, and up to 14.6 µs at
+   The bias needs up to 11.5 µs after a 10 µs supply ramp at the sign-off corners, and up to 14.4 µs at
    the crossings. The decimator's ``valid`` rises 1024 cycles after
    reset, so a reset released when the supply is good gives a first word after the bias has settled.
 
 Supply
-   The front end's supply rejection is 50.8 dB or more from DC to 10 MHz at tt and ff_hot for every one of
-   20 mismatch samples, and falls to 37.7 dB near 10 MHz at ss_cold in range B. Supply noise above 1 MHz
+   The front end's supply rejection is 50.2 dB or more from DC to 10 MHz at tt and ff_hot for every one of
+   20 mismatch samples, and falls to 44.9 dB near 5 MHz at ss_cold in range A. Supply noise above 1 MHz
    must be filtered before VDDA at the low supply and cold.
 
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB at ss_cold in range B (open). gm1's
-THD in range B misses −54 dB at 5 of 20 mismatch samples at ss_cold on the schematic, because the heavy
-side at full scale needs more current than its load half gives at 1.08 V and −40 C. Outside the sign-off
-corners (``make crossings``, at the revision before the drain loop was changed), gm1's THD in range B
-missed −54 dB at ff, 85 C, 1.08 V with bcs passives, and the range ratio read 2.13 at sf against 2.1.
-gm1's input noise estimate is above its block target of 30 µV at every corner, and the input offset's ±3σ
-exceeds its stretch limit of ±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its figure.
+The front end's supply rejection misses the specification's 45 dB at ss_cold, at 44.9 dB in range A at its
+worst mismatch sample (open). At the crossings of ``make crossings`` (commit d5b134d) gm1's THD reads
+−59.8 dB or better in range A and −70.4 dB or better in range B, and the range ratio 1.947 to 1.973. At
+fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD misses at −50.3 dB on
+the schematic: the drain followers' level shift is an NMOS VGS, which shrinks with the input pair's
+threshold just where the pair needs more room, while the slow load cascodes take more of the supply. gm1's input noise estimate
+is above its block target of 30 µV at every corner, and the input offset's ±3σ exceeds its stretch limit of
+±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its figure.

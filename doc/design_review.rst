@@ -283,8 +283,8 @@ mismatch (R-9).
      - The followers sit in isolated p-wells with their bodies on their sources. The drain loop closes
        above 30 MHz (0.73 pF of drain MIM, 2 µm cascodes, a 3 µm input-gated pair), and gm1's transfer is
        0.09 dB down at 10 MHz at tt instead of 14.5 dB. Every extracted coupling matches its mirror within
-       0.1 fF or 5% except three in the output sinks' rows (OUTP and OUTN 3.20 fF to VDDA, copyp and
-       copyn 8.85 fF). Without mismatch the extracted front end reads 64.5 dB or more at every corner. The
+       0.1 fF or 5% except three in the output sinks' rows (OUTP and OUTN 3.28 fF to VDDA, copyp and
+       copyn 9.41 fF). Without mismatch the extracted front end reads 64.5 dB or more at every corner. The
        common mode of v1 still peaks near 2.5 MHz in range B, and range B at ss_cold with mismatch misses
        45 dB (37.7 dB worst of 20).
      - ``frontend_psrr`` (met at tt and ff_hot, open at ss_cold in ``signoff/pending``),
@@ -336,3 +336,8 @@ mismatch (R-9).
      - ``model_agree`` and ``tests/test_model.py`` (each bit the decision of its own edge);
        ``comparator_offset_resolution_uv`` in every model bench; ``decimator_reset`` and
        ``tests/test_decimator_reset.py`` (the ten removals); ``tests/test_command.py``; ``doc/psrr.png``
+   * - R-14
+     - major
+     - Range B THD −38.7 to −48.7 dB at 1.08 V, 85 C: the input pair's drains had no room.
+     - Followers split, two thirds off in range B; loads twice as wide, RV 9 µm.
+     - ``make crossings`` (three hot-low rows)

@@ -116,6 +116,27 @@ Triode link between the sources distorted at low level
    1 dB at full scale and 15 dB at 10% of full scale, and 3 um wide cost 4 dB at full scale. The link was
    removed.
 
+Range B drains out of room at 1.08 V and 85 C
+   With the drain loop of the supply-rejection review (2 um cascodes, 0.73 pF of drain MIM, followers in
+   isolated p-wells), range B read −48.7, −42.1 and −38.7 dB in ``gm1_thd`` on the extracted layout at ss,
+   tt and ff, 1.08 V, 85 C (wcs, typical and bcs passives), while ``make crossings`` had last been run before
+   those changes and had no typical corner there. At the full-scale peak the heavy side's input pair left
+   saturation: 0.135 V of drain-source voltage against 0.177 V of saturation voltage at ss, 0.099 V against
+   0.192 V at ff. Its drain sits at VDDA less the load half's drop (0.19 V at ss, the half carrying the
+   whole pair current), less the load cascode's source-gate voltage, plus one follower VGS. The follower
+   could not simply lift the drain further: the range-A cascode of the lighter side has only 0 to 50 mV to
+   spare over the corners (none at slow NMOS with fast PMOS), while in range B, where that cascode carries
+   twice the current, it has 0.10 V. Each follower is now split, a third always on and two thirds switched
+   off by a PMOS on VBL, so in range B it runs at three times the density and lifts the drain about 60 mV
+   more; and the loads and copies are twice as wide with the bias cell's RV at 9 um instead of 36 um, which
+   halves the replica's part of the load drop with VBLA's sink still saturated. Range B reads −71.5, −72.1
+   and −71.1 dB at those three crossings (``make crossings``). The lower load resistance degenerates the
+   load cascodes less, so their noise reaches the output more: the input noise estimate at ss_cold rose
+   from 80.4 to 86.5 uV, and the model's SNDR there reads 60.3 dB against 60.8 dB before (sign-off runs).
+   At fast NMOS with slow PMOS, 1.08 V, 85 C, which no crossing runs, range B still misses at −50.3 dB on
+   the schematic (−39.5 dB before), range A reads −60.4 dB (−50.6 dB before) and the range ratio 1.949
+   (1.488 before).
+
 Bias and DAC
 ------------
 
@@ -273,15 +294,18 @@ Drain loop at 37 degrees with the body-tied followers
    Without body effect the followers' gain rose to one and the drain loop crossed higher. ``gm1_loop`` read
    37.3 degrees at ff_hot with 0.3 pF of drain MIM, and the bias loop, which closes through the replica's
    drain loop, read 43.5 degrees. The drain MIM is now 0.73 pF (the replica's twice that area), and the
-   margins read 56.5 and 52.1 degrees.
+   margins read 56.5 and 52.1 degrees; with the split followers and wider loads of the range-B headroom
+   repair they read 50.7 and 52.1 degrees in the sign-off run.
 
-Range B THD over mismatch at ss_cold (open)
-   The project rows ``gm1_thd_mismatch_a`` and ``_b`` run 20 mismatch samples at tt, where range B reads
-   −69 dB or better. Run at ss_cold on the schematic, range B read −17.9 dB at its worst sample and 5 of
-   the 20 samples were above −54 dB (the design landed before the supply-rejection changes: −20.7 dB and 6
-   of 20). At full scale the heavy side needs more current than its one load half gives at 1.08 V and
-   −40 C. At the worst sample its pair drain sits 35 mV above the source and its follower's output at
-   0.02 V. The nominal ss_cold run reads −63.9 dB. Not mended, and no row gates it at ss_cold.
+Range B THD over mismatch at ss_cold
+   The project rows ``gm1_thd_mismatch_a`` and ``_b`` run 20 mismatch samples at tt. Run at ss_cold on the
+   schematic, range B read −17.9 dB at its worst sample and 5 of the 20 samples were above −54 dB. At full
+   scale the heavy side needed more current than its one load half gave at 1.08 V and −40 C: the VBLA
+   loop's amplifier carries a systematic offset of about 33 mV and a mismatch offset on top, so the load's
+   gate drive at ss_cold was small, and with it the current the half can carry. With the wider loads and
+   the smaller RV of the range-B headroom repair (above), the extracted layout reads −63.3 dB at the worst
+   of the 20 samples at ss_cold and range A −59.7 dB (``gm1_thd --samples 20`` while designing). No row
+   gates it at ss_cold.
 
 Benches
 -------

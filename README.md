@@ -23,9 +23,9 @@ differential.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of this project on the design machine on
-2026-12-26, at commit 64e2ca9 (the run called "sign-off run" below), which runs `signoff run` on both
-configurations. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
+The figures below come from `make signoff` on a clean clone of this project on the design machine on
+2026-12-26, at commit d5b134d (the run called "sign-off run" below), which runs `signoff run` on both
+configurations as `.ci/run` does; the commits after it change no circuit, bench or layout. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
 that holds gm1, "schematic" for one that does not, and "model" for the real-number model, whose parameters
@@ -37,29 +37,29 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 
 | row | limit | figure, worst corner | three corners | source | status |
 |---|---|---|---|---|---|
-| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.0 dB, ss_cold | −64.0 to −60.0 dB | extracted gm1 | met |
-| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −63.8 dB, ss_cold | −74.7 to −63.8 dB | extracted gm1 | met |
-| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.0 dB, ss_cold at full scale | −104.3 to −60.0 dB over 15 points | extracted gm1 | met |
-| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −63.8 dB, ss_cold at full scale | −114.8 to −63.8 dB over 15 points | extracted gm1 | met |
-| gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.2 dB (range A, sample 20), −68.5 dB (range B, sample 13) | tt only | extracted gm1 | met |
-| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.0 dB, ss_cold (range A) | −74.7 to −60.0 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average | ≥ 45 dB | 37.7 dB, ss_cold sample 2 (range B, 10 MHz) | worst sample 50.8 dB at tt, 37.7 dB at ss_cold, 54.7 dB at ff_hot; held-code difference 30.9, 22.0 and 34.0 dB | extracted gm1 | not met at ss_cold |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34%, ss_cold (range B, both signs) | 0 to 2.34% over all twelve points | extracted gm1 | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 72.18 dB SQNDR, tt (HD2 −79.4 dBc, HD3 −76.0 dBc) | tt only | extracted gm1 | met |
-| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 1.03 dB (model 71.15 dB, HD2 −93.7 dBc, HD3 −72.6 dBc) | tt only | model against extracted gm1 | met |
-| gm_ratio | 1.9 to 2.1 | 1.957, ss_cold; 1.973, ff_hot | 1.957 to 1.973 | extracted gm1 | met |
-| power, tt, larger range | ≤ 500 µW | 375.4 µW (range B; 306.5 µW in range A) | tt only | extracted gm1 | met |
-| cmfb1_stability | ≥ 45° | 56.6°, ss_cold | 56.6 to 63.2° | extracted gm1 | met |
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.3 dB, ss_cold | −64.1 to −60.3 dB | extracted gm1 | met |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −71.0 dB, ss_cold | −75.0 to −71.0 dB | extracted gm1 | met |
+| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.3 dB, ss_cold at full scale | −104.4 to −60.3 dB over 15 points | extracted gm1 | met |
+| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −115.1 to −71.0 dB over 15 points | extracted gm1 | met |
+| gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.2 dB (range A, sample 19), −71.8 dB (range B, sample 1) | tt only | extracted gm1 | met |
+| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.3 dB, ss_cold (range A) | −75.0 to −60.3 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
+| frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average | ≥ 45 dB | 44.9 dB, ss_cold sample 1 (range A, 5 MHz) | worst sample 50.2 dB at tt, 44.9 dB at ss_cold, 53.0 dB at ff_hot; held-code difference 30.7, 21.5 and 27.9 dB | extracted gm1 | not met at ss_cold |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 3.13%, ss_cold (range B, −half scale) | 0 to 3.13% over all twelve points | extracted gm1 | met |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.75 dB SQNDR, tt (HD2 −77.8 dBc, HD3 −71.6 dBc) | tt only | extracted gm1 | met |
+| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.66 dB (model 73.42 dB, HD2 −86.7 dBc, HD3 −77.3 dBc) | tt only | model against extracted gm1 | met |
+| gm_ratio | 1.9 to 2.1 | 1.963, ss_cold; 1.971, ff_hot | 1.963 to 1.971 | extracted gm1 | met |
+| power, tt, larger range | ≤ 500 µW | 379.4 µW (range B; 308.9 µW in range A) | tt only | extracted gm1 | met |
+| cmfb1_stability | ≥ 45° | 57.4°, ss_cold | 57.4 to 63.9° | extracted gm1 | met |
 | cmfb2_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 79.7° | schematic | met |
-| bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 61.3° | schematic | met |
-| bias_startup | ≤ 20 µs | 10.71 µs, ff_hot | 9.75 to 10.71 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
-| input_offset, 3 sigma, stretch | ±6 mV | −16.8 / +16.6 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A | ≥ 60 dB | 60.8 dB, ss_cold | 60.8 to 61.2 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
-| sndr_stretch | ≥ 64 dB | 60.8 dB, ss_cold | 60.8 to 61.2 dB | model | not met at any corner (stretch, gates nothing) |
-| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt, ss_cold and ff_hot (one point each) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
+| bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 57.1° | schematic | met |
+| bias_startup | ≤ 20 µs | 11.50 µs, ss_cold | 9.64 to 11.50 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
+| input_offset, 3 sigma, stretch | ±6 mV | −17.2 / +16.6 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
+| sndr, −6 dBFS, range A | ≥ 60 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch | ≥ 64 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model | not met at any corner (stretch, gates nothing) |
+| model_agreement, ±half scale, range A | ≤ 2% FS | 1.56%, ff_hot (+half scale) | 0 to 1.56% (at most two bits in 256) | model against extracted gm1 | met |
 | decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns on the ten state registers | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
-| gm1_drain_stability (project row) | ≥ 45° | 57.0°, ff_hot | 57.0 to 70.2° | extracted gm1 | met |
+| gm1_drain_stability (project row) | ≥ 45° | 50.7°, ff_hot | 50.7 to 63.2° | extracted gm1 | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.28 ns, ss_cold | 0.28 to 0.63 ns | schematic | met |
 | dac_delay (project row) | ≤ 3.1 ns | 2.19 ns, ss_cold | 1.39 to 2.19 ns | schematic | met |
 
@@ -83,18 +83,19 @@ noise sets it: the input-referred noise estimate is 65 to 72 µV in the band.
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 72.18 dB SQNDR), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 70.75 dB SQNDR), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![The transistors' and the noise-free model's spectra on dsm_tone's input](doc/model_tone.png)
 
 `dsm_tone` also runs the noise-free model with the parameters extracted at tt on the same input, and
 measures both bitstreams alike (drawn by `python3 -m measure.tone_pair` from the sign-off run's
-`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 72.18 dB with HD2 at
-−79.4 dBc and HD3 at −76.0 dBc, the model 71.15 dB, −93.7 dBc and −72.6 dBc. The transistors' HD2 lies at
-the level of one bin of quantisation noise. With 2048 bits the noise sits in five bins, so the SQNDR of
-either moves by a dB or two with any small change: the model read 73.93 dB in a run while designing whose
-DAC step times differed from these by 0.04 ps. Before the DAC switch drivers were made symmetric the
+`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 70.75 dB with HD2 at
+−77.8 dBc and HD3 at −71.6 dBc, the model 73.42 dB, −86.7 dBc and −77.3 dBc. With 2048 bits the noise sits
+in five bins, so the SQNDR of either moves by a dB or two with any small change. At the revision before
+gm1's loads and followers were changed for range B's headroom (commit 64e2ca9) the transistors read
+72.18 dB with HD3 at −76.0 dBc and the model 71.15 dB with HD3 at −72.6 dBc: the loop's third harmonic
+moved by 4 to 5 dB in opposite directions in the two, and was not traced further. Before the DAC switch drivers were made symmetric the
 transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circuit's step times (1747 and
 1639 ps) 64.4 dB and −67.2 dBc (runs while designing, Design failures).
 
@@ -102,15 +103,11 @@ transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circu
 
 The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the sign-off run's
 `psrr` bench (extracted gm1, at the NRZ average, both ranges, the lesser of the two), drawn by `python3 -m
-measure.rejection_plot` with the arguments of `make psrr-png` from the sign-off run's records, to 20 MHz with
-the row's end at 10 MHz marked. The worst
-samples read 50.8 dB at tt and 54.7 dB at ff_hot, and 37.7 dB at ss_cold (range B, at 10 MHz). Without
-mismatch the extracted front end reads 67.3, 64.5 and 70.2 dB (runs while designing, same netlists). At
-ss_cold in range B only the VBLA half of each load conducts and half the load cascodes close gm1's drain
-loop, so gm1's transfer is 4.4 dB down at 10 MHz, and the cascode gates follow VDDA only to within 0.13 to
-0.15 V/V near 1 MHz, because VBLA moves with the load-bias loop. With mismatch the two halves differ there,
-and gm1 makes 280 to 400 nA/V of difference current from 1 to 10 MHz, against 14 nA/V from DAC1 and 7 nA/V
-from gm2 (worst sample, runs while designing). The row is in `signoff/pending` with its three attempts.
+measure.rejection_plot` with the arguments of `make psrr-png` from the sign-off run's records, to 20 MHz
+with the row's end at 10 MHz marked. The worst samples read 50.2 dB at tt and 53.0 dB at ff_hot, and
+44.9 dB at ss_cold (sample 1, range A, near 5 MHz); range B's worst at ss_cold reads 47.2 dB, up from
+37.7 dB before gm1's loads were widened for range B's headroom. The row is in `signoff/pending` with its
+three attempts.
 
 CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
 64e2ca9; the commits after it change documents and plots only) took 43 minutes 45 s of wall time and 207.7
@@ -239,36 +236,34 @@ noise. No trim circuit is built.
 
 ### Crossings
 
-`make crossings` was run whole at commit 90add41 (`signoff sim crossings/crossings.toml`, extracted gm1, on
-2026-12-25, 22 minutes 27 s of wall time beside a sign-off run): each block's shortest bench at every
-crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints
-figures and judges none. The decks of gm1, the bias cell and the comparator have not changed since; the
-whole-modulator decks have (`trtol=1` at 1.08 V, Run time), and `dsm_swing` at ss, −40 C, 1.08 V, bcs, which had
-stopped, was run again alone at commit a493fda. Figures in bold miss their limit; each miss is a row of
-`crossings/crossings.toml` and stands in `signoff/pending` under a key starting `crossings:`, with its
-analysis and three attempts.
+`make crossings` was run whole at commit d5b134d (`signoff sim crossings/crossings.toml`, extracted gm1, on
+2026-12-26, 27 minutes 14 s of wall time and 108.2 core-minutes beside a sign-off run): each block's
+shortest bench at every crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for
+320 cycles, which prints figures and judges none. The commits after it change no circuit, bench or
+layout. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every row is met.
 
 | crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) |
 |---|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −60.5, −56.3 | 1.964 | 65.7°, 106.9° | 61.2°, 14.6 µs | 0.75 ns, 2.50 ns | 72, 227 |
-| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −59.5, −74.7 | 2.028 | 60.0°, 70.3° | 51.9°, 5.4 µs | 0.41 ns, 1.14 ns | 129, 398 |
-| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −60.3, **−43.2** | 1.945 | 68.4°, 86.7° | 61.8°, 11.8 µs | 0.78 ns, 1.83 ns | 98, 242 |
-| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −61.1, −64.3 | 1.964 | 60.7°, 87.4° | 48.6°, 11.9 µs | 0.29 ns, 2.21 ns | 130, 397 (a493fda) |
-| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −60.4, −74.8 | 2.041 | 68.4°, 75.0° | 63.3°, 11.6 µs | 0.63 ns, 1.39 ns | 75, 166 |
-| slow n, fast p, 1.2 V, 27 C (sf) | −59.9, −70.4 | **2.131** | 62.9°, 82.5° | 56.3°, 10.3 µs | 0.57 ns, 1.68 ns | 77, 208 |
-| fast n, slow p, 1.2 V, 27 C (fs) | −64.0, −64.0 | 1.955 | 63.2°, 77.4° | 57.9°, 9.7 µs | 0.57 ns, 1.65 ns | 102, 259 |
-| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −60.5, −72.7 | 1.992 | 63.5°, 74.1° | 58.1°, 9.8 µs | 0.57 ns, 1.66 ns | 74, 167 |
-| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −60.1, −72.5 | 1.992 | 61.7°, 83.6° | 55.8°, 9.6 µs | 0.57 ns, 1.66 ns | 116, 335 |
+| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −61.5, −71.5 | 1.965 | 63.6°, 106.9° | 61.2°, 14.4 µs | 0.73 ns, 2.49 ns | 73, 234 |
+| tt, 85 C, 1.08 V (tt_hot_low) | −62.4, −72.1 | 1.965 | 64.2°, 95.9° | 61.1°, 13.2 µs | 0.78 ns, 2.12 ns | 89, 199 |
+| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −64.3, −75.6 | 1.968 | 55.9°, 70.3° | 51.9°, 5.3 µs | 0.41 ns, 1.14 ns | 133, 402 |
+| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −63.0, −71.1 | 1.965 | 68.4°, 86.7° | 57.0°, 11.6 µs | 0.78 ns, 1.82 ns | 93, 214 |
+| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −59.8, −70.4 | 1.963 | 56.2°, 87.4° | 48.6°, 13.4 µs | 0.28 ns, 2.19 ns | 111, 316 |
+| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −64.7, −75.9 | 1.973 | 66.6°, 75.0° | 59.5°, 11.4 µs | 0.63 ns, 1.39 ns | 84, 176 |
+| slow n, fast p, 1.2 V, 27 C (sf) | −60.3, −70.9 | 1.947 | 58.9°, 82.5° | 56.3°, 10.1 µs | 0.56 ns, 1.67 ns | 90, 214 |
+| fast n, slow p, 1.2 V, 27 C (fs) | −63.1, −71.6 | 1.965 | 60.2°, 77.4° | 57.9°, 9.6 µs | 0.56 ns, 1.64 ns | 96, 234 |
+| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −62.8, −74.0 | 1.970 | 60.4°, 74.1° | 58.1°, 9.7 µs | 0.56 ns, 1.65 ns | 77, 168 |
+| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −62.2, −73.2 | 1.969 | 58.6°, 83.6° | 55.8°, 9.4 µs | 0.56 ns, 1.65 ns | 106, 280 |
 
-gm1's THD in range A is −59.5 dB or better at every crossing; its linearity comes from the resistor
-degeneration of the input-gated pair, not from a null. Range B misses at ff, 85 C, 1.08 V: with the whole
-pair current in one load half, fast hot devices and 1.08 V, the input pair's drains run out of room and it
-leaves saturation. The range ratio reads 2.131 at sf, where fast PMOS devices leave the range-A load
-cascodes 70 mV under saturation. The bias loop and CMFB2 cross unity with 48.6° or more at every crossing.
-Start-up meets 20 µs at every crossing (14.6 µs at ss, 85 C, 1.08 V is the slowest). `dsm_swing` runs through
-at all nine crossings (at ss, −40 C, 1.08 V, bcs only with `trtol=1`; at commit 90add41 it had stopped at
-4.3 µs, Run time); the largest swings are 130 mV on v1 at ss, −40 C, 1.08 V, bcs and 398 mV on v2 at ff,
-−40 C, 1.32 V.
+gm1's THD is −59.8 dB or better in range A and −70.4 dB or better in range B at every crossing; its
+linearity comes from the resistor degeneration of the input-gated pair, not from a null. In range B at
+1.08 V and 85 C the input pair's drains keep their room because two thirds of each drain follower are off
+there and the loads drop little (Design). The range ratio reads 1.947 to 1.973. The bias loop and CMFB2
+cross unity with 48.6° or more, CMFB1 with 55.9° or more. Start-up meets 20 µs at every crossing (14.4 µs at
+ss, 85 C, 1.08 V is the slowest). `dsm_swing` runs through at all ten crossings; the largest swings are
+133 mV on v1 and 402 mV on v2 at ff, −40 C, 1.32 V. Fast NMOS with slow PMOS at 1.08 V and 85 C is no
+crossing of the file; there gm1's range-B THD reads −50.3 dB on the schematic (runs while designing),
+against −54 dB.
 
 ## Sign-off
 
@@ -298,7 +293,7 @@ crossings that the sign-off corners do not reach. `make layout` draws gm1 into `
 | command | what it does |
 |---|---|
 | `make model` | the bench `model_curves` at tt: the model's parameters in both ranges, then the model over input levels from −80 to 0 dBFS; prints the curve and draws `build/sndr_level.png` (committed as `doc/sndr_level.png`) |
-| `make thd-png` | `gm1_thd` at tt at 10 to 120% of full scale, drawn into `build/gm1_thd.png` (committed as `doc/gm1_thd.png`) |
+| `make thd-png` | `gm1_thd` at the three corners at 10 to 100% of full scale, and at tt and ff_cold_high at full scale against current added to the bias unit, drawn into `build/gm1_thd.png` (committed as `doc/gm1_thd.png`) |
 | `make rtl` | lints `rtl/sinc3.sv` with Icarus Verilog and with Yosys's `read_slang` |
 | `make decimator` | the decimator's self-checking testbench around the model, and its reset test |
 | `make running` | the running loop on transistors at tt, outside CI: overload, a RANGE change, a stopped clock and two supply tones (Running loop in the datasheet) |
@@ -347,7 +342,7 @@ routed net sit in those two files.
 
 | block | contents | supply current at tt |
 |---|---|---|
-| gm1 | NMOS input pair whose sources follow the inputs, on two-unit tails; an input-gated pair from those sources into rppd resistors, which sets Gm1; class-AB triode PMOS loads split into a VBLA half and a VBL half, cascode mirror copies of 2.5 load widths, cascoded feed-forward sinks and a gates-only CMFB1 trim amplifier | 115 µA (A), 175 µA (B) |
+| gm1 | NMOS input pair whose sources follow the inputs, on two-unit tails; an input-gated pair from those sources into rppd resistors, which sets Gm1; class-AB triode PMOS loads split into a VBLA half and a VBL half, drain followers of which VBL switches two thirds off, cascode mirror copies of 2.5 load widths, cascoded feed-forward sinks and a gates-only CMFB1 trim amplifier | 115 µA (A), 175 µA (B) |
 | gm2 | long-channel NMOS pair degenerated by an rppd resistor, PMOS current-source loads, a weak cross-coupled pair for gain, CMFB2 with its dominant pole on the amplifier's own output | 24 µA |
 | comparator | StrongARM latch, NAND SR latch, two mirrored retiming latches (on Q and on QB) transparent while CKR is high, DAC drivers that cross high, each started from its own latch through the same four stages, BS buffer and its dummy | 5 µA with clkgen |
 | dac | cascoded PMOS sources and regulated-cascode NMOS sinks, steered by DP and DN, for ID1 and ID2 | 24 µA |
@@ -368,7 +363,10 @@ the bias unit current. The output copies conduct in proportion to the triode loa
 stage's transconductance times the ratio of copy width to active load width. RANGE acts on the load gate
 bias only: in range A both halves of each load sit on VBLA, and in range B the multiplexer takes VBL to
 VDDA, which turns one half off and doubles Gm1 while the DAC current stays put. The range ratio is
-therefore set by device geometry.
+therefore set by device geometry. VBL also drives a PMOS switch in the drain of two thirds of each drain
+follower: in range B, where the one load half carries the whole pair current, the rest of the follower
+runs at three times the density and lifts the input pair's drain about 60 mV more, the room that the pair
+needs at full scale at 1.08 V and 85 C.
 
 The DAC current follows the transconductor over corners through a replica of gm1 in the bias block, held at
 range A between VREFP and VREFN, with its outputs held near VCM1. Two of gm1's ten copy fingers give an
@@ -384,6 +382,7 @@ output difference of 4/9 of IFS, which flows into a diode of 4/9 of the DAC's un
 | supply-rejection bench | DAC1 with both switches on | each DAC sink in two halves, steered to opposite sides (the NRZ average) | both switches on join OUTP and OUTN through the switch pair, and a held code drives gm1 to full scale and integrator 2 to its rails |
 | gm1 input stage | triode degeneration and input-gated triode pair at the reference paper's ratios | a following pair and an input-gated pair degenerated by rppd resistors | no ratio of the paper's held −54 dB at the cold corners with its tails in saturation; the first input stage reached it only through a null that the crossings moved |
 | gm1 loads and cascodes | 6 µm | 4 µm | VBLA at its amplifier's rail at ff, 85 C, 1.08 V, and the pair's drain headroom in range B |
+| gm1 loads, copies and followers | loads 8 µm and copies 40 µm wide, the bias cell's RV 36 µm, followers whole | loads 16 µm and copies 80 µm wide, RV 9 µm, two thirds of each follower switched off by VBL | range B at 1.08 V and 85 C: the input pair left saturation at full scale (−38.7 to −48.7 dB THD) |
 | DAC switch drivers | both from one retiming latch, DN's driver a stage shorter than DP's | each from its own retiming latch, the two latches mirrored, with a dummy of the BS buffer | a change to BS = 1 switched the DACs 108 ps later than a change to BS = 0, and the transition density made a second harmonic of −66 dBc |
 | gm1 drain loop | followers with their bodies on VSSA, 3 pF of drain MIM, 4 µm cascodes, a 10 µm input-gated pair | followers in isolated p-wells with body on source, 0.73 pF, 2 µm cascodes, a 3 µm input-gated pair | the loop held gm1's transfer to a few MHz (14.5 dB down at 10 MHz) and the followers' body effect made a supply difference from mismatch |
 
@@ -438,16 +437,16 @@ with every right-hand piece wired as the mirror image of its partner. It reads e
 | sense_pair | d XM39 XM40 XM39 XM40 d, with the halves of XM41 outside the dummies |
 | triode_loads | d XM12 XM11 XM13 XM14 XM12 XM11 XM13 XM14 d |
 | output_copies | d XM26 XM25 XM27 XM28 d |
-| followers | XM19 and XM21, each in an isolated p-well (nBuLay under an n-well ring on VDDA) with its body on its source |
+| followers | XM19S XM19 and XM21 XM21S, each follower's two parts side by side in an isolated p-well (nBuLay under an n-well ring on VDDA) with its body on its source; their switches XM19W and XM21W at the ends of the load cascodes' row |
 
 The two metal4 trunks of each p/n pair swap tracks at the centre line, so the drops of both halves cross
 the same wiring, and a net shared by both halves carries a stub at the mirror of any drop that has none.
 In the extraction every coupling capacitance matches its mirror within 0.1 fF or 5% except three in the
-output sinks' rows (VSSA to sinkn 67.0 fF against 61.9 fF to sinkp). OUTP and OUTN see 3.20 fF to VDDA
-and copyp and copyn 8.85 fF. The tails are not common-centroid: each device's two pieces are one piece
+output sinks' rows (VSSA to sinkn 67.0 fF against 61.9 fF to sinkp). OUTP and OUTN see 3.28 fF to VDDA
+and copyp and copyn 9.41 fF. The tails are not common-centroid: each device's two pieces are one piece
 pitch (about 6 µm) apart, because a row of mirrored partners and a common centroid could not both be had
 with two pieces a device. The junction between each follower's p-well and the buried layer is not in
-Magic's netlist, since the kit's extraction has no value for it. The cell is 147.6 by 158.0 µm (23,327
+Magic's netlist, since the kit's extraction has no value for it. The cell is 147.6 by 163.3 µm (24,102
 µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched, the
 followers' bodies included) and the extraction in the sign-off run.
 
@@ -461,13 +460,13 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 ## Open items
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
-front end's supply rejection is met at tt and ff_hot and missed at ss_cold in range B with mismatch, with
-three recorded attempts and an analysis. gm1's range-B THD over mismatch at ss_cold misses −54 dB at 5 of 20 samples on the
-schematic (Design failures); its project rows run at tt only.
-The crossings of `make crossings`, outside the sign-off corners, missed gm1's range-B THD at ff, 85 C,
-1.08 V and the range ratio at sf, each with its analysis and three attempts, at the revision before the
-supply-rejection changes; `make crossings` was not run again at this revision. Only gm1 with CMFB1 is drawn; the
-other blocks are simulated as schematics with junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time that CI may take on eight cores
-(Results, CI time): `dsm_tone` starts only when the first `dsm_dc` point ends, and its 2,176 cycles on one
-thread take about 30 minutes, and the sign-off run took 207.7 core-minutes against 160. `doc/sndr_level.png` and `doc/gm1_thd.png` come from an earlier revision
-and were not drawn again.
+front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch (44.9 dB, range A,
+near 5 MHz), with three recorded attempts; its analysis is of the revision before gm1's loads were widened,
+when range B at ss_cold was the worst case. gm1's THD holds −54 dB at every crossing of `make crossings`,
+and over 20 mismatch samples at ss_cold (runs while designing); its project rows over mismatch run at tt
+only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD reads
+−50.3 dB on the schematic. Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
+junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
+that CI may take on eight cores, and more than its 160 core-minutes (Results, CI time): `dsm_tone` starts
+only when the first `dsm_dc` point ends, and its 2,176 cycles on one thread take about 30 minutes.
+`doc/sndr_level.png` comes from an earlier revision and was not drawn again.
