@@ -17,7 +17,9 @@ let range_high = @vdda[dc]
 let range_edge = t_range + 1n
 alter @vrange[pwl] = [ 0 0 $&t_range 0 $&range_edge $&range_high ]
 save v(bs) v(xdsm.xfront.vbl) v(xdsm.xfront.vbla) v(range)
-tran 0.5n 20.02u 0 2n
+* steps of at most 1 ns: with 2 ns the run stopped in range A at 4.89 us on a timestep too small at
+* gm1's degenn, at trtol 1 and at 7 alike (Design failures)
+tran 0.5n 20.02u 0 1n
 linearize v(bs) v(xdsm.xfront.vbl) v(xdsm.xfront.vbla) v(range)
 set wr_singlescale
 set wr_vecnames

@@ -442,6 +442,12 @@ Timestep too small at ss_cold
    cure for the circuit as it stands, not a proven one; a change to the comparator or the clock buffer has
    to run the ss_cold points again.
 
+Timestep too small in the RANGE run
+   ``run_range`` (``make running``, range A until cycle 192 at trtol 1) stopped at 4.89 us on a timestep
+   too small at gm1's degenn once gm1's loads were widened and its followers split. It stopped at the same
+   instant at trtol 7, and ran through at trtol 2, and at trtol 1 with steps of at most 1 ns instead of
+   2 ns, both with the same bits and bias records. The deck now takes steps of at most 1 ns.
+
 Timestep too small in range B
    Once the drain followers had their bodies on their sources, the tt, +half-scale, range-B point of
    ``dsm_dc`` stopped at 4.26 µs with a timestep of 2.5e-21 s at gm1's degeneration node, the same at each
