@@ -23,7 +23,7 @@ measure-tests:
 # the configurations run side by side, each with its own log, since the whole-modulator tone of
 # signoff/dsm.toml sets the length of the run: the others run at the lowest priority, on the cores that
 # the tone leaves idle; the logs are printed in turn afterwards. signoff takes the benches in the order
-# of the specification's rows, so the tone starts when the first dsm_dc point ends; the DC runs lower
+# of the specification's rows, so the tone starts after the first dsm_dc points end; the DC runs lower
 # their own priority, so that the tone keeps its core from then on
 signoff: extract
 	@for config in $(CONFIGS); do \

@@ -379,9 +379,8 @@ Running loop
 ------------
 
 The running loop was simulated outside CI (``make running``), each case as one whole-modulator transient on
-transistors at tt with the extracted gm1 and the netlists of commit ec06fb1, in range A unless stated
-(runs while designing, before gm1's loads and followers were changed for range B's headroom; not run
-again). Normal swing is the range of each integrator's differential voltage over cycles 64
+transistors at tt with the extracted gm1 and the netlists of commit 7a0cdf0 (the RANGE case with the
+1 ns step of commit 1e61406), in range A unless stated (runs while designing). Normal swing is the range of each integrator's differential voltage over cycles 64
 to 192 at the case's own input, widened by 20% of its span on each side, and a recovery is counted from the
 first decision after the event until every later 32-bit window of the bitstream averages within 0.1 of
 full scale of the input and the integrator stays within its normal swing.
@@ -393,32 +392,37 @@ full scale of the input and the integrator stays within its normal swing.
    * - case
      - result
    * - overload: +1.5 times full scale for 100 cycles, from and back to +0.5 of full scale (DC)
-     - v1 reaches 685 mV and v2 1056 mV (o2p at 1.173 V, o2n at 0.096 V), both at their limits. The
-       bitstream mean is back after 36 cycles, v1 within its normal swing after 39 and v2 after 42
+     - v1 reaches 689 mV and v2 1055 mV (o2p at 1.173 V, o2n at 0.097 V), both at their limits. The
+       bitstream mean is back after 24 cycles, v1 within its normal swing after 35 and v2 after 33
    * - RANGE taken from 0 to VDDA at cycle 192, 0.075 V DC (a quarter of range A's full scale)
-     - VBL goes from 0.366 to 1.200 V within one cycle. VBLA dips 16.6 mV and is within 1 mV of its final
-       value after 80 cycles (3.1 µs). The mean moves from 0.234 to 0.500 (ideal 0.25 and 0.5) and is
-       within 0.1 of full scale from the first decision in range B
+     - VBL goes from 0.470 to 1.200 V within one cycle, and with it two thirds of each drain follower turn
+       off. VBLA dips 11.9 mV and is within 1 mV of its final value after 108 cycles (4.2 µs). The mean
+       moves from 0.234 to 0.500 (ideal 0.25 and 0.5) and is within 0.1 of full scale from the first
+       decision in range B
    * - CLK held low for 10 µs (256 edges missing), +0.5 of full scale (DC)
-     - BS holds 1. At the end of the stop v1 is −726 mV and still drifts by −0.44 mV/µs, and v2 is −1119 mV
+     - BS holds 1. At the end of the stop v1 is −725 mV and still drifts by −0.46 mV/µs, and v2 is −1119 mV
        with o2p at 0.079 V and o2n at 1.197 V, on the supply rails. After the restart the mean is back after
-       18 cycles and both integrators within their normal swing after 29
+       17 cycles and both integrators within their normal swing after 29
    * - 10 mV peak on VDDA at 10 MHz, −6 dBFS input at 37.5 kHz
-     - SQNDR 74.2 dB. The largest in-band line that is not a harmonic reads −81.7 dBFS at 100 kHz, a
+     - SQNDR 75.4 dB. The largest in-band line that is not a harmonic reads −84.4 dBFS at 50 kHz, a
        noise bin. A 10 MHz ripple aliases to 2.8 MHz around fs/2, out of band, and the held-code difference
        of the psrr bench spans 12.4 to 13.2 MHz only, so no prediction is printed for it
    * - 10 mV peak on VDDA at fs/2 − 50 kHz (12.75 MHz), −6 dBFS input at 37.5 kHz
-     - SQNDR 72.6 dB. The 50 kHz bin reads −80.9 dBFS (−74.7 dBc), at the level of its neighbours (−81.6 to
-       −86 dBFS), so no line is seen. The psrr bench's held-code difference at 12.75 MHz (tt, no mismatch)
-       is 33.0 dB, which refers 9.98 mV of ripple to 0.223 mV at the input, switched by the bitstream. The
-       simulated bits hold little at fs/2 (a mean of 0.041 after demodulation by the alternating sequence),
-       which puts the predicted line at −98 dBFS, 17 dB under the noise
+     - SQNDR 66.9 dB, against 75.4 dB with the ripple at 10 MHz. HD3 (112.5 kHz, out of band) reads
+       −66.7 dBc against −73.7 dBc there, and the largest in-band line that is not a harmonic reads
+       −77.0 dBFS (−70.8 dBc) at 100 kHz, the band's last bin, beside it. The psrr bench's held-code
+       difference at 12.75 MHz (tt, no mismatch) is 35.1 dB, which refers 9.98 mV of ripple to 0.18 mV at
+       the input, switched by the bitstream; the simulated bits hold little at fs/2 (a mean of 0.014 at the
+       line after demodulation by the alternating sequence), which predicts −107.8 dBFS at 100 kHz and at
+       most −95.8 dBFS at 50 kHz. The line and the higher HD3 are therefore not the held-code mechanism,
+       and were not traced further. At commit ec06fb1, before gm1's loads and followers were changed, this
+       case read 72.6 dB with no line above the noise
 
 The last two cases use a 2048-bit record after 128 cycles with the Hann window of ``dsm_tone``. The tone
 and its harmonics are taken out before the window when the lines beside them are read, because the
 window's main lobe would otherwise spread half of the tone's bin 3 into bin 4. No run without the ripple
-was made beside them, so the 1.6 dB between the two SQNDRs is not told apart from the spread of a 2048-bit
-record.
+was made beside them; the 8.5 dB between the two SQNDRs is more than the dB or two by which a 2048-bit
+record spreads.
 
 Decimator
 ---------
@@ -654,7 +658,7 @@ Input
    INP and INN must sit at 0.70 V common mode. The benches drive them through 1 kΩ with 1 pF per side,
    and the input pair takes only gate current. Above full scale the loop overloads: SNDR falls from its
    peak at −3 dBFS to about 50 dB at 0 dBFS. After 100 cycles at 1.5 times full scale the loop converts
-   again within 42 cycles at tt (Running loop).
+   again within 35 cycles at tt (Running loop).
 
 Reference
    VREFP and VREFN set the full scale through the bias block's replica of gm1 and drive gates only. Their
@@ -662,7 +666,7 @@ Reference
 
 Range
    RANGE is a static CMOS level referred to VDDA. It may change while the modulator runs: at tt VBLA is
-   within 1 mV of its final value 3.1 µs after the change, and the bitstream mean follows from the next
+   within 1 mV of its final value 4.2 µs after the change, and the bitstream mean follows from the next
    decision (Running loop).
 
 Start-up

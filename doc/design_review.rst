@@ -270,10 +270,10 @@ mismatch (R-9).
        opposite sides, so each integrator node sees one on-drain and one off-drain of half width. Both
        integrators are held by bench-only unit-gain servos whose outputs every AC run holds. The
        difference of the supply transfers at the two held codes of range A, within 400 kHz of fs/2, is
-       printed beside the row (``held_code_min_db``, 22 to 41 dB over the three corners).
+       printed beside the row (``held_code_min_db``, 21.5 to 30.7 dB at the three corners' worst samples).
      - ``frontend_psrr`` at the three corners, 20 samples, both ranges; ``make running``, whose supply tone
-       at fs/2 − 50 kHz leaves no in-band line above the noise at tt (the held-code difference predicts one
-       17 dB under it; datasheet, Running loop)
+       at fs/2 − 50 kHz shows at tt a line at the band's edge 31 dB above the held-code difference's
+       prediction, not traced (datasheet, Running loop)
    * - R-9
      - major
      - At the NRZ average the 10 MHz difference is made inside gm1: the drain followers carry the drains'

@@ -25,7 +25,9 @@ differential.
 
 The figures below come from `make signoff` on a clean clone of this project on the design machine on
 2026-12-26, at commit d5b134d (the run called "sign-off run" below), which runs `signoff run` on both
-configurations as `.ci/run` does; the commits after it change no circuit, bench or layout. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
+configurations as `.ci/run` does. The commits after it change no circuit, deck or layout; they make
+`dsm_dc` and `model_agree` share their common runs, and CI at the later commit 7a0cdf0 printed the same
+figure for every row. In `signoff/dsm.toml` every bench that holds gm1 simulates its drawn layout, extracted by
 Magic with its fingers merged (`make extract`); the bias cell, gm2, the DAC, the comparator and the clock
 buffer are schematics, since only gm1 is drawn. The source column says which: "extracted gm1" for a bench
 that holds gm1, "schematic" for one that does not, and "model" for the real-number model, whose parameters
@@ -109,21 +111,19 @@ with the row's end at 10 MHz marked. The worst samples read 50.2 dB at tt and 53
 37.7 dB before gm1's loads were widened for range B's headroom. The row is in `signoff/pending` with its
 three attempts.
 
-CI time: the sign-off run (`.ci/run` on a clean clone with an empty HOME, on eight cores, commit
-64e2ca9; the commits after it change documents and plots only) took 43 minutes 45 s of wall time and 207.7
-core-minutes (12,387 s of user and 77 s of system time, the CPU time of all its runs, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 0. Nothing else of the design work ran
-on the machine. Both miss their budget: the wall time is 13 minutes 45 s over the 30 minutes that a run may take on
-eight cores, and the core-minutes are 47.7 over their 160. signoff takes the benches in the order of the specification's rows, so
-`dsm_tone` started 11.4 minutes into the run, when the first of the twelve `dsm_dc` points ended, and ran
-its 2,176 cycles in 30.1 minutes on one thread; the planted faults run after the rows. Other runs of this
-work, with nothing else running: 36 min 52 s and 157.5 core-minutes with ngspice's own threads (its
-DAC edge bench failed at ss_cold, so two `model_agree` runs stopped early); 38 min 46 s and 179.6
-core-minutes, and 33 min 30 s and 199.7 core-minutes, with fourteen workers on eight cores, on ngspice's
-own threads and on one thread (Design failures, More workers than cores for the sign-off run). The run at
-commit 9063276, before the comparator's second retiming latch and with ngspice's own threads, took 30 min
-41 s and 146.9 core-minutes. It was not run on a two-core machine; the sign-off run's core-minutes bound
-such a run to about 105 minutes of wall time.
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 7a0cdf0 (the commits
+after it change documents and plots only), took 48 minutes 35 s of wall time and 193.9 core-minutes
+(11,548 s of user and 84 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v`
+over the whole job), and ended with exit status 0; its figures are those of the sign-off run. Nothing
+else ran on the machine but about ten seconds of operating-point runs of the design work. Both miss their budget: the wall time is 18 minutes 35 s over
+the 30 minutes that a run may take on eight cores, and the core-minutes are 33.9 over their 160. signoff
+takes the benches in the order of the specification's rows, so `dsm_tone` started 13.4 minutes into the
+run, when the fifth of the twelve `dsm_dc` points ended (the first four had handed their workers to the
+last four points), and ran its 2,176 cycles in 33.0 minutes on one thread; the planted faults ran after the rows. `dsm_dc` and `model_agree` now
+share their six common whole-modulator runs (12 runs where there were 18). The run before, at commit
+64e2ca9 with gm1's earlier loads and followers and the DC runs not shared, took 43 minutes 45 s and 207.7
+core-minutes, its tone starting after 11.4 minutes and running 30.1. It was not run on a two-core machine;
+the core-minutes bound such a run to about 97 minutes of wall time.
 
 ### Run time
 
@@ -239,8 +239,8 @@ noise. No trim circuit is built.
 `make crossings` was run whole at commit d5b134d (`signoff sim crossings/crossings.toml`, extracted gm1, on
 2026-12-26, 27 minutes 14 s of wall time and 108.2 core-minutes beside a sign-off run): each block's
 shortest bench at every crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for
-320 cycles, which prints figures and judges none. The commits after it change no circuit, bench or
-layout. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every row is met.
+320 cycles, which prints figures and judges none. The commits after it change none of the circuits,
+decks or layout that these benches run. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every row is met.
 
 | crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) |
 |---|---|---|---|---|---|---|
@@ -465,8 +465,10 @@ near 5 MHz), with three recorded attempts; its analysis is of the revision befor
 when range B at ss_cold was the worst case. gm1's THD holds −54 dB at every crossing of `make crossings`,
 and over 20 mismatch samples at ss_cold (runs while designing); its project rows over mismatch run at tt
 only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD reads
-−50.3 dB on the schematic. Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
+−50.3 dB on the schematic. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
+66.9 dB (75.4 dB with the ripple at 10 MHz), with HD3 higher and a line at the band's edge that the
+held-code difference does not predict; not traced (datasheet, Running loop). Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
 junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
 that CI may take on eight cores, and more than its 160 core-minutes (Results, CI time): `dsm_tone` starts
-only when the first `dsm_dc` point ends, and its 2,176 cycles on one thread take about 30 minutes.
+only after the first `dsm_dc` points end, and its 2,176 cycles on one thread take about 33 minutes.
 `doc/sndr_level.png` comes from an earlier revision and was not drawn again.
