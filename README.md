@@ -115,7 +115,7 @@ CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commi
 after it change documents only), took 45 minutes 48 s of wall time and 184.8 core-minutes (11,013 s of
 user and 78 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v` over the whole
 job), and ended with exit status 0; it printed the sign-off run's figure for every row. Nothing else ran
-on the machine. Both miss their budget: the wall time is 15 minutes 48 s over the 30 minutes that a run
+on the machine but a text check of the tree of a few seconds. Both miss their budget: the wall time is 15 minutes 48 s over the 30 minutes that a run
 may take on eight cores, and the core-minutes are 24.8 over their 160. signoff takes the benches in the
 order of the specification's rows, so `dsm_tone` started 12.6 minutes into the run, when the fifth of the
 twelve `dsm_dc` points ended (the first four had handed their workers to the last four points), and ran
