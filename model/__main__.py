@@ -142,18 +142,19 @@ def dc_deck(dc_fs, range_b):
     return title, body
 
 
-def simulated(text, header=False):
+def simulated(text, redefined=()):
     """A header or netlist as the shared deck simulates it: without comment lines, which differ between
-    benches (signoff names the bench or the run in one), and in the header without the parameters that
-    dc_deck sets again at its end, where ngspice's last definition wins (signoff writes each bench's own
-    swept values)."""
+    benches (signoff names the bench or the run in one), and without the parameters that the deck defines
+    again after it, where ngspice's last definition wins (signoff writes each bench's own swept values
+    into the header)."""
+    names = "|".join(map(re.escape, redefined))
     kept = []
     for line in text.splitlines():
         line = line.strip()
         if not line or line.startswith("*"):
             continue
-        if header and line.lower().startswith(".param"):
-            line = re.sub(r"(?i)\b(dc_fs|range_b)\s*=\s*\S+", "", line).strip()
+        if names and line.lower().startswith(".param"):
+            line = re.sub(rf"(?i)\b({names})\s*=\s*\S+", "", line).strip()
             if line.lower() == ".param":
                 continue
         kept.append(line)
@@ -164,11 +165,13 @@ def shared_transistors(folder, title, body):
     """Runs a whole-modulator deck once for all the benches of one signoff run that simulate it.
 
     dsm_dc and model_agree simulate the same deck at the same corner and input in range A. The run is
-    keyed by the deck and by the header and netlist that signoff hands over, as simulated reads them, and kept
-    beside the run folders of the signoff run, which signoff empties at the start of every run. The
+    keyed by the deck and by the header and netlist that signoff hands over, as simulated reads them: the
+    header without the parameters that the deck's own .param lines define again (dc_deck's dc_fs and
+    range_b). It is kept beside the run folders of the signoff run, which signoff empties at the start of every run. The
     first bench to take the key's lock simulates, and the other waits for it and copies its records.
     """
-    header = simulated(Path(os.environ["SIGNOFF_HEADER"]).read_text(), header=True)
+    redefined = {name for line in re.findall(r"(?im)^\.param\s+(.*)$", body) for name in re.findall(r"(\w+)\s*=", line)}
+    header = simulated(Path(os.environ["SIGNOFF_HEADER"]).read_text(), redefined)
     netlist = simulated(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     key = hashlib.sha256("\0".join((body, header, netlist)).encode()).hexdigest()[:20]
     shared = folder.resolve().parent.parent / "shared_transistors" / key

@@ -55,21 +55,34 @@ def test_a_failed_run_is_not_shared(signoff_run):
     assert runs == ["one", "two"]
 
 
+DECK = "deck at +0.5\n.param dc_fs=0.5\n.param range_b=0\n.end\n"
+
+
 def test_headers_that_differ_only_in_what_the_deck_sets_again_share_a_run(signoff_run, tmp_path):
     folder, runs = signoff_run
     corner = ".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
     (tmp_path / "header.spice").write_text(f"* run at tt, dc_fs=0.5, range_b=0\n{corner}.param range_b=0 dc_fs=0.5\n")
-    benches.shared_transistors(folder("dsm_dc/tt_a"), "title", "deck at +0.5")
+    benches.shared_transistors(folder("dsm_dc/tt_a"), "title", DECK)
     (tmp_path / "header.spice").write_text(f"* run at tt, dc_fs=0.5\n{corner}.param dc_fs=0.5\n")
     (tmp_path / "cells.spice").write_text("* The cells of bench model_agree\n* cells\n")
-    benches.shared_transistors(folder("model_agree/tt_a"), "title", "deck at +0.5")
+    benches.shared_transistors(folder("model_agree/tt_a"), "title", DECK)
     assert runs == ["tt_a"]
+
+
+def test_a_header_parameter_that_the_deck_leaves_alone_keeps_runs_apart(signoff_run, tmp_path):
+    folder, runs = signoff_run
+    deck = "deck at +0.5\n.param dc_fs=0.5\n.end\n"
+    (tmp_path / "header.spice").write_text("* tt\n.lib models.lib mos_tt\n.param range_b=0 dc_fs=0.5\n")
+    benches.shared_transistors(folder("dsm_dc/a"), "title", deck)
+    (tmp_path / "header.spice").write_text("* tt\n.lib models.lib mos_tt\n.param range_b=1 dc_fs=0.5\n")
+    benches.shared_transistors(folder("dsm_dc/b"), "title", deck)
+    assert runs == ["a", "b"]
 
 
 def test_a_header_of_another_corner_runs_again(signoff_run, tmp_path):
     folder, runs = signoff_run
     (tmp_path / "header.spice").write_text("* run at tt\n.lib models.lib mos_tt\n.param range_b=0 dc_fs=0.5\n")
-    benches.shared_transistors(folder("dsm_dc/tt"), "title", "deck at +0.5")
+    benches.shared_transistors(folder("dsm_dc/tt"), "title", DECK)
     (tmp_path / "header.spice").write_text("* run at ss\n.lib models.lib mos_ss\n.param dc_fs=0.5\n")
-    benches.shared_transistors(folder("model_agree/ss"), "title", "deck at +0.5")
+    benches.shared_transistors(folder("model_agree/ss"), "title", DECK)
     assert runs == ["tt", "ss"]
