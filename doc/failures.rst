@@ -297,6 +297,14 @@ Drain loop at 37 degrees with the body-tied followers
    margins read 56.5 and 52.1 degrees; with the split followers and wider loads of the range-B headroom
    repair they read 50.7 and 52.1 degrees in the sign-off run.
 
+Follower parts coupled unequally to the sink-cascode bias
+   With each drain follower drawn as two pieces in its isolated p-well, the switched piece outermost on
+   both sides, the extraction coupled gatep and gaten unequally to the sink-cascode bias nets (0.73 against
+   0.27 fF to mirror, 0.43 against 0.90 fF to cascode). Those two nets are not a mirror pair (XM35's drop
+   on mirror lies left of the centre line, XM36's on cascode right of it); which of their metal3 runs the
+   followers' drops passed was not traced. With the always-on piece outermost on both sides every coupling
+   matches its mirror within 0.1 fF or 5% again, except the three in the output sinks' rows.
+
 Range B THD over mismatch at ss_cold
    The project rows ``gm1_thd_mismatch_a`` and ``_b`` run 20 mismatch samples at tt. Run at ss_cold on the
    schematic, range B read −17.9 dB at its worst sample and 5 of the 20 samples were above −54 dB. At full

@@ -111,20 +111,19 @@ with the row's end at 10 MHz marked. The worst samples read 50.2 dB at tt and 53
 37.7 dB before gm1's loads were widened for range B's headroom. The row is in `signoff/pending` with its
 three attempts.
 
-CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 3fd5af9 (the commits
-after it change documents only), took 45 minutes 48 s of wall time and 184.8 core-minutes (11,013 s of
-user and 78 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v` over the whole
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 8e25e38 (the commits
+after it change documents only), took 42 minutes 51 s of wall time and 161.9 core-minutes (9,649 s of
+user and 66 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v` over the whole
 job), and ended with exit status 0; it printed the sign-off run's figure for every row. Nothing else ran
-on the machine but a text check of the tree of a few seconds. Both miss their budget: the wall time is 15 minutes 48 s over the 30 minutes that a run
-may take on eight cores, and the core-minutes are 24.8 over their 160. signoff takes the benches in the
-order of the specification's rows, so `dsm_tone` started 12.6 minutes into the run, when the fifth of the
-twelve `dsm_dc` points ended (the first four had handed their workers to the last four points), and ran
-its 2,176 cycles in 31.1 minutes on one thread; the planted faults ran after the rows. `dsm_dc` and
-`model_agree` now share their six common whole-modulator runs (12 runs where there were 18). The run
-before it, at commit 7a0cdf0, took 48 minutes 35 s and 193.9 core-minutes (its tone starting after
-13.4 minutes and running 33.0), and the run at commit 64e2ca9, with gm1's earlier loads and followers and
-the DC runs not shared, 43 minutes 45 s and 207.7 core-minutes. It was not run on a two-core machine; the
-core-minutes bound such a run to about 92 minutes of wall time.
+on the machine but edits of documents. Both miss their budget: the wall time is 12 minutes 51 s over the
+30 minutes that a run may take on eight cores, and the core-minutes are 1.9 over their 160. signoff takes
+the benches in the order of the specification's rows, so `dsm_tone` started 9.8 minutes into the run,
+after the first `dsm_dc` points, and ran its 2,176 cycles in 31.0 minutes on one thread; the planted
+faults ran after the rows. `dsm_dc` and `model_agree` now share their six common whole-modulator runs
+(12 runs where there were 18). Earlier runs of this work: 45 minutes 48 s and 184.8 core-minutes at
+commit 3fd5af9, 48 minutes 35 s and 193.9 at 7a0cdf0; the run at commit 64e2ca9, with gm1's earlier
+loads and followers and the DC runs not shared, took 43 minutes 45 s and 207.7. It was not run on a
+two-core machine; the core-minutes bound such a run to about 81 minutes of wall time.
 
 ### Run time
 
