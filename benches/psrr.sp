@@ -10,13 +10,31 @@ psrr: front-end supply rejection at the NRZ average, differential integrator out
 .param range_b=0
 xfront vdda 0 inp inn vrefp vrefn range o2p o2n dpa dna dpb dnb frontend
 vdda vdda 0 {vdd} ac 0
-vdpa dpa 0 {vdd}
-vdna dna 0 0
-vdpb dpb 0 0
-vdnb dnb 0 {vdd}
 vrefp vrefp 0 0.85
 vrefn vrefn 0 0.55
-vrange range 0 {range_b*vdd}
+
+* the switches' gates and RANGE are driven as in the chip, by cmos inverters on vdda, so an on-gate
+* carries vdda's ripple. Each switch driver is the comparator's last stage; the sources set the
+* inverters' inputs, the inverse of the gate levels
+xdrvpa dpa vdpa_in vdda switch_driver
+xdrvna dna vdna_in vdda switch_driver
+xdrvpb dpb vdpb_in vdda switch_driver
+xdrvnb dnb vdnb_in vdda switch_driver
+vdpa vdpa_in 0 0
+vdna vdna_in 0 {vdd}
+vdpb vdpb_in 0 {vdd}
+vdnb vdnb_in 0 0
+* RANGE from a minimum inverter on vdda, as the logic that drives the pin
+XMRP range range_in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRN range range_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vrange range_in 0 {(1 - range_b)*vdd}
+
+.subckt switch_driver out in vdda
+* the comparator's dac switch driver: drives the 30 ff switch gate
+XMN out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice nmos width
+XMP out in vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends switch_driver
 
 * bench-only DC servos on v1 and v2, through unit gains into 1 ohm: each operating point is found
 * with them closed, and each AC run holds their outputs where they settled, so they are open at every
@@ -48,8 +66,8 @@ gdrive2 o2p o2n servo2 0 50u
 .control
 set num_threads=1
 * passes 0 and 1 are the row, ranges A and B at the NRZ average. Pass 2 takes range A from the
-* average to the two held codes in steps of the second halves' switch drive and of servo 1's start,
-* each operating point starting from the last
+* average to the two held codes in steps of the drivers' inputs and of servo 1's start, each
+* operating point starting from the last
 foreach pass 0 1 2
   if $pass = 2
     echo "psrr: held codes"
@@ -61,12 +79,12 @@ foreach pass 0 1 2
   end
   * range B starts from range A's operating point, which its own search missed at some samples
   if $pass = 1
-    let range_drive = @vdda[dc]
-    alter vrange dc = $&range_drive
+    alter vrange dc = 0
   else
     alterparam range_b = $rangeb
     reset
-    alter vrange dc = 0
+    let range_input = @vdda[dc]
+    alter vrange dc = $&range_input
   end
   let fullscale = 0.30/(1 + $rangeb)
   let vddval = @vdda[dc]
@@ -88,10 +106,10 @@ foreach pass 0 1 2
         let back = (share lt 0)*(0 - share)*vddval
         let back_rest = vddval - back
         let preset = share*fullscale
-        alter vdpb dc = $&drive
-        alter vdnb dc = $&drive_rest
-        alter vdpa dc = $&back_rest
-        alter vdna dc = $&back
+        alter vdpb dc = $&drive_rest
+        alter vdnb dc = $&drive
+        alter vdpa dc = $&back
+        alter vdna dc = $&back_rest
         alter iservo dc = $&preset
         op
       end
