@@ -235,17 +235,19 @@ the extracted gm1.
      - 1.9 to 2.1
      - extracted gm1, DC sweeps over full scale
    * - front-end supply rejection, DC to 10 MHz
-     - 50.2 dB
-     - 44.9 dB
-     - 53.0 dB
+     - 49.9 dB
+     - 41.0 dB
+     - 52.5 dB
      - ≥ 45 dB
-     - extracted gm1, worst of 20 mismatch samples at the NRZ average, both ranges; not met at ss_cold
+     - extracted gm1, worst of 20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates
+       and RANGE driven by inverters on VDDA (``psrr`` at commit 58d2ed9); not met at ss_cold in either
+       range (range A 43.8 dB)
    * - held-code difference within 400 kHz of fs/2, referred to the input
-     - 30.7 dB
-     - 21.5 dB
-     - 27.9 dB
+     - 26.5 dB
+     - 18.4 dB
+     - 24.8 dB
      - none
-     - extracted gm1, range A, worst of 20 mismatch samples
+     - extracted gm1, range A, worst of 20 mismatch samples (``psrr`` at commit 58d2ed9)
    * - supply power, range A / range B
      - 309 / 379 µW
      - 
@@ -352,12 +354,17 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
 .. image:: psrr.png
    :alt: supply rejection against frequency, worst sample at each corner
 
-The curve is the worst of the 20 mismatch samples at each corner in the sign-off run's ``psrr`` bench,
-which holds the front end at the NRZ average: each DAC sink's two halves are steered to opposite sides.
+The curve is the worst of the 20 mismatch samples at each corner in the ``psrr`` bench at commit 58d2ed9,
+which holds the front end at the NRZ average: each DAC sink's two halves are steered to opposite sides, and
+the switches' gates and RANGE are driven by inverters on VDDA, as the comparator and the user's logic drive
+them, so that an on-gate carries the supply's ripple.
 The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
 by its least figure up to 10 MHz.
-The worst samples read 50.2 dB at tt and 53.0 dB at ff_hot. At ss_cold the worst reads 44.9 dB near 5 MHz
-in range A; range B's worst there reads 47.2 dB.
+The worst samples read 49.9 dB at tt and 52.5 dB at ff_hot. At ss_cold the worst reads 41.0 dB at 10 MHz
+in range B, and range A's worst there 43.8 dB. At ss_cold and 1.08 V the DAC1 sink's cascode has 74 to
+99 mV of VDS (0.24 to 0.26 V at tt), so each on-switch's gate, which follows VDDA, moves the sink's common
+source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz; the sink's booster takes it back only
+below about 100 kHz, and the two halves, on opposite nodes, differ by 16 to 21% with mismatch.
 
 .. image:: gm1_layout.png
    :alt: layout of gm1 with CMFB1
@@ -408,13 +415,13 @@ full scale of the input and the integrator stays within its normal swing.
        noise bin. A 10 MHz ripple aliases to 2.8 MHz around fs/2, out of band, and the held-code difference
        of the psrr bench spans 12.4 to 13.2 MHz only, so no prediction is printed for it
    * - 10 mV peak on VDDA at fs/2 − 50 kHz (12.75 MHz), −6 dBFS input at 37.5 kHz
-     - SQNDR 66.9 dB, against 75.4 dB with the ripple at 10 MHz. HD3 (112.5 kHz, out of band) reads
-       −66.7 dBc against −73.7 dBc there, and the largest in-band line that is not a harmonic reads
-       −77.0 dBFS (−70.8 dBc) at 100 kHz, the band's last bin, beside it. The psrr bench's held-code
-       difference at 12.75 MHz (tt, no mismatch) is 35.1 dB, which refers 9.98 mV of ripple to 0.18 mV at
+     - SQNDR 66.9 dB, against 75.4 dB with the ripple at 10 MHz. HD3 (112.5 kHz, out of band) reads −66.7
+       dBc against −73.7 dBc there, and the largest in-band line that is not a harmonic reads −77.0 dBFS
+       (−70.8 dBc) at 100 kHz, the band's last bin, beside it. The psrr bench's held-code difference at
+       12.75 MHz (tt, no mismatch, commit 58d2ed9) is 29.3 dB, which refers 9.98 mV of ripple to 0.34 mV at
        the input, switched by the bitstream; the simulated bits hold little at fs/2 (a mean of 0.014 at the
-       line after demodulation by the alternating sequence), which predicts −107.8 dBFS at 100 kHz and at
-       most −95.8 dBFS at 50 kHz. The line and the higher HD3 are therefore not the held-code mechanism,
+       line after demodulation by the alternating sequence), which predicts −102.0 dBFS at 100 kHz and at
+       most −90.1 dBFS at 50 kHz. The line and the higher HD3 are therefore not the held-code mechanism,
        and were not traced further. At commit ec06fb1, before gm1's loads and followers were changed, this
        case read 72.6 dB with no line above the noise
 
@@ -675,18 +682,23 @@ Start-up
    reset, so a reset released when the supply is good gives a first word after the bias has settled.
 
 Supply
-   The front end's supply rejection is 50.2 dB or more from DC to 10 MHz at tt and ff_hot for every one of
-   20 mismatch samples, and falls to 44.9 dB near 5 MHz at ss_cold in range A. Supply noise above 1 MHz
-   must be filtered before VDDA at the low supply and cold.
+   The front end's supply rejection is 49.9 dB or more from DC to 10 MHz at tt and ff_hot for every one of
+   20 mismatch samples, and falls to 41.0 dB at 10 MHz at ss_cold (43.8 dB in range A). At the crossings
+   run with 8 samples (``psrr`` at commit 58d2ed9), ss at 1.08 V and −40 C reads 41.2 dB, and ss, tt and ff
+   at 1.08 V and 85 C and ff at 1.32 V read 47.1 dB or more (at ff, 1.32 V, −40 C one sample's operating
+   point needed the transient fallback and gave no figure). Supply noise above 1 MHz must be filtered
+   before VDDA at the low supply and cold.
 
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB at ss_cold, at 44.9 dB in range A at its
-worst mismatch sample (open). At the crossings of ``make crossings`` (commit d5b134d) gm1's THD reads
-−59.8 dB or better in range A and −70.4 dB or better in range B, and the range ratio 1.947 to 1.973. At
-fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD misses at −50.3 dB on
-the schematic: the drain followers' level shift is an NMOS VGS, which shrinks with the input pair's
-threshold just where the pair needs more room, while the slow load cascodes take more of the supply. gm1's input noise estimate
-is above its block target of 30 µV at every corner, and the input offset's ±3σ exceeds its stretch limit of
-±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its figure.
+The front end's supply rejection misses the specification's 45 dB at ss_cold in both ranges, at 41.0 dB in
+range B and 43.8 dB in range A at their worst mismatch samples, and at the crossing ss, 1.08 V, −40 C (41.2
+dB), because the DAC1 sink's cascode has under 0.1 V of VDS at 1.08 V and cold (open). At the crossings of
+``make crossings`` (commit d5b134d) gm1's THD reads −59.8 dB or better in range A and −70.4 dB or better in
+range B, and the range ratio 1.947 to 1.973. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no
+crossing runs, gm1's range-B THD misses at −50.3 dB on the schematic: the drain followers' level shift is
+an NMOS VGS, which shrinks with the input pair's threshold just where the pair needs more room, while the
+slow load cascodes take more of the supply. gm1's input noise estimate is above its block target of 30 µV
+at every corner, and the input offset's ±3σ exceeds its stretch limit of ±6 mV. Each is listed in
+``signoff/pending`` or in the design failures with its figure.

@@ -206,8 +206,8 @@ Review of the landed corners, layout, model and decimator
 
 A second review of the landed circuit, layout, model and decimator, made by reading them and by short runs of
 the project's own decks with one change each, found eight faults, R-6 to R-13. Each is mended and names the
-row or run that covers it. One row is still open: the supply rejection misses at ss_cold in range B with
-mismatch (R-9).
+row or run that covers it. One row is still open: the supply rejection misses at ss_cold in both ranges with
+mismatch (R-9, R-15).
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +270,9 @@ mismatch (R-9).
        opposite sides, so each integrator node sees one on-drain and one off-drain of half width. Both
        integrators are held by bench-only unit-gain servos whose outputs every AC run holds. The
        difference of the supply transfers at the two held codes of range A, within 400 kHz of fs/2, is
-       printed beside the row (``held_code_min_db``, 21.5 to 30.7 dB at the three corners' worst samples).
+       printed beside the row (``held_code_min_db``, 18.4 to 26.5 dB at the three corners' worst samples).
      - ``frontend_psrr`` at the three corners, 20 samples, both ranges; ``make running``, whose supply tone
-       at fs/2 − 50 kHz shows at tt a line at the band's edge 31 dB above the held-code difference's
+       at fs/2 − 50 kHz shows at tt a line at the band's edge 25 dB above the held-code difference's
        prediction, not traced (datasheet, Running loop)
    * - R-9
      - major
@@ -285,8 +285,7 @@ mismatch (R-9).
        0.09 dB down at 10 MHz at tt instead of 14.5 dB. Every extracted coupling matches its mirror within
        0.1 fF or 5% except three in the output sinks' rows (OUTP and OUTN 3.28 fF to VDDA, copyp and
        copyn 9.41 fF). Without mismatch the extracted front end reads 64.5 dB or more at every corner. The
-       common mode of v1 still peaks near 2.5 MHz in range B, and range B at ss_cold with mismatch misses
-       45 dB (37.7 dB worst of 20).
+       common mode of v1 still peaks near 2.5 MHz in range B; ss_cold with mismatch misses 45 dB (R-15).
      - ``frontend_psrr`` (met at tt and ff_hot, open at ss_cold in ``signoff/pending``),
        ``gm1_drain_stability``, ``cmfb1_stability``
    * - R-10
@@ -341,3 +340,9 @@ mismatch (R-9).
      - Range B THD −38.7 to −48.7 dB at 1.08 V, 85 C: the input pair's drains had no room.
      - Followers split, two thirds off in range B; loads twice as wide, RV 9 µm.
      - ``make crossings`` (three hot-low rows)
+   * - R-15
+     - major
+     - The supply-rejection bench held the DAC switches' on-gates and RANGE on ideal sources, so VDDA's
+       ripple never reached them.
+     - Inverters on VDDA drive them, as in the chip.
+     - ``frontend_psrr``: 41.0 dB at ss_cold (open)

@@ -341,6 +341,16 @@ Supply-rejection bench at the NRZ average: operating points
    from range A's operating point, and the held codes are reached from the average in steps. ``measure
    psrr`` fails a run whose row needed the transient fallback, and counts those of the held codes.
 
+Supply-rejection bench drove the DAC switches' gates from ideal sources
+   The bench held the on-gates of the DAC sink halves and RANGE on ideal DC sources, so no part of VDDA's
+   ripple reached them, while in the chip the comparator's last stage and the logic that drives RANGE are
+   inverters on VDDA. Its worst samples read 50.2, 44.9 and 53.0 dB at tt, ss_cold and ff_hot. Fix: each
+   gate is driven by an inverter of the comparator's last stage and RANGE by a minimum inverter, both on
+   VDDA (commit 58d2ed9). The same 20 samples then read 49.9, 41.0 and 52.5 dB at worst: at ss_cold and
+   1.08 V the DAC1 sink's cascode has under 0.1 V of VDS, each on-gate's ripple moves the sink's common
+   source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz, and the two halves differ by 16
+   to 21% with mismatch. Open: the row stays in ``signoff/pending``; no change to the DAC was made.
+
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
    known when the initial conditions are read. The latch nodes carry their estimated wire capacitance in the

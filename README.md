@@ -45,7 +45,7 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 | gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −115.1 to −71.0 dB over 15 points | extracted gm1 | met |
 | gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.2 dB (range A, sample 19), −71.8 dB (range B, sample 1) | tt only | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.3 dB, ss_cold (range A) | −75.0 to −60.3 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average | ≥ 45 dB | 44.9 dB, ss_cold sample 1 (range A, 5 MHz) | worst sample 50.2 dB at tt, 44.9 dB at ss_cold, 53.0 dB at ff_hot; held-code difference 30.7, 21.5 and 27.9 dB | extracted gm1 | not met at ss_cold |
+| frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA (`psrr` bench at commit 58d2ed9) | ≥ 45 dB | 41.0 dB, ss_cold sample 1 (range B, 10 MHz) | worst sample 49.9 dB at tt, 41.0 dB at ss_cold (range A 43.8 dB), 52.5 dB at ff_hot; held-code difference 26.5, 18.4 and 24.8 dB | extracted gm1 | not met at ss_cold, both ranges |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 3.13%, ss_cold (range B, −half scale) | 0 to 3.13% over all twelve points | extracted gm1 | met |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.75 dB SQNDR, tt (HD2 −77.8 dBc, HD3 −71.6 dBc) | tt only | extracted gm1 | met |
 | model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.66 dB (model 73.42 dB, HD2 −86.7 dBc, HD3 −77.3 dBc) | tt only | model against extracted gm1 | met |
@@ -103,13 +103,15 @@ transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circu
 
 ![Supply rejection against frequency](doc/psrr.png)
 
-The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the sign-off run's
-`psrr` bench (extracted gm1, at the NRZ average, both ranges, the lesser of the two), drawn by `python3 -m
-measure.rejection_plot` with the arguments of `make psrr-png` from the sign-off run's records, to 20 MHz
-with the row's end at 10 MHz marked. The worst samples read 50.2 dB at tt and 53.0 dB at ff_hot, and
-44.9 dB at ss_cold (sample 1, range A, near 5 MHz); range B's worst at ss_cold reads 47.2 dB, up from
-37.7 dB before gm1's loads were widened for range B's headroom. The row is in `signoff/pending` with its
-three attempts.
+The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the `psrr` bench at
+commit 58d2ed9 (extracted gm1, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on
+VDDA, both ranges, the lesser of the two), drawn by `python3 -m measure.rejection_plot` with the arguments
+of `make psrr-png` from that run's records, to 20 MHz with the row's end at 10 MHz marked. The worst
+samples read 49.9 dB at tt and 52.5 dB at ff_hot, and 41.0 dB at ss_cold (sample 1, range B, 10 MHz);
+range A's worst at ss_cold reads 43.8 dB (sample 16, 10 MHz). At ss_cold and 1.08 V the DAC1 sink's
+cascode has under 0.1 V of VDS, so the ripple that each on-switch's gate carries from VDDA drives a current
+into the first integrator, and the two sink halves differ with mismatch. The row is in `signoff/pending`
+with its analysis and three attempts, none of which aimed at the DAC sink.
 
 CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 8e25e38 (the commits
 after it change documents only), took 42 minutes 51 s of wall time and 161.9 core-minutes (9,649 s of
@@ -405,7 +407,7 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 | bias_loop | every feedback loop of the bias cell opened in turn at a device gate of a copy made from the netlist under test, with a large inductor and capacitor; the constant-gm core's positive-feedback gain is printed beside the margins |
 | startup | supply ramp 0 to vdd in 10 µs, time from 9 µs until every bias current and reference is within 1% of its final value, both ranges; the biases load gm1, gm2 and the DAC themselves |
 | comparator | decision time at ±1 mV, retiming margin, DAC switching delay and BS delay; the DAC switching delay is the crossing of DP and DN, and the model's extraction measures each DAC's equivalent step time separately |
-| psrr | AC from the supply and from the input at the NRZ average: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only unit-gain DC servos whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
+| psrr | AC from the supply and from the input at the NRZ average: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only unit-gain DC servos whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; the switches' gates driven by inverters of the comparator's last stage and RANGE by a minimum inverter, all on VDDA, so that an on-gate carries the supply's ripple as in the chip; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
 | offset | DC servo balancing DAC1 at each code; the mean of the two is the input-referred offset |
 | dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges; run through `python3 -m model dc`, which keys each run by the deck and the contents of the header and netlist and keeps it in the signoff run's own folder, so that `model_agree` could copy it; signoff writes each bench's own parameters and title into the header, so the keys differ and each bench still simulates its own run (Design failures) |
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded; beside it, while the transistors run, the model's parameters are extracted, and the noise-free model runs on the same input with the same measurement (`python3 -m model tone`); SQNDR, HD2 and HD3 of both and the SQNDR gap |
@@ -460,9 +462,11 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 ## Open items
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
-front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch (44.9 dB, range A,
-near 5 MHz), with three recorded attempts; its analysis is of the revision before gm1's loads were widened,
-when range B at ss_cold was the worst case. gm1's THD holds −54 dB at every crossing of `make crossings`,
+front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch in both ranges
+(41.0 dB in range B, 43.8 dB in range A, at 10 MHz), and at the crossing ss, 1.08 V, −40 C with bcs
+passives (41.2 dB); the other crossings at 1.08 and 1.32 V that were run read 47.1 dB or more. Its analysis
+names the DAC1 sink's cascode headroom at 1.08 V and cold, and its three recorded attempts aimed at gm1's
+drain loop, none at the DAC sink. gm1's THD holds −54 dB at every crossing of `make crossings`,
 and over 20 mismatch samples at ss_cold (runs while designing); its project rows over mismatch run at tt
 only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD reads
 −50.3 dB on the schematic. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
