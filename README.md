@@ -122,7 +122,8 @@ the machine. Both miss their budget: the wall time is 18 minutes 8 s over the 30
 take on eight cores, and the core-minutes are 16.6 over their 160. signoff takes the benches in the order
 of the specification's rows, so `dsm_tone` started 12.5 minutes into the run, after the first `dsm_dc`
 points, and ran its 2,176 cycles in 33.7 minutes on one thread; the planted faults ran after the rows. The
-`psrr` bench's 60 runs took 29 minutes of CPU. `dsm_dc` and `model_agree` share their six common
+`psrr` bench's 60 runs took 29 minutes summed over their run folders (each on one thread, timed from the
+deck's writing to the log's last write). `dsm_dc` and `model_agree` share their six common
 whole-modulator runs (12 runs where there were 18). Earlier runs: 42 minutes 51 s and 161.9 core-minutes at
 commit 8e25e38, with the psrr bench's gates on ideal sources; 45 minutes 48 s and 184.8 at 3fd5af9; 48
 minutes 35 s and 193.9 at 7a0cdf0; 43 minutes 45 s and 207.7 at 64e2ca9, with gm1's earlier loads and
