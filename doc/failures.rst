@@ -351,6 +351,13 @@ Supply-rejection bench drove the DAC switches' gates from ideal sources
    source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz, and the two halves differ by 16
    to 21% with mismatch. Open: the row stays in ``signoff/pending``; no change to the DAC was made.
 
+Supply-rejection bench's operating point at ff, 1.32 V, −40 C (open)
+   With the switches' gates and RANGE driven by inverters (commit 58d2ed9), sample 1 of 8 at the crossing
+   ff, 1.32 V, −40 C with bcs passives needed ngspice's transient fallback for the operating point of its
+   first range-A AC run, after the servos were held; ``measure psrr`` fails such a run, so the sample gave
+   no figure. With the gates on ideal sources the same sample converged (47.6 dB). The cause was not
+   traced and nothing was changed; no row runs that crossing.
+
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
    known when the initial conditions are read. The latch nodes carry their estimated wire capacitance in the
