@@ -1,4 +1,4 @@
-* gm1 with one loop opened, fed by the bias cell, inputs at zero or at full scale, outputs held at vcm1
+* gm1 with one loop opened, fed by the bias cell, inputs at zero or at full scale, outputs held at 0.60 V
 .param fullscale='0.30/(1+{range_b})' level='{case=full}*fullscale'
 vdda vdda 0 {vdd}
 vrefp vrefp 0 0.85

@@ -1,4 +1,4 @@
-gm1_ratio: DC transfer of gm1 over each range's full scale, outputs held at vcm1
+gm1_ratio: DC transfer of gm1 over each range's full scale, outputs held at 0.60 V
 
 .param range_b=0
 
@@ -27,7 +27,7 @@ Cinn inn 0 1p
 
 X1 vdda 0 inp inn outp outn vbl vbla vbn vbp vcm1 gm1
 
-* outputs held at vcm1; current pushed into OUTP flows into Vop
+* outputs held at 0.60 V; current pushed into OUTP flows into Vop
 Vop outp 0 0.6
 Von outn 0 0.6
 

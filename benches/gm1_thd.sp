@@ -1,4 +1,4 @@
-gm1_thd: circulating output current of gm1 at full scale and 33 kHz, outputs held at vcm1
+gm1_thd: circulating output current of gm1 at full scale and 33 kHz, outputs held at 0.60 V
 
 .param range_b=0 level=1 unit_ua=0
 .param f0=33e3 fullscale={0.30/(1+range_b)}
@@ -32,7 +32,7 @@ Cinn inn 0 1p
 
 X1 vdda 0 inp inn outp outn vbl vbla vbn vbp vcm1 gm1
 
-* outputs held at vcm1; current pushed into OUTP flows into Vop
+* outputs held at 0.60 V; current pushed into OUTP flows into Vop
 Vop outp 0 0.6
 Von outn 0 0.6
 

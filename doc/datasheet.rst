@@ -114,8 +114,12 @@ Function
 --------
 
 The bitstream's mean over many cycles, as ±1, equals the differential input divided by the full scale.
-Full scale is ID1/Gm1, and both follow the bias block's replica of gm1, so it holds over process and
-temperature without trim.
+Full scale is ID1/Gm1, and both follow the bias block's replica of gm1, so it holds without trim at the
+sign-off corners and at the crossings of supply and temperature. At plus and minus half scale the mean is
+within 3.13% FS of the input at the sign-off corners (sign-off run at commit d5b134d), and within 2.34% FS
+in both ranges at the six crossings of supply and temperature of ``make crossings``, and at fast NMOS with
+slow PMOS, 1.08 V and 85 C (``dsm_dc`` at each, extracted gm1, run at commit c777c4e outside CI). At 1.2 V
+and 27 C some points did not run through (Limits).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +175,8 @@ the extracted gm1.
      - 60.5 dB
      - ≥ 60 dB (64 dB stretch)
      - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
-       ``.noise`` (an estimate)
+       ``.noise`` (an estimate); noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker
+       noise below 1.56 kHz is not included
    * - SNDR in 100 kHz, −6 dBFS, range B
      - 59.5 dB
      - not run
@@ -214,13 +219,13 @@ the extracted gm1.
      - −60.3 dB
      - −64.1 dB
      - ≤ −54 dB
-     - extracted gm1, outputs held at VCM1
+     - extracted gm1, outputs held at 0.60 V
    * - gm1 THD at full scale, 33 kHz, range B
      - −73.6 dB
      - −71.0 dB
      - −75.0 dB
      - ≤ −54 dB
-     - extracted gm1, outputs held at VCM1
+     - extracted gm1, outputs held at 0.60 V
    * - gm1 THD at full scale over 20 mismatch samples, range A / range B
      - −62.2 / −71.8 dB
      - −59.7 / −63.3 dB
@@ -233,15 +238,15 @@ the extracted gm1.
      - 1.963
      - 1.971
      - 1.9 to 2.1
-     - extracted gm1, DC sweeps over full scale
+     - extracted gm1, DC sweeps over full scale, outputs held at 0.60 V
    * - front-end supply rejection, DC to 10 MHz
      - 49.9 dB
      - 41.0 dB
      - 52.5 dB
      - ≥ 45 dB
-     - extracted gm1, worst of 20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates
-       and RANGE driven by inverters on VDDA (``psrr`` at commit 58d2ed9); not met at ss_cold in either
-       range (range A 43.8 dB)
+     - extracted gm1, at the first integrator's differential output (v1), referred to the input; worst of
+       20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates and RANGE driven by
+       inverters on VDDA (``psrr`` at commit 58d2ed9); not met at ss_cold in either range (range A 43.8 dB)
    * - held-code difference within 400 kHz of fs/2, referred to the input
      - 26.5 dB
      - 18.4 dB
@@ -686,8 +691,8 @@ Supply
    20 mismatch samples, and falls to 41.0 dB at 10 MHz at ss_cold (43.8 dB in range A). At the crossings
    run with 8 samples (``psrr`` at commit 58d2ed9), ss at 1.08 V and −40 C reads 41.2 dB, and ss, tt and ff
    at 1.08 V and 85 C and ff at 1.32 V read 47.1 dB or more (at ff, 1.32 V, −40 C one sample's operating
-   point needed the transient fallback and gave no figure). Supply noise above 1 MHz must be filtered
-   before VDDA at the low supply and cold.
+   point needed the transient fallback and gave no figure). At 1.08 V and 85 C the least, 48.1 dB at ss,
+   is 3.1 dB above the limit. Supply noise above 1 MHz must be filtered before VDDA at the low supply.
 
 Limits
 ------
@@ -699,6 +704,11 @@ dB), because the DAC1 sink's cascode has under 0.1 V of VDS at 1.08 V and cold (
 range B, and the range ratio 1.947 to 1.973. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no
 crossing runs, gm1's range-B THD misses at −50.3 dB on the schematic: the drain followers' level shift is
 an NMOS VGS, which shrinks with the input pair's threshold just where the pair needs more room, while the
-slow load cascodes take more of the supply. gm1's input noise estimate is above its block target of 30 µV
-at every corner, and the input offset's ±3σ exceeds its stretch limit of ±6 mV. Each is listed in
-``signoff/pending`` or in the design failures with its figure.
+slow load cascodes take more of the supply. The full scale holds there (bitstream mean at plus and minus
+half scale within 1.56% FS in range B with typical, wcs and bcs passives, 0% in range A; ``dsm_dc`` at
+commit c777c4e). At the four crossings at 1.2 V and 27 C four of 16 ``dsm_dc`` points stopped on ngspice's
+timestep too small at gm1's degeneration node and gave no figure (tt with wcs passives in range B at both
+signs, fs in range B and tt with bcs passives in range A at plus half scale; open, Design failures). gm1's
+input noise estimate is above its block target of 30 µV at every corner, and the input offset's ±3σ exceeds
+its stretch limit of ±6 mV. Each is listed in ``signoff/pending`` or in the design failures with its
+figure.

@@ -92,7 +92,7 @@ eased. The last column names the test or run in this project that covers the fin
      - the CPU time in the README; ``minutes`` of ``dsm_tone``
    * - DR-11
      - minor
-     - The THD bench holds gm1's outputs at VCM1 and the model had no output-swing term, so compression near
+     - The THD bench holds gm1's outputs at 0.60 V and the model had no output-swing term, so compression near
        the compliance reached no row.
      - C1 = 6 pF halves the swing, and a sweep of gm1's output voltage feeds the model.
      - ``model_sndr``: the first integrator's current against v1, swept over ±0.3 V and fitted to 7th order
@@ -346,3 +346,9 @@ mismatch (R-9, R-15).
        ripple never reached them.
      - Inverters on VDDA drive them, as in the chip.
      - ``frontend_psrr``: 41.0 dB at ss_cold (open)
+   * - R-16
+     - minor
+     - Documents named no node for supply rejection, claimed full scale over all process, hid the SNDR band's
+       lower edge, and called the gm1 benches' fixed 0.60 V VCM1.
+     - Each stated as run.
+     - ``dsm_dc`` at the crossings (README, Crossings)

@@ -262,7 +262,7 @@ CMFB2 phase margin of 35 degrees at ss_cold
    Lengthening the CMFB amplifier's mirrors to 4 um added a pole near 6 MHz. The mirrors went back to 2 um.
 
 Input transfer 14 dB down at 10 MHz
-   On the schematic at tt, with its outputs held at VCM1, gm1's current transfer fell by 1.2 dB at 3.2 MHz
+   On the schematic at tt, with its outputs held at 0.60 V, gm1's current transfer fell by 1.2 dB at 3.2 MHz
    and by 14.5 dB at 10 MHz. Two poles sat near 4 MHz. The 3 pF of drain MIM held the drain loop to a few
    MHz. Above about 5 MHz the gate capacitance of the 10 um long input-gated pair also carried the
    resistors' current straight from the inputs, past the pair's drains. Fix: 0.73 pF of drain MIM, load
@@ -479,6 +479,16 @@ Timestep too small in range B
    repeat. Range B now runs at ``trtol=1`` at every supply, as 1.08 V already did, and the four range-B
    points at tt and ff_hot run through (1.56% FS at worst). ``dsm_tone`` is in range A and keeps the
    default.
+
+Timestep too small at the 1.2 V crossings (open)
+   ``dsm_dc`` at every crossing of ``make crossings`` (commit c777c4e, extracted gm1, plus and minus half
+   scale, both ranges; no row runs it there) ran through at the six crossings at 1.08 and 1.32 V. At the
+   four at 1.2 V and 27 C, four of 16 points stopped with a timestep of 2.5e-21 s at gm1's degeneration
+   node degenn: tt with wcs passives in range B at both signs (at 0.048 and 0.17 µs), fs in range B at
+   plus half scale (4.26 µs) and tt with bcs passives in range A at plus half scale (4.89 µs). At 1.2 V
+   range A runs at ngspice's default trtol of 7 and range B at 1 (Timestep too small in range B, above),
+   so trtol 1 does not cure the range-B stops. The cause was not traced and nothing was changed; the
+   sign-off corners' twelve points run through.
 
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

@@ -45,19 +45,19 @@ at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` 
 | gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −115.1 to −71.0 dB over 15 points | extracted gm1 | met |
 | gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.2 dB (range A, sample 19), −71.8 dB (range B, sample 1) | tt only | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.3 dB, ss_cold (range A) | −75.0 to −60.3 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA (`psrr` bench at commit 58d2ed9) | ≥ 45 dB | 41.0 dB, ss_cold sample 1 (range B, 10 MHz) | worst sample 49.9 dB at tt, 41.0 dB at ss_cold (range A 43.8 dB), 52.5 dB at ff_hot; held-code difference 26.5, 18.4 and 24.8 dB | extracted gm1 | not met at ss_cold, both ranges |
+| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA (`psrr` bench at commit 58d2ed9) | ≥ 45 dB | 41.0 dB, ss_cold sample 1 (range B, 10 MHz) | worst sample 49.9 dB at tt, 41.0 dB at ss_cold (range A 43.8 dB), 52.5 dB at ff_hot; held-code difference 26.5, 18.4 and 24.8 dB | extracted gm1 | not met at ss_cold, both ranges |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 3.13%, ss_cold (range B, −half scale) | 0 to 3.13% over all twelve points | extracted gm1 | met |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.75 dB SQNDR, tt (HD2 −77.8 dBc, HD3 −71.6 dBc) | tt only | extracted gm1 | met |
 | model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.66 dB (model 73.42 dB, HD2 −86.7 dBc, HD3 −77.3 dBc) | tt only | model against extracted gm1 | met |
-| gm_ratio | 1.9 to 2.1 | 1.963, ss_cold; 1.971, ff_hot | 1.963 to 1.971 | extracted gm1 | met |
+| gm_ratio | 1.9 to 2.1 | 1.963, ss_cold; 1.971, ff_hot | 1.963 to 1.971 | extracted gm1, outputs held at 0.60 V | met |
 | power, tt, larger range | ≤ 500 µW | 379.4 µW (range B; 308.9 µW in range A) | tt only | extracted gm1 | met |
 | cmfb1_stability | ≥ 45° | 57.4°, ss_cold | 57.4 to 63.9° | extracted gm1 | met |
 | cmfb2_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 79.7° | schematic | met |
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 57.1° | schematic | met |
 | bias_startup | ≤ 20 µs | 11.50 µs, ss_cold | 9.64 to 11.50 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
 | input_offset, 3 sigma, stretch | ±6 mV | −17.2 / +16.6 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A | ≥ 60 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
-| sndr_stretch | ≥ 64 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model | not met at any corner (stretch, gates nothing) |
+| sndr, −6 dBFS, range A, noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker noise below 1.56 kHz is not included | ≥ 60 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch, as sndr | ≥ 64 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model | not met at any corner (stretch, gates nothing) |
 | model_agreement, ±half scale, range A | ≤ 2% FS | 1.56%, ff_hot (+half scale) | 0 to 1.56% (at most two bits in 256) | model against extracted gm1 | met |
 | decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns on the ten state registers | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
@@ -270,6 +270,17 @@ ss, 85 C, 1.08 V is the slowest). `dsm_swing` runs through at all ten crossings;
 crossing of the file; there gm1's range-B THD reads −50.3 dB on the schematic (runs while designing),
 against −54 dB.
 
+Full scale at the crossings: `dsm_dc` (plus and minus half scale, both ranges, extracted gm1) was run at
+every crossing above and at fast NMOS with slow PMOS, 1.08 V and 85 C, at commit c777c4e, outside
+`make crossings` and CI (`signoff sim` with a corner file of its own, not committed; 40 points at the ten
+crossings, 4 at that corner and 6 more there in range B, about 8 minutes of CPU each on one thread). The
+bitstream mean is within 2.34% FS of the input at all 24 points of the six crossings at 1.08 and 1.32 V. At fast NMOS with slow PMOS, 1.08 V and 85 C it reads 0% FS in range A and 1.56% FS in
+range B, with typical, wcs and bcs passives alike (range B also on gm1's schematic, 1.56% FS), so there
+the miss is gm1's linearity, not its full scale. At the four crossings at 1.2 V and 27 C, 12 of 16 points
+ran through (within 2.34% FS) and four stopped on ngspice's timestep too small at gm1's degeneration node
+and gave no figure: tt with wcs passives in range B at both signs, fs in range B and tt with bcs passives
+in range A, each at plus half scale (Design failures, open).
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool this project needs on the PATH (it is installed on the design
@@ -404,19 +415,19 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 
 | bench | what it does |
 |---|---|
-| gm1_thd | full-scale 33 kHz sine through 1 kOhm per side, outputs held at VCM1, THD of the circulating output current over two periods after one to settle, both ranges |
-| gm1_ratio | DC sweeps over each range's full scale, ratio of least-squares slopes |
+| gm1_thd | full-scale 33 kHz sine through 1 kOhm per side, outputs held at 0.60 V, THD of the circulating output current over two periods after one to settle, both ranges |
+| gm1_ratio | DC sweeps over each range's full scale, outputs held at 0.60 V, ratio of least-squares slopes |
 | cmfb1_loop, cmfb2_loop | common-mode loop gain from two injections (a step on the reference and a common-mode current into the outputs), because the sense gates and the load drains share one pin; next-stage loads and the MIM plate estimate in place |
 | bias_loop | every feedback loop of the bias cell opened in turn at a device gate of a copy made from the netlist under test, with a large inductor and capacitor; the constant-gm core's positive-feedback gain is printed beside the margins |
 | startup | supply ramp 0 to vdd in 10 µs, time from 9 µs until every bias current and reference is within 1% of its final value, both ranges; the biases load gm1, gm2 and the DAC themselves |
 | comparator | decision time at ±1 mV, retiming margin, DAC switching delay and BS delay; the DAC switching delay is the crossing of DP and DN, and the model's extraction measures each DAC's equivalent step time separately |
-| psrr | AC from the supply and from the input at the NRZ average: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only unit-gain DC servos whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; the switches' gates driven by inverters of the comparator's last stage and RANGE by a minimum inverter, all on VDDA, so that an on-gate carries the supply's ripple as in the chip; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
+| psrr | AC from the supply and from the input at the NRZ average, at the first integrator's differential output (v1), referred to the input: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only unit-gain DC servos whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; the switches' gates driven by inverters of the comparator's last stage and RANGE by a minimum inverter, all on VDDA, so that an on-gate carries the supply's ripple as in the chip; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
 | offset | DC servo balancing DAC1 at each code; the mean of the two is the input-referred offset |
 | dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges; run through `python3 -m model dc`, which keys each run by the deck and the contents of the header and netlist and keeps it in the signoff run's own folder, so that `model_agree` could copy it; signoff writes each bench's own parameters and title into the header, so the keys differ and each bench still simulates its own run (Design failures) |
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded; beside it, while the transistors run, the model's parameters are extracted, and the noise-free model runs on the same input with the same measurement (`python3 -m model tone`); SQNDR, HD2 and HD3 of both and the SQNDR gap |
 | dsm_power | supply power averaged over 128 cycles, the larger of the two ranges |
 | gm1_alone (signoff/gm1.toml) | gm1_thd's deck on gm1 alone, for the row on the drawn cell; the bias cell's schematic is part of the bench, so signoff judges gm1's extracted layout |
-| model_sndr | the model's parameters from block simulations at the corner (`model/extract.py`, range A), then the model at −6 dBFS: SNDR in 100 kHz from 16,384 bits after 512 with a Hann window |
+| model_sndr | the model's parameters from block simulations at the corner (`model/extract.py`, range A), then the model at −6 dBFS: SNDR from 16,384 bits after 512 with a Hann window, noise counted from the record's first bin (1.56 kHz) to 100 kHz |
 | model_curves (in no row) | both ranges' parameters at the corner, then SNDR against input level (`make model`) |
 | model_agree | the whole modulator on transistors at ±half scale in range A (dsm_dc's deck with its settled-bias test) and the model with parameters extracted at the same corner; difference of the two bitstream means over the same 256 cycles after 64 |
 | decimator_sim | `rtl/tb/sinc3_tb.sv` in Icarus: the model's bitstream into two decimators, every word against a sum computed in the testbench, the valid timing, and a reset test that counts unknowns on all ten state registers from the first reset edge on |
@@ -472,7 +483,8 @@ names the DAC1 sink's cascode headroom at 1.08 V and cold, and its three recorde
 drain loop, none at the DAC sink. gm1's THD holds −54 dB at every crossing of `make crossings`,
 and over 20 mismatch samples at ss_cold (runs while designing); its project rows over mismatch run at tt
 only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD reads
-−50.3 dB on the schematic. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
+−50.3 dB on the schematic. Four of 16 `dsm_dc` points at the 1.2 V crossings stopped on ngspice's timestep
+too small at gm1's degeneration node (Crossings); not traced. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
 66.9 dB (75.4 dB with the ripple at 10 MHz), with HD3 higher and a line at the band's edge that the
 held-code difference does not predict; not traced (datasheet, Running loop). Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
 junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
