@@ -113,22 +113,23 @@ cascode has under 0.1 V of VDS, so the ripple that each on-switch's gate carries
 into the first integrator, and the two sink halves differ with mismatch. The row is in `signoff/pending`
 with its analysis and three attempts, none of which aimed at the DAC sink.
 
-CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 2c03cb4 (the commits
-after it change documents only), took 48 minutes 8 s of wall time and 176.6 core-minutes (10,514 s of
-user and 85 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v` over the whole
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit a0d78d5 (the commits
+after it change documents only), took 49 minutes 57 s of wall time and 190.1 core-minutes (11,328 s of
+user and 79 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v` over the whole
 job), and ended with exit status 0; it printed the sign-off run's figure for every row but
 `frontend_psrr`, whose figure is that of the `psrr` bench at commit 58d2ed9 (41.0 dB). Nothing else ran on
-the machine. Both miss their budget: the wall time is 18 minutes 8 s over the 30 minutes that a run may
-take on eight cores, and the core-minutes are 16.6 over their 160. signoff takes the benches in the order
+the machine. Both miss their budget: the wall time is 19 minutes 57 s over the 30 minutes that a run may
+take on eight cores, and the core-minutes are 30.1 over their 160. signoff takes the benches in the order
 of the specification's rows, so `dsm_tone` started 12.5 minutes into the run, after the first `dsm_dc`
-points, and ran its 2,176 cycles in 33.7 minutes on one thread; the planted faults ran after the rows. The
-`psrr` bench's 60 runs took 29 minutes summed over their run folders (each on one thread, timed from the
+points, and ran its 2,176 cycles in 35.4 minutes on one thread; the planted faults ran after the rows. The
+`psrr` bench's 60 runs took 25 minutes summed over their run folders (each on one thread, timed from the
 deck's writing to the log's last write). `dsm_dc` and `model_agree` share their six common
-whole-modulator runs (12 runs where there were 18). Earlier runs: 42 minutes 51 s and 161.9 core-minutes at
+whole-modulator runs (12 runs where there were 18). Earlier runs: 48 minutes 8 s and 176.6 core-minutes at
+commit 2c03cb4, with the same circuits and benches; 42 minutes 51 s and 161.9 core-minutes at
 commit 8e25e38, with the psrr bench's gates on ideal sources; 45 minutes 48 s and 184.8 at 3fd5af9; 48
 minutes 35 s and 193.9 at 7a0cdf0; 43 minutes 45 s and 207.7 at 64e2ca9, with gm1's earlier loads and
 followers and the DC runs not shared. It was not run on a two-core machine; the core-minutes bound such a
-run to about 88 minutes of wall time.
+run to about 95 minutes of wall time.
 
 ### Run time
 
@@ -489,5 +490,5 @@ too small at gm1's degeneration node (Crossings); not traced. With 10 mV of supp
 held-code difference does not predict; not traced (datasheet, Running loop). Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
 junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
 that CI may take on eight cores, and more than its 160 core-minutes (Results, CI time): `dsm_tone` starts
-only after the first `dsm_dc` points end, and its 2,176 cycles on one thread take 31 to 34 minutes.
+only after the first `dsm_dc` points end, and its 2,176 cycles on one thread take 31 to 35 minutes.
 `doc/sndr_level.png` comes from an earlier revision and was not drawn again.
