@@ -275,8 +275,8 @@ Full scale at the crossings: `dsm_dc` (plus and minus half scale, both ranges, e
 every crossing above and at fast NMOS with slow PMOS, 1.08 V and 85 C, at commit c777c4e, outside
 `make crossings` and CI (`signoff sim` with a corner file of its own, not committed; 40 points at the ten
 crossings, 4 at that corner and 6 more there in range B, about 8 minutes of CPU each on one thread). The
-bitstream mean is within 2.34% FS of the input at all 24 points of the six crossings at 1.08 and 1.32 V. At fast NMOS with slow PMOS, 1.08 V and 85 C it reads 0% FS in range A and 1.56% FS in
-range B, with typical, wcs and bcs passives alike (range B also on gm1's schematic, 1.56% FS), so there
+bitstream mean is within 2.34% FS of the input at all 24 points of the six crossings at 1.08 and 1.32 V.
+At fast NMOS with slow PMOS, 1.08 V and 85 C it reads 0% FS in range A and 1.56% FS in range B, with typical, wcs and bcs passives alike (range B also on gm1's schematic, 1.56% FS), so there
 the miss is gm1's linearity, not its full scale. At the four crossings at 1.2 V and 27 C, 12 of 16 points
 ran through (within 2.34% FS) and four stopped on ngspice's timestep too small at gm1's degeneration node
 and gave no figure: tt with wcs passives in range B at both signs, fs in range B and tt with bcs passives
