@@ -109,10 +109,13 @@ bench: extract
 # four runs at a time, each in a copy of the project so that their build folders stay apart
 CROSSINGS := ss_hot_low tt_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs sf fs tt_wcs tt_bcs
 CROSSING_BENCHES := gm1_thd gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_swing
+# the model's SNDR where gm1's input-referred noise is highest
+SNDR_CROSSINGS := ss_hot_low tt_hot_low ff_hot_low
 
 crossings: extract
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done; \
+		for corner in $(SNDR_CROSSINGS); do echo "model_sndr $$corner"; done; } | \
 		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && { git ls-files; echo build/layout/gm1.gds; echo build/extracted/gm1.merged.spice; } | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
 		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 > ../$$0.$$1.log 2>&1; \
 		grep -E "^row |^$$0 " ../$$0.$$1.log | sed "s/^/$$1: /"' | tee build/crossings/summary.txt
