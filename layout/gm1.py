@@ -62,6 +62,7 @@ twins = {}
 pieces = {}
 rows = {}
 resistors = []
+side_heads = []
 y = 0.0
 
 # metal3 drops as x, lowest, highest and net, checked against each other as they are drawn
@@ -330,6 +331,30 @@ def place(key, items, taps, spacing=0.0):
     y += max(heights) + 3.6 + spacing
 
 
+def side_resistors(left, right):
+    """two resistors along a row of their own, one at each end, the right one the mirror image of the left, so
+    that their outer heads lie above the drain capacitors at the cell's edges; side_heads gets each one's
+    outer head and then its inner head, which connect_resistors wires"""
+    global y
+    device = devices[left]
+    assert devices[right] == dict(device, nets=devices[right]["nets"]), right
+    rows[left] = y
+    x = centre - min(centre - extent["ptap1"][0], extent["ptap1"][1] - centre) + 2.5
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": microns(device["w"]), "l": microns(device["l"]), "b": "0"})
+    placement = pya.DTrans(pya.DTrans.R270, pya.DVector(x, y))
+    middle = y - device["w"] / 2
+    for name, mirror in ((left, False), (right, True)):
+        inner_net, outer_net = devices[name]["nets"][:2]
+        heads = {outer_net: x - 0.28, inner_net: x + device["l"] + 0.28}
+        if mirror:
+            placement = pya.DTrans(pya.DTrans.M90, pya.DVector(2 * centre, 0)) * placement
+            heads = {key: 2 * centre - value for key, value in heads.items()}
+        top.insert(pya.DCellInstArray(cell.cell_index(), placement))
+        side_heads.extend((net, head, middle) for net, head in heads.items())
+    tap("ptap1", *extent["ptap1"], y)
+    y += device["w"] + 3.6
+
+
 def resistor_row(name, mirrored=False):
     """a poly resistor laid along its own row over a tie bar; its VSSA end is strapped down to the bar"""
     global y
@@ -391,7 +416,7 @@ def isolated(key, groups):
 
 def connect_resistors(heads):
     """m1 from each head to a metal3 place, the same distance out for every head, then to the net's trunk"""
-    for index in range(8):
+    for index in range(16):
         places = [x + (0.65 if x > centre else -0.65) * index for _, x, _ in heads]
         if not any(clash(line(net, place_x, middle), old) for (net, _, middle), place_x in zip(heads, places)
                    for old in verticals):
@@ -478,7 +503,9 @@ place("gated_pair", group("gated_pair", interleave("XM5", "XM6", 2)), "ptap1", 1
 
 # input pair and the degeneration resistors
 place("input_pair", group("input_pair", interleave("XM1", "XM2", devices["XM1"]["ng"])), "ptap1")
-# the second resistor is mirrored, so that the two heads and their drops face each other across the centre line
+# the drain zero resistors in a row of their own, one at each end; of the degeneration resistors the second is
+# mirrored, so that the two heads and their drops face each other across the centre line
+side_resistors("XR52", "XR53")
 resistor_row("XR5")
 resistor_row("XR6", mirrored=True)
 tap("ptap1", *extent["ptap1"], y)
@@ -515,7 +542,7 @@ pmos_top = y
 rect("nwell", extent["ntap1"][0] - 0.9, pmos_bottom, extent["ntap1"][1] + 0.9, pmos_top - 0.5)
 
 # metal4 trunks by row and track
-# gatep and gaten drop only on their own halves of the cell, so they share one track.
+# gatep and gaten drop only on their own halves of the cell, so they share one track, as do zerop and zeron.
 tracks = {
     "sinkp": (last_sinks, 2), "sinkn": (last_sinks, 5),
     "collect": ("sink_cascodes_1", 2), "cascode": ("sink_cascodes_1", 5),
@@ -525,7 +552,7 @@ tracks = {
     "VBN": ("tails", 0), "stackp": ("tails", 3), "stackn": ("tails", 4),
     "degenp": ("gated_pair", 0), "degenn": ("gated_pair", 1), "INP": ("gated_pair", 8), "INN": ("gated_pair", 9),
     "sourcep": ("input_pair", 0), "sourcen": ("input_pair", 1), "VDDA": ("input_pair", 8),
-    "drainp": ("input_pair", 13), "drainn": ("input_pair", 14),
+    "drainp": ("input_pair", 13), "drainn": ("input_pair", 14), "zerop": ("input_pair", 12), "zeron": ("input_pair", 12),
     "mirror": ("XR6", 2),
     "VBP": ("loads", 1), "pullp": ("loads", 2), "pulln": ("loads", 3), "VBLA": ("loads", 4), "VBL": ("loads", 5),
     "followp": ("load_cascodes", 10), "follown": ("load_cascodes", 11),
@@ -552,16 +579,21 @@ for piece in sorted(pieces.values(), key=lambda item: (item["x1"] - item["x0"], 
         connect(*pair)
         connected.update(item["key"] for item in pair)
 connect_resistors(resistors)
+# the outer heads (every other entry, from the first) apart from the inner ones, so that a crowded place inward
+# does not push the outer drops into the rings
+connect_resistors(side_heads[0::2])
+connect_resistors(side_heads[1::2])
 
 # A net that serves both halves gets a stub at the mirror place of every drop that has no image of its
 # own, so that the nets of a pair see the same wiring of it on their two sides.
 for x, y0, y1, net in list(verticals):
-    single = net not in twins and net not in ("gatep", "gaten", "sinkp", "sinkn", "VSSA")
+    single = net not in twins and net not in ("gatep", "gaten", "zerop", "zeron", "sinkp", "sinkn", "VSSA")
     image = [old for old in verticals if old[3] == net and abs(old[0] + x - 2 * centre) < 0.01]
     if single and abs(x - centre) > 0.7 and not image:
         stub(net, 2 * centre - x, y0, y1)
 
-# drain capacitors at the outer edges, hung below the drain trunks so that the VDDA trunk runs under them
+# drain capacitors at the outer edges, hung below the drain trunks so that the VDDA trunk runs under them;
+# each top plate goes up to the trunk of its zero resistor's outer head
 cap_top = min(trunks["drainp"], trunks["drainn"]) - 2.0
 for name, side in (("XC52", -1), ("XC53", 1)):
     net, width, length = devices[name]["nets"][0], devices[name]["w"], devices[name]["l"]

@@ -124,45 +124,49 @@ XMR13 rloadn VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25
 * as gm1 loads, both halves on vbla
 XMR14 rhalfn VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * as gm1 load cascodes
-XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+XMR15 rdrainp rgatep rloadp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
-XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+XMR16 rdrainp rgatep rhalfp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
-XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+XMR17 rdrainn rgaten rloadn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 load cascodes
-XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+XMR18 rdrainn rgaten rhalfn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * as gm1 level shift, always-on part
-XMR19 VDDA rdrainp rgatep rgatep sg13_lv_nmos w=5.4u l=1u ng=4 as=1.148p ad=1.148p ps=8.45u pd=8.45u
+XMR19 VDDA rdrainp rgatep rgatep sg13_lv_nmos w=10.8u l=1u ng=8 as=2.066p ad=2.066p ps=15.21u pd=15.21u
 * as gm1 level shift, switched part
-XMR19S rfollowp rdrainp rgatep rgatep sg13_lv_nmos w=10.8u l=1u ng=8 as=2.066p ad=2.066p ps=15.21u pd=15.21u
+XMR19S rfollowp rdrainp rgatep rgatep sg13_lv_nmos w=21.6u l=1u ng=16 as=3.902p ad=3.902p ps=28.73u pd=28.73u
 * as gm1's follower switch in range a
-XMR19W rfollowp VBLA VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
+XMR19W rfollowp VBLA VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
 * as gm1 level shift
-XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMR20 rgatep VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 * as gm1 level shift, always-on part
-XMR21 VDDA rdrainn rgaten rgaten sg13_lv_nmos w=5.4u l=1u ng=4 as=1.148p ad=1.148p ps=8.45u pd=8.45u
+XMR21 VDDA rdrainn rgaten rgaten sg13_lv_nmos w=10.8u l=1u ng=8 as=2.066p ad=2.066p ps=15.21u pd=15.21u
 * as gm1 level shift, switched part
-XMR21S rfollown rdrainn rgaten rgaten sg13_lv_nmos w=10.8u l=1u ng=8 as=2.066p ad=2.066p ps=15.21u pd=15.21u
+XMR21S rfollown rdrainn rgaten rgaten sg13_lv_nmos w=21.6u l=1u ng=16 as=3.902p ad=3.902p ps=28.73u pd=28.73u
 * as gm1's follower switch in range a
-XMR21W rfollown VBLA VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
+XMR21W rfollown VBLA VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
 * as gm1 level shift
-XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMR22 rgaten VBN VSSA VSSA sg13_lv_nmos w=16u l=2u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 * two copy fingers of gm1's ten, so the output difference is 4/9 of IFS
 XMR23 rcopyp VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * two copy fingers of gm1's ten
 XMR24 rcopyn VBLA VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 * copy cascode, gm1 density
-XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+XMR25 routp rgatep rcopyp VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * copy cascode, gm1 density
-XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=15u l=2u ng=2 as=3.825p ad=3.825p ps=23.52u pd=23.52u
+XMR26 routn rgaten rcopyn VDDA sg13_lv_pmos w=30u l=4u ng=2 as=7.65p ad=7.65p ps=46.02u pd=46.02u
 * drain compensation, twice gm1's area, MIM to vdda: with gm1's value the load-bias loop kept 42 deg at ss_cold
-XCR27 rdrainp VDDA cap_cmim w=31u l=31u
+XCR27 rzerop VDDA cap_cmim w=31u l=31u
+* half gm1's zero resistor beside twice its MIM, so the zero sits where gm1's does
+XRR27 rdrainp rzerop VSSA rppd w=0.5u l=20u
 * drain compensation, twice gm1's, MIM to vdda
-XCR29 rdrainn VDDA cap_cmim w=31u l=31u
+XCR29 rzeron VDDA cap_cmim w=31u l=31u
+* half gm1's zero resistor
+XRR29 rdrainn rzeron VSSA rppd w=0.5u l=20u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
-XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=60u l=2u ng=8 as=11.475p ad=11.475p ps=70.56u pd=70.56u
+XMR29 VDDA rgatep VDDA VDDA sg13_lv_pmos w=120u l=4u ng=8 as=22.95p ad=22.95p ps=138.1u pd=138.1u
 * gate load of the eight gm1 output-cascode fingers that the replica leaves out
-XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=60u l=2u ng=8 as=11.475p ad=11.475p ps=70.56u pd=70.56u
+XMR30 VDDA rgaten VDDA VDDA sg13_lv_pmos w=120u l=4u ng=8 as=22.95p ad=22.95p ps=138.1u pd=138.1u
 
 * replica outputs held near vcm1 by pmos followers, each in its own well
 * follower, vhold = vcm1 - vgs
