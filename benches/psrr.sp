@@ -61,7 +61,8 @@ gdrive2 o2p o2n servo2 0 50u
 
 * the operating points need more Newton steps than ngspice's default 100: with gm1's large cascodes the
 * step from range A to range B, or the hold of a servo, fell back to a transient at some mismatch samples
-.option itl1=400 itl2=400
+* at 100 and at one tt sample at 400
+.option itl1=1000 itl2=1000
 * the range-B halves of the loads are off, and their nodes need a start near their level
 .nodeset v(servo)=0 v(xfront.o1p)=0.6 v(xfront.o1n)=0.6
 .nodeset v(xfront.xgm1.rangep)={1.13 - 0.5*range_b} v(xfront.xgm1.rangen)={1.13 - 0.5*range_b}
