@@ -118,7 +118,7 @@ Full scale is ID1/Gm1, and both follow the bias block's replica of gm1, so it ho
 sign-off corners and at the crossings of supply and temperature. At plus and minus half scale the mean is
 within 3.13% FS of the input at the sign-off corners (sign-off run at commit d5b134d), and within 2.34% FS
 in both ranges at the six crossings of supply and temperature of ``make crossings``, and at fast NMOS with
-slow PMOS, 1.08 V and 85 C (``dsm_dc`` at each, extracted gm1, run at commit c777c4e outside CI). At 1.2 V
+slow PMOS, 1.08 V and 85 C (``dsm_dc`` at each, extracted gm1, run at commit c777c4e outside CI, before gm1's cascodes were changed). At 1.2 V
 and 27 C some points did not run through (Limits).
 
 .. list-table::
@@ -152,7 +152,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run named in the README (commit d5b134d), at the three sign-off corners: tt
+Every figure below comes from the sign-off run of CI at commit 4baf751 (README), unless its row names another run, at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -170,117 +170,119 @@ the extracted gm1.
      - limit
      - source and condition
    * - SNDR in 100 kHz, −6 dBFS, range A
-     - 60.5 dB
-     - 60.3 dB
-     - 60.5 dB
+     - 61.5 dB
+     - 61.4 dB
+     - 61.8 dB
      - ≥ 60 dB (64 dB stretch)
      - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
        ``.noise`` (an estimate); noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker
        noise below 1.56 kHz is not included
    * - SNDR in 100 kHz, −6 dBFS, range B
-     - 59.5 dB
+     - 58.8 dB
      - not run
      - not run
      - none
-     - model, as above; ``model_curves`` at tt (``make model`` at commit 90add41, before gm1's drain loop
-       was changed, not run again); ``model_sndr`` extracts range A only
+     - model, as above; ``model_curves`` at tt (``make model`` at commit 4baf751); ``model_sndr`` extracts
+       range A only
    * - in-band SQNDR, −6 dBFS, range A
-     - 70.75 dB
+     - 70.92 dB
      - 
      - 
      - ≥ 60 dB at tt
      - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
    * - HD2, HD3 of that tone
-     - −77.8, −71.6 dBc
+     - −95.4, −71.4 dBc
      - 
      - 
      - none
      - as above
    * - noise-free model against transistors, SQNDR on that tone
-     - 2.66 dB (model 73.42 dB, HD2 −86.7, HD3 −77.3 dBc)
+     - 2.91 dB (model 73.83 dB, HD2 −99.3, HD3 −75.0 dBc)
      - 
      - 
      - ≤ 3 dB at tt
      - model with parameters extracted at tt, same input, record and measurement
    * - bitstream mean error at ±half scale
      - 1.56%
-     - 3.13%
+     - 2.34% (three points)
      - 0.78%
      - ≤ 4% FS
-     - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
+     - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points; at
+       ss_cold the range-B, −half-scale point stopped on a timestep too small and gave no figure (the deck
+       takes steps of at most 1 ns since commit b16f3d0, not run in CI)
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
      - 0.78%
-     - 1.56%
+     - 0.78%
      - ≤ 2% FS
      - model and extracted gm1 over the same 256 bits, range A
    * - gm1 THD at full scale, 33 kHz, range A
-     - −62.5 dB
-     - −60.3 dB
-     - −64.1 dB
+     - −62.3 dB
+     - −60.1 dB
+     - −63.9 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at 0.60 V
    * - gm1 THD at full scale, 33 kHz, range B
-     - −73.6 dB
+     - −73.4 dB
      - −71.0 dB
-     - −75.0 dB
+     - −74.8 dB
      - ≤ −54 dB
      - extracted gm1, outputs held at 0.60 V
    * - gm1 THD at full scale over 20 mismatch samples, range A / range B
-     - −62.2 / −71.8 dB
+     - −62.1 / −71.6 dB
      - −59.7 / −63.3 dB
      - 
      - ≤ −54 dB
      - extracted gm1, worst sample; at ss_cold from ``gm1_thd --samples 20`` while designing at commit
-       d5b134d, which no row gates
+       d5b134d, before the cascodes were changed, which no row gates (not run again)
    * - range B to range A Gm1 ratio
-     - 1.969
-     - 1.963
-     - 1.971
+     - 1.976
+     - 1.973
+     - 1.977
      - 1.9 to 2.1
      - extracted gm1, DC sweeps over full scale, outputs held at 0.60 V
    * - front-end supply rejection, DC to 10 MHz
-     - 49.9 dB
-     - 41.0 dB
-     - 52.5 dB
+     - 48.4 dB
+     - 42.6 dB
+     - 49.5 dB
      - ≥ 45 dB
      - extracted gm1, at the first integrator's differential output (v1), referred to the input; worst of
        20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates and RANGE driven by
-       inverters on VDDA (``psrr`` at commit 58d2ed9); not met at ss_cold in either range (range A 43.8 dB)
+       inverters on VDDA; not met at ss_cold in either range (range B 44.1 dB)
    * - held-code difference within 400 kHz of fs/2, referred to the input
-     - 26.5 dB
-     - 18.4 dB
-     - 24.8 dB
+     - 24.7 dB
+     - 19.8 dB
+     - 21.1 dB
      - none
-     - extracted gm1, range A, worst of 20 mismatch samples (``psrr`` at commit 58d2ed9)
+     - extracted gm1, range A, worst of 20 mismatch samples
    * - supply power, range A / range B
-     - 309 / 379 µW
+     - 352 / 422 µW
      - 
      - 
      - ≤ 500 µW at tt
      - extracted gm1, whole modulator, 128 cycles
    * - bias start-up, supply ramp of 10 µs
      - 9.64 µs
-     - 11.50 µs
-     - 10.44 µs
+     - 11.51 µs
+     - 10.47 µs
      - ≤ 20 µs
      - extracted gm1, from 90% of the supply until every bias is within 1%
    * - input offset before trim, mean ±3σ
-     - −17.2 / +16.6 mV
+     - −15.7 / +15.1 mV
      - 
      - 
      - ±6 mV (stretch)
      - extracted gm1, 20 mismatch samples at tt; not met
    * - phase margin, CMFB1 / CMFB2 / bias loops
      - 
-     - 57.4° / 72.3° / 52.1°
+     - 58.6° / 72.2° / 52.1°
      - 
      - ≥ 45°
      - least over corners (all at ss_cold)
    * - phase margin, gm1's drain loop
      - 
      - 
-     - 50.7°
+     - 48.7°
      - ≥ 45°
      - extracted gm1, least over corners (ff_hot)
    * - DAC switching after the rising edge of CLK
@@ -313,8 +315,8 @@ Transistors are silent in an ngspice transient, so it holds quantisation noise a
    :alt: spectra of the transistors and of the noise-free model on the same tone
 
 The same run's bitstream beside the noise-free model's on the same input, with the parameters extracted
-at tt, both measured alike (``make tone``). The transistors read 70.75 dB SQNDR, HD2 −77.8 dBc and HD3
-−71.6 dBc, and the model 73.42 dB, −86.7 dBc and −77.3 dBc. A 2048-bit record holds the band's noise in
+at tt, both measured alike (``make tone``; CI at commit 4baf751). The transistors read 70.92 dB SQNDR,
+HD2 −95.4 dBc and HD3 −71.4 dBc, and the model 73.83 dB, −99.3 dBc and −75.0 dBc. A 2048-bit record holds the band's noise in
 five bins, so either SQNDR moves by a dB or two with any small change of the loop. Before gm1's loads and
 followers were changed for range B's headroom (commit 64e2ca9) the transistors read 72.18 dB with HD3 at
 −76.0 dBc and the model 71.15 dB with HD3 at −72.6 dBc; the third harmonic moved by 4 to 5 dB in opposite
@@ -326,11 +328,10 @@ model with that circuit's step times 64.4 dB and −67.2 dBc.
    :alt: SNDR against input level, model, both ranges
 
 SNDR against input level is from the model with the parameters that ``model_curves`` extracted at tt
-(``make model``, run while designing at commit 90add41, before gm1's drain loop, the comparator's retiming
-latches and the model's DAC step times were changed, and not run again). It peaks at
-62.9 dB at −5 dBFS in range A and at 61.9 dB at −1 dBFS in range B, and falls to 50.0 and 50.6 dB at
-0 dBFS, where the loop overloads. The estimated noise sets the peak. The dynamic range is about 72 dB in
-range A.
+(``make model`` at commit 4baf751, extracted gm1). It peaks at 62.0 dB at −5 dBFS in range A and at
+61.6 dB at −1 dBFS in range B, and reads 55.1 and 57.7 dB at 0 dBFS, where the loop overloads. The
+estimated noise sets the peak. The dynamic range was about 72 dB in range A at commit 90add41 and was not
+read from this run.
 
 .. image:: model_spectrum.png
    :alt: spectrum of the model's bitstream, 65,536 bits
@@ -359,30 +360,34 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
 .. image:: psrr.png
    :alt: supply rejection against frequency, worst sample at each corner
 
-The curve is the worst of the 20 mismatch samples at each corner in the ``psrr`` bench at commit 58d2ed9,
-which holds the front end at the NRZ average: each DAC sink's two halves are steered to opposite sides, and
-the switches' gates and RANGE are driven by inverters on VDDA, as the comparator and the user's logic drive
-them, so that an on-gate carries the supply's ripple.
+The curve is the worst of the 20 mismatch samples at each corner in the ``psrr`` bench of the sign-off run
+of CI at commit 4baf751, which holds the front end at the NRZ average: each DAC sink's two halves are
+steered to opposite sides, and the switches' gates and RANGE are driven by inverters on VDDA, as the
+comparator and the user's logic drive them, so that an on-gate carries the supply's ripple.
 The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
 by its least figure up to 10 MHz.
-The worst samples read 49.9 dB at tt and 52.5 dB at ff_hot. At ss_cold the worst reads 41.0 dB at 10 MHz
-in range B, and range A's worst there 43.8 dB. At ss_cold and 1.08 V the DAC1 sink's cascode has 74 to
-99 mV of VDS (0.24 to 0.26 V at tt), so each on-switch's gate, which follows VDDA, moves the sink's common
-source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz; the sink's booster takes it back only
-below about 100 kHz, and the two halves, on opposite nodes, differ by 16 to 21% with mismatch.
+The worst samples read 48.4 dB at tt (of 19: sample 13's operating point needed the transient
+fallback and gave no figure) and 49.5 dB at ff_hot. At ss_cold the worst reads 42.6 dB near 5 MHz
+in range A, and range B's worst there 44.1 dB. An analysis made at commit 58d2ed9, before gm1's cascodes
+and drain MIMs were changed (worst 41.0 dB then), and not made again: at ss_cold and 1.08 V the DAC1 sink's
+cascode has 74 to 99 mV of VDS (0.24 to 0.26 V at tt), so each on-switch's gate, which follows VDDA, moves
+the sink's common source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz; the sink's booster
+takes it back only below about 100 kHz, and the two halves, on opposite nodes, differ by 16 to 21% with
+mismatch.
 
 .. image:: gm1_layout.png
    :alt: layout of gm1 with CMFB1
 
-gm1 with CMFB1 is 147.6 by 163.3 µm, drawn from the kit's PCells by ``layout/gm1.py`` about one centre
-line, with its matched devices interdigitated and the drain followers in isolated p-wells. It passes the kit's DRC
+gm1 with CMFB1 is 147.6 by 182.4 µm, drawn from the kit's PCells by ``layout/gm1.py`` about one centre
+line, with its matched devices interdigitated, the drain followers in isolated p-wells and the drain
+capacitors' zero resistors at the two ends of a row of their own. It passes the kit's DRC
 and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
 
 Power and start-up
 ------------------
 
-The modulator draws 257 µA from 1.2 V in range A and 316 µA in range B at tt (``dsm_power``, 308.9 and
-379.4 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
+The modulator draws 293 µA from 1.2 V in range A and 352 µA in range B at tt (``dsm_power``, 351.8 and
+421.9 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
 and raises the copies' current; the sign-off run does not split the current by block. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
 current and reference is within 1% of its final value 9.6 to 11.5 µs after the supply reaches 90%
 (``startup``, both ranges, worst at ss_cold), and within 14.4 µs at every crossing of ``make crossings``.
@@ -641,8 +646,8 @@ devices of the bias cell, the reference resistors and DAC1's sink move the full-
 model multiplies ID1 and ID2 by their noise: the white part, and the flicker part from a bank of nine
 first-order processes a half decade apart from 100 Hz to 1 MHz. gm1, DAC1's PMOS sources and the source
 resistance are added at the input as white noise of equal power in the band. At tt the input noise reads
-89.6 µV and the chain's 124.7 µV in 1 to 100 kHz, input-referred (sign-off run; 86.5 and 127.4 µV at
-ss_cold). The same ``.noise`` run with DAC1 simply
+76.1 µV and the chain's 108.1 µV in 1 to 100 kHz, input-referred (sign-off run; 74.4 and 112.6 µV at
+ss_cold, 84.3 and 111.0 µV at ss, 1.08 V, 85 C in ``make crossings``). The same ``.noise`` run with DAC1 simply
 held at one code reads 115 µV at the input, which would put the chain's flicker noise in the band at full
 strength.
 
@@ -687,9 +692,10 @@ Start-up
    reset, so a reset released when the supply is good gives a first word after the bias has settled.
 
 Supply
-   The front end's supply rejection is 49.9 dB or more from DC to 10 MHz at tt and ff_hot for every one of
-   20 mismatch samples, and falls to 41.0 dB at 10 MHz at ss_cold (43.8 dB in range A). At the crossings
-   run with 8 samples (``psrr`` at commit 58d2ed9), ss at 1.08 V and −40 C reads 41.2 dB, and ss, tt and ff
+   The front end's supply rejection is 48.4 dB or more from DC to 10 MHz at tt and ff_hot for every
+   mismatch sample run (20 at ff_hot, 19 at tt), and falls to 42.6 dB near 5 MHz at ss_cold (44.1 dB in
+   range B). At the crossings run with 8 samples (``psrr`` at commit 58d2ed9, before gm1's cascodes were
+   changed; not run again), ss at 1.08 V and −40 C reads 41.2 dB, and ss, tt and ff
    at 1.08 V and 85 C and ff at 1.32 V read 47.1 dB or more (at ff, 1.32 V, −40 C one sample's operating
    point needed the transient fallback and gave no figure). At 1.08 V and 85 C the least, 48.1 dB at ss,
    is 3.1 dB above the limit. Supply noise above 1 MHz must be filtered before VDDA at the low supply.
@@ -697,16 +703,20 @@ Supply
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB at ss_cold in both ranges, at 41.0 dB in
-range B and 43.8 dB in range A at their worst mismatch samples, and at the crossing ss, 1.08 V, −40 C (41.2
-dB), because the DAC1 sink's cascode has under 0.1 V of VDS at 1.08 V and cold (open). At the crossings of
-``make crossings`` (commit d5b134d) gm1's THD reads −59.8 dB or better in range A and −70.4 dB or better in
-range B, and the range ratio 1.947 to 1.973. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no
-crossing runs, gm1's range-B THD misses at −50.3 dB on the schematic: the drain followers' level shift is
+The front end's supply rejection misses the specification's 45 dB at ss_cold in both ranges, at 42.6 dB in
+range A and 44.1 dB in range B at their worst mismatch samples, and at the crossing ss, 1.08 V, −40 C (41.2
+dB at commit 58d2ed9, before gm1's cascodes were changed; not run again), with the DAC1 sink's cascode under
+0.1 V of VDS at 1.08 V and cold as the analysed cause (open). At the crossings of ``make crossings`` (commit
+4baf751) gm1's THD reads −59.6 dB or better in range A and −70.3 dB or better in range B, and the range
+ratio 1.952 to 1.979; over 20 mismatch samples one sample at fast NMOS with slow PMOS, 1.2 V, reads
+−48.5 dB in range B (open, Design failures), where no row holds the samples. The model's SNDR at ss, tt
+and ff, 1.08 V, 85 C reads 60.7, 61.4 and 62.0 dB. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no
+crossing runs, gm1's range-B THD missed at −50.3 dB on the schematic before the cascodes were changed (not
+run again): the drain followers' level shift is
 an NMOS VGS, which shrinks with the input pair's threshold just where the pair needs more room, while the
 slow load cascodes take more of the supply. The full scale holds there (bitstream mean at plus and minus
 half scale within 1.56% FS in range B with typical, wcs and bcs passives, 0% in range A; ``dsm_dc`` at
-commit c777c4e). At the four crossings at 1.2 V and 27 C four of 16 ``dsm_dc`` points stopped on ngspice's
+commit c777c4e, before gm1's cascodes were changed). At the four crossings at 1.2 V and 27 C four of 16 ``dsm_dc`` points stopped on ngspice's
 timestep too small at gm1's degeneration node and gave no figure (tt with wcs passives in range B at both
 signs, fs in range B and tt with bcs passives in range A at plus half scale; open, Design failures). gm1's
 input noise estimate is above its block target of 30 µV at every corner, and the input offset's ±3σ exceeds

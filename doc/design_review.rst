@@ -352,3 +352,9 @@ mismatch (R-9, R-15).
        lower edge, and called the gm1 benches' fixed 0.60 V VCM1.
      - Each stated as run.
      - ``dsm_dc`` at the crossings (README, Crossings)
+   * - R-17
+     - major
+     - Model SNDR 59.5 dB at ss, 1.08 V, 85 C: wider loads passed the cascodes' flicker noise; no crossing
+       ran the model.
+     - 4 µm cascodes; a zero resistor in series with each drain MIM.
+     - three crossing SNDR rows

@@ -137,6 +137,40 @@ Range B drains out of room at 1.08 V and 85 C
    the schematic (−39.5 dB before), range A reads −60.4 dB (−50.6 dB before) and the range ratio 1.949
    (1.488 before).
 
+Model SNDR of 59.5 dB at ss, 1.08 V, 85 C
+   After the loads were widened for range B's drain room (the note above), ``model_sndr`` at ss, 1.08 V,
+   85 C with wcs passives read 59.54 dB against 60 dB (extracted gm1, the bench's own seed; 58.98 to 60.96
+   dB with the model's seeds 1 to 12), 60.25 dB before. The bench ran at the sign-off corners only and
+   ``make crossings`` did not run it, so the change was judged at ss_cold, where the row held. Cause: gm1's
+   input noise estimate there rose from 92.3 to 98.3 µV. By device, about half of its power came from the
+   four load cascodes and the two output cascodes, three quarters of that flicker noise: a cascode's
+   gate-source noise moves the copied current through the triode loads, whose smaller drop degenerates it
+   less. Fix: the load and output cascodes are 4 µm long with 15 µm fingers (2 µm and 7.5 µm before), four
+   times the gate area at the same density, so the same source-gate voltage and drain room (84.3 µV on the
+   schematic). Their gates load the drain followers four times as much, so the followers' sinks carry
+   16 µA, the followers and their VBL switches are twice as wide, and a poly resistor of about 21 kΩ in
+   series with each drain MIM puts a zero near 10 MHz. The bias cell's replica follows. Tried while
+   designing and not kept: the cascodes 4 µm long at the old width, which took the input pair's drain room
+   at 1.08 V and 85 C (range-B THD −46 dB at ff) and, with the drains lifted again by longer or narrower
+   followers, the cascodes' room at ss_cold (supply rejection 38.0 to 39.6 dB on the schematic against
+   41.6 dB); the cascodes twice as wide at 2 µm (94.4 µV: their larger gm carried more of the loads'
+   noise); a 1.1 pF drain MIM in place of the resistor (the loop's crossover near 9 MHz); twice the
+   follower current with the old switches, which saturated (supply rejection 25 dB at some ss_cold
+   samples). ``make crossings`` now runs ``model_sndr`` at the three hot low-supply crossings, each with a
+   row: at commit 4baf751 (extracted gm1, the bench's own seed) 60.72, 61.36 and 61.95 dB at ss, tt and ff,
+   1.08 V, 85 C; with the model's seeds 1 to 12 the least is 60.04, 60.99 and 61.14 dB. At the sign-off
+   corners ``sndr`` reads 61.39 to 61.81 dB (60.3 to 60.5 dB before).
+
+Range B over mismatch at fast NMOS with slow PMOS, 1.2 V (open)
+   With the cascodes of four times the gate area (the note above), ``gm1_thd`` at the crossing fs (1.2 V,
+   27 C) in ``make crossings`` at commit 4baf751 reads −48.5 dB in range B at one of its 20 mismatch samples
+   (sample 2; the next worst −59.2 dB; nominal −71.7 dB), against the −54 dB of the THD rows. The same 20
+   samples read −58.8 dB or better at commit c907b4d, before the change (a run made for this comparison).
+   No row holds the mismatch samples at that crossing, since the mismatch rows run at tt (range B −71.6 dB or
+   better there in the sign-off run of CI at 4baf751). The cause was not traced: likely the range-B load cascode, which
+   carries the whole pair current there, or the input pair leaving saturation at the peak with the slow
+   PMOS's larger source-gate voltage, but neither device's operating point was read. Nothing was changed.
+
 Bias and DAC
 ------------
 
@@ -358,6 +392,17 @@ Supply-rejection bench's operating point at ff, 1.32 V, −40 C (open)
    no figure. With the gates on ideal sources the same sample converged (47.6 dB). The cause was not
    traced and nothing was changed; no row runs that crossing.
 
+Supply-rejection bench's operating points with gm1's large cascodes
+   With the load and output cascodes of four times the gate area (the model's SNDR note), one ss_cold
+   mismatch sample in ten to twenty fell back to ngspice's transient operating point, in the range-B pass
+   (started from range A's solution) or at the AC run after the servos were held, and ``measure psrr``
+   failed the run (sample 18 with the extracted gm1, sample 5 on the schematic). The same deck rerun by
+   hand failed at the other of the two places, so the search was near its limit rather than wrong.
+   Fix: the deck allows more Newton steps for each operating point (``itl1`` and ``itl2``, 100 by
+   default). At 400 all 20 ss_cold samples converged without the fallback, but in CI at commit 4baf751
+   tt sample 13 fell back after a held servo, and ``frontend_psrr`` had no figure; at 1000 that sample
+   converged by hand, and the deck now allows 1000 (commit b16f3d0, not run in CI).
+
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
    known when the initial conditions are read. The latch nodes carry their estimated wire capacitance in the
@@ -483,12 +528,18 @@ Timestep too small in range B
 Timestep too small at the 1.2 V crossings (open)
    ``dsm_dc`` at every crossing of ``make crossings`` (commit c777c4e, extracted gm1, plus and minus half
    scale, both ranges; no row runs it there) ran through at the six crossings at 1.08 and 1.32 V. At the
-   four at 1.2 V and 27 C, four of 16 points stopped with a timestep of 2.5e-21 s at gm1's degeneration
-   node degenn: tt with wcs passives in range B at both signs (at 0.048 and 0.17 µs), fs in range B at
-   plus half scale (4.26 µs) and tt with bcs passives in range A at plus half scale (4.89 µs). At 1.2 V
-   range A runs at ngspice's default trtol of 7 and range B at 1 (Timestep too small in range B, above),
-   so trtol 1 does not cure the range-B stops. The cause was not traced and nothing was changed; the
-   sign-off corners' twelve points run through.
+   four at 1.2 V and 27 C, four of 16 points stopped with a timestep of 2.5e-21 s at gm1's degeneration node
+   degenn: tt with wcs passives in range B at both signs (at 0.048 and 0.17 µs), fs in range B at plus half
+   scale (4.26 µs) and tt with bcs passives in range A at plus half scale (4.89 µs). At 1.2 V range A runs
+   at ngspice's default trtol of 7 and range B at 1 (Timestep too small in range B, above), so trtol 1 does
+   not cure the range-B stops. The cause was not traced; the sign-off corners' twelve points ran through at
+   that commit. With gm1's larger cascodes (CI at commit 4baf751) the ss_cold, range-B, minus-half-scale
+   point of ``dsm_dc`` stopped at 0.25 µs the same way, so ``dc_mean_error`` had no figure; by hand it ran
+   through at steps of at most 1 or 1.5 ns, and at 1 ns three more points did, and the deck now takes 1 ns
+   steps (commit b16f3d0; the other eight points had not been run at 1 ns when this note was written). Also
+   with gm1's larger cascodes (commit 4baf751) ``dsm_swing`` stopped the same way at fast NMOS with slow
+   PMOS, 1.2 V, at 0.44 µs (range A); its deck rerun by hand with steps of at most 1 ns, or with trtol 1,
+   ran through, so at least that stop is the step control's and not the circuit's.
 
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

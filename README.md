@@ -34,34 +34,37 @@ that holds gm1, "schematic" for one that does not, and "model" for the real-numb
 come from block simulations at the same corner that hold the extracted gm1. signoff's own reports print
 "met on the schematic" for the rows of `signoff/dsm.toml`, because some cell of each bench has no layout.
 The worst corner is given, with the range of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot
-at 1.32 V and 85 C). `signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its only open row, and
-`signoff/gm1.toml` ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
+at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit 4baf751, in which
+`signoff/dsm.toml` ended SIGNOFF FAIL: `dc_mean_error` and `frontend_psrr` each had one run that gave no
+figure (a timestep too small in `dsm_dc`; an operating point that needed the transient fallback in `psrr`
+at tt sample 13). Commit b16f3d0 changes those two decks; CI was not run again after it. `signoff/gm1.toml`
+ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
 
 | row | limit | figure, worst corner | three corners | source | status |
 |---|---|---|---|---|---|
-| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.3 dB, ss_cold | −64.1 to −60.3 dB | extracted gm1 | met |
-| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −71.0 dB, ss_cold | −75.0 to −71.0 dB | extracted gm1 | met |
-| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.3 dB, ss_cold at full scale | −104.4 to −60.3 dB over 15 points | extracted gm1 | met |
-| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −115.1 to −71.0 dB over 15 points | extracted gm1 | met |
-| gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.2 dB (range A, sample 19), −71.8 dB (range B, sample 1) | tt only | extracted gm1 | met |
-| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.3 dB, ss_cold (range A) | −75.0 to −60.3 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA (`psrr` bench at commit 58d2ed9) | ≥ 45 dB | 41.0 dB, ss_cold sample 1 (range B, 10 MHz) | worst sample 49.9 dB at tt, 41.0 dB at ss_cold (range A 43.8 dB), 52.5 dB at ff_hot; held-code difference 26.5, 18.4 and 24.8 dB | extracted gm1 | not met at ss_cold, both ranges |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 3.13%, ss_cold (range B, −half scale) | 0 to 3.13% over all twelve points | extracted gm1 | met |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.75 dB SQNDR, tt (HD2 −77.8 dBc, HD3 −71.6 dBc) | tt only | extracted gm1 | met |
-| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.66 dB (model 73.42 dB, HD2 −86.7 dBc, HD3 −77.3 dBc) | tt only | model against extracted gm1 | met |
-| gm_ratio | 1.9 to 2.1 | 1.963, ss_cold; 1.971, ff_hot | 1.963 to 1.971 | extracted gm1, outputs held at 0.60 V | met |
-| power, tt, larger range | ≤ 500 µW | 379.4 µW (range B; 308.9 µW in range A) | tt only | extracted gm1 | met |
-| cmfb1_stability | ≥ 45° | 57.4°, ss_cold | 57.4 to 63.9° | extracted gm1 | met |
-| cmfb2_stability | ≥ 45° | 72.3°, ss_cold | 72.3 to 79.7° | schematic | met |
+| gm1_thd_a, THD at 0.6 Vpp, 33 kHz | ≤ −54 dB | −60.1 dB, ss_cold | −63.9 to −60.1 dB | extracted gm1 | met |
+| gm1_thd_b, THD at 0.3 Vpp, 33 kHz | ≤ −54 dB | −71.0 dB, ss_cold | −74.8 to −71.0 dB | extracted gm1 | met |
+| gm1_thd_levels_a (project row), THD at 10, 25, 50, 75 and 100% of full scale | ≤ −54 dB | −60.1 dB, ss_cold at full scale | −104.2 to −60.1 dB over 15 points | extracted gm1 | met |
+| gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −114.9 to −71.0 dB over 15 points | extracted gm1 | met |
+| gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.1 dB (range A, sample 8), −71.6 dB (range B, sample 8) | tt only | extracted gm1 | met |
+| gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.1 dB, ss_cold (range A) | −74.8 to −60.1 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
+| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.6 dB, ss_cold sample 4 (range A, near 5 MHz) | worst sample 48.4 dB at tt (19 samples: sample 13's operating point needed the transient fallback and gave no figure), 42.6 dB at ss_cold (range B 44.1 dB), 49.5 dB at ff_hot; held-code difference 24.7, 19.8 and 21.1 dB | extracted gm1 | not met at ss_cold, both ranges |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | not measured in the CI run at 4baf751: the ss_cold, range-B, −half-scale point stopped on a timestep too small; the other eleven points 0 to 2.34% (ss_cold, range B, +half scale) | 11 of 12 points | extracted gm1 | not measured; the deck takes steps of at most 1 ns since b16f3d0 |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.92 dB SQNDR, tt (HD2 −95.4 dBc, HD3 −71.4 dBc) | tt only | extracted gm1 | met |
+| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.91 dB (model 73.83 dB, HD2 −99.3 dBc, HD3 −75.0 dBc) | tt only | model against extracted gm1 | met |
+| gm_ratio | 1.9 to 2.1 | 1.973, ss_cold; 1.977, ff_hot | 1.973 to 1.977 | extracted gm1, outputs held at 0.60 V | met |
+| power, tt, larger range | ≤ 500 µW | 421.9 µW (range B; 351.8 µW in range A) | tt only | extracted gm1 | met |
+| cmfb1_stability | ≥ 45° | 58.6°, ss_cold | 58.6 to 64.2° | extracted gm1 | met |
+| cmfb2_stability | ≥ 45° | 72.2°, ss_cold | 72.2 to 79.6° | schematic | met |
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 57.1° | schematic | met |
-| bias_startup | ≤ 20 µs | 11.50 µs, ss_cold | 9.64 to 11.50 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
-| input_offset, 3 sigma, stretch | ±6 mV | −17.2 / +16.6 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A, noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker noise below 1.56 kHz is not included | ≥ 60 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
-| sndr_stretch, as sndr | ≥ 64 dB | 60.3 dB, ss_cold | 60.3 to 60.5 dB | model | not met at any corner (stretch, gates nothing) |
-| model_agreement, ±half scale, range A | ≤ 2% FS | 1.56%, ff_hot (+half scale) | 0 to 1.56% (at most two bits in 256) | model against extracted gm1 | met |
+| bias_startup | ≤ 20 µs | 11.51 µs, ss_cold | 9.64 to 11.51 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
+| input_offset, 3 sigma, stretch | ±6 mV | −15.7 / +15.1 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
+| sndr, −6 dBFS, range A, noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker noise below 1.56 kHz is not included | ≥ 60 dB | 61.4 dB, ss_cold | 61.4 to 61.8 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch, as sndr | ≥ 64 dB | 61.4 dB, ss_cold | 61.4 to 61.8 dB | model | not met at any corner (stretch, gates nothing) |
+| model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (+half scale) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
 | decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns on the ten state registers | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
-| gm1_drain_stability (project row) | ≥ 45° | 50.7°, ff_hot | 50.7 to 63.2° | extracted gm1 | met |
+| gm1_drain_stability (project row) | ≥ 45° | 48.7°, ff_hot | 48.7 to 54.0° | extracted gm1 | met |
 | retiming_margin (project row) | ≥ 0 ns | 0.28 ns, ss_cold | 0.28 to 0.63 ns | schematic | met |
 | dac_delay (project row) | ≤ 3.1 ns | 2.19 ns, ss_cold | 1.39 to 2.19 ns | schematic | met |
 
@@ -77,23 +80,22 @@ input-gated pair strapped to the other input's trunk) is caught by LVS in `signo
 ![SNDR against input level, model](doc/sndr_level.png)
 
 SNDR against input level is from the model with the parameters that `model_curves` extracted at tt (`make
-model`, run while designing at commit 90add41, before gm1's drain loop and followers, the comparator's
-retiming latches and the model's DAC step times were changed; it was not run again). It peaks at 62.9 dB at
-−5 dBFS in range A and 61.9 dB at −1 dBFS in range B, and reads 62.7 and 59.5 dB at −6 dBFS. The estimated
-noise sets it: the input-referred noise estimate is 65 to 72 µV in the band.
+model` at commit 4baf751, extracted gm1). It peaks at 62.0 dB at −5 dBFS in range A and 61.6 dB at −1 dBFS
+in range B, and reads 61.5 and 58.8 dB at −6 dBFS. The estimated noise sets it: the input-referred noise
+estimate is 76.1 µV in the band in range A.
 
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 70.75 dB SQNDR), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 70.92 dB SQNDR; CI at commit 4baf751), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![The transistors' and the noise-free model's spectra on dsm_tone's input](doc/model_tone.png)
 
 `dsm_tone` also runs the noise-free model with the parameters extracted at tt on the same input, and
 measures both bitstreams alike (drawn by `python3 -m measure.tone_pair` from the sign-off run's
-`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 70.75 dB with HD2 at
-−77.8 dBc and HD3 at −71.6 dBc, the model 73.42 dB, −86.7 dBc and −77.3 dBc. With 2048 bits the noise sits
+`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 70.92 dB with HD2 at
+−95.4 dBc and HD3 at −71.4 dBc, the model 73.83 dB, −99.3 dBc and −75.0 dBc. With 2048 bits the noise sits
 in five bins, so the SQNDR of either moves by a dB or two with any small change. At the revision before
 gm1's loads and followers were changed for range B's headroom (commit 64e2ca9) the transistors read
 72.18 dB with HD3 at −76.0 dBc and the model 71.15 dB with HD3 at −72.6 dBc: the loop's third harmonic
@@ -103,33 +105,29 @@ transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circu
 
 ![Supply rejection against frequency](doc/psrr.png)
 
-The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the `psrr` bench at
-commit 58d2ed9 (extracted gm1, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on
-VDDA, both ranges, the lesser of the two), drawn by `python3 -m measure.rejection_plot` with the arguments
-of `make psrr-png` from that run's records, to 20 MHz with the row's end at 10 MHz marked. The worst
-samples read 49.9 dB at tt and 52.5 dB at ff_hot, and 41.0 dB at ss_cold (sample 1, range B, 10 MHz);
-range A's worst at ss_cold reads 43.8 dB (sample 16, 10 MHz). At ss_cold and 1.08 V the DAC1 sink's
-cascode has under 0.1 V of VDS, so the ripple that each on-switch's gate carries from VDDA drives a current
-into the first integrator, and the two sink halves differ with mismatch. The row is in `signoff/pending`
-with its analysis and three attempts, none of which aimed at the DAC sink.
+The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the `psrr` bench of
+the sign-off run in CI at commit 4baf751 (extracted gm1, at the NRZ average, the DAC switches' gates and
+RANGE driven by inverters on VDDA, both ranges, the lesser of the two), drawn by
+`python3 -m measure.rejection_plot` with the arguments of `make psrr-png` from that run's records, to
+20 MHz with the row's end at 10 MHz marked. The worst samples read 48.4 dB at tt (of 19: sample 13 gave no figure) and 49.5 dB at ff_hot,
+and 42.6 dB at ss_cold (sample 4, range A, near 5 MHz); range B's worst at ss_cold reads 44.1 dB. Before
+gm1's cascodes and drain MIMs were changed (commit 58d2ed9) they read 49.9, 52.5 and 41.0 dB. The analysis
+made then (not made again): at ss_cold and 1.08 V the DAC1 sink's cascode has under 0.1 V of VDS, so the
+ripple that each on-switch's gate carries from VDDA drives a current into the first integrator, and the two
+sink halves differ with mismatch. The row is in `signoff/pending` with that analysis and three attempts,
+none of which aimed at the DAC sink.
 
-CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit a0d78d5 (the commits
-after it change documents only), took 49 minutes 57 s of wall time and 190.1 core-minutes (11,328 s of
-user and 79 s of system time, the CPU time of all its runs, measured by `/usr/bin/time -v` over the whole
-job), and ended with exit status 0; it printed the sign-off run's figure for every row but
-`frontend_psrr`, whose figure is that of the `psrr` bench at commit 58d2ed9 (41.0 dB). Nothing else ran on
-the machine. Both miss their budget: the wall time is 19 minutes 57 s over the 30 minutes that a run may
-take on eight cores, and the core-minutes are 30.1 over their 160. signoff takes the benches in the order
-of the specification's rows, so `dsm_tone` started 12.5 minutes into the run, after the first `dsm_dc`
-points, and ran its 2,176 cycles in 35.4 minutes on one thread; the planted faults ran after the rows. The
-`psrr` bench's 60 runs took 25 minutes summed over their run folders (each on one thread, timed from the
-deck's writing to the log's last write). `dsm_dc` and `model_agree` share their six common
-whole-modulator runs (12 runs where there were 18). Earlier runs: 48 minutes 8 s and 176.6 core-minutes at
-commit 2c03cb4, with the same circuits and benches; 42 minutes 51 s and 161.9 core-minutes at
-commit 8e25e38, with the psrr bench's gates on ideal sources; 45 minutes 48 s and 184.8 at 3fd5af9; 48
-minutes 35 s and 193.9 at 7a0cdf0; 43 minutes 45 s and 207.7 at 64e2ca9, with gm1's earlier loads and
-followers and the DC runs not shared. It was not run on a two-core machine; the core-minutes bound such a
-run to about 95 minutes of wall time.
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 4baf751 took 1 hour 22
+minutes 42 s of wall time and 376.1 core-minutes (22,452 s of user and 116 s of system time, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 2: `signoff/dsm.toml` ended SIGNOFF FAIL
+because `dc_mean_error` and `frontend_psrr` each had one run without a figure (above), and
+`signoff/gm1.toml` SIGNOFF PASS; tests 159 passed. The machine was not idle: runs of this project's own
+(a `make model`, part of a `make thd-png` that was stopped, a `gm1_thd` run at the crossing fs and eight
+`dsm_dc` decks by hand) shared its cores for most of the run, so neither figure measures CI alone. Both miss
+their budgets of 30 minutes and 160 core-minutes by far; `dsm_tone` alone ran about 50 minutes. Commit
+b16f3d0 changes two decks after that run, and CI was not run again. The last run that passed, at commit
+a0d78d5 with gm1's earlier cascodes, took 49 minutes 57 s and 190.1 core-minutes with nothing else running.
+It was not run on a two-core machine.
 
 ### Run time
 
@@ -242,37 +240,50 @@ noise. No trim circuit is built.
 
 ### Crossings
 
-`make crossings` was run whole at commit d5b134d (`signoff sim crossings/crossings.toml`, extracted gm1, on
-2026-12-26, 27 minutes 14 s of wall time and 108.2 core-minutes beside a sign-off run): each block's
-shortest bench at every crossing, and `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for
-320 cycles, which prints figures and judges none. The commits after it change none of the circuits,
-decks or layout that these benches run. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every row is met.
+`make crossings` was run at commit 4baf751 (`signoff sim crossings/crossings.toml`, extracted gm1, on
+2026-12-27, beside a sign-off run that was stopped part way): each block's shortest bench at every
+crossing, `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints
+figures and judges none, and `model_sndr` at the three hot low-supply crossings. Eight of its 83 runs were
+ended with the stopped sign-off run and were run again with the same commands at the same commit, so no
+wall time is given. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every
+row is met.
 
-| crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) |
-|---|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −61.5, −71.5 | 1.965 | 63.6°, 106.9° | 61.2°, 14.4 µs | 0.73 ns, 2.49 ns | 73, 234 |
-| tt, 85 C, 1.08 V (tt_hot_low) | −62.4, −72.1 | 1.965 | 64.2°, 95.9° | 61.1°, 13.2 µs | 0.78 ns, 2.12 ns | 89, 199 |
-| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −64.3, −75.6 | 1.968 | 55.9°, 70.3° | 51.9°, 5.3 µs | 0.41 ns, 1.14 ns | 133, 402 |
-| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −63.0, −71.1 | 1.965 | 68.4°, 86.7° | 57.0°, 11.6 µs | 0.78 ns, 1.82 ns | 93, 214 |
-| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −59.8, −70.4 | 1.963 | 56.2°, 87.4° | 48.6°, 13.4 µs | 0.28 ns, 2.19 ns | 111, 316 |
-| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −64.7, −75.9 | 1.973 | 66.6°, 75.0° | 59.5°, 11.4 µs | 0.63 ns, 1.39 ns | 84, 176 |
-| slow n, fast p, 1.2 V, 27 C (sf) | −60.3, −70.9 | 1.947 | 58.9°, 82.5° | 56.3°, 10.1 µs | 0.56 ns, 1.67 ns | 90, 214 |
-| fast n, slow p, 1.2 V, 27 C (fs) | −63.1, −71.6 | 1.965 | 60.2°, 77.4° | 57.9°, 9.6 µs | 0.56 ns, 1.64 ns | 96, 234 |
-| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −62.8, −74.0 | 1.970 | 60.4°, 74.1° | 58.1°, 9.7 µs | 0.56 ns, 1.65 ns | 77, 168 |
-| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −62.2, −73.2 | 1.969 | 58.6°, 83.6° | 55.8°, 9.4 µs | 0.56 ns, 1.65 ns | 106, 280 |
+| crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) | model SNDR (dB) |
+|---|---|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −61.4, −71.4 | 1.971 | 63.6°, 106.9° | 61.2°, 14.4 µs | 0.73 ns, 2.49 ns | 70, 232 | 60.72 |
+| tt, 85 C, 1.08 V (tt_hot_low) | −62.3, −72.0 | 1.972 | 64.1°, 95.9° | 61.4°, 13.2 µs | 0.78 ns, 2.12 ns | 82, 192 | 61.36 |
+| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −63.9, −75.3 | 1.977 | 57.2°, 70.2° | 51.9°, 5.3 µs | 0.41 ns, 1.14 ns | 137, 416 | not run |
+| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −62.9, −71.0 | 1.971 | 67.7°, 86.8° | 56.4°, 11.6 µs | 0.78 ns, 1.82 ns | 106, 270 | 61.95 |
+| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −59.6, −70.3 | 1.972 | 57.2°, 87.5° | 48.6°, 13.4 µs | 0.28 ns, 2.19 ns | 134, 415 | not run |
+| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −64.5, −75.6 | 1.979 | 67.0°, 75.0° | 63.3°, 11.4 µs | 0.63 ns, 1.39 ns | 73, 164 | not run |
+| slow n, fast p, 1.2 V, 27 C (sf) | −59.9, −70.7 | 1.952 | 59.7°, 82.5° | 56.3°, 10.2 µs | 0.56 ns, 1.67 ns | 98, 249 | not run |
+| fast n, slow p, 1.2 V, 27 C (fs) | −63.0, −71.7 | 1.972 | 61.3°, 77.3° | 57.9°, 9.6 µs | 0.56 ns, 1.64 ns | stopped (see below) | not run |
+| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −62.6, −73.8 | 1.977 | 61.5°, 74.0° | 58.1°, 9.7 µs | 0.56 ns, 1.65 ns | 84, 182 | not run |
+| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −62.0, −73.0 | 1.976 | 59.5°, 83.7° | 55.8°, 9.4 µs | 0.56 ns, 1.65 ns | 107, 300 | not run |
 
-gm1's THD is −59.8 dB or better in range A and −70.4 dB or better in range B at every crossing; its
+gm1's THD is −59.6 dB or better in range A and −70.3 dB or better in range B at every crossing; its
 linearity comes from the resistor degeneration of the input-gated pair, not from a null. In range B at
 1.08 V and 85 C the input pair's drains keep their room because two thirds of each drain follower are off
-there and the loads drop little (Design). The range ratio reads 1.947 to 1.973. The bias loop and CMFB2
-cross unity with 48.6° or more, CMFB1 with 55.9° or more. Start-up meets 20 µs at every crossing (14.4 µs at
-ss, 85 C, 1.08 V is the slowest). `dsm_swing` runs through at all ten crossings; the largest swings are
-133 mV on v1 and 402 mV on v2 at ff, −40 C, 1.32 V. Fast NMOS with slow PMOS at 1.08 V and 85 C is no
-crossing of the file; there gm1's range-B THD reads −50.3 dB on the schematic (runs while designing),
-against −54 dB.
+there and the loads drop little (Design). Over 20 mismatch samples, which `gm1_thd` runs at every
+crossing, the worst reads −59.3 dB in range A (ss, −40 C, 1.08 V) and, in range B, −64.0 dB or better at
+every crossing but fast NMOS with slow PMOS at 1.2 V, where one sample of 20 reads −48.5 dB
+(sample 2; the next worst −59.2 dB), where the same 20 samples read −58.8 dB or better before the cascodes
+were changed (a run at commit c907b4d made for this comparison). No row holds the mismatch samples there
+(the mismatch rows run at tt); the cause is not traced (Design failures, open). The range ratio reads 1.952 to 1.979. The bias loop and CMFB2 cross unity with 48.6°
+or more, CMFB1 with 57.2° or more. Start-up meets 20 µs at every crossing (14.4 µs at ss, 85 C, 1.08 V is
+the slowest). The model's SNDR at −6 dBFS reads 60.72, 61.36 and 61.95 dB at ss, tt and ff, 1.08 V, 85 C,
+with the bench's own seed; with the model's seeds 1 to 12 the least is 60.04, 60.99 and 61.14 dB and the
+figure from the mean error power 61.14, 61.68 and 62.10 dB (runs by hand on each crossing's extracted
+parameters). `dsm_swing` runs through at nine crossings; the largest swings are 137 mV on v1 and 416 mV
+on v2 at ff, −40 C, 1.32 V. At fast NMOS with slow PMOS, 1.2 V, it stopped at 0.44 µs on ngspice's
+timestep too small at gm1's degeneration node; the same deck run by hand with steps of at most 1 ns, or
+with trtol 1, ran through (v1 94 and 103 mV, v2 221 and 261 mV; Design failures, open). Fast NMOS with
+slow PMOS at 1.08 V and 85 C is no crossing of the file; there gm1's range-B THD read −50.3 dB on the
+schematic before the cascodes were changed (runs while designing), against −54 dB, and was not run again.
 
 Full scale at the crossings: `dsm_dc` (plus and minus half scale, both ranges, extracted gm1) was run at
-every crossing above and at fast NMOS with slow PMOS, 1.08 V and 85 C, at commit c777c4e, outside
+every crossing above and at fast NMOS with slow PMOS, 1.08 V and 85 C, at commit c777c4e (before gm1's
+cascodes were changed; not run again), outside
 `make crossings` and CI (`signoff sim` with a corner file of its own, not committed; 40 points at the ten
 crossings, 4 at that corner and 6 more there in range B, about 8 minutes of CPU each on one thread). The
 bitstream mean is within 2.34% FS of the input at all 24 points of the six crossings at 1.08 and 1.32 V.
@@ -359,12 +370,16 @@ routed net sit in those two files.
 
 | block | contents | supply current at tt |
 |---|---|---|
-| gm1 | NMOS input pair whose sources follow the inputs, on two-unit tails; an input-gated pair from those sources into rppd resistors, which sets Gm1; class-AB triode PMOS loads split into a VBLA half and a VBL half, drain followers of which VBL switches two thirds off, cascode mirror copies of 2.5 load widths, cascoded feed-forward sinks and a gates-only CMFB1 trim amplifier | 115 µA (A), 175 µA (B) |
+| gm1 | NMOS input pair whose sources follow the inputs, on two-unit tails; an input-gated pair from those sources into rppd resistors, which sets Gm1; class-AB triode PMOS loads split into a VBLA half and a VBL half, drain followers of which VBL switches two thirds off, cascode mirror copies of 2.5 load widths with 4 µm cascodes, a zero resistor in series with each drain MIM, cascoded feed-forward sinks and a gates-only CMFB1 trim amplifier | 131 µA (A), 189 µA (B) |
 | gm2 | long-channel NMOS pair degenerated by an rppd resistor, PMOS current-source loads, a weak cross-coupled pair for gain, CMFB2 with its dominant pole on the amplifier's own output | 24 µA |
 | comparator | StrongARM latch, NAND SR latch, two mirrored retiming latches (on Q and on QB) transparent while CKR is high, DAC drivers that cross high, each started from its own latch through the same four stages, BS buffer and its dummy | 5 µA with clkgen |
 | dac | cascoded PMOS sources and regulated-cascode NMOS sinks, steered by DP and DN, for ID1 and ID2 | 24 µA |
-| bias | constant-gm reference with start-up, VCM1 and VCM2 from narrow NMOS diodes, the range-A replica of gm1 on VREFP and VREFN that makes IFS, the VBD low-pass near 75 kHz, the VBLA loop and the RANGE multiplexer | about 90 µA |
+| bias | constant-gm reference with start-up, VCM1 and VCM2 from narrow NMOS diodes, the range-A replica of gm1 on VREFP and VREFN that makes IFS, the VBD low-pass near 75 kHz, the VBLA loop and the RANGE multiplexer | about 106 µA |
 | clkgen | CLK buffer and the inverter chain that delays CKR | with the comparator |
+
+The supply currents of gm1 and the bias cell are from an operating point at tt on their schematics at commit
+01c5698, inputs at 0.70 V and gm1's outputs held at 0.60 V, run by hand; the other rows' currents were
+not run again with this change, which does not touch those blocks.
 
 The first transconductor keeps the class-AB triode loads of "Low-Voltage, Low-Power CMOS Operation
 Transconductance Amplifier with Rail-to-Rail Differential Input Range" (T.-K. Nguyen and S.-G. Lee, ISCAS
@@ -401,7 +416,8 @@ output difference of 4/9 of IFS, which flows into a diode of 4/9 of the DAC's un
 | gm1 loads and cascodes | 6 µm | 4 µm | VBLA at its amplifier's rail at ff, 85 C, 1.08 V, and the pair's drain headroom in range B |
 | gm1 loads, copies and followers | loads 8 µm and copies 40 µm wide, the bias cell's RV 36 µm, followers whole | loads 16 µm and copies 80 µm wide, RV 9 µm, two thirds of each follower switched off by VBL | range B at 1.08 V and 85 C: the input pair left saturation at full scale (−38.7 to −48.7 dB THD) |
 | DAC switch drivers | both from one retiming latch, DN's driver a stage shorter than DP's | each from its own retiming latch, the two latches mirrored, with a dummy of the BS buffer | a change to BS = 1 switched the DACs 108 ps later than a change to BS = 0, and the transition density made a second harmonic of −66 dBc |
-| gm1 drain loop | followers with their bodies on VSSA, 3 pF of drain MIM, 4 µm cascodes, a 10 µm input-gated pair | followers in isolated p-wells with body on source, 0.73 pF, 2 µm cascodes, a 3 µm input-gated pair | the loop held gm1's transfer to a few MHz (14.5 dB down at 10 MHz) and the followers' body effect made a supply difference from mismatch |
+| gm1 drain loop | followers with their bodies on VSSA, 3 pF of drain MIM, 4 µm cascodes, a 10 µm input-gated pair | followers in isolated p-wells with body on source, 0.73 pF, 2 µm cascodes (since changed, next row), a 3 µm input-gated pair | the loop held gm1's transfer to a few MHz (14.5 dB down at 10 MHz) and the followers' body effect made a supply difference from mismatch |
+| gm1 cascodes | 2 µm long with 7.5 µm fingers, 8 µA followers, the drain MIM alone (previous row) | 4 µm long, 15 µm fingers, 16 µA followers, a poly resistor in series with each drain MIM | with the loads widened for range B, the cascodes' flicker noise took the model's SNDR to 59.5 dB at ss, 1.08 V, 85 C |
 
 C1 = 6 pF, Gm2 = 40 µS, VCM1 = 0.60 V, VCM2 = 0.65 V, the input common mode of 0.70 V and
 VREFP − VREFN = 0.30 V are the starting values, unchanged.
@@ -455,15 +471,18 @@ with every right-hand piece wired as the mirror image of its partner. It reads e
 | triode_loads | d XM12 XM11 XM13 XM14 XM12 XM11 XM13 XM14 d |
 | output_copies | d XM26 XM25 XM27 XM28 d |
 | followers | XM19S XM19 and XM21 XM21S, each follower's two parts side by side in an isolated p-well (nBuLay under an n-well ring on VDDA) with its body on its source; their switches XM19W and XM21W at the ends of the load cascodes' row |
+| zero resistors | XR52 and XR53 in a row of their own below the degeneration resistors, one at each end, mirror images; each drain MIM's top plate runs to its resistor's outer head on a track of its own (zerop, zeron) |
 
 The two metal4 trunks of each p/n pair swap tracks at the centre line, so the drops of both halves cross
 the same wiring, and a net shared by both halves carries a stub at the mirror of any drop that has none.
 In the extraction every coupling capacitance matches its mirror within 0.1 fF or 5% except three in the
-output sinks' rows (VSSA to sinkn 67.0 fF against 61.9 fF to sinkp). OUTP and OUTN see 3.28 fF to VDDA
-and copyp and copyn 9.41 fF. The tails are not common-centroid: each device's two pieces are one piece
+output sinks' rows (VSSA to sinkn 67.0 fF against 61.8 fF to sinkp) and OUTN to the CMFB1 tail, 1.38 fF
+against 1.25 fF from OUTP, which came with the longer output cascodes and was not traced (compared by a
+script run by hand on `build/extracted/gm1.spice`, not committed). OUTP and OUTN see 5.26 fF to VDDA and
+copyp and copyn 13.42 fF. The tails are not common-centroid: each device's two pieces are one piece
 pitch (about 6 µm) apart, because a row of mirrored partners and a common centroid could not both be had
 with two pieces a device. The junction between each follower's p-well and the buried layer is not in
-Magic's netlist, since the kit's extraction has no value for it. The cell is 147.6 by 163.3 µm (24,102
+Magic's netlist, since the kit's extraction has no value for it. The cell is 147.6 by 182.4 µm (26,922
 µm²). `signoff run signoff/gm1.toml` runs the kit's KLayout DRC deck (zero errors), LVS (matched, the
 followers' bodies included) and the extraction in the sign-off run.
 
