@@ -497,17 +497,23 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
 front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch in both ranges
-(41.0 dB in range B, 43.8 dB in range A, at 10 MHz), and at the crossing ss, 1.08 V, −40 C with bcs
-passives (41.2 dB); the other crossings at 1.08 and 1.32 V that were run read 47.1 dB or more. Its analysis
+(42.6 dB in range A near 5 MHz, 44.1 dB in range B), and at the crossing ss, 1.08 V, −40 C with bcs
+passives (41.2 dB at commit 58d2ed9, before gm1's cascodes were changed); the other crossings at 1.08 and
+1.32 V that were run then read 47.1 dB or more. Its analysis
 names the DAC1 sink's cascode headroom at 1.08 V and cold, and its three recorded attempts aimed at gm1's
-drain loop, none at the DAC sink. gm1's THD holds −54 dB at every crossing of `make crossings`,
-and over 20 mismatch samples at ss_cold (runs while designing); its project rows over mismatch run at tt
-only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing runs, gm1's range-B THD reads
-−50.3 dB on the schematic. Four of 16 `dsm_dc` points at the 1.2 V crossings stopped on ngspice's timestep
-too small at gm1's degeneration node (Crossings); not traced. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
+drain loop, none at the DAC sink. gm1's THD holds −54 dB at every crossing of `make crossings` at
+nominal, and over its 20 mismatch samples at every crossing but fast NMOS with slow PMOS at 1.2 V, where one
+sample reads −48.5 dB in range B (−58.8 dB or better before the cascodes were changed; not traced); its
+project rows over mismatch run at tt only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing
+runs, gm1's range-B THD read −50.3 dB on the schematic before that change. The last CI run, at commit
+4baf751, ended SIGNOFF FAIL with two rows unmeasured (Results); the decks were changed after it (b16f3d0)
+and CI was not run again. Four of 16 `dsm_dc` points at the 1.2 V crossings stopped on ngspice's timestep
+too small at gm1's degeneration node at commit c777c4e, and `dsm_swing` at fast NMOS with slow PMOS, 1.2 V,
+at 4baf751 (Crossings); not traced. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
 66.9 dB (75.4 dB with the ripple at 10 MHz), with HD3 higher and a line at the band's edge that the
 held-code difference does not predict; not traced (datasheet, Running loop). Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
 junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
 that CI may take on eight cores, and more than its 160 core-minutes (Results, CI time): `dsm_tone` starts
-only after the first `dsm_dc` points end, and its 2,176 cycles on one thread take 31 to 35 minutes.
-`doc/sndr_level.png` comes from an earlier revision and was not drawn again.
+only after the first `dsm_dc` points end, and its 2,176 cycles on one thread took 31 to 35 minutes in the
+runs before gm1's cascodes were changed and about 50 minutes, on a shared machine, after.
+`doc/gm1_thd.png` comes from an earlier revision (d5b134d) and was not drawn again.
