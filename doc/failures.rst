@@ -536,10 +536,13 @@ Timestep too small at the 1.2 V crossings (open)
    that commit. With gm1's larger cascodes (CI at commit 4baf751) the ss_cold, range-B, minus-half-scale
    point of ``dsm_dc`` stopped at 0.25 µs the same way, so ``dc_mean_error`` had no figure; by hand it ran
    through at steps of at most 1 or 1.5 ns, and at 1 ns three more points did, and the deck now takes 1 ns
-   steps (commit b16f3d0; the other eight points had not been run at 1 ns when this note was written). Also
-   with gm1's larger cascodes (commit 4baf751) ``dsm_swing`` stopped the same way at fast NMOS with slow
-   PMOS, 1.2 V, at 0.44 µs (range A); its deck rerun by hand with steps of at most 1 ns, or with trtol 1,
-   ran through, so at least that stop is the step control's and not the circuit's.
+   steps (commit b16f3d0). Run after it at 1 ns (signoff sim, extracted gm1), the eight ss_cold and tt
+   points ran through (0 to 2.34% FS), but the ff_hot, range-A, minus-half-scale point, which had run
+   through at 2 ns, stopped at 6.30 µs the same way, so the step ceiling does not cure the stops and
+   ``dc_mean_error`` still has a point without a figure (open). Also with gm1's larger cascodes (commit
+   4baf751) ``dsm_swing`` stopped the same way at fast NMOS with slow PMOS, 1.2 V, at 0.44 µs (range A); its
+   deck rerun by hand with steps of at most 1 ns, or with trtol 1, ran through, so at least that stop is the
+   step control's and not the circuit's.
 
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

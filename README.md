@@ -37,7 +37,7 @@ The worst corner is given, with the range of the three corners (tt, ss_cold at 1
 at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit 4baf751, in which
 `signoff/dsm.toml` ended SIGNOFF FAIL: `dc_mean_error` and `frontend_psrr` each had one run that gave no
 figure (a timestep too small in `dsm_dc`; an operating point that needed the transient fallback in `psrr`
-at tt sample 13). Commit b16f3d0 changes those two decks; CI was not run again after it. `signoff/gm1.toml`
+at tt sample 13). Commit b16f3d0 changes those two decks; CI was not run again after it, and `dsm_dc` run after it still stopped at one ff_hot point. `signoff/gm1.toml`
 ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
 
 | row | limit | figure, worst corner | three corners | source | status |
@@ -49,7 +49,7 @@ ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference ma
 | gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.1 dB (range A, sample 8), −71.6 dB (range B, sample 8) | tt only | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.1 dB, ss_cold (range A) | −74.8 to −60.1 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
 | frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.6 dB, ss_cold sample 4 (range A, near 5 MHz) | worst sample 48.4 dB at tt (19 samples: sample 13's operating point needed the transient fallback and gave no figure), 42.6 dB at ss_cold (range B 44.1 dB), 49.5 dB at ff_hot; held-code difference 24.7, 19.8 and 21.1 dB | extracted gm1 | not met at ss_cold, both ranges |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | not measured in the CI run at 4baf751: the ss_cold, range-B, −half-scale point stopped on a timestep too small; the other eleven points 0 to 2.34% (ss_cold, range B, +half scale) | 11 of 12 points | extracted gm1 | not measured; the deck takes steps of at most 1 ns since b16f3d0 |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | not measured in the CI run at 4baf751: the ss_cold, range-B, −half-scale point stopped on a timestep too small; the other eleven points 0 to 2.34% (ss_cold, range B, +half scale) | 11 of 12 points | extracted gm1 | not measured; with steps of at most 1 ns (b16f3d0) that point and the tt points ran through but ff_hot, range A, −half scale stopped at 6.3 µs instead (run by hand after b16f3d0; Design failures, open) |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.92 dB SQNDR, tt (HD2 −95.4 dBc, HD3 −71.4 dBc) | tt only | extracted gm1 | met |
 | model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.91 dB (model 73.83 dB, HD2 −99.3 dBc, HD3 −75.0 dBc) | tt only | model against extracted gm1 | met |
 | gm_ratio | 1.9 to 2.1 | 1.973, ss_cold; 1.977, ff_hot | 1.973 to 1.977 | extracted gm1, outputs held at 0.60 V | met |
