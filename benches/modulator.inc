@@ -8,7 +8,8 @@
 * 1 pA (0.1 pA stopped the ss_cold, range-B, +half-scale point of dsm_dc at 94 ns with the resistor-
 * degenerated gm1), a pivot of at least a tenth of its column's largest, the bias placed last in the front end,
 * and a 2 ns step ceiling on .tran: a 1 ns ceiling (at 5e-4) took the crossing ss_cold_bcs through but stopped a
-* range-B point of dsm_dc at ss_cold instead (README, Run time)
+* range-B point of dsm_dc at ss_cold instead (README, Run time). python3 -m model runs a deck that still stops
+* again at half the ceiling, at most twice
 * at a 1.08 V supply the truncation error is held to trtol 1, a seventh of ngspice's default, which keeps
 * the steps short through the comparator's regeneration, slowest at the low supply: at 7, four of eight
 * ss_cold points of dsm_dc stopped; the stop examined point by point came 1 ns after a rising edge, after

@@ -183,7 +183,7 @@ def shared_transistors(folder, title, body):
                 shutil.copy(shared / name, folder / name)
             (folder / "transistors.log").write_text(f"records copied from the run in {(shared / 'done').read_text()}\n")
             return
-        extract.run(folder, "transistors", extract.head(title) + body)
+        extract.run_transient(folder, "transistors", extract.head(title) + body)
         for name in SHARED_OUTPUTS:
             if not (folder / name).is_file():
                 raise MeasureError(f"the transistor run wrote no {name}; see {folder / 'transistors.log'}")
@@ -238,7 +238,8 @@ def tone_bench(folder):
     """
     deck = (ROOT / "benches" / "dsm_tone.sp").read_text().split("\n", 1)[1]
     deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
-    (folder / "transistors.sp").write_text(extract.head("dsm_tone: whole modulator on transistors") + deck)
+    deck = extract.head("dsm_tone: whole modulator on transistors") + deck
+    (folder / "transistors.sp").write_text(extract.ceiling(deck, 0)[0])
     with open(folder / "transistors.log", "w") as log:
         transistors = subprocess.Popen(["ngspice", "-b", "transistors.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
@@ -250,7 +251,9 @@ def tone_bench(folder):
             raise
         status = transistors.wait()
     if status != 0 or extract.failed((folder / "transistors.log").read_text()):
-        raise MeasureError(f"ngspice failed on the transistors; see {folder / 'transistors.log'}")
+        if not extract.stopped(folder, "transistors", 0, extract.ceiling(deck, 0)[1]):
+            raise MeasureError(f"ngspice failed on the transistors; see {folder / 'transistors.log'}")
+        extract.run_transient(folder, "transistors", deck, first=1)
     print_parameters(parameters, rms, fits)
 
     quiet = folder / "params_a_quiet.txt"

@@ -80,6 +80,52 @@ def run(folder, name, text):
     return log
 
 
+# A whole-modulator transient that stops on a timestep too small is run again with its step ceiling
+# halved, at most twice. The stop is ngspice's: after one diverged Newton solve it restarts the kit's
+# OSDI models from the failed iterate, which never converges again (Design failures, Timestep too small
+# in the whole-modulator runs).
+RERUNS = 2
+TRAN_CEILING = re.compile(r"(?im)^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\d+(?:\.\d+)?)n\s*$")
+
+
+def ceiling(text, attempt):
+    """The deck with its transient's step ceiling halved attempt times, and that ceiling in ns."""
+    match = TRAN_CEILING.search(text)
+    if not match:
+        return text, None
+    step = float(match.group(2)) / 2 ** attempt
+    return text[:match.start(2)] + f"{step:g}" + text[match.end(2):], step
+
+
+def stop_time(folder, name):
+    """The time of a stop on a timestep too small in a run's log, or None."""
+    log = folder / f"{name}.log"
+    found = re.search(r"timestep too small; time = (\S+?),?\s", log.read_text(), re.I) if log.is_file() else None
+    return float(found.group(1)) if found else None
+
+
+def stopped(folder, name, attempt, step):
+    """After a stop: keeps the stopped run's log, says so, and tells whether to run again."""
+    time = stop_time(folder, name)
+    if time is None or step is None or attempt >= RERUNS:
+        return False
+    (folder / f"{name}.log").rename(folder / f"{name}_stopped_{attempt + 1}.log")
+    print(f"{name}: the transient stopped on a timestep too small at {time * 1e6:.4g} us with steps of at most "
+          f"{step:g} ns; run again with steps of at most {step / 2:g} ns")
+    return True
+
+
+def run_transient(folder, name, text, first=0):
+    """run() for a whole-modulator transient, made again after a stop as RERUNS says."""
+    for attempt in range(first, RERUNS + 1):
+        deck, step = ceiling(text, attempt)
+        try:
+            return run(folder, name, deck)
+        except MeasureError:
+            if not stopped(folder, name, attempt, step):
+                raise
+
+
 def frontend_deck(range_b, vdd, fullscale):
     """DC sweeps of both integrators' currents at both DAC codes, and their capacitance at 1 MHz."""
     span = 1.1 * fullscale
