@@ -516,33 +516,57 @@ Timestep too small in the RANGE run
    ``run_range`` (``make running``, range A until cycle 192 at trtol 1) stopped at 4.89 us on a timestep
    too small at gm1's degenn once gm1's loads were widened and its followers split. It stopped at the same
    instant at trtol 7, and ran through at trtol 2, and at trtol 1 with steps of at most 1 ns instead of
-   2 ns, both with the same bits and bias records. The deck now takes steps of at most 1 ns.
+   2 ns, both with the same bits and bias records. The deck now takes steps of at most 1 ns. A stop at
+   the same instant in another run was later traced to the clock's repeating pwl (Timestep too small in
+   the whole-modulator runs); this one was not run again.
 
 Timestep too small in range B
    Once the drain followers had their bodies on their sources, the tt, +half-scale, range-B point of
    ``dsm_dc`` stopped at 4.26 µs with a timestep of 2.5e-21 s at gm1's degeneration node, the same at each
    repeat. Range B now runs at ``trtol=1`` at every supply, as 1.08 V already did, and the four range-B
    points at tt and ff_hot run through (1.56% FS at worst). ``dsm_tone`` is in range A and keeps the
-   default.
+   default. Stops at 4.26 µs in runs of other inputs and settings point to the clock's repeating pwl,
+   found later (Timestep too small in the whole-modulator runs); this one was not run again.
 
-Timestep too small at the 1.2 V crossings (open)
-   ``dsm_dc`` at every crossing of ``make crossings`` (commit c777c4e, extracted gm1, plus and minus half
-   scale, both ranges; no row runs it there) ran through at the six crossings at 1.08 and 1.32 V. At the
-   four at 1.2 V and 27 C, four of 16 points stopped with a timestep of 2.5e-21 s at gm1's degeneration node
-   degenn: tt with wcs passives in range B at both signs (at 0.048 and 0.17 µs), fs in range B at plus half
-   scale (4.26 µs) and tt with bcs passives in range A at plus half scale (4.89 µs). At 1.2 V range A runs
-   at ngspice's default trtol of 7 and range B at 1 (Timestep too small in range B, above), so trtol 1 does
-   not cure the range-B stops. The cause was not traced; the sign-off corners' twelve points ran through at
-   that commit. With gm1's larger cascodes (CI at commit 4baf751) the ss_cold, range-B, minus-half-scale
-   point of ``dsm_dc`` stopped at 0.25 µs the same way, so ``dc_mean_error`` had no figure; by hand it ran
-   through at steps of at most 1 or 1.5 ns, and at 1 ns three more points did, and the deck now takes 1 ns
-   steps (commit b16f3d0). Run after it at 1 ns (signoff sim, extracted gm1), the eight ss_cold and tt
-   points ran through (0 to 2.34% FS), but the ff_hot, range-A, minus-half-scale point, which had run
-   through at 2 ns, stopped at 6.30 µs the same way, so the step ceiling does not cure the stops and
-   ``dc_mean_error`` still has a point without a figure (open). Also with gm1's larger cascodes (commit
-   4baf751) ``dsm_swing`` stopped the same way at fast NMOS with slow PMOS, 1.2 V, at 0.44 µs (range A); its
-   deck rerun by hand with steps of at most 1 ns, or with trtol 1, ran through, so at least that stop is the
-   step control's and not the circuit's.
+Timestep too small in the whole-modulator runs
+   Runs that stopped with a timestep of 2.5e-21 s at gm1's degeneration node (four ``dsm_dc`` points at
+   the 1.2 V crossings at commit c777c4e, the ss_cold, range-B, minus-half-scale point in CI at commit
+   4baf751, the ff_hot, range-A, minus-half-scale point at 1 ns steps after commit b16f3d0, ``dsm_swing``
+   at fs) had no fault there. With ``set ngdebug`` ngspice reports that node as NaN, and degenn is the
+   first node of the flattened netlist (the first line of the extracted gm1), so it is named whichever node
+   diverged (Timestep too small at the first node of the matrix, above). The CI stop was reproduced to the
+   printed time with the CI run's own netlist.
+   Where a divergence starts was found with a probe compiled with OpenVAF (outside the project) on each of
+   the 196 nodes, which printed every Newton iterate beyond 5 V. Over 3 µs at six ``dsm_dc`` points every
+   such event began on a comparator net: the SR latch's stack midpoints, the DAC drivers' NAND nodes, the
+   StrongARM latch's XP and XN and the retiming latches. Most reached 5 to 12 V and recovered. At ss_cold
+   one reached 692 V and one 3.4e8 V, where VDDA and every other node followed and the run stopped. Each
+   came on a step of 0.3 to 1.8 ns that met a switching of those nets, whose only capacitance was their
+   junctions (0.2 to 1 fF), so one Newton step of a linearised inverter moved them by tens of volts. The
+   kit's PSP 103 holds no limit on its voltages, and ngspice restarts the OSDI models from the failed
+   iterate, so one such solve ends the run.
+   Other stops came in a quiet stretch just before the edges of cycles 109 and 125 (4.26 and 4.89 µs) in
+   runs of different inputs and settings (``run_range``, and the tt, range-A, plus-half-scale point with
+   the wire loads tried below). With the clock's repeating pwl written out in full, the stopped tt run took the same
+   time points up to there (all 64 BS edges within 0.44 ns) and ran through, so that stop came from the
+   repeat of ngspice's pwl source, and the recurring instants point to it for the others.
+   Tried, not kept: an estimated wire load of 1 fF on each of the comparator's 22 inner nets that had
+   none, and the clock's five pieces as five pulse sources in series with the same corners (the waveforms
+   differ by 3.5 pV). With the wire loads the largest iterate in the probe runs fell to 73 V and the
+   events at ff_hot from 39 to 16 in 3 µs, and the retiming margin at ss_cold went from 0.28 to 0.23 ns.
+   With both, 10 of the 12 ``dsm_dc`` points ran through at 2 ns steps; ss_cold, range A, plus half scale
+   stopped at 0.10 µs (a decision that took 15 ns at start-up, with v2's common mode at 0.29 V) and
+   ff_hot, range A, minus half scale at 3.40 µs, and both ran through at 1 ns. So neither makes a stop
+   impossible, and with both ``dsm_tone`` at tt read 69.6 dB with HD2 at −76.5 dBc (70.9 dB and −95.4 dBc
+   in CI at commit 4baf751) and the model's gap 3.32 dB, over its 3 dB (``signoff sim`` on the uncommitted
+   change); which of the two moved HD2 was not separated.
+   Fix: ``python3 -m model`` runs a whole-modulator transient (``dsm_dc``, ``model_agree``, ``dsm_tone``)
+   that stops on a timestep too small again with its step ceiling halved, at most twice, keeps each
+   stopped run's log and prints where it stopped, and ``dsm_dc`` is back at the 2 ns of the other decks
+   (the circuit, clock and deck as at commit 4baf751). The CI run's stopped point, ss_cold, range B, minus
+   half scale, ran through at 1 ns (−0.484 against −0.5, 1.56% FS). ``dsm_power`` and ``dsm_swing`` are
+   plain decks that signoff runs, without the rerun. The stops stay possible in every whole-modulator run;
+   the rerun makes one less likely to leave a row without a figure, it does not remove them.
 
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

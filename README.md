@@ -189,6 +189,22 @@ stays: `dsm_tone` took 20.3 minutes in the sign-off run, against 39 minutes at t
 commit a493fda (with design runs beside it). Some stops had come in a quiet stretch before an edge, for a reason not found, so the cure is
 measured, not proven.
 
+The stops that named gm1's degeneration node (from the resistor-degenerated gm1 on) were not gm1's: with
+`set ngdebug` ngspice reports that node as NaN, and it is the first node of the flattened netlist. A probe
+on each of the 196 nodes, compiled with OpenVAF outside the project, printed every Newton iterate beyond
+5 V: over 3 µs at six `dsm_dc` points every such event began on a comparator net (the SR latch's stack
+midpoints, the DAC drivers' NAND nodes, the StrongARM latch, the retiming latches) on a step of 0.3 to
+1.8 ns that met a switching there, and at ss_cold two went on to 692 V and 3.4e8 V, the second ending the
+run. Stops in a quiet stretch before the edges of cycles 109 and 125 (4.26 and 4.89 µs), which recurred in
+runs of different inputs and settings, point to the clock source: with the repeating pwl written out in
+full, a run that had stopped at 4.89 µs took the same time points up to there and ran through. An
+estimated wire load of 1 fF on the comparator's bare nets and the clock as five pulse sources were tried
+and not kept: with both, two of the twelve sign-off points of `dsm_dc` still stopped at 2 ns steps, and
+the tone's HD2 rose to −76.5 dBc, which took the model's gap to 3.32 dB (Design failures, Timestep too
+small in the whole-modulator runs). A stop stays possible in every whole-modulator run, so
+`python3 -m model` runs one that stops again at half its step ceiling, at most twice, keeps the stopped
+run's log and prints the stop. `dsm_dc` is back at 2 ns, as at commit 4baf751.
+
 The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
 320 cycles at tt, in all four `dsm_dc` points: the bits agree for the first 12 to 222 cycles, after which
 the two loops take different but equivalent paths; the running sum of the difference never passes one
@@ -276,8 +292,10 @@ with the bench's own seed; with the model's seeds 1 to 12 the least is 60.04, 60
 figure from the mean error power 61.14, 61.68 and 62.10 dB (runs by hand on each crossing's extracted
 parameters). `dsm_swing` runs through at nine crossings; the largest swings are 137 mV on v1 and 416 mV
 on v2 at ff, −40 C, 1.32 V. At fast NMOS with slow PMOS, 1.2 V, it stopped at 0.44 µs on ngspice's
-timestep too small at gm1's degeneration node; the same deck run by hand with steps of at most 1 ns, or
-with trtol 1, ran through (v1 94 and 103 mV, v2 221 and 261 mV; Design failures, open). Fast NMOS with
+timestep too small, reported at gm1's degeneration node, the first node of the netlist; the same deck run
+by hand with steps of at most 1 ns, or with trtol 1, ran through (v1 94 and 103 mV, v2 221 and 261 mV). It
+was not run again with the comparator's wire loads and the clock of pulse sources, and as a plain deck it
+has no rerun (Design failures, Timestep too small in the whole-modulator runs). Fast NMOS with
 slow PMOS at 1.08 V and 85 C is no crossing of the file; there gm1's range-B THD read −50.3 dB on the
 schematic before the cascodes were changed (runs while designing), against −54 dB, and was not run again.
 
@@ -289,9 +307,10 @@ crossings, 4 at that corner and 6 more there in range B, about 8 minutes of CPU 
 bitstream mean is within 2.34% FS of the input at all 24 points of the six crossings at 1.08 and 1.32 V.
 At fast NMOS with slow PMOS, 1.08 V and 85 C it reads 0% FS in range A and 1.56% FS in range B, with typical, wcs and bcs passives alike (range B also on gm1's schematic, 1.56% FS), so there
 the miss is gm1's linearity, not its full scale. At the four crossings at 1.2 V and 27 C, 12 of 16 points
-ran through (within 2.34% FS) and four stopped on ngspice's timestep too small at gm1's degeneration node
-and gave no figure: tt with wcs passives in range B at both signs, fs in range B and tt with bcs passives
-in range A, each at plus half scale (Design failures, open).
+ran through (within 2.34% FS) and four stopped on ngspice's timestep too small and gave no figure: tt with
+wcs passives in range B at both signs, fs in range B and tt with bcs passives in range A, each at plus
+half scale. The stops were the simulator's, not gm1's (Design failures, Timestep too small in the
+whole-modulator runs); the points were not run again with the mend.
 
 ## Sign-off
 
