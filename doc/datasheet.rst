@@ -152,7 +152,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run of CI at commit 4baf751 (README), unless its row names another run, at the three sign-off corners: tt
+Every figure below comes from the sign-off run of CI at commit 6c83cdb (README), which printed the same figures as CI at commit 4baf751 with the two runs that had given none there now measured, unless its row names another run, at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -204,12 +204,12 @@ the extracted gm1.
      - model with parameters extracted at tt, same input, record and measurement
    * - bitstream mean error at ±half scale
      - 1.56%
-     - 2.34% (three points)
+     - 2.34%
      - 0.78%
      - ≤ 4% FS
      - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points; at
-       ss_cold the range-B, −half-scale point stopped on a timestep too small and gave no figure (the deck
-       takes steps of at most 1 ns since commit b16f3d0, not run in CI)
+       ss_cold the range-B, −half-scale point stopped on a timestep too small at 2 ns steps and was run
+       again at 1 ns (1.56%)
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
      - 0.78%
@@ -367,7 +367,7 @@ comparator and the user's logic drive them, so that an on-gate carries the suppl
 The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
 by its least figure up to 10 MHz.
 The worst samples read 48.4 dB at tt (of 19: sample 13's operating point needed the transient
-fallback and gave no figure) and 49.5 dB at ff_hot. At ss_cold the worst reads 42.6 dB near 5 MHz
+fallback and gave no figure there; it reads 61.1 dB in CI at 6c83cdb) and 49.5 dB at ff_hot. At ss_cold the worst reads 42.6 dB near 5 MHz
 in range A, and range B's worst there 44.1 dB. An analysis made at commit 58d2ed9, before gm1's cascodes
 and drain MIMs were changed (worst 41.0 dB then), and not made again: at ss_cold and 1.08 V the DAC1 sink's
 cascode has 74 to 99 mV of VDS (0.24 to 0.26 V at tt), so each on-switch's gate, which follows VDDA, moves
@@ -693,7 +693,7 @@ Start-up
 
 Supply
    The front end's supply rejection is 48.4 dB or more from DC to 10 MHz at tt and ff_hot for every
-   mismatch sample run (20 at ff_hot, 19 at tt), and falls to 42.6 dB near 5 MHz at ss_cold (44.1 dB in
+   mismatch sample (20 at each corner), and falls to 42.6 dB near 5 MHz at ss_cold (44.1 dB in
    range B). At the crossings run with 8 samples (``psrr`` at commit 58d2ed9, before gm1's cascodes were
    changed; not run again), ss at 1.08 V and −40 C reads 41.2 dB, and ss, tt and ff
    at 1.08 V and 85 C and ff at 1.32 V read 47.1 dB or more (at ff, 1.32 V, −40 C one sample's operating

@@ -34,10 +34,11 @@ that holds gm1, "schematic" for one that does not, and "model" for the real-numb
 come from block simulations at the same corner that hold the extracted gm1. signoff's own reports print
 "met on the schematic" for the rows of `signoff/dsm.toml`, because some cell of each bench has no layout.
 The worst corner is given, with the range of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot
-at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit 4baf751, in which
-`signoff/dsm.toml` ended SIGNOFF FAIL: `dc_mean_error` and `frontend_psrr` each had one run that gave no
-figure (a timestep too small in `dsm_dc`; an operating point that needed the transient fallback in `psrr`
-at tt sample 13). Commit b16f3d0 changes those two decks; CI was not run again after it, and `dsm_dc` run after it still stopped at one ff_hot point. `signoff/gm1.toml`
+at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit 6c83cdb, in which
+`signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its one open row, and every other row printed
+the same figure as in the CI run at commit 4baf751 (the circuits are the same); there `dc_mean_error` and
+`frontend_psrr` had each had one run without a figure. At 6c83cdb the `dsm_dc` point that had stopped ran
+again at 1 ns steps (Run time), and tt sample 13 of `psrr` converged at 1000 Newton steps. `signoff/gm1.toml`
 ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
 
 | row | limit | figure, worst corner | three corners | source | status |
@@ -48,8 +49,8 @@ ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference ma
 | gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −114.9 to −71.0 dB over 15 points | extracted gm1 | met |
 | gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.1 dB (range A, sample 8), −71.6 dB (range B, sample 8) | tt only | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.1 dB, ss_cold (range A) | −74.8 to −60.1 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.6 dB, ss_cold sample 4 (range A, near 5 MHz) | worst sample 48.4 dB at tt (19 samples: sample 13's operating point needed the transient fallback and gave no figure), 42.6 dB at ss_cold (range B 44.1 dB), 49.5 dB at ff_hot; held-code difference 24.7, 19.8 and 21.1 dB | extracted gm1 | not met at ss_cold, both ranges |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | not measured in the CI run at 4baf751: the ss_cold, range-B, −half-scale point stopped on a timestep too small; the other eleven points 0 to 2.34% (ss_cold, range B, +half scale) | 11 of 12 points | extracted gm1 | not measured; with steps of at most 1 ns (b16f3d0) that point and the tt points ran through but ff_hot, range A, −half scale stopped at 6.3 µs instead (run by hand after b16f3d0; Design failures, open) |
+| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.6 dB, ss_cold sample 4 (range A, near 5 MHz) | worst sample 48.4 dB at tt (sample 4), 42.6 dB at ss_cold (range B 44.1 dB), 49.5 dB at ff_hot; held-code difference 24.7, 19.8 and 21.1 dB | extracted gm1 | not met at ss_cold, both ranges |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34% FS, ss_cold (range B, +half scale) | 0 to 2.34% | extracted gm1 | met; the ss_cold, range-B, −half-scale point stopped at 0.25 µs at 2 ns steps and its rerun at 1 ns gave 1.56% (README, Run time) |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.92 dB SQNDR, tt (HD2 −95.4 dBc, HD3 −71.4 dBc) | tt only | extracted gm1 | met |
 | model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.91 dB (model 73.83 dB, HD2 −99.3 dBc, HD3 −75.0 dBc) | tt only | model against extracted gm1 | met |
 | gm_ratio | 1.9 to 2.1 | 1.973, ss_cold; 1.977, ff_hot | 1.973 to 1.977 | extracted gm1, outputs held at 0.60 V | met |
@@ -109,7 +110,7 @@ The supply-rejection curve is the worst of the 20 mismatch samples at each corne
 the sign-off run in CI at commit 4baf751 (extracted gm1, at the NRZ average, the DAC switches' gates and
 RANGE driven by inverters on VDDA, both ranges, the lesser of the two), drawn by
 `python3 -m measure.rejection_plot` with the arguments of `make psrr-png` from that run's records, to
-20 MHz with the row's end at 10 MHz marked. The worst samples read 48.4 dB at tt (of 19: sample 13 gave no figure) and 49.5 dB at ff_hot,
+20 MHz with the row's end at 10 MHz marked. The worst samples read 48.4 dB at tt (of 19; in CI at 6c83cdb sample 13 reads 61.1 dB) and 49.5 dB at ff_hot,
 and 42.6 dB at ss_cold (sample 4, range A, near 5 MHz); range B's worst at ss_cold reads 44.1 dB. Before
 gm1's cascodes and drain MIMs were changed (commit 58d2ed9) they read 49.9, 52.5 and 41.0 dB. The analysis
 made then (not made again): at ss_cold and 1.08 V the DAC1 sink's cascode has under 0.1 V of VDS, so the
@@ -117,17 +118,16 @@ ripple that each on-switch's gate carries from VDDA drives a current into the fi
 sink halves differ with mismatch. The row is in `signoff/pending` with that analysis and three attempts,
 none of which aimed at the DAC sink.
 
-CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 4baf751 took 1 hour 22
-minutes 42 s of wall time and 376.1 core-minutes (22,452 s of user and 116 s of system time, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 2: `signoff/dsm.toml` ended SIGNOFF FAIL
-because `dc_mean_error` and `frontend_psrr` each had one run without a figure (above), and
-`signoff/gm1.toml` SIGNOFF PASS; tests 159 passed. The machine was not idle: runs of this project's own
-(a `make model`, part of a `make thd-png` that was stopped, a `gm1_thd` run at the crossing fs and eight
-`dsm_dc` decks by hand) shared its cores for most of the run, so neither figure measures CI alone. Both miss
-their budgets of 30 minutes and 160 core-minutes by far; `dsm_tone` alone ran about 50 minutes. Commit
-b16f3d0 changes two decks after that run, and CI was not run again. The last run that passed, at commit
-a0d78d5 with gm1's earlier cascodes, took 49 minutes 57 s and 190.1 core-minutes with nothing else running.
-It was not run on a two-core machine.
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 6c83cdb took 1 hour 35
+minutes 4 s of wall time and 455.8 core-minutes (27,228 s of user and 121 s of system time, measured by
+`/usr/bin/time -v` over the whole job) with nothing else running, and ended with exit status 0:
+`signoff/dsm.toml` SIGNOFF OPEN with `frontend_psrr` its only open row, `signoff/gm1.toml` SIGNOFF PASS,
+faults 3 of 3 and 1 of 1, tests 163 passed. Both miss their budgets of 30 minutes and 160 core-minutes by
+far. `dsm_tone` started 40 minutes in and took 52 minutes on one thread, against its bench limit of 60
+minutes; the `dsm_dc` point that stopped at 0.25 µs ran again at 1 ns in 12 minutes. The previous
+run, at commit 4baf751 with other runs beside it, took 1 hour 22 minutes 42 s and 376.1 core-minutes and
+failed on the two runs without a figure; the last run before gm1's cascodes were changed, at commit
+a0d78d5, took 49 minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine.
 
 ### Run time
 
@@ -189,21 +189,13 @@ stays: `dsm_tone` took 20.3 minutes in the sign-off run, against 39 minutes at t
 commit a493fda (with design runs beside it). Some stops had come in a quiet stretch before an edge, for a reason not found, so the cure is
 measured, not proven.
 
-The stops that named gm1's degeneration node (from the resistor-degenerated gm1 on) were not gm1's: with
-`set ngdebug` ngspice reports that node as NaN, and it is the first node of the flattened netlist. A probe
-on each of the 196 nodes, compiled with OpenVAF outside the project, printed every Newton iterate beyond
-5 V: over 3 µs at six `dsm_dc` points every such event began on a comparator net (the SR latch's stack
-midpoints, the DAC drivers' NAND nodes, the StrongARM latch, the retiming latches) on a step of 0.3 to
-1.8 ns that met a switching there, and at ss_cold two went on to 692 V and 3.4e8 V, the second ending the
-run. Stops in a quiet stretch before the edges of cycles 109 and 125 (4.26 and 4.89 µs), which recurred in
-runs of different inputs and settings, point to the clock source: with the repeating pwl written out in
-full, a run that had stopped at 4.89 µs took the same time points up to there and ran through. An
-estimated wire load of 1 fF on the comparator's bare nets and the clock as five pulse sources were tried
-and not kept: with both, two of the twelve sign-off points of `dsm_dc` still stopped at 2 ns steps, and
-the tone's HD2 rose to −76.5 dBc, which took the model's gap to 3.32 dB (Design failures, Timestep too
-small in the whole-modulator runs). A stop stays possible in every whole-modulator run, so
-`python3 -m model` runs one that stops again at half its step ceiling, at most twice, keeps the stopped
-run's log and prints the stop. `dsm_dc` is back at 2 ns, as at commit 4baf751.
+A stop that names gm1's degeneration node is not gm1's: the whole solution has gone to NaN, and that node
+is the first of the flattened netlist. The divergence begins on a comparator net whose only capacitance is
+its junctions, when a long step meets a switching there, and ngspice restarts the kit's OSDI models from
+the failed iterate, so the run cannot recover (Design failures, Timestep too small in the whole-modulator
+runs). `python3 -m model` therefore runs a whole-modulator transient that stops again at half its step
+ceiling, at most twice, keeps the stopped run's log and prints the stop; in the last CI run one `dsm_dc`
+point needed it.
 
 The bitstream was compared with the landed settings (reltol 1e-4, 0.5 ns ceiling) on the same circuit over
 320 cycles at tt, in all four `dsm_dc` points: the bits agree for the first 12 to 222 cycles, after which
@@ -294,8 +286,8 @@ parameters). `dsm_swing` runs through at nine crossings; the largest swings are 
 on v2 at ff, −40 C, 1.32 V. At fast NMOS with slow PMOS, 1.2 V, it stopped at 0.44 µs on ngspice's
 timestep too small, reported at gm1's degeneration node, the first node of the netlist; the same deck run
 by hand with steps of at most 1 ns, or with trtol 1, ran through (v1 94 and 103 mV, v2 221 and 261 mV). It
-was not run again with the comparator's wire loads and the clock of pulse sources, and as a plain deck it
-has no rerun (Design failures, Timestep too small in the whole-modulator runs). Fast NMOS with
+was not run again, and as a plain deck it has no rerun (Design failures, Timestep too small in the
+whole-modulator runs). Fast NMOS with
 slow PMOS at 1.08 V and 85 C is no crossing of the file; there gm1's range-B THD read −50.3 dB on the
 schematic before the cascodes were changed (runs while designing), against −54 dB, and was not run again.
 
@@ -524,15 +516,16 @@ drain loop, none at the DAC sink. gm1's THD holds −54 dB at every crossing of 
 nominal, and over its 20 mismatch samples at every crossing but fast NMOS with slow PMOS at 1.2 V, where one
 sample reads −48.5 dB in range B (−58.8 dB or better before the cascodes were changed; not traced); its
 project rows over mismatch run at tt only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing
-runs, gm1's range-B THD read −50.3 dB on the schematic before that change. The last CI run, at commit
-4baf751, ended SIGNOFF FAIL with two rows unmeasured (Results); the decks were changed after it (b16f3d0)
-and CI was not run again. Four of 16 `dsm_dc` points at the 1.2 V crossings stopped on ngspice's timestep
-too small at gm1's degeneration node at commit c777c4e, and `dsm_swing` at fast NMOS with slow PMOS, 1.2 V,
-at 4baf751 (Crossings); not traced. With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
+runs, gm1's range-B THD read −50.3 dB on the schematic before that change. Whole-modulator runs can stop on
+ngspice's timestep too small, a divergence that begins on the comparator's bare nets and that ngspice does
+not recover from with the kit's models (Run time); `python3 -m model` runs such a run again at a shorter
+step, and `dsm_power` and `dsm_swing`, plain decks, have no rerun. Four of 16 `dsm_dc` points at the 1.2 V
+crossings (commit c777c4e) and `dsm_swing` at fast NMOS with slow PMOS, 1.2 V (4baf751) stopped that way and
+were not run again (Crossings). With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
 66.9 dB (75.4 dB with the ripple at 10 MHz), with HD3 higher and a line at the band's edge that the
 held-code difference does not predict; not traced (datasheet, Running loop). Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
 junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
 that CI may take on eight cores, and more than its 160 core-minutes (Results, CI time): `dsm_tone` starts
 only after the first `dsm_dc` points end, and its 2,176 cycles on one thread took 31 to 35 minutes in the
-runs before gm1's cascodes were changed and about 50 minutes, on a shared machine, after.
+runs before gm1's cascodes were changed and 52 minutes in the last CI run, near its bench limit of 60.
 `doc/gm1_thd.png` comes from an earlier revision (d5b134d) and was not drawn again.
