@@ -565,8 +565,10 @@ Timestep too small in the whole-modulator runs
    stopped run's log and prints where it stopped, and ``dsm_dc`` is back at the 2 ns of the other decks
    (the circuit, clock and deck as at commit 4baf751). The CI run's stopped point, ss_cold, range B, minus
    half scale, ran through at 1 ns (−0.484 against −0.5, 1.56% FS). ``dsm_power`` and ``dsm_swing`` are
-   plain decks that signoff runs, without the rerun. The stops stay possible in every whole-modulator run;
-   the rerun makes one less likely to leave a row without a figure, it does not remove them.
+   plain decks that signoff runs, without the rerun, and ``dsm_tone``'s rerun would not fit in its bench
+   limit of 60 minutes after a first run of 52, so a stop there still leaves its rows without a figure.
+   The stops stay possible in every whole-modulator run; the rerun makes one less likely to leave a row
+   without a figure, it does not remove them.
 
 gm1's THD at the crossings
    The whole crossings run found gm1's THD short of −54 dB at eight of nine crossings (−37.5 to −48.2 dB

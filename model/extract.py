@@ -82,8 +82,8 @@ def run(folder, name, text):
 
 # A whole-modulator transient that stops on a timestep too small is run again with its step ceiling
 # halved, at most twice. The stop is ngspice's: after one diverged Newton solve it restarts the kit's
-# OSDI models from the failed iterate, which never converges again (Design failures, Timestep too small
-# in the whole-modulator runs).
+# OSDI models from the failed iterate, and no run examined recovered from there (Design failures,
+# Timestep too small in the whole-modulator runs).
 RERUNS = 2
 TRAN_CEILING = re.compile(r"(?im)^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\d+(?:\.\d+)?)n\s*$")
 
