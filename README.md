@@ -127,7 +127,8 @@ far. `dsm_tone` started 40 minutes in and took 52 minutes on one thread, against
 minutes; the `dsm_dc` point that stopped at 0.25 µs ran again at 1 ns in 12 minutes. The previous
 run, at commit 4baf751 with other runs beside it, took 1 hour 22 minutes 42 s and 376.1 core-minutes and
 failed on the two runs without a figure; the last run before gm1's cascodes were changed, at commit
-a0d78d5, took 49 minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine.
+a0d78d5, took 49 minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine. The commits
+after 6c83cdb change documents and one code comment, and CI was not run on them.
 
 ### Run time
 
