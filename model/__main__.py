@@ -239,7 +239,8 @@ def tone_bench(folder):
     deck = (ROOT / "benches" / "dsm_tone.sp").read_text().split("\n", 1)[1]
     deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
     deck = extract.head("dsm_tone: whole modulator on transistors") + deck
-    (folder / "transistors.sp").write_text(extract.ceiling(deck, 0)[0])
+    first_deck, first_step = extract.ceiling(deck, 0)
+    (folder / "transistors.sp").write_text(first_deck)
     with open(folder / "transistors.log", "w") as log:
         transistors = subprocess.Popen(["ngspice", "-b", "transistors.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
@@ -251,7 +252,7 @@ def tone_bench(folder):
             raise
         status = transistors.wait()
     if status != 0 or extract.failed((folder / "transistors.log").read_text()):
-        if not extract.stopped(folder, "transistors", 0, extract.ceiling(deck, 0)[1]):
+        if not extract.stopped(folder, "transistors", 0, first_step):
             raise MeasureError(f"ngspice failed on the transistors; see {folder / 'transistors.log'}")
         extract.run_transient(folder, "transistors", deck, first=1)
     print_parameters(parameters, rms, fits)
