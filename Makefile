@@ -111,13 +111,18 @@ CROSSINGS := ss_hot_low tt_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wc
 CROSSING_BENCHES := gm1_thd gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop startup dsm_swing
 # the model's SNDR where gm1's input-referred noise is highest
 SNDR_CROSSINGS := ss_hot_low tt_hot_low ff_hot_low
+# the supply rejection at every -40 C crossing, 20 mismatch samples each as in its sign-off row; these
+# are the longest runs (about an hour each on one thread), so they start first
+PSRR_CROSSINGS := tt_cold_low tt_cold_high ff_cold_low ff_cold_high ss_cold_high
 
 crossings: extract
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done; \
+	@{ for corner in $(PSRR_CROSSINGS); do echo "psrr $$corner"; done; \
+		for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done; \
 		for corner in $(SNDR_CROSSINGS); do echo "model_sndr $$corner"; done; } | \
 		xargs -P 4 -n 2 sh -c 'mkdir -p build/crossings/$$0.$$1 && { git ls-files; echo build/layout/gm1.gds; echo build/extracted/gm1.merged.spice; } | tar -cf - -T - | tar -xf - -C build/crossings/$$0.$$1 && \
-		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 > ../$$0.$$1.log 2>&1; \
+		if [ $$0 = psrr ]; then samples="--samples 20 -j 1"; else samples=""; fi && \
+		cd build/crossings/$$0.$$1 && signoff sim crossings/crossings.toml $$0 --corner $$1 $$samples > ../$$0.$$1.log 2>&1; \
 		grep -E "^row |^$$0 " ../$$0.$$1.log | sed "s/^/$$1: /"' | tee build/crossings/summary.txt
 
 # the running loop outside normal conversion, outside CI: overload, RANGE changed, the clock stopped and

@@ -42,11 +42,14 @@ Cinn inn 0 1p
 
 X1 vdda 0 inp inn outp outn vbl vbla vbn vbp vcm1 gm1
 
-* C1 from two anti-parallel MIM halves with their bottom-plate estimate
-XC1a outp outn cap_cmim w=44.7u l=44.7u
-XC1b outn outp cap_cmim w=44.7u l=44.7u
-Cplatep outp 0 300f
-Cplaten outn 0 300f
+* C1 as in the front end: two anti-parallel MIM halves, a common-mode MIM from each node to ground and
+* the bottom-plate estimate
+XC1a outp outn cap_cmim w=42.8u l=42.8u
+XC1b outn outp cap_cmim w=42.8u l=42.8u
+XCcmp outp 0 cap_cmim w=25.8u l=25.8u
+XCcmn outn 0 cap_cmim w=25.8u l=25.8u
+Cplatep outp 0 275f
+Cplaten outn 0 275f
 Cwirep outp 0 20f
 Cwiren outn 0 20f
 

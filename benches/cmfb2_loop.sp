@@ -23,10 +23,12 @@ Iinjn 0 outn dc 0 ac 0
 * first integrator held at the bias cell's VCM1
 Rsp vcm1 inp 1meg
 Rsn vcm1 inn 1meg
-XC1a inp inn cap_cmim w=44.7u l=44.7u
-XC1b inn inp cap_cmim w=44.7u l=44.7u
-Cb1p inp 0 300f
-Cb1n inn 0 300f
+XC1a inp inn cap_cmim w=42.8u l=42.8u
+XC1b inn inp cap_cmim w=42.8u l=42.8u
+XCcmp inp 0 cap_cmim w=25.8u l=25.8u
+XCcmn inn 0 cap_cmim w=25.8u l=25.8u
+Cb1p inp 0 275f
+Cb1n inn 0 275f
 
 X1 vdda 0 inp inn outp outn vbn vbp vcm2 gm2
 

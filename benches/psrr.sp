@@ -36,10 +36,11 @@ XMN out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMP out in vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends switch_driver
 
-* bench-only DC servos on v1 and v2, through unit gains into 1 ohm: each operating point is found
-* with them closed, and each AC run holds their outputs where they settled, so they are open at every
-* AC frequency. A gain of 10 or more, a limit or a 1e9 s low-pass stopped the operating point's
-* search at some mismatch samples. Servo 1 sets gm1's input to the level that balances DAC1
+* bench-only DC servos on v1 and v2, through gains of 0.3 and 1 into 1 ohm: each operating point is
+* found with them closed, and each AC run holds their outputs where they settled, so they are open at
+* every AC frequency. A gain of 10 or more, a limit or a 1e9 s low-pass stopped the operating point's
+* search at some mismatch samples, and so did servo 1 at unit gain in range B at -40 C. Servo 1 sets
+* gm1's input to the level that balances DAC1
 gservo 0 servo xfront.o1n xfront.o1p 1
 iservo 0 servo 0
 rservo servo 0 1
@@ -94,7 +95,7 @@ foreach pass 0 1 2
   let vddval = @vdda[dc]
 
   foreach state $states
-    alter @gservo[gain] = 1
+    alter @gservo[gain] = 0.3
     alter @gservo2[gain] = 1
     if $state = 1
       set steps = ( 0.5 1 )
@@ -119,11 +120,18 @@ foreach pass 0 1 2
       end
     end
 
-    * settle with the servos closed, then hold them
-    op
+    * settle with the servos closed, then hold them. Servo 1 works at a gain of 0.3 and settles twice,
+    * the second time from the first one's output held in its source, so that integrator 1's imbalance
+    * falls by about 1 + 0.3 times its DC gain (30 to 34 dB) each time, to less than a unit gain leaves:
+    * at unit gain the search failed in range B at -40 C at most mismatch samples
+    foreach settle 1 2
+      op
+      let servo_value = v(servo)
+      let servo2_value = v(servo2)
+      alter iservo dc = $&servo_value
+      alter iservo2 dc = $&servo2_value
+    end
     print v(servo) v(servo2) v(xfront.o1p) v(xfront.o1n) v(o2p) v(o2n)
-    let servo_value = v(servo)
-    let servo2_value = v(servo2)
     alter @gservo[gain] = 0
     alter @gservo2[gain] = 0
     alter iservo dc = $&servo_value

@@ -358,3 +358,9 @@ mismatch (R-9, R-15).
        ran the model.
      - 4 µm cascodes; a zero resistor in series with each drain MIM.
      - three crossing SNDR rows
+   * - R-18
+     - major
+     - Supply rejection 45.2 dB, or no figure, at −40 C crossings: integrator 1's common mode followed VDDA
+       and CMFB1's trim sinks made it differential.
+     - 1 pF common-mode MIMs; servo 1 at gain 0.3.
+     - five crossing psrr rows

@@ -349,6 +349,40 @@ Range B THD over mismatch at ss_cold
    of the 20 samples at ss_cold and range A −59.7 dB (``gm1_thd --samples 20`` while designing). No row
    gates it at ss_cold.
 
+Supply rejection below 45 dB at the −40 C crossings
+   ``frontend_psrr`` ran at the three sign-off corners only, so the change of gm1's cascodes and drain
+   zero resistors (the model's SNDR note) was judged at ss_cold. Run at the −40 C crossings at commit
+   ade553b (extracted gm1, the bench's 20 samples), the worst sample read 45.19 dB at tt, 1.08 V (two
+   samples without a figure), 45.46 dB at tt, 1.32 V (eight without), 46.30 dB at ff, 1.08 V with bcs
+   passives and 45.99 dB at ff, 1.32 V (seven samples run); at ss, 1.32 V with wcs passives seven of eight
+   schematic samples had no figure. A sample without a figure fails the row.
+   Analysis, at the schematic's worst sample at tt, 1.08 V, −40 C (sample 2 of 8, 42.7 dB in range A at
+   10 MHz): a 1 mV source in series with the gate of each paired device in turn, without mismatch, gives
+   its transfer from VDDA to the difference; scaled by the kit's threshold mismatch, their root sum is
+   53 dB at 8 to 10 MHz at each −40 C crossing, and the trim sinks XM46 and XM47 of CMFB1 alone reach
+   54 to 55 dB, the tails XM7 to XM10 63 dB and DAC1's switches 63 dB. Above CMFB1's crossover VDDA
+   moves integrator 1's common mode through the junctions of the p-channel drains on it (0.07 V/V at
+   100 kHz, 0.4 V/V at 7.6 MHz), the CMFB1 trim node follows at up to 0.66 V/V, and the trim sinks' 1.4 mV
+   of threshold mismatch makes a difference of it. The sample's own drawn thresholds (read from the
+   models) in that sum predict 49 dB; with those of XM46 and XM47 cancelled by gate sources in the
+   mismatch run itself the sample reads 46.6 dB, and with every gm1 device's cancelled 49.7 dB.
+   Attempts at the drains' tie to VDDA, which the comparison of the commits pointed at, each at the same
+   sample with the draws held equal: (1) a smaller zero resistor on a larger MIM (10 kΩ with 1.5 pF,
+   14 kΩ with 0.9 pF): drain loop 67 and 54 degrees at ff_hot, crossing 8 to 16 MHz, 40.8 and 42.3 dB;
+   (2) the resistor kept and 0.2 or 0.4 pF straight from each drain to VDDA: 47 and 48 degrees, 42.5 and
+   42.2 dB; (3) the resistor at 10 or 14 kΩ on the same MIM: 40 and 46 degrees, 43.1 and 42.9 dB; twice
+   the followers' current with the resistor: 27 degrees at ss_cold, 42.0 dB. The resistors bypassed, as in
+   the comparison, read 44.0 dB with the loop at 20 to 35 degrees. The tails' part moved by at most 1 dB
+   with any of these. None was kept.
+   Fix: a 1 pF MIM from each integrator-1 node to VSSA, with C1's halves at 2.75 pF so that the
+   integrator keeps its 6.15 pF. At that sample 47.7 dB in both ranges (42.7 and 43.2 dB before); the
+   trim sinks' part falls to 62 to 64 dB and the root sum to 59 dB; CMFB1 crosses at about 2 MHz with
+   76 to 83 degrees at the sign-off corners and three crossings (60 degrees before), CMFB2 68.6 degrees
+   or more. gm1, its layout and the drain loop are unchanged. The sign-off corners' worst samples read
+   48.8 dB at tt, 49.5 dB at ff_hot and 42.9 dB at ss_cold (48.4, 49.5 and 42.6 dB before): at ss_cold
+   the worst sample falls with frequency to 10 MHz, as DAC1's switch path does, whose part the
+   common-mode MIMs raised by 3 to 4 dB at 10 MHz (the listed miss).
+
 Benches
 -------
 
@@ -385,12 +419,12 @@ Supply-rejection bench drove the DAC switches' gates from ideal sources
    source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz, and the two halves differ by 16
    to 21% with mismatch. Open: the row stays in ``signoff/pending``; no change to the DAC was made.
 
-Supply-rejection bench's operating point at ff, 1.32 V, −40 C (open)
+Supply-rejection bench's operating point at ff, 1.32 V, −40 C
    With the switches' gates and RANGE driven by inverters (commit 58d2ed9), sample 1 of 8 at the crossing
    ff, 1.32 V, −40 C with bcs passives needed ngspice's transient fallback for the operating point of its
    first range-A AC run, after the servos were held; ``measure psrr`` fails such a run, so the sample gave
-   no figure. With the gates on ideal sources the same sample converged (47.6 dB). The cause was not
-   traced and nothing was changed; no row runs that crossing.
+   no figure. With the gates on ideal sources the same sample converged (47.6 dB). The next note but
+   one gives the cause found later and the fix.
 
 Supply-rejection bench's operating points with gm1's large cascodes
    With the load and output cascodes of four times the gate area (the model's SNDR note), one ss_cold
@@ -402,6 +436,19 @@ Supply-rejection bench's operating points with gm1's large cascodes
    default). At 400 all 20 ss_cold samples converged without the fallback, but in CI at commit 4baf751
    tt sample 13 fell back after a held servo, and ``frontend_psrr`` had no figure; at 1000 that sample
    converged by hand, and the deck now allows 1000 (commit b16f3d0, not run in CI).
+
+Supply-rejection bench's operating points in range B at −40 C
+   Run at the −40 C crossings (commit ade553b, extracted gm1), the range-B operating point fell back to
+   ngspice's transient search at 2 of 20 samples at tt, 1.08 V and 8 of 20 at tt, 1.32 V, and at 7 of 8
+   schematic samples at ss, 1.32 V; ``measure psrr`` fails those runs. With servo 1 open the same points
+   converged at once, and at a gain of 0.3 with it closed as well: the unit-gain loop through integrator
+   1, 30 to 34 dB of DC gain, defeated the gmin and source stepping. Not kept: range B from a fresh
+   start, RANGE stepped down in four steps, 1e9 Ω of shunt on every node, more gmin and source steps, a
+   larger gmin or abstol. Fix: servo 1 works at a gain of 0.3 and each operating point is found twice,
+   the second time with the first one's servo output held in its source, which leaves integrator 1 less
+   out of balance than the unit gain did. With three such settles the three failing samples tried (tt,
+   1.32 V, samples 1 and 2, extracted; ss, 1.32 V, schematic sample 1) converged at every operating point;
+   the deck settles twice, and the crossing rows' runs below say how often it fell back.
 
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
