@@ -136,7 +136,8 @@ and 27 C some points did not run through (Limits).
    * - ID1, ID2
      - 7.5 µA, 3.0 µA
      - 7.5 µA, 3.0 µA
-   * - C1, C2 (differential, MIM)
+   * - C1, C2 (differential, MIM; C1 is two anti-parallel 2.75 pF halves and a 1 pF common-mode MIM
+       from each node to VSSA, which add 0.5 pF)
      - 6 pF, 1 pF
      - 6 pF, 1 pF
    * - Gm2
@@ -152,7 +153,7 @@ the retiming delay of about 1.7 ns.
 Performance
 -----------
 
-Every figure below comes from the sign-off run of CI at commit 6c83cdb (README), which printed the same figures as CI at commit 4baf751 with the two runs that had given none there now measured, unless its row names another run, at the three sign-off corners: tt
+Every figure below comes from the sign-off run of CI at commit ea4ad36 (README), unless its row names another run, at the three sign-off corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, −40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 The source column says what was simulated. "Extracted gm1" means gm1's drawn layout, extracted, with the
 other blocks as schematics, which carry junction areas and estimated wire loads. "Model" means the
@@ -171,8 +172,8 @@ the extracted gm1.
      - source and condition
    * - SNDR in 100 kHz, −6 dBFS, range A
      - 61.5 dB
-     - 61.4 dB
-     - 61.8 dB
+     - 61.3 dB
+     - 61.7 dB
      - ≥ 60 dB (64 dB stretch)
      - model with 7th-order fits, 16,384 bits after 512, Hann window, tone at 20.3 kHz, noise from
        ``.noise`` (an estimate); noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker
@@ -185,19 +186,19 @@ the extracted gm1.
      - model, as above; ``model_curves`` at tt (``make model`` at commit 4baf751); ``model_sndr`` extracts
        range A only
    * - in-band SQNDR, −6 dBFS, range A
-     - 70.92 dB
+     - 69.74 dB
      - 
      - 
      - ≥ 60 dB at tt
      - extracted gm1, whole modulator on transistors, 2048 bits after 128 at 25 kHz, noise-free
    * - HD2, HD3 of that tone
-     - −95.4, −71.4 dBc
+     - −70.9, −73.7 dBc
      - 
      - 
      - none
      - as above
    * - noise-free model against transistors, SQNDR on that tone
-     - 2.91 dB (model 73.83 dB, HD2 −99.3, HD3 −75.0 dBc)
+     - 2.55 dB (model 72.29 dB, HD2 −94.3, HD3 −74.9 dBc)
      - 
      - 
      - ≤ 3 dB at tt
@@ -207,9 +208,7 @@ the extracted gm1.
      - 2.34%
      - 0.78%
      - ≤ 4% FS
-     - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points; at
-       ss_cold the range-B, −half-scale point stopped on a timestep too small at 2 ns steps and was run
-       again at 1 ns (1.56%)
+     - extracted gm1, whole modulator, both ranges, 256 bits after 64 cycles, worst of four points
    * - model against transistors, bitstream mean at ±half scale
      - 0.78%
      - 0.78%
@@ -242,17 +241,17 @@ the extracted gm1.
      - 1.9 to 2.1
      - extracted gm1, DC sweeps over full scale, outputs held at 0.60 V
    * - front-end supply rejection, DC to 10 MHz
-     - 48.4 dB
-     - 42.6 dB
+     - 48.8 dB
+     - 42.9 dB
      - 49.5 dB
      - ≥ 45 dB
      - extracted gm1, at the first integrator's differential output (v1), referred to the input; worst of
        20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates and RANGE driven by
-       inverters on VDDA; not met at ss_cold in either range (range B 44.1 dB)
+       inverters on VDDA; not met at ss_cold in range A (range B 45.3 dB); −40 C crossings in Supply
    * - held-code difference within 400 kHz of fs/2, referred to the input
-     - 24.7 dB
-     - 19.8 dB
-     - 21.1 dB
+     - 22.0 dB
+     - 20.2 dB
+     - 19.9 dB
      - none
      - extracted gm1, range A, worst of 20 mismatch samples
    * - supply power, range A / range B
@@ -275,10 +274,10 @@ the extracted gm1.
      - extracted gm1, 20 mismatch samples at tt; not met
    * - phase margin, CMFB1 / CMFB2 / bias loops
      - 
-     - 58.6° / 72.2° / 52.1°
+     - 77.6° / 70.4° / 52.1°
      - 
      - ≥ 45°
-     - least over corners (all at ss_cold)
+     - at ss_cold, the least corner of CMFB2 and the bias loops; CMFB1's least is 77.5° at tt
    * - phase margin, gm1's drain loop
      - 
      - 
@@ -315,9 +314,12 @@ Transistors are silent in an ngspice transient, so it holds quantisation noise a
    :alt: spectra of the transistors and of the noise-free model on the same tone
 
 The same run's bitstream beside the noise-free model's on the same input, with the parameters extracted
-at tt, both measured alike (``make tone``; CI at commit 4baf751). The transistors read 70.92 dB SQNDR,
-HD2 −95.4 dBc and HD3 −71.4 dBc, and the model 73.83 dB, −99.3 dBc and −75.0 dBc. A 2048-bit record holds the band's noise in
-five bins, so either SQNDR moves by a dB or two with any small change of the loop. Before gm1's loads and
+at tt, both measured alike (``make tone``; CI at commit ea4ad36). The transistors read 69.74 dB SQNDR,
+HD2 −70.9 dBc and HD3 −73.7 dBc, and the model 72.29 dB, −94.3 dBc and −74.9 dBc. A 2048-bit record holds the band's noise in
+five bins, so either SQNDR moves by a dB or two with any small change of the loop. Before integrator 1's
+common-mode MIMs (CI at commits 4baf751 and 6c83cdb) the transistors read 70.92 dB with HD2 at −95.4 dBc
+and HD3 at −71.4 dBc; the HD2 bin now stands above the neighbouring in-band bins (picture above), and
+the cause of its rise was not traced. Before gm1's loads and
 followers were changed for range B's headroom (commit 64e2ca9) the transistors read 72.18 dB with HD3 at
 −76.0 dBc and the model 71.15 dB with HD3 at −72.6 dBc; the third harmonic moved by 4 to 5 dB in opposite
 directions in the two, which was not traced further. With the DAC drivers of the revision before (Design failures, Second
@@ -361,15 +363,18 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
    :alt: supply rejection against frequency, worst sample at each corner
 
 The curve is the worst of the 20 mismatch samples at each corner in the ``psrr`` bench of the sign-off run
-of CI at commit 4baf751, which holds the front end at the NRZ average: each DAC sink's two halves are
+of CI at commit ea4ad36, which holds the front end at the NRZ average: each DAC sink's two halves are
 steered to opposite sides, and the switches' gates and RANGE are driven by inverters on VDDA, as the
 comparator and the user's logic drive them, so that an on-gate carries the supply's ripple.
 The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
 by its least figure up to 10 MHz.
-The worst samples read 48.4 dB at tt (of 19: sample 13's operating point needed the transient
-fallback and gave no figure there; it reads 61.1 dB in CI at 6c83cdb) and 49.5 dB at ff_hot. At ss_cold the worst reads 42.6 dB near 5 MHz
-in range A, and range B's worst there 44.1 dB. An analysis made at commit 58d2ed9, before gm1's cascodes
-and drain MIMs were changed (worst 41.0 dB then), and not made again: at ss_cold and 1.08 V the DAC1 sink's
+The worst samples read 48.8 dB at tt and 49.5 dB at ff_hot, both in range B at 10 MHz. At ss_cold the
+worst reads 42.9 dB at 10 MHz in range A, and range B's worst there 45.3 dB. Integrator 1's 1 pF
+common-mode MIMs hold down the swing of its common mode that VDDA drives above CMFB1's crossover, which the
+mismatch of CMFB1's trim sinks turns into a difference; they raise the part that comes through DAC1's
+switches, which rises with frequency to 10 MHz and sets the worst sample at ss_cold. An analysis made at
+commit 58d2ed9, before gm1's cascodes and drain MIMs were changed (worst 41.0 dB then), and not made again:
+at ss_cold and 1.08 V the DAC1 sink's
 cascode has 74 to 99 mV of VDS (0.24 to 0.26 V at tt), so each on-switch's gate, which follows VDDA, moves
 the sink's common source and drives 1.2 to 1.7 µA/V into its integrator node at 10 MHz; the sink's booster
 takes it back only below about 100 kHz, and the two halves, on opposite nodes, differ by 16 to 21% with
@@ -386,8 +391,8 @@ and LVS in ``signoff/gm1.toml``. The other blocks are not drawn.
 Power and start-up
 ------------------
 
-The modulator draws 293 µA from 1.2 V in range A and 352 µA in range B at tt (``dsm_power``, 351.8 and
-421.9 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
+The modulator draws 293 µA from 1.2 V in range A and 352 µA in range B at tt (``dsm_power``, 351.7 and
+421.6 µW). gm1 takes the largest share, and more in range B, because range B turns off half of each load
 and raises the copies' current; the sign-off run does not split the current by block. The bias cell starts by itself. After a supply ramp of 10 µs, every bias
 current and reference is within 1% of its final value 9.6 to 11.5 µs after the supply reaches 90%
 (``startup``, both ranges, worst at ss_cold), and within 14.4 µs at every crossing of ``make crossings``.
@@ -692,21 +697,24 @@ Start-up
    reset, so a reset released when the supply is good gives a first word after the bias has settled.
 
 Supply
-   The front end's supply rejection is 48.4 dB or more from DC to 10 MHz at tt and ff_hot for every
-   mismatch sample (20 at each corner), and falls to 42.6 dB near 5 MHz at ss_cold (44.1 dB in
-   range B). At the crossings run with 8 samples (``psrr`` at commit 58d2ed9, before gm1's cascodes were
-   changed; not run again), ss at 1.08 V and −40 C reads 41.2 dB, and ss, tt and ff
-   at 1.08 V and 85 C and ff at 1.32 V read 47.1 dB or more (at ff, 1.32 V, −40 C one sample's operating
-   point needed the transient fallback and gave no figure). At 1.08 V and 85 C the least, 48.1 dB at ss,
-   is 3.1 dB above the limit. Supply noise above 1 MHz must be filtered before VDDA at the low supply.
+   The front end's supply rejection is 48.8 dB or more from DC to 10 MHz at tt and ff_hot for every
+   mismatch sample (20 at each corner), and falls to 42.9 dB at 10 MHz at ss_cold (45.3 dB in range B).
+   At the −40 C crossings (``make crossings``' ``psrr`` entries, 20 samples each, commit ea4ad36) the worst
+   samples read 47.34 dB at tt, 1.08 V, 48.23 dB at tt, 1.32 V, 49.02 dB at ff, 1.08 V, 48.53 dB at ff,
+   1.32 V and 47.05 dB at ss, 1.32 V; at tt, 1.32 V and at ff, 1.32 V one sample each gave no figure
+   (Limits). Not run after integrator 1's common-mode MIMs: ss at 1.08 V and −40 C with bcs passives
+   (41.2 dB at commit 58d2ed9) and the crossings at 85 C (47.1 dB or more then). Supply noise above 1 MHz
+   must be filtered before VDDA at the low supply, where ss_cold misses; at the other −40 C crossings
+   the worst samples that gave a figure leave 2 to 4 dB over the specification's 45 dB (47.05 to 49.02 dB).
 
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB at ss_cold in both ranges, at 42.6 dB in
-range A and 44.1 dB in range B at their worst mismatch samples, and at the crossing ss, 1.08 V, −40 C (41.2
-dB at commit 58d2ed9, before gm1's cascodes were changed; not run again), with the DAC1 sink's cascode under
-0.1 V of VDS at 1.08 V and cold as the analysed cause (open). At the crossings of ``make crossings`` (commit
+The front end's supply rejection misses the specification's 45 dB at ss_cold in range A, at 42.9 dB at its
+worst mismatch sample (45.3 dB in range B), with the DAC1 sink's cascode under 0.1 V of VDS at 1.08 V and
+cold as the analysed cause (open). At the −40 C crossings with 1.32 V, tt and ff, one mismatch sample each
+gave no figure: the bench's range-B operating point fell back to ngspice's transient search (open; every
+sample that gave a figure there reads 48.23 dB or more). At the crossings of ``make crossings`` (commit
 4baf751) gm1's THD reads −59.6 dB or better in range A and −70.3 dB or better in range B, and the range
 ratio 1.952 to 1.979; over 20 mismatch samples one sample at fast NMOS with slow PMOS, 1.2 V, reads
 −48.5 dB in range B (open, Design failures), where no row holds the samples. The model's SNDR at ss, tt

@@ -1,11 +1,11 @@
 .subckt frontend VDDA VSSA INP INN VREFP VREFN RANGE O2P O2N DP DN DPB DNB
 
 * first integrator: two anti-parallel 2.75 pF halves and, from each node to VSSA, 1 pF for the common
-* mode, so C1 stays 6.15 pF with the plate and wire estimates below.
-* The common-mode caps: above CMFB1's crossover VDDA moves both nodes through the junctions of the
-* p-channel drains on them (0.07 V/V at 100 kHz, 0.4 V/V at 7.6 MHz at tt, 1.08 V, -40 C), and the
-* mismatch of the trim sinks XM46 and XM47 and of the other paired devices makes a difference of it.
-* 1 pF each takes that ripple down and CMFB1's crossover to about 2 MHz (phase margin near 80 degrees)
+* mode, which adds 0.5 pF across, so C1 is 6 pF (6.15 pF with the plate and wire estimates below).
+* The common-mode caps: above CMFB1's crossover the nodes' common mode follows VDDA (0.07 V/V at
+* 100 kHz, 0.4 V/V at 7.6 MHz at tt, 1.08 V, -40 C, schematic), and the mismatch of the trim sinks XM46
+* and XM47 and of the other paired devices makes a difference of it. 1 pF each takes that ripple down
+* and CMFB1's crossover to about 2 MHz (phase margin near 78 degrees)
 xgm1 VDDA VSSA INP INN o1p o1n vbl vbla vbn vbp vcm1 gm1
 xc1a o1p o1n cap_cmim w=42.8u l=42.8u
 xc1b o1n o1p cap_cmim w=42.8u l=42.8u

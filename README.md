@@ -34,12 +34,11 @@ that holds gm1, "schematic" for one that does not, and "model" for the real-numb
 come from block simulations at the same corner that hold the extracted gm1. signoff's own reports print
 "met on the schematic" for the rows of `signoff/dsm.toml`, because some cell of each bench has no layout.
 The worst corner is given, with the range of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot
-at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit 6c83cdb, in which
-`signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its one open row, and every other row printed
-the same figure as in the CI run at commit 4baf751 (the circuits are the same); there `dc_mean_error` and
-`frontend_psrr` had each had one run without a figure. At 6c83cdb the `dsm_dc` point that had stopped ran
-again at 1 ns steps (Run time), and tt sample 13 of `psrr` converged at 1000 Newton steps. `signoff/gm1.toml`
-ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
+at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit ea4ad36, in which
+`signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its one open row and every run gave a figure.
+Against the CI run at commit 6c83cdb, before integrator 1's common-mode MIMs, the rows of the supply
+rejection, CMFB1 and CMFB2, the tone, the power and the model's SNDR moved, as the table gives; the others
+printed the same figures. `signoff/gm1.toml` ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
 
 | row | limit | figure, worst corner | three corners | source | status |
 |---|---|---|---|---|---|
@@ -49,19 +48,19 @@ ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference ma
 | gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −114.9 to −71.0 dB over 15 points | extracted gm1 | met |
 | gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.1 dB (range A, sample 8), −71.6 dB (range B, sample 8) | tt only | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.1 dB, ss_cold (range A) | −74.8 to −60.1 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.6 dB, ss_cold sample 4 (range A, near 5 MHz) | worst sample 48.4 dB at tt (sample 4), 42.6 dB at ss_cold (range B 44.1 dB), 49.5 dB at ff_hot; held-code difference 24.7, 19.8 and 21.1 dB | extracted gm1 | not met at ss_cold, both ranges |
-| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34% FS, ss_cold (range B, +half scale) | 0 to 2.34% | extracted gm1 | met; the ss_cold, range-B, −half-scale point stopped at 0.25 µs at 2 ns steps and its rerun at 1 ns gave 1.56% (README, Run time) |
-| tone_typical, −6 dBFS, tt | ≥ 60 dB | 70.92 dB SQNDR, tt (HD2 −95.4 dBc, HD3 −71.4 dBc) | tt only | extracted gm1 | met |
-| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.91 dB (model 73.83 dB, HD2 −99.3 dBc, HD3 −75.0 dBc) | tt only | model against extracted gm1 | met |
+| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.9 dB, ss_cold sample 17 (range A, at 10 MHz) | worst sample 48.8 dB at tt (sample 15, range B), 42.9 dB at ss_cold (range B 45.3 dB), 49.5 dB at ff_hot; held-code difference 22.0, 20.2 and 19.9 dB | extracted gm1 | not met at ss_cold in range A |
+| dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34% FS, ss_cold (range B, +half scale) | 0 to 2.34% | extracted gm1 | met; every point ran through at 2 ns steps |
+| tone_typical, −6 dBFS, tt | ≥ 60 dB | 69.74 dB SQNDR, tt (HD2 −70.9 dBc, HD3 −73.7 dBc) | tt only | extracted gm1 | met |
+| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.55 dB (model 72.29 dB, HD2 −94.3 dBc, HD3 −74.9 dBc) | tt only | model against extracted gm1 | met |
 | gm_ratio | 1.9 to 2.1 | 1.973, ss_cold; 1.977, ff_hot | 1.973 to 1.977 | extracted gm1, outputs held at 0.60 V | met |
-| power, tt, larger range | ≤ 500 µW | 421.9 µW (range B; 351.8 µW in range A) | tt only | extracted gm1 | met |
-| cmfb1_stability | ≥ 45° | 58.6°, ss_cold | 58.6 to 64.2° | extracted gm1 | met |
-| cmfb2_stability | ≥ 45° | 72.2°, ss_cold | 72.2 to 79.6° | schematic | met |
+| power, tt, larger range | ≤ 500 µW | 421.6 µW (range B; 351.7 µW in range A) | tt only | extracted gm1 | met |
+| cmfb1_stability | ≥ 45° | 77.5°, tt | 77.5 to 78.2° | extracted gm1 | met |
+| cmfb2_stability | ≥ 45° | 70.4°, ss_cold | 70.4 to 77.6° | schematic | met |
 | bias_stability | ≥ 45° | 52.1°, ss_cold | 52.1 to 57.1° | schematic | met |
 | bias_startup | ≤ 20 µs | 11.51 µs, ss_cold | 9.64 to 11.51 µs | extracted gm1 (start-up loaded by gm1, gm2 and the DAC) | met |
 | input_offset, 3 sigma, stretch | ±6 mV | −15.7 / +15.1 mV (mean ± 3σ), tt | tt only, 20 samples | extracted gm1 | not met (stretch, gates nothing) |
-| sndr, −6 dBFS, range A, noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker noise below 1.56 kHz is not included | ≥ 60 dB | 61.4 dB, ss_cold | 61.4 to 61.8 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
-| sndr_stretch, as sndr | ≥ 64 dB | 61.4 dB, ss_cold | 61.4 to 61.8 dB | model | not met at any corner (stretch, gates nothing) |
+| sndr, −6 dBFS, range A, noise counted from 1.56 kHz (the record's first bin) to 100 kHz; flicker noise below 1.56 kHz is not included | ≥ 60 dB | 61.3 dB, ss_cold | 61.3 to 61.7 dB | model, parameters extracted at each corner with 7th-order fits (noise from `.noise`, an estimate) | met |
+| sndr_stretch, as sndr | ≥ 64 dB | 61.3 dB, ss_cold | 61.3 to 61.7 dB | model | not met at any corner (stretch, gates nothing) |
 | model_agreement, ±half scale, range A | ≤ 2% FS | 0.78%, tt (+half scale) | 0 to 0.78% (at most one bit in 256) | model against extracted gm1 | met |
 | decimator_bench, decimator_reset | 0 failures, 0 unknowns | 0 failures in 1,554 words, 0 unknowns on the ten state registers | tt only (Icarus) | RTL around the model | met |
 | decimator_routed, slack at slow and fast (5% derate) | 0 violations, slack ≥ 0 | 0 violations; setup 28.40 / 28.67 ns, hold 0.314 / 0.105 ns (slow / fast) | the flow's own slow and fast corners | routed block, OpenRCX parasitics | met |
@@ -88,16 +87,19 @@ estimate is 76.1 µV in the band in range A.
 ![Spectrum of the dsm_tone bitstream](doc/spectrum.png)
 
 The spectrum above is the bitstream of `dsm_tone` in the sign-off run (extracted gm1, tt, range A, −6 dBFS
-at 25 kHz, 2048 bits after 128 skipped, Hann window, 70.92 dB SQNDR; CI at commit 4baf751), drawn by `python3 -m measure.plot`
+at 25 kHz, 2048 bits after 128 skipped, Hann window, 69.74 dB SQNDR; CI at commit ea4ad36), drawn by `python3 -m measure.plot`
 with the arguments of `make tone`, which draws the plot of a fresh run into `build/spectrum.png`.
 
 ![The transistors' and the noise-free model's spectra on dsm_tone's input](doc/model_tone.png)
 
 `dsm_tone` also runs the noise-free model with the parameters extracted at tt on the same input, and
 measures both bitstreams alike (drawn by `python3 -m measure.tone_pair` from the sign-off run's
-`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 70.92 dB with HD2 at
-−95.4 dBc and HD3 at −71.4 dBc, the model 73.83 dB, −99.3 dBc and −75.0 dBc. With 2048 bits the noise sits
-in five bins, so the SQNDR of either moves by a dB or two with any small change. At the revision before
+`tone_bits.txt`, as `make tone` draws `build/model_tone.png`). The transistors read 69.74 dB with HD2 at
+−70.9 dBc and HD3 at −73.7 dBc, the model 72.29 dB, −94.3 dBc and −74.9 dBc. With 2048 bits the noise sits
+in five bins, so the SQNDR of either moves by a dB or two with any small change. Before integrator 1's
+common-mode MIMs (CI at commits 4baf751 and 6c83cdb) the transistors read 70.92 dB with HD2 at −95.4 dBc
+and HD3 at −71.4 dBc, and the model 73.83 dB; the transistors' HD2 bin now stands above the neighbouring
+in-band bins, and the cause of its rise was not traced. At the revision before
 gm1's loads and followers were changed for range B's headroom (commit 64e2ca9) the transistors read
 72.18 dB with HD3 at −76.0 dBc and the model 71.15 dB with HD3 at −72.6 dBc: the loop's third harmonic
 moved by 4 to 5 dB in opposite directions in the two, and was not traced further. Before the DAC switch drivers were made symmetric the
@@ -107,28 +109,33 @@ transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circu
 ![Supply rejection against frequency](doc/psrr.png)
 
 The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the `psrr` bench of
-the sign-off run in CI at commit 4baf751 (extracted gm1, at the NRZ average, the DAC switches' gates and
+the sign-off run in CI at commit ea4ad36 (extracted gm1, at the NRZ average, the DAC switches' gates and
 RANGE driven by inverters on VDDA, both ranges, the lesser of the two), drawn by
 `python3 -m measure.rejection_plot` with the arguments of `make psrr-png` from that run's records, to
-20 MHz with the row's end at 10 MHz marked. The worst samples read 48.4 dB at tt (of 19; in CI at 6c83cdb sample 13 reads 61.1 dB) and 49.5 dB at ff_hot,
-and 42.6 dB at ss_cold (sample 4, range A, near 5 MHz); range B's worst at ss_cold reads 44.1 dB. Before
-gm1's cascodes and drain MIMs were changed (commit 58d2ed9) they read 49.9, 52.5 and 41.0 dB. The analysis
-made then (not made again): at ss_cold and 1.08 V the DAC1 sink's cascode has under 0.1 V of VDS, so the
-ripple that each on-switch's gate carries from VDDA drives a current into the first integrator, and the two
-sink halves differ with mismatch. The row is in `signoff/pending` with that analysis and three attempts,
-none of which aimed at the DAC sink.
+20 MHz with the row's end at 10 MHz marked. The worst samples read 48.8 dB at tt and 49.5 dB at ff_hot
+(both range B, at 10 MHz), and 42.9 dB at ss_cold (sample 17, range A, at 10 MHz); range B's worst at
+ss_cold reads 45.3 dB. Before integrator 1's common-mode MIMs (CI at commit 6c83cdb) they read 48.4, 49.5
+and 42.6 dB. Those MIMs take down the swing of integrator 1's common mode that VDDA drives above CMFB1's
+crossover, which the mismatch of CMFB1's trim sinks turns into a difference, and they raise the part that comes
+through DAC1's switches by 3 to 4 dB at 10 MHz (threshold sensitivities at tt, 1.08 V, −40 C; Design
+failures). The analysis made at commit 58d2ed9 (not made again): at ss_cold and 1.08 V the DAC1 sink's
+cascode has under 0.1 V of VDS, so the ripple that each on-switch's gate carries from VDDA drives a current
+into the first integrator, and the two sink halves differ with mismatch. The row is in `signoff/pending`
+with that analysis and three attempts, none of which aimed at the DAC sink.
 
-CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 6c83cdb took 1 hour 35
-minutes 4 s of wall time and 455.8 core-minutes (27,228 s of user and 121 s of system time, measured by
-`/usr/bin/time -v` over the whole job) with nothing else running, and ended with exit status 0:
-`signoff/dsm.toml` SIGNOFF OPEN with `frontend_psrr` its only open row, `signoff/gm1.toml` SIGNOFF PASS,
-faults 3 of 3 and 1 of 1, tests 163 passed. Both miss their budgets of 30 minutes and 160 core-minutes by
-far. `dsm_tone` started 40 minutes in and took 52 minutes on one thread, against its bench limit of 60
-minutes; the `dsm_dc` point that stopped at 0.25 µs ran again at 1 ns in 12 minutes. The previous
-run, at commit 4baf751 with other runs beside it, took 1 hour 22 minutes 42 s and 376.1 core-minutes and
-failed on the two runs without a figure; the last run before gm1's cascodes were changed, at commit
-a0d78d5, took 49 minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine. The commits
-after 6c83cdb change documents and one code comment, and CI was not run on them.
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit ea4ad36 took 1 hour 1
+minute 11 s of wall time and 306.8 core-minutes (18,321 s of user and 84 s of system time, measured by
+`/usr/bin/time -v` over the whole job), and ended with exit status 0: `signoff/dsm.toml` SIGNOFF OPEN with
+`frontend_psrr` its only open row, `signoff/gm1.toml` SIGNOFF PASS, faults 3 of 3 and 1 of 1, tests 163
+passed. Other runs shared the machine: `psrr` runs at the −40 C crossings at the lowest priority for its
+first 40 minutes (about a core between them) and at nice 5 on six to seven cores for its last 21, when CI
+ran little beside `dsm_tone`. Both miss their budgets of 30 minutes and 160 core-minutes by far.
+`dsm_tone` started 30 minutes in and took 29 minutes on one thread, against its bench limit of 60
+minutes (52 minutes at commit 6c83cdb; the difference was not traced), and every `dsm_dc` point ran
+through at 2 ns steps. The previous run, at commit 6c83cdb with nothing else running, took 1 hour 35
+minutes 4 s and 455.8 core-minutes; the last run before gm1's cascodes were changed, at commit a0d78d5, 49
+minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine. The commits after ea4ad36
+change documents, pictures, `signoff/pending`'s text and comments, and CI was not run on them.
 
 ### Run time
 
@@ -254,8 +261,10 @@ noise. No trim circuit is built.
 crossing, `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints
 figures and judges none, and `model_sndr` at the three hot low-supply crossings. Eight of its 83 runs were
 ended with the stopped sign-off run and were run again with the same commands at the same commit, so no
-wall time is given. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every
-row is met.
+wall time is given. Its `psrr` entries at the −40 C crossings, added at commit ea4ad36, were run at that
+commit with `signoff sim crossings/crossings.toml psrr --samples 20` at the five corners at once (below);
+the other entries were not run again after integrator 1's common-mode MIMs. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every
+row is met but two of the five supply-rejection rows at −40 C, where one sample each gave no figure (below).
 
 | crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) | model SNDR (dB) |
 |---|---|---|---|---|---|---|---|
@@ -291,6 +300,22 @@ was not run again, and as a plain deck it has no rerun (Design failures, Timeste
 whole-modulator runs). Fast NMOS with
 slow PMOS at 1.08 V and 85 C is no crossing of the file; there gm1's range-B THD read −50.3 dB on the
 schematic before the cascodes were changed (runs while designing), against −54 dB, and was not run again.
+
+Supply rejection at the −40 C crossings: `psrr` with 20 mismatch samples (extracted gm1, `signoff sim
+crossings/crossings.toml psrr` at commit ea4ad36, the entries that `make crossings` runs, outside CI) reads
+47.34 dB at tt, 1.08 V (sample 14, range B, at 10 MHz), 48.23 dB at tt, 1.32 V (sample 15), 49.02 dB at ff,
+1.08 V with bcs passives, 48.53 dB at ff, 1.32 V with bcs passives and 47.05 dB at ss, 1.32 V with wcs
+passives (sample 15), at the worst sample. At tt, 1.32 V (sample 17) and ff, 1.32 V (sample 5) one sample
+each gave no figure, because its range-B operating point fell back to ngspice's transient search, so those
+two rows are open (Open items); every other operating point of the rows converged, and four of the held-code
+operating points beside them fell back, which the bench counts. At commit ade553b, before integrator 1's
+common-mode MIMs and the change of the bench's servo, the same runs read 45.19 dB at tt, 1.08 V with two
+samples without a figure, 45.46 dB at tt, 1.32 V with eight without, 46.30 dB at ff, 1.08 V and 45.99 dB at
+ff, 1.32 V (seven samples run); at ss, 1.32 V seven of eight schematic samples gave none. The crossings at
+85 C were not run after these changes (47.1 dB or more at commit 58d2ed9 with 8 samples), nor ss, 1.08 V,
+−40 C with bcs passives (41.2 dB then). The CMFB1 and CMFB2 margins in the table above are from commit
+4baf751, before the common-mode MIMs; with them the schematic reads 76.3° or more for CMFB1 and 68.6° or
+more for CMFB2 at ff, −40 C, 1.32 V, tt, −40 C, 1.08 V and ss, 85 C, 1.08 V (runs while designing).
 
 Full scale at the crossings: `dsm_dc` (plus and minus half scale, both ranges, extracted gm1) was run at
 every crossing above and at fast NMOS with slow PMOS, 1.08 V and 85 C, at commit c777c4e (before gm1's
@@ -367,7 +392,7 @@ circulating current that it steers.
 | full scale, peak differential | 0.30 V | 0.15 V |
 | Gm1 | 25 µS | 50 µS |
 | ID1 = IFS | 7.5 µA | 7.5 µA |
-| C1, differential (two anti-parallel 3 pF MIM halves) | 6 pF | 6 pF |
+| C1, differential (two anti-parallel 2.75 pF MIM halves and a 1 pF common-mode MIM from each node to VSSA, which add 0.5 pF) | 6 pF | 6 pF |
 | Gm2, C2 | 40 µS, 1 pF | 40 µS, 1 pF |
 | ID2 | 3.0 µA | 3.0 µA |
 | VCM1, VCM2 | 0.60 V, 0.65 V | 0.60 V, 0.65 V |
@@ -450,7 +475,7 @@ last 16 cycles of the window, which bounds the bias current error to 1% for gm/I
 | bias_loop | every feedback loop of the bias cell opened in turn at a device gate of a copy made from the netlist under test, with a large inductor and capacitor; the constant-gm core's positive-feedback gain is printed beside the margins |
 | startup | supply ramp 0 to vdd in 10 µs, time from 9 µs until every bias current and reference is within 1% of its final value, both ranges; the biases load gm1, gm2 and the DAC themselves |
 | comparator | decision time at ±1 mV, retiming margin, DAC switching delay and BS delay; the DAC switching delay is the crossing of DP and DN, and the model's extraction measures each DAC's equivalent step time separately |
-| psrr | AC from the supply and from the input at the NRZ average, at the first integrator's differential output (v1), referred to the input: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only unit-gain DC servos whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; the switches' gates driven by inverters of the comparator's last stage and RANGE by a minimum inverter, all on VDDA, so that an on-gate carries the supply's ripple as in the chip; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
+| psrr | AC from the supply and from the input at the NRZ average, at the first integrator's differential output (v1), referred to the input: the two halves of each DAC sink steered to opposite sides, the first integrator closed by CMFB1 and loaded by gm2, both integrators held by bench-only DC servos (integrator 1's at a gain of 0.3, each operating point found twice, the second time from the first one's servo output) whose outputs every AC run holds; swept from 1 Hz to 20 MHz in decade steps that hold a point at 10 MHz; the switches' gates driven by inverters of the comparator's last stage and RANGE by a minimum inverter, all on VDDA, so that an on-gate carries the supply's ripple as in the chip; least ratio from 1 Hz to 10 MHz over both ranges, 20 mismatch samples; beside it the held-code difference, the difference of the supply transfers at the two held codes of range A within 400 kHz of fs/2 referred to the input transfer there |
 | offset | DC servo balancing DAC1 at each code; the mean of the two is the input-referred offset |
 | dsm_dc | whole modulator, DC input at ±half scale, mean of 256 bits after 64 cycles, both ranges; run through `python3 -m model dc`, which keys each run by the deck and the contents of the header and netlist and keeps it in the signoff run's own folder, so that `model_agree` could copy it; signoff writes each bench's own parameters and title into the header, so the keys differ and each bench still simulates its own run (Design failures) |
 | dsm_tone | whole modulator, −6 dBFS tone at 25 kHz, Hann window on 2048 bits after 128 cycles, bins 1 to 8 with the DC bin excluded; beside it, while the transistors run, the model's parameters are extracted, and the noise-free model runs on the same input with the same measurement (`python3 -m model tone`); SQNDR, HD2 and HD3 of both and the SQNDR gap |
@@ -508,25 +533,29 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 ## Open items
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
-front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch in both ranges
-(42.6 dB in range A near 5 MHz, 44.1 dB in range B), and at the crossing ss, 1.08 V, −40 C with bcs
-passives (41.2 dB at commit 58d2ed9, before gm1's cascodes were changed); the other crossings at 1.08 and
-1.32 V that were run then read 47.1 dB or more. Its analysis
-names the DAC1 sink's cascode headroom at 1.08 V and cold, and its three recorded attempts aimed at gm1's
-drain loop, none at the DAC sink. gm1's THD holds −54 dB at every crossing of `make crossings` at
-nominal, and over its 20 mismatch samples at every crossing but fast NMOS with slow PMOS at 1.2 V, where one
-sample reads −48.5 dB in range B (−58.8 dB or better before the cascodes were changed; not traced); its
-project rows over mismatch run at tt only. At fast NMOS with slow PMOS, 1.08 V and 85 C, which no crossing
-runs, gm1's range-B THD read −50.3 dB on the schematic before that change. Whole-modulator runs can stop on
-ngspice's timestep too small, a divergence that begins on the comparator's bare nets and that ngspice does
-not recover from with the kit's models (Run time); `python3 -m model` runs such a run again at a shorter
-step, and `dsm_power` and `dsm_swing`, plain decks, have no rerun. Four of 16 `dsm_dc` points at the 1.2 V
-crossings (commit c777c4e) and `dsm_swing` at fast NMOS with slow PMOS, 1.2 V (4baf751) stopped that way and
-were not run again (Crossings). With 10 mV of supply ripple at fs/2 − 50 kHz the loop's SQNDR at tt reads
-66.9 dB (75.4 dB with the ripple at 10 MHz), with HD3 higher and a line at the band's edge that the
-held-code difference does not predict; not traced (datasheet, Running loop). Only gm1 with CMFB1 is drawn; the other blocks are simulated as schematics with
-junction areas and estimated wire loads. The sign-off run takes longer than the 30 minutes of wall time
-that CI may take on eight cores, and more than its 160 core-minutes (Results, CI time): `dsm_tone` starts
-only after the first `dsm_dc` points end, and its 2,176 cycles on one thread took 31 to 35 minutes in the
-runs before gm1's cascodes were changed and 52 minutes in the last CI run, near its bench limit of 60.
-`doc/gm1_thd.png` comes from an earlier revision (d5b134d) and was not drawn again.
+front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch in range A (42.9 dB
+at 10 MHz; range B 45.3 dB). At the −40 C crossings (20 samples each, commit ea4ad36) every sample that gave
+a figure reads 47.05 dB or more, but one sample each at tt, 1.32 V and ff, 1.32 V gave none, because the
+bench's range-B operating point fell back to ngspice's transient search; those two rows stand in
+`signoff/pending` (with servo 1 at a gain of 0.1, run by hand and not in the project, both converged). The
+crossings at 85 C, and ss at 1.08 V and −40 C with bcs passives, were not run after integrator 1's
+common-mode MIMs. The ss_cold row's analysis names the DAC1 sink's cascode headroom at 1.08 V and cold, and
+its three recorded attempts aimed at gm1's drain loop, none at the DAC sink. gm1's THD holds −54 dB at every
+crossing of `make crossings` at nominal, and over its 20 mismatch samples at every crossing but fast NMOS
+with slow PMOS at 1.2 V, where one sample reads −48.5 dB in range B (−58.8 dB or better before the cascodes
+were changed; not traced); its project rows over mismatch run at tt only. At fast NMOS with slow PMOS, 1.08
+V and 85 C, which no crossing runs, gm1's range-B THD read −50.3 dB on the schematic before that change.
+Whole-modulator runs can stop on ngspice's timestep too small, a divergence that begins on the comparator's
+bare nets and that ngspice does not recover from with the kit's models (Run time); `python3 -m model` runs
+such a run again at a shorter step, and `dsm_power` and `dsm_swing`, plain decks, have no rerun. Four of 16
+`dsm_dc` points at the 1.2 V crossings (commit c777c4e) and `dsm_swing` at fast NMOS with slow PMOS, 1.2 V
+(4baf751) stopped that way and were not run again (Crossings). With 10 mV of supply ripple at fs/2 − 50 kHz
+the loop's SQNDR at tt reads 66.9 dB (75.4 dB with the ripple at 10 MHz), with HD3 higher and a line at the
+band's edge that the held-code difference does not predict; not traced (datasheet, Running loop). Only gm1
+with CMFB1 is drawn; the other blocks are simulated as schematics with junction areas and estimated wire
+loads. The sign-off run takes longer than the 30 minutes of wall time that CI may take on eight cores, and
+more than its 160 core-minutes (Results, CI time): `dsm_tone` starts only after the first `dsm_dc` points
+end, and its 2,176 cycles on one thread took 31 to 35 minutes in the runs before gm1's cascodes were changed,
+52 minutes in CI at commit 6c83cdb and 29 minutes in the last CI run (ea4ad36), against its bench limit of
+60. `doc/gm1_thd.png` comes from an earlier
+revision (d5b134d) and was not drawn again.
