@@ -135,7 +135,8 @@ minutes (52 minutes at commit 6c83cdb; the difference was not traced), and every
 through at 2 ns steps. The previous run, at commit 6c83cdb with nothing else running, took 1 hour 35
 minutes 4 s and 455.8 core-minutes; the last run before gm1's cascodes were changed, at commit a0d78d5, 49
 minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine. The commits after ea4ad36
-change documents, pictures, `signoff/pending`'s text and comments, and CI was not run on them.
+change documents, pictures, comments and `signoff/pending` (its first row's text, and two rows for
+crossings, which no configuration of CI reads), and CI was not run on them.
 
 ### Run time
 
