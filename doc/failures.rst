@@ -350,46 +350,45 @@ Range B THD over mismatch at ss_cold
    gates it at ss_cold.
 
 Supply rejection below 45 dB at the −40 C crossings
-   ``frontend_psrr`` ran at the three sign-off corners only, so the change of gm1's cascodes and drain
-   zero resistors (the model's SNDR note) was judged at ss_cold. Run at the −40 C crossings at commit
-   ade553b (extracted gm1, the bench's 20 samples), the worst sample read 45.19 dB at tt, 1.08 V (two
-   samples without a figure), 45.46 dB at tt, 1.32 V (eight without), 46.30 dB at ff, 1.08 V with bcs
-   passives and 45.99 dB at ff, 1.32 V (seven samples run); at ss, 1.32 V with wcs passives seven of eight
-   schematic samples had no figure. A sample without a figure fails the row.
-   Analysis, at the schematic's worst sample at tt, 1.08 V, −40 C (sample 2 of 8, 42.7 dB in range A at
-   10 MHz): a 1 mV source in series with the gate of each paired device in turn, without mismatch, gives
-   its transfer from VDDA to the difference; scaled by the kit's threshold mismatch, their root sum is
-   53 to 55 dB at 8 to 10 MHz at the four −40 C crossings run, and the trim sinks XM46 and XM47 of
-   CMFB1 alone reach 54 to 56 dB, the tails XM7 to XM10 62 to 65 dB and DAC1's switches 61 to 63 dB. Above CMFB1's
-   crossover integrator 1's common mode follows VDDA (0.07 V/V at 100 kHz, 0.4 V/V at 7.6 MHz, without
-   mismatch), the CMFB1 trim node at up to 0.66 V/V, and the trim sinks' 1.4 mV of threshold mismatch
-   makes a difference of it. The sample's own drawn thresholds (read from the
-   models) in that sum predict 49 dB; with those of XM46 and XM47 cancelled by gate sources in the
-   mismatch run itself the sample reads 46.6 dB, and with every gm1 device's cancelled 49.7 dB.
-   Attempts at the drains' tie to VDDA, which the zero resistors had loosened, each at the same sample
-   with the draws held equal: (1) a smaller zero resistor on a larger MIM (10 kΩ with 1.5 pF,
-   14 kΩ with 0.9 pF): drain loop 67 and 54 degrees at ff_hot, crossing 8 to 16 MHz, 40.8 and 42.3 dB;
-   (2) the resistor kept and 0.2 or 0.4 pF straight from each drain to VDDA: 47 and 48 degrees, 42.5 and
-   42.2 dB; (3) the resistor at 10 or 14 kΩ on the same MIM: 40 and 46 degrees, 43.1 and 42.9 dB; twice
-   the followers' current with the resistor: 25 degrees at tt, 1.08 V, −40 C, 42.0 dB. The resistors
-   bypassed read 44.0 dB in range A and 43.3 dB in range B with the loop at 20 to 35 degrees. The tails'
-   part moved by about 1 dB at most with any of these. None was kept.
-   Fix: a 1 pF MIM from each integrator-1 node to VSSA, with C1's halves at 2.75 pF so that C1 stays
-   6 pF across. At that sample 47.7 dB in both ranges (42.7 and 43.2 dB before); the trim sinks' part
-   falls to 62 to 64 dB, DAC1's switches' part rises to 59 and 58 dB at 8 and 10 MHz, and the root sum
-   reads 57.5, 55.9 and 54.8 dB at 5, 8 and 10 MHz (54.3, 52.8 and 53.1 dB before). CMFB1 crosses near
-   2 MHz with 76 to 83 degrees on the schematic at the sign-off corners and three crossings (60 degrees
-   before) and 77.5 degrees or more extracted in CI; CMFB2 68.6 degrees or more. gm1, its layout and the drain loop are unchanged. The sign-off corners' worst samples read
-   48.8 dB at tt, 49.5 dB at ff_hot and 42.9 dB at ss_cold (48.4, 49.5 and 42.6 dB before): at ss_cold
-   the worst sample falls with frequency to 10 MHz, as DAC1's switch path does, whose part the
-   common-mode MIMs raised by 3 to 4 dB at 10 MHz (the listed miss). At the −40 C crossings (commit
-   ea4ad36, extracted gm1, 20 samples each) the worst samples read 47.34 dB at tt, 1.08 V, 48.23 dB at
-   tt, 1.32 V, 49.02 dB at ff, 1.08 V, 48.53 dB at ff, 1.32 V and 47.05 dB at ss, 1.32 V; one sample each at
-   tt, 1.32 V and ff, 1.32 V gave no figure (the bench note below), so those two rows stay open.
-   With the draws held equal on the schematic at ff, 1.08 V (8 samples, the deck of commit ade553b, the
-   new resistors left unconnected in copies of the earlier gm1 and bias cell), gm1 before its cascodes
-   and zero resistors changed read 46.06 dB at its worst sample (sample 2) and after it 44.21 dB (the same sample); with the common-mode
-   MIMs added it reads 49.16 dB at its worst (again sample 2).
+   ``frontend_psrr`` ran at the three sign-off corners only, so the change of gm1's cascodes and drain zero
+   resistors (the model's SNDR note) was judged at ss_cold. Run at the −40 C crossings at commit ade553b
+   (extracted gm1, the bench's 20 samples), the worst sample read 45.19 dB at tt, 1.08 V (two samples
+   without a figure), 45.46 dB at tt, 1.32 V (eight without), 46.30 dB at ff, 1.08 V with bcs passives and
+   45.99 dB at ff, 1.32 V (seven samples run); at ss, 1.32 V with wcs passives seven of eight schematic
+   samples had no figure. A sample without a figure fails the row. Analysis, at the schematic's worst sample
+   at tt, 1.08 V, −40 C (sample 2 of 8, 42.7 dB in range A at 10 MHz): a 1 mV source in series with the gate
+   of each paired device in turn, without mismatch, gives its transfer from VDDA to the difference; scaled
+   by the kit's threshold mismatch, their root sum is 53 to 55 dB at 8 to 10 MHz at the four −40 C crossings
+   run, and the trim sinks XM46 and XM47 of CMFB1 alone reach 54 to 56 dB, the tails XM7 to XM10 62 to 65 dB
+   and DAC1's switches 61 to 63 dB. Above CMFB1's crossover integrator 1's common mode follows VDDA (0.07
+   V/V at 100 kHz, 0.4 V/V at 7.6 MHz, without mismatch), the CMFB1 trim node at up to 0.66 V/V, and the
+   trim sinks' 1.4 mV of threshold mismatch makes a difference of it. The sample's own drawn thresholds
+   (read from the models) in that sum predict 49 dB; with those of XM46 and XM47 cancelled by gate sources
+   in the mismatch run itself the sample reads 46.6 dB, and with every gm1 device's cancelled 49.7 dB.
+   Attempts at the drains' tie to VDDA, which the zero resistors had loosened, each at the same sample with
+   the draws held equal: (1) a smaller zero resistor on a larger MIM (10 kΩ with 1.5 pF, 14 kΩ with 0.9 pF):
+   drain loop 67 and 54 degrees at ff_hot, crossing 8 to 16 MHz, 40.8 and 42.3 dB; (2) the resistor kept and
+   0.2 or 0.4 pF straight from each drain to VDDA: 47 and 48 degrees, 42.5 and 42.2 dB; (3) the resistor at
+   10 or 14 kΩ on the same MIM: 40 and 46 degrees, 43.1 and 42.9 dB; twice the followers' current with the
+   resistor: 25 degrees at tt, 1.08 V, −40 C, 42.0 dB. The resistors bypassed read 44.0 dB in range A and
+   43.3 dB in range B with the loop at 20 to 35 degrees. The tails' part moved by about 1 dB at most with
+   any of these. None was kept. Fix: a 1 pF MIM from each integrator-1 node to VSSA, with C1's halves at
+   2.75 pF so that C1 stays 6 pF across. At that sample 47.7 dB in both ranges (42.7 and 43.2 dB before);
+   the trim sinks' part falls to 62 to 64 dB, DAC1's switches' part rises to 59 and 58 dB at 8 and 10 MHz,
+   and the root sum reads 57.5, 55.9 and 54.8 dB at 5, 8 and 10 MHz (54.3, 52.8 and 53.1 dB before). CMFB1
+   crosses near 2 MHz with 76 to 83 degrees on the schematic at the sign-off corners and three crossings (60
+   degrees before) and 77.5 degrees or more extracted in CI; CMFB2 68.6 degrees or more. gm1, its layout and
+   the drain loop are unchanged. The sign-off corners' worst samples read 48.8 dB at tt, 49.5 dB at ff_hot
+   and 42.9 dB at ss_cold (48.4, 49.5 and 42.6 dB before): at ss_cold the worst sample falls with frequency
+   to 10 MHz, as DAC1's switch path does, whose part the common-mode MIMs raised by 3 to 4 dB at 10 MHz (the
+   listed miss). At the −40 C crossings (commit ea4ad36, extracted gm1, 20 samples each) the worst samples
+   read 47.34 dB at tt, 1.08 V, 48.23 dB at tt, 1.32 V, 49.02 dB at ff, 1.08 V, 48.53 dB at ff, 1.32 V and
+   47.05 dB at ss, 1.32 V; one sample each at tt, 1.32 V and ff, 1.32 V gave no figure (the bench note
+   below), so those two rows stay open. With the draws held equal on the schematic at ff, 1.08 V (8 samples,
+   the deck of commit ade553b, the new resistors left unconnected in copies of the earlier gm1 and bias
+   cell), gm1 before its cascodes and zero resistors changed read 46.06 dB at its worst sample (sample 2)
+   and after it 44.21 dB (the same sample); with the common-mode MIMs added it reads 49.16 dB at its worst
+   (again sample 2).
 
 Benches
 -------
@@ -449,19 +448,19 @@ Supply-rejection bench's operating points in range B at −40 C
    Run at the −40 C crossings (commit ade553b, extracted gm1), the range-B operating point fell back to
    ngspice's transient search at 2 of 20 samples at tt, 1.08 V and 8 of 20 at tt, 1.32 V, and at 7 of 8
    schematic samples at ss, 1.32 V; ``measure psrr`` fails those runs. With servo 1 open the same points
-   converged at once, and at a gain of 0.3 with it closed as well: the unit-gain loop through integrator
-   1, 30 to 34 dB of DC gain, defeated the gmin and source stepping. Not kept: range B from a fresh
-   start, RANGE stepped down in four steps, 1e9 Ω of shunt on every node, more gmin and source steps, a
-   larger gmin or abstol. Fix: servo 1 works at a gain of 0.3 and each operating point is found twice,
-   the second time with the first one's servo output held in its source, which leaves integrator 1 less
-   out of balance than the unit gain did. With three such settles the three failing samples tried (tt,
-   1.32 V, samples 1 and 2, extracted; ss, 1.32 V, schematic sample 1) converged at every operating point;
-   the deck settles twice. In the crossing rows' runs at commit ea4ad36 (100 samples) it fell back at two:
-   tt, 1.32 V, sample 17 and ff, 1.32 V, sample 5, both in range B, and at four held-code operating
-   points beside the row, which the bench counts; every operating point of the sign-off run's 60 samples
-   converged. Run by hand after that CI run, servo 1 at a gain of 0.1 settled three times converged at
-   both samples' every operating point in both ranges; that deck was not run in CI and is not in the
-   project (open).
+   converged at once, and so did one of them (ss, 1.32 V, schematic sample 1) at a gain of 0.3 with it
+   closed: the unit-gain loop through integrator 1, 30 to 34 dB of DC gain, defeated the gmin and source
+   stepping. Not kept: range B from a fresh start, RANGE stepped down in four steps, 1e9 Ω of shunt on every
+   node, more gmin and source steps, a larger gmin or abstol. Fix: servo 1 works at a gain of 0.3 and each
+   operating point is found twice, the second time with the first one's servo output held in its source,
+   which leaves integrator 1 less out of balance than the unit gain did. With three such settles the three
+   failing samples tried (tt, 1.32 V, samples 1 and 2, extracted; ss, 1.32 V, schematic sample 1) converged
+   at every operating point; the deck settles twice. In the crossing rows' runs at commit ea4ad36 (100
+   samples) it fell back at two: tt, 1.32 V, sample 17 and ff, 1.32 V, sample 5, both in range B, and at
+   four held-code operating points beside the row, which the bench counts; every operating point of the
+   sign-off run's 60 samples converged. Run by hand after that CI run, servo 1 at a gain of 0.1 settled
+   three times converged at every operating point of both samples' row in both ranges (the held codes were
+   not run); that deck was not run in CI and is not in the project (open).
 
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
