@@ -247,7 +247,8 @@ the extracted gm1.
      - ≥ 45 dB
      - extracted gm1, at the first integrator's differential output (v1), referred to the input; worst of
        20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates and RANGE driven by
-       inverters on VDDA; not met at ss_cold in range A (range B 45.3 dB); −40 C crossings in Supply
+       inverters on VDDA; not met at ss_cold in range A (range B 45.3 dB); fails at ss, 1.08 V, 85 C in
+       range B; crossings in Supply
    * - held-code difference within 400 kHz of fs/2, referred to the input
      - 22.0 dB
      - 20.2 dB
@@ -702,9 +703,12 @@ Supply
    At the −40 C crossings (``make crossings``' ``psrr`` entries, 20 samples each, commit ea4ad36) the worst
    samples read 47.34 dB at tt, 1.08 V, 48.23 dB at tt, 1.32 V, 49.02 dB at ff, 1.08 V, 48.53 dB at ff,
    1.32 V and 47.05 dB at ss, 1.32 V; at tt, 1.32 V and at ff, 1.32 V one sample each gave no figure
-   (Limits). Not run after integrator 1's common-mode MIMs: ss at 1.08 V and −40 C with bcs passives
-   (41.2 dB at commit 58d2ed9) and the crossings at 85 C (47.1 dB or more then). Supply noise above 1 MHz
-   must be filtered before VDDA at the low supply, where ss_cold misses; at the other −40 C crossings
+   (Limits). At the 85 C low-supply crossings (``make crossings``' ``psrr`` entries, 20 samples each,
+   commit 6b19af6) the worst samples read 47.12 dB at tt and 49.43 dB at ff with bcs passives; at ss, 1.08 V,
+   85 C with wcs passives it fails in range B, at one mismatch sample near 10 MHz (40.16 dB at sample 6, the
+   other 19 samples 46.98 dB or more; open). Not run after integrator 1's common-mode MIMs: ss at 1.08 V and
+   −40 C with bcs passives (41.2 dB at commit 58d2ed9) and the other 85 C crossings. Supply noise above
+   1 MHz must be filtered before VDDA at the low supply, where ss_cold and ss at 1.08 V and 85 C miss; at the other −40 C crossings
    the worst samples that gave a figure leave 2 to 4 dB over the specification's 45 dB (47.05 to 49.02 dB).
 
 Limits
@@ -714,7 +718,9 @@ The front end's supply rejection misses the specification's 45 dB at ss_cold in 
 worst mismatch sample (45.3 dB in range B), with the DAC1 sink's cascode under 0.1 V of VDS at 1.08 V and
 cold as the analysed cause (open). At the −40 C crossings with 1.32 V, tt and ff, one mismatch sample each
 gave no figure: the bench's range-B operating point fell back to ngspice's transient search (open; every
-sample that gave a figure there reads 48.23 dB or more). At the crossings of ``make crossings`` (commit
+sample that gave a figure there reads 48.23 dB or more). At ss, 1.08 V, 85 C with wcs passives it fails in
+range B, at 40.16 dB at one mismatch sample of 20 near 10 MHz, where the output cascodes XM25 and XM27 are
+left the least source-drain room (open). At the crossings of ``make crossings`` (commit
 4baf751) gm1's THD reads −59.6 dB or better in range A and −70.3 dB or better in range B, and the range
 ratio 1.952 to 1.979; over 20 mismatch samples one sample at fast NMOS with slow PMOS, 1.2 V, reads
 −48.5 dB in range B (open, Design failures), where no row holds the samples. The model's SNDR at ss, tt

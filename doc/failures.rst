@@ -462,6 +462,25 @@ Supply-rejection bench's operating points in range B at −40 C
    three times converged at every operating point of both samples' row in both ranges (the held codes were
    not run); that deck was not run in CI and is not in the project (open).
 
+Supply rejection below 45 dB at ss, 1.08 V, 85 C in range B
+   ``psrr`` at the 85 C low-supply crossings (commit 6b19af6, extracted gm1, 20 samples each) read 40.16 dB
+   at ss with wcs passives, sample 6, range B, at 10 MHz: the supply's differential transfer stays near
+   0.5 mV/V from 4 to 16 MHz while the input's falls with the integrator. tt and ff read 47.12 and
+   49.43 dB. The miss is older than integrator 1's common-mode MIMs (41.21 dB at that sample with commit
+   ade553b's front end). At that sample, zeroing the drawn mismatch of every gm1 device reads 46.7 dB, of
+   every bias-cell device 49.8 dB, of DAC1 39.8 dB; no single gm1 device moves it by more than 2 dB.
+   Cause: in range B the output cascodes XM25 and XM27 carry twice range A's current behind a load copy
+   that drops twice as much, so at 1.08 V and 85 C their source-drain voltage leaves 0.107 V over
+   saturation at the nominal point and 0.062 V at sample 6, where the bias cell's draws raise VCM1 by
+   20 mV and VBLA by 35 mV. VCM1, a narrow diode fed by the constant-gm current, rises about 0.9 mV/K.
+   With VCM1's diode threshold shifted by −20, −40 and −60 mV at that sample, XM25 gets 13, 26 and 41 mV
+   more room and the row reads 44.7, 49.6 and 54.5 dB; shifting the drain followers' VGS by −30 mV
+   (0.03 V more room for the load cascodes) moved it by 0.27 dB only. Candidate, not yet in the project:
+   VCM1's diode fed by the bias unit current (VBP) and four times larger (0.3 µm by 3.7 µm) holds VCM1
+   within about 30 mV from −40 to 85 C, lowers integrator 1's common mode by 31 to 69 mV at 85 C and
+   raises it by 26 to 41 mV at −40 C (nominal operating points at twelve corners), halves its mismatch, and
+   reads 51.7 dB at sample 6. It has not been run over the samples, at the other corners or in CI (open).
+
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not
    known when the initial conditions are read. The latch nodes carry their estimated wire capacitance in the

@@ -264,8 +264,11 @@ figures and judges none, and `model_sndr` at the three hot low-supply crossings.
 ended with the stopped sign-off run and were run again with the same commands at the same commit, so no
 wall time is given. Its `psrr` entries at the −40 C crossings, added at commit ea4ad36, were run at that
 commit with `signoff sim crossings/crossings.toml psrr --samples 20` at the five corners at once (below);
-the other entries were not run again after integrator 1's common-mode MIMs. Each crossing where a block once missed has a row in `crossings/crossings.toml`; every
-row is met but two of the five supply-rejection rows at −40 C, where one sample each gave no figure (below).
+its `psrr` entries at the three 85 C low-supply crossings, added at commit 6a11d78, were run at commit
+6b19af6 the same way; the other entries were not run again after integrator 1's common-mode MIMs. Each
+crossing where a block once missed has a row in `crossings/crossings.toml`; every row is met but two of the
+five supply-rejection rows at −40 C, where one sample each gave no figure, and the supply-rejection row at
+ss, 1.08 V, 85 C, which fails in range B (below).
 
 | crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) | model SNDR (dB) |
 |---|---|---|---|---|---|---|---|
@@ -312,9 +315,12 @@ two rows are open (Open items); every other operating point of the rows converge
 operating points beside them fell back, which the bench counts. At commit ade553b, before integrator 1's
 common-mode MIMs and the change of the bench's servo, the same runs read 45.19 dB at tt, 1.08 V with two
 samples without a figure, 45.46 dB at tt, 1.32 V with eight without, 46.30 dB at ff, 1.08 V and 45.99 dB at
-ff, 1.32 V (seven samples run); at ss, 1.32 V seven of eight schematic samples gave none. The crossings at
-85 C were not run after these changes (47.1 dB or more at commit 58d2ed9 with 8 samples), nor ss, 1.08 V,
-−40 C with bcs passives (41.2 dB then). The CMFB1 and CMFB2 margins in the table above are from commit
+ff, 1.32 V (seven samples run); at ss, 1.32 V seven of eight schematic samples gave none. At the 85 C
+low-supply crossings (the same command at commit 6b19af6, 20 samples each) the worst samples read 47.12 dB
+at tt and 49.43 dB at ff with bcs passives, and ss, 1.08 V, 85 C with wcs passives fails in range B at
+40.16 dB (sample 6, at 10 MHz; the other 19 samples 46.98 dB or more), which stands open. The other 85 C
+crossings were not run after integrator 1's common-mode MIMs, nor ss, 1.08 V, −40 C with bcs passives
+(41.2 dB at commit 58d2ed9). The CMFB1 and CMFB2 margins in the table above are from commit
 4baf751, before the common-mode MIMs; with them the schematic reads 76.3° or more for CMFB1 and 68.6° or
 more for CMFB2 at ff, −40 C, 1.32 V, tt, −40 C, 1.08 V and ss, 85 C, 1.08 V (runs while designing).
 
@@ -538,9 +544,10 @@ front end's supply rejection is met at tt and ff_hot and missed at ss_cold with 
 at 10 MHz; range B 45.3 dB). At the −40 C crossings (20 samples each, commit ea4ad36) every sample that gave
 a figure reads 47.05 dB or more, but one sample each at tt, 1.32 V and ff, 1.32 V gave none, because the
 bench's range-B operating point fell back to ngspice's transient search; those two rows stand in
-`signoff/pending` (with servo 1 at a gain of 0.1, run by hand and not in the project, both converged). The
-crossings at 85 C, and ss at 1.08 V and −40 C with bcs passives, were not run after integrator 1's
-common-mode MIMs. The ss_cold row's analysis names the DAC1 sink's cascode headroom at 1.08 V and cold, and
+`signoff/pending` (with servo 1 at a gain of 0.1, run by hand and not in the project, both converged). At ss,
+1.08 V, 85 C with wcs passives the row fails in range B (40.16 dB at one sample of 20, commit 6b19af6),
+which stands in `signoff/pending`; the other 85 C crossings, and ss at 1.08 V and −40 C with bcs passives,
+were not run after integrator 1's common-mode MIMs. The ss_cold row's analysis names the DAC1 sink's cascode headroom at 1.08 V and cold, and
 its three recorded attempts aimed at gm1's drain loop, none at the DAC sink. gm1's THD holds −54 dB at every
 crossing of `make crossings` at nominal, and over its 20 mismatch samples at every crossing but fast NMOS
 with slow PMOS at 1.2 V, where one sample reads −48.5 dB in range B (−58.8 dB or better before the cascodes
