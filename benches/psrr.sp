@@ -60,10 +60,16 @@ iservo2 0 servo2 0
 rservo2 servo2 0 1
 gdrive2 o2p o2n servo2 0 50u
 
-* the operating points need more Newton steps than ngspice's default 100: with gm1's large cascodes the
-* step from range A to range B, or the hold of a servo, fell back to a transient at some mismatch samples
-* at 100 and at one tt sample at 400
-.option itl1=1000 itl2=1000
+* the operating points need more Newton steps than ngspice's default 100 in the last solve at the final
+* gmin (itl1): with gm1's large cascodes the step from range A to range B, or the hold of a servo, fell back
+* to a transient at some mismatch samples at 100 and at one tt sample at 400. Every operating point goes
+* through dynamic gmin stepping: the direct attempt failed at each one examined, so it is skipped
+* (noopiter), and a gmin step that fails stops at itl2=100 Newton steps. The steps that failed never
+* converged at 1000 either (tt sample 1, range A: the same 37 gmin steps and the same operating point at
+* 100 and at 1000, in 1,894 against 8,194 Newton steps with the direct attempt); over the sign-off's 60
+* samples the row moved by at most 0.0002 dB and the held-code difference by 1e-6 of itself, and the
+* bench's CPU time fell about sixfold
+.option itl1=1000 itl2=100 noopiter
 * the range-B halves of the loads are off, and their nodes need a start near their level
 .nodeset v(servo)=0 v(xfront.o1p)=0.6 v(xfront.o1n)=0.6
 .nodeset v(xfront.xgm1.rangep)={1.13 - 0.5*range_b} v(xfront.xgm1.rangen)={1.13 - 0.5*range_b}
@@ -138,18 +144,22 @@ foreach pass 0 1 2
     alter iservo2 dc = $&servo2_value
 
     if $state = 0
-      * input transfer at the NRZ average, DC to 20 MHz and near fs/2. ngspice spreads a decade sweep's
-      * points back from its stop, so the stop is 10^7.3 Hz, which keeps 10 MHz, where the row ends, on
-      * the grid
+      * input transfer at the NRZ average: DC to 20 MHz for the row's passes, near fs/2 for the held
+      * codes' pass (each ac finds its operating point afresh, so each pass runs only the one it uses).
+      * ngspice spreads a decade sweep's points back from its stop, so the stop is 10^7.3 Hz, which keeps
+      * 10 MHz, where the row ends, on the grid
       alter vdda acmag = 0
       alter vinp acmag = 0.5
       alter vinn acmag = 0.5
-      ac dec 10 1 19.9526231497meg
-      let hin = mag(v(xfront.o1p) - v(xfront.o1n))
-      set input_plot = $curplot
-      ac lin 9 12.4meg 13.2meg
-      let hin = mag(v(xfront.o1p) - v(xfront.o1n))
-      set input_fold_plot = $curplot
+      if $pass ne 2
+        ac dec 10 1 19.9526231497meg
+        let hin = mag(v(xfront.o1p) - v(xfront.o1n))
+        set input_plot = $curplot
+      else
+        ac lin 9 12.4meg 13.2meg
+        let hin = mag(v(xfront.o1p) - v(xfront.o1n))
+        set input_fold_plot = $curplot
+      end
       alter vinp acmag = 0
       alter vinn acmag = 0
     end
