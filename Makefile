@@ -112,7 +112,7 @@ CROSSING_BENCHES := gm1_thd gm1_ratio cmfb1_loop cmfb2_loop comparator bias_loop
 # the model's SNDR where gm1's input-referred noise is highest
 SNDR_CROSSINGS := ss_hot_low tt_hot_low ff_hot_low
 # the supply rejection at every -40 C crossing and at the 85 C low-supply crossings, 20 mismatch samples
-# each as in its sign-off row; these are the longest runs (about an hour each on one thread), so they start first
+# each as in its sign-off row; these are the longest runs (about 17 minutes each on one thread), so they start first
 PSRR_CROSSINGS := tt_cold_low tt_cold_high ff_cold_low ff_cold_high ss_cold_high ss_hot_low tt_hot_low ff_hot_low
 
 crossings: extract

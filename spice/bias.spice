@@ -79,12 +79,16 @@ XMNC2 vbnc vbnc cascodestack VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p 
 * diode, as xmnb1, puts the stack's foot at vbn
 XMNC3 cascodestack cascodestack VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* common-mode references, fed from the constant-gm core so that the threshold of each diode
-* meets a current that falls where the threshold rises
+* common-mode references. VCM2's diode is fed from the constant-gm core, whose current falls where
+* the diode's threshold rises. VCM1 sets integrator 1's common mode, hence the room of gm1's output
+* cascodes, which is least in range B at 1.08 V and 85 C: it is fed the bias unit (VBP), which falls with
+* temperature faster than the core's current, so that VCM1 stays within about 30 mV from -40 to 85 C
+* (it rose 0.9 mV/K fed from the core)
 * bias unit, 2 uA
-XMPV1 VCM1 cgp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* narrow diode, tracks vtn
-XMV1 VCM1 VCM1 VSSA VSSA sg13_lv_nmos w=0.15u l=1.85u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPV1 VCM1 VBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* narrow diode, tracks vtn; W/L 0.081 sets VCM1's level, the long gate (1.1 um2) halves the threshold
+* spread that a 0.15u by 1.85u diode of the same W/L gave it (7.4 mV sigma)
+XMV1 VCM1 VCM1 VSSA VSSA sg13_lv_nmos w=0.3u l=3.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * bias unit, 2 uA
 XMPV2 VCM2 cgp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * narrow diode, tracks vtn
