@@ -242,17 +242,16 @@ the extracted gm1.
      - extracted gm1, DC sweeps over full scale, outputs held at 0.60 V
    * - front-end supply rejection, DC to 10 MHz
      - 48.8 dB
-     - 42.9 dB
+     - 43.9 dB
      - 49.5 dB
      - ≥ 45 dB
      - extracted gm1, at the first integrator's differential output (v1), referred to the input; worst of
        20 mismatch samples at the NRZ average, both ranges, the DAC switches' gates and RANGE driven by
-       inverters on VDDA; not met at ss_cold in range A (range B 45.3 dB); fails at ss, 1.08 V, 85 C in
-       range B; crossings in Supply
+       inverters on VDDA; not met at ss_cold in range A (range B 45.8 dB); crossings in Supply
    * - held-code difference within 400 kHz of fs/2, referred to the input
-     - 22.0 dB
-     - 20.2 dB
-     - 19.9 dB
+     - 21.8 dB
+     - 20.3 dB
+     - 19.8 dB
      - none
      - extracted gm1, range A, worst of 20 mismatch samples
    * - supply power, range A / range B
@@ -363,14 +362,14 @@ set by the resistors and the linearity by that degeneration depth, not by a bala
 .. image:: psrr.png
    :alt: supply rejection against frequency, worst sample at each corner
 
-The curve is the worst of the 20 mismatch samples at each corner in the ``psrr`` bench of the sign-off run
-of CI at commit ea4ad36, which holds the front end at the NRZ average: each DAC sink's two halves are
+The curve is the worst of the 20 mismatch samples at each corner in the ``psrr`` bench (the sign-off's
+samples, run by ``signoff sim`` at commit cd0cd3e), which holds the front end at the NRZ average: each DAC sink's two halves are
 steered to opposite sides, and the switches' gates and RANGE are driven by inverters on VDDA, as the
 comparator and the user's logic drive them, so that an on-gate carries the supply's ripple.
 The row ends at 10 MHz (the dotted line), and the curves run on to 20 MHz, where the worst sample is taken
 by its least figure up to 10 MHz.
 The worst samples read 48.8 dB at tt and 49.5 dB at ff_hot, both in range B at 10 MHz. At ss_cold the
-worst reads 42.9 dB at 10 MHz in range A, and range B's worst there 45.3 dB. Integrator 1's 1 pF
+worst reads 43.9 dB at 10 MHz in range A, and range B's worst there 45.8 dB. Integrator 1's 1 pF
 common-mode MIMs hold down the swing of its common mode that VDDA drives above CMFB1's crossover, which the
 mismatch of CMFB1's trim sinks turns into a difference; they raise the part that comes through DAC1's
 switches, which rises with frequency to 10 MHz and sets the worst sample at ss_cold. An analysis made at
@@ -699,28 +698,24 @@ Start-up
 
 Supply
    The front end's supply rejection is 48.8 dB or more from DC to 10 MHz at tt and ff_hot for every
-   mismatch sample (20 at each corner), and falls to 42.9 dB at 10 MHz at ss_cold (45.3 dB in range B).
-   At the −40 C crossings (``make crossings``' ``psrr`` entries, 20 samples each, commit ea4ad36) the worst
-   samples read 47.34 dB at tt, 1.08 V, 48.23 dB at tt, 1.32 V, 49.02 dB at ff, 1.08 V, 48.53 dB at ff,
-   1.32 V and 47.05 dB at ss, 1.32 V; at tt, 1.32 V and at ff, 1.32 V one sample each gave no figure
-   (Limits). At the 85 C low-supply crossings (``make crossings``' ``psrr`` entries, 20 samples each,
-   commit 6b19af6) the worst samples read 47.12 dB at tt and 49.43 dB at ff with bcs passives; at ss, 1.08 V,
-   85 C with wcs passives it fails in range B, at one mismatch sample near 10 MHz (40.16 dB at sample 6, the
-   other 19 samples 46.98 dB or more; open). Not run after integrator 1's common-mode MIMs: ss at 1.08 V and
-   −40 C with bcs passives (41.2 dB at commit 58d2ed9) and the other 85 C crossings. Supply noise above
-   1 MHz must be filtered before VDDA at the low supply, where ss_cold and ss at 1.08 V and 85 C miss; at the other −40 C crossings
-   the worst samples that gave a figure leave 2 to 4 dB over the specification's 45 dB (47.05 to 49.02 dB).
+   mismatch sample (20 at each corner), and falls to 43.9 dB at 10 MHz at ss_cold (45.8 dB in range B).
+   At the crossings (``make crossings``' ``psrr`` entries, 20 samples each, commit cd0cd3e) the worst
+   samples read 47.19 dB at tt, 1.08 V, 48.25 dB at tt, 1.32 V, 48.95 dB at ff, 1.08 V, 48.54 dB at ff,
+   1.32 V and 46.96 dB at ss, 1.32 V, all at −40 C, and 46.90, 47.83 and 49.52 dB at ss, tt and ff at
+   1.08 V and 85 C; at tt and ss, 1.32 V, −40 C one sample each gave no figure (Limits). Not run after
+   integrator 1's common-mode MIMs: ss at 1.08 V and −40 C with bcs passives (41.2 dB at commit 58d2ed9)
+   and the 85 C crossings at 1.32 V. Supply noise above 1 MHz must be filtered before VDDA at the low
+   supply and cold, where ss_cold misses; at the crossings the worst samples that gave a figure leave 1.9
+   to 4.5 dB over the specification's 45 dB (46.90 to 49.52 dB).
 
 Limits
 ------
 
-The front end's supply rejection misses the specification's 45 dB at ss_cold in range A, at 42.9 dB at its
-worst mismatch sample (45.3 dB in range B), with the DAC1 sink's cascode under 0.1 V of VDS at 1.08 V and
-cold as the analysed cause (open). At the −40 C crossings with 1.32 V, tt and ff, one mismatch sample each
+The front end's supply rejection misses the specification's 45 dB at ss_cold in range A, at 43.9 dB at its
+worst mismatch sample (45.8 dB in range B), with the DAC1 sink's cascode under 0.1 V of VDS at 1.08 V and
+cold as the analysed cause (open). At the −40 C crossings with 1.32 V, tt and ss, one mismatch sample each
 gave no figure: the bench's range-B operating point fell back to ngspice's transient search (open; every
-sample that gave a figure there reads 48.23 dB or more). At ss, 1.08 V, 85 C with wcs passives it fails in
-range B, at 40.16 dB at one mismatch sample of 20 near 10 MHz, where the output cascodes XM25 and XM27 are
-left the least source-drain room (open). At the crossings of ``make crossings`` (commit
+sample that gave a figure there reads 46.96 dB or more). At the crossings of ``make crossings`` (commit
 4baf751) gm1's THD reads −59.6 dB or better in range A and −70.3 dB or better in range B, and the range
 ratio 1.952 to 1.979; over 20 mismatch samples one sample at fast NMOS with slow PMOS, 1.2 V, reads
 −48.5 dB in range B (open, Design failures), where no row holds the samples. The model's SNDR at ss, tt

@@ -364,3 +364,9 @@ mismatch (R-9, R-15).
        and CMFB1's trim sinks made it differential.
      - 1 pF common-mode MIMs; servo 1 at gain 0.3.
      - five crossing psrr rows
+   * - R-19
+     - major
+     - Supply rejection 40.2 dB at ss, 1.08 V, 85 C, range B: gm1's output cascodes lost their room as VCM1
+       rose 0.9 mV/K.
+     - VCM1's diode fed by the bias unit, four times larger.
+     - three crossing psrr rows

@@ -460,26 +460,45 @@ Supply-rejection bench's operating points in range B at −40 C
    four held-code operating points beside the row, which the bench counts; every operating point of the
    sign-off run's 60 samples converged. Run by hand after that CI run, servo 1 at a gain of 0.1 settled
    three times converged at every operating point of both samples' row in both ranges (the held codes were
-   not run); that deck was not run in CI and is not in the project (open).
+   not run); that deck was not run in CI and is not in the project (open). After VCM1's change (commit
+   cd0cd3e) those two samples converge, and tt, 1.32 V, sample 16 and ss, 1.32 V, sample 14 fall back in
+   range B instead, with the deck's Newton limits of before as well; servo 1 at 0.1 settled three times,
+   by hand, converged both (62.11 and 48.43 dB).
+
+Supply-rejection bench's CPU time, and CI stopped at its two hours
+   A clean-clone CI run took 306.8 core-minutes on eight cores, so on the two-core machine that runs CI
+   it ran past its 120 minutes and nothing landed. ``psrr``'s 60 samples took most of them (391 s of CPU
+   for tt sample 1 alone): each operating point (24 a sample, as every ac finds its own) failed the direct Newton attempt at 1000 steps and then, in
+   dynamic gmin stepping, ran each gmin step that failed to 1000 steps, though those steps never
+   converged (8,194 Newton steps, 11 s, for the first point of tt sample 1). Fix (commit 6c0e1d5): the
+   direct attempt is skipped (noopiter), a failing gmin step stops at 100 steps, and each pass runs only
+   the input sweep it uses; the same 60 sign-off samples give the same figures within 0.0002 dB in 2,372 s
+   of CPU.
 
 Supply rejection below 45 dB at ss, 1.08 V, 85 C in range B
    ``psrr`` at the 85 C low-supply crossings (commit 6b19af6, extracted gm1, 20 samples each) read 40.16 dB
-   at ss with wcs passives, sample 6, range B, at 10 MHz: the supply's differential transfer stays near
-   0.5 mV/V from 4 to 16 MHz while the input's falls with the integrator. tt and ff read 47.12 and
+   at ss with wcs passives, sample 6, range B, at 10 MHz: the supply's differential transfer stayed near
+   0.5 mV/V from 4 to 16 MHz while the input's fell with the integrator. tt and ff read 47.12 and
    49.43 dB. The miss is older than integrator 1's common-mode MIMs (41.21 dB at that sample with commit
    ade553b's front end). At that sample, zeroing the drawn mismatch of every gm1 device reads 46.7 dB, of
    every bias-cell device 49.8 dB, of DAC1 39.8 dB; no single gm1 device moves it by more than 2 dB.
    Cause: in range B the output cascodes XM25 and XM27 carry twice range A's current behind a load copy
    that drops twice as much, so at 1.08 V and 85 C their source-drain voltage leaves 0.107 V over
    saturation at the nominal point and 0.062 V at sample 6, where the bias cell's draws raise VCM1 by
-   20 mV and VBLA by 35 mV. VCM1, a narrow diode fed by the constant-gm current, rises about 0.9 mV/K.
+   20 mV and VBLA by 35 mV. VCM1, a narrow diode fed by the constant-gm current, rose about 0.9 mV/K.
    With VCM1's diode threshold shifted by −20, −40 and −60 mV at that sample, XM25 gets 13, 26 and 41 mV
    more room and the row reads 44.7, 49.6 and 54.5 dB; shifting the drain followers' VGS by −30 mV
-   (0.03 V more room for the load cascodes) moved it by 0.27 dB only. Candidate, not yet in the project:
-   VCM1's diode fed by the bias unit current (VBP) and four times larger (0.3 µm by 3.7 µm) holds VCM1
-   within about 30 mV from −40 to 85 C, lowers integrator 1's common mode by 31 to 69 mV at 85 C and
-   raises it by 26 to 41 mV at −40 C (nominal operating points at twelve corners), halves its mismatch, and
-   reads 51.7 dB at sample 6. It has not been run over the samples, at the other corners or in CI (open).
+   (0.03 V more room for the load cascodes) moved it by 0.27 dB only. Attempts (nominal operating points
+   at twelve corners; sample 6 by hand): XMPV1's gate on VBP alone moved integrator 1's common mode by
+   −15 mV at ss, 85 C and +68 mV at ss_cold but −86 mV at ff_hot; XMV1 0.3 µm by 3.7 µm alone read
+   47.2 dB at sample 6. Fix (commit cd0cd3e): both. VCM1's diode, four times larger at the same W/L, is fed
+   by the bias unit (VBP), which falls with temperature faster than the core's current, so VCM1 stays
+   within about 30 mV from −40 to 85 C and its spread halves; sample 6 reads 51.7 dB. Over 20 samples
+   (``signoff sim crossings/crossings.toml psrr``, extracted gm1, outside CI) ss, tt and ff at 1.08 V and
+   85 C read 46.90, 47.83 and 49.52 dB, and the −40 C crossings 46.96 to 48.95 dB; ss, 1.32 V, −40 C reads
+   0.09 dB under its 47.05 dB before the change, which its worst sample's small slope against VCM1 (47.01
+   to 46.93 dB for −20 to +10 mV) puts on the 30 to 40 mV higher common mode at −40 C. At ss_cold in the
+   sign-off corners the worst sample rose from 42.87 to 43.86 dB.
 
 Latch initial conditions ignored
    ngspice ignored ``.ic`` on the comparator's latch nodes, because a node that only OSDI devices touch is not

@@ -48,7 +48,7 @@ printed the same figures. `signoff/gm1.toml` ended SIGNOFF PASS. The datasheet (
 | gm1_thd_levels_b (project row), as above in range B | ≤ −54 dB | −71.0 dB, ss_cold at full scale | −114.9 to −71.0 dB over 15 points | extracted gm1 | met |
 | gm1_thd_mismatch_a and _b (project rows), full scale, 20 samples at tt | ≤ −54 dB | −62.1 dB (range A, sample 8), −71.6 dB (range B, sample 8) | tt only | extracted gm1 | met |
 | gm1_thd_extracted (signoff/gm1.toml) | ≤ −54 dB | −60.1 dB, ss_cold (range A) | −74.8 to −60.1 dB over both ranges | extracted gm1 alone (the bias cell's schematic is part of the bench) | met |
-| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 42.9 dB, ss_cold sample 17 (range A, at 10 MHz) | worst sample 48.8 dB at tt (sample 15, range B), 42.9 dB at ss_cold (range B 45.3 dB), 49.5 dB at ff_hot; held-code difference 22.0, 20.2 and 19.9 dB | extracted gm1 | not met at ss_cold in range A |
+| frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 43.9 dB, ss_cold sample 17 (range A, at 10 MHz) | worst sample 48.8 dB at tt (sample 15, range B), 43.9 dB at ss_cold (range B 45.8 dB), 49.5 dB at ff_hot; held-code difference 21.8, 20.3 and 19.8 dB | extracted gm1 | not met at ss_cold in range A |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34% FS, ss_cold (range B, +half scale) | 0 to 2.34% | extracted gm1 | met; every point ran through at 2 ns steps |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 69.74 dB SQNDR, tt (HD2 −70.9 dBc, HD3 −73.7 dBc) | tt only | extracted gm1 | met |
 | model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.55 dB (model 72.29 dB, HD2 −94.3 dBc, HD3 −74.9 dBc) | tt only | model against extracted gm1 | met |
@@ -108,14 +108,15 @@ transistors read 65.98 dB with HD2 at −66.4 dBc, and the model with that circu
 
 ![Supply rejection against frequency](doc/psrr.png)
 
-The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the `psrr` bench of
-the sign-off run in CI at commit ea4ad36 (extracted gm1, at the NRZ average, the DAC switches' gates and
-RANGE driven by inverters on VDDA, both ranges, the lesser of the two), drawn by
-`python3 -m measure.rejection_plot` with the arguments of `make psrr-png` from that run's records, to
-20 MHz with the row's end at 10 MHz marked. The worst samples read 48.8 dB at tt and 49.5 dB at ff_hot
-(both range B, at 10 MHz), and 42.9 dB at ss_cold (sample 17, range A, at 10 MHz); range B's worst at
-ss_cold reads 45.3 dB. Before integrator 1's common-mode MIMs (CI at commit 6c83cdb) they read 48.4, 49.5
-and 42.6 dB. Those MIMs take down the swing of integrator 1's common mode that VDDA drives above CMFB1's
+The supply-rejection curve is the worst of the 20 mismatch samples at each corner in the `psrr` bench
+(`signoff sim signoff/dsm.toml psrr --corner tt,ss_cold,ff_hot --samples 20` at commit cd0cd3e, the
+sign-off's own samples; extracted gm1, at the NRZ average, the DAC switches' gates and RANGE driven by
+inverters on VDDA, both ranges, the lesser of the two), drawn by `python3 -m measure.rejection_plot` with
+the arguments of `make psrr-png` from that run's records, to 20 MHz with the row's end at 10 MHz marked.
+The worst samples read 48.8 dB at tt and 49.5 dB at ff_hot (both range B, at 10 MHz), and 43.9 dB at
+ss_cold (sample 17, range A, at 10 MHz); range B's worst at ss_cold reads 45.8 dB. Before VCM1's diode was
+fed by the bias unit (CI at commit ea4ad36) they read 48.8, 49.5 and 42.9 dB, and before integrator 1's
+common-mode MIMs (CI at commit 6c83cdb) 48.4, 49.5 and 42.6 dB. Those MIMs take down the swing of integrator 1's common mode that VDDA drives above CMFB1's
 crossover, which the mismatch of CMFB1's trim sinks turns into a difference, and they raise the part that comes
 through DAC1's switches by 3 to 4 dB at 10 MHz (threshold sensitivities at tt, 1.08 V, −40 C; Design
 failures). The analysis made at commit 58d2ed9 (not made again): at ss_cold and 1.08 V the DAC1 sink's
@@ -262,26 +263,26 @@ noise. No trim circuit is built.
 crossing, `dsm_swing`, the whole modulator with a −6 dBFS tone at 100 kHz for 320 cycles, which prints
 figures and judges none, and `model_sndr` at the three hot low-supply crossings. Eight of its 83 runs were
 ended with the stopped sign-off run and were run again with the same commands at the same commit, so no
-wall time is given. Its `psrr` entries at the −40 C crossings, added at commit ea4ad36, were run at that
-commit with `signoff sim crossings/crossings.toml psrr --samples 20` at the five corners at once (below);
-its `psrr` entries at the three 85 C low-supply crossings, added at commit 6a11d78, were run at commit
-6b19af6 the same way; the other entries were not run again after integrator 1's common-mode MIMs. Each
+wall time is given. After VCM1's change, at commit cd0cd3e, every entry but `comparator`'s retiming and
+DAC delay columns was run again with `signoff sim crossings/crossings.toml` (its `psrr` entries with
+`--samples 20` at the eight corners at once, the other benches at the ten crossings at once, `model_sndr`
+at its three), outside CI: the table's CMFB, swing and model SNDR columns are from that run, and its THD,
+ratio, bias and start-up columns read the same there within 0.1 dB, 0.001, 0.1° and 0.1 µs. Each
 crossing where a block once missed has a row in `crossings/crossings.toml`; every row is met but two of the
-five supply-rejection rows at −40 C, where one sample each gave no figure, and the supply-rejection row at
-ss, 1.08 V, 85 C, which fails in range B (below).
+eight supply-rejection rows, at tt and ss, 1.32 V, −40 C, where one sample each gave no figure (below).
 
 | crossing | gm1 THD A, B (dB) | gm_ratio | cmfb1, cmfb2 margin | bias margin, start-up | retiming margin, DAC delay | v1, v2 largest swing (mV) | model SNDR (dB) |
 |---|---|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −61.4, −71.4 | 1.971 | 63.6°, 106.9° | 61.2°, 14.4 µs | 0.73 ns, 2.49 ns | 70, 232 | 60.72 |
-| tt, 85 C, 1.08 V (tt_hot_low) | −62.3, −72.0 | 1.972 | 64.1°, 95.9° | 61.4°, 13.2 µs | 0.78 ns, 2.12 ns | 82, 192 | 61.36 |
-| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −63.9, −75.3 | 1.977 | 57.2°, 70.2° | 51.9°, 5.3 µs | 0.41 ns, 1.14 ns | 137, 416 | not run |
-| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −62.9, −71.0 | 1.971 | 67.7°, 86.8° | 56.4°, 11.6 µs | 0.78 ns, 1.82 ns | 106, 270 | 61.95 |
-| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −59.6, −70.3 | 1.972 | 57.2°, 87.5° | 48.6°, 13.4 µs | 0.28 ns, 2.19 ns | 134, 415 | not run |
-| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −64.5, −75.6 | 1.979 | 67.0°, 75.0° | 63.3°, 11.4 µs | 0.63 ns, 1.39 ns | 73, 164 | not run |
-| slow n, fast p, 1.2 V, 27 C (sf) | −59.9, −70.7 | 1.952 | 59.7°, 82.5° | 56.3°, 10.2 µs | 0.56 ns, 1.67 ns | 98, 249 | not run |
-| fast n, slow p, 1.2 V, 27 C (fs) | −63.0, −71.7 | 1.972 | 61.3°, 77.3° | 57.9°, 9.6 µs | 0.56 ns, 1.64 ns | stopped (see below) | not run |
-| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −62.6, −73.8 | 1.977 | 61.5°, 74.0° | 58.1°, 9.7 µs | 0.56 ns, 1.65 ns | 84, 182 | not run |
-| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −62.0, −73.0 | 1.976 | 59.5°, 83.7° | 55.8°, 9.4 µs | 0.56 ns, 1.65 ns | 107, 300 | not run |
+| ss, 85 C, 1.08 V, wcs passives (ss_hot_low) | −61.4, −71.4 | 1.971 | 80.9°, 104.8° | 61.2°, 14.4 µs | 0.73 ns, 2.49 ns | 73, 249 | 60.55 |
+| tt, 85 C, 1.08 V (tt_hot_low) | −62.3, −72.0 | 1.972 | 80.3°, 92.8° | 61.4°, 13.2 µs | 0.78 ns, 2.12 ns | 89, 211 | 61.38 |
+| ff, −40 C, 1.32 V, bcs (ff_cold_high) | −63.9, −75.3 | 1.977 | 73.7°, 67.0° | 51.9°, 5.3 µs | 0.41 ns, 1.14 ns | 115, 317 | not run |
+| ff, 85 C, 1.08 V, bcs (ff_hot_low) | −62.9, −71.0 | 1.971 | 81.0°, 83.8° | 56.4°, 11.6 µs | 0.78 ns, 1.82 ns | 113, 304 | 61.72 |
+| ss, −40 C, 1.08 V, bcs (ss_cold_bcs) | −59.6, −70.3 | 1.972 | 74.8°, 84.1° | 48.6°, 13.4 µs | 0.28 ns, 2.19 ns | 125, 406 | not run |
+| ff, 85 C, 1.32 V, wcs (ff_hot_wcs) | −64.5, −75.6 | 1.979 | 81.6°, 73.8° | 63.3°, 11.4 µs | 0.63 ns, 1.39 ns | 77, 169 | not run |
+| slow n, fast p, 1.2 V, 27 C (sf) | −59.9, −70.7 | 1.952 | 77.1°, 80.2° | 56.3°, 10.2 µs | 0.56 ns, 1.67 ns | 81, 222 | not run |
+| fast n, slow p, 1.2 V, 27 C (fs) | −63.0, −71.7 | 1.972 | 77.9°, 75.3° | 57.9°, 9.6 µs | 0.56 ns, 1.64 ns | stopped (see below) | not run |
+| tt, 1.2 V, 27 C, wcs passives (tt_wcs) | −62.6, −73.8 | 1.977 | 78.8°, 72.2° | 58.1°, 9.7 µs | 0.56 ns, 1.65 ns | 75, 176 | not run |
+| tt, 1.2 V, 27 C, bcs passives (tt_bcs) | −62.0, −73.0 | 1.976 | 76.0°, 81.3° | 55.8°, 9.4 µs | 0.56 ns, 1.65 ns | 119, 358 | not run |
 
 gm1's THD is −59.6 dB or better in range A and −70.3 dB or better in range B at every crossing; its
 linearity comes from the resistor degeneration of the input-gated pair, not from a null. In range B at
@@ -292,12 +293,12 @@ every crossing but fast NMOS with slow PMOS at 1.2 V, where one sample of 20 rea
 (sample 2; the next worst −59.2 dB), where the same 20 samples read −58.8 dB or better before the cascodes
 were changed (a run at commit c907b4d made for this comparison). No row holds the mismatch samples there
 (the mismatch rows run at tt); the cause is not traced (Design failures, open). The range ratio reads 1.952 to 1.979. The bias loop and CMFB2 cross unity with 48.6°
-or more, CMFB1 with 57.2° or more. Start-up meets 20 µs at every crossing (14.4 µs at ss, 85 C, 1.08 V is
-the slowest). The model's SNDR at −6 dBFS reads 60.72, 61.36 and 61.95 dB at ss, tt and ff, 1.08 V, 85 C,
-with the bench's own seed; with the model's seeds 1 to 12 the least is 60.04, 60.99 and 61.14 dB and the
+or more, CMFB1 with 73.7° or more. Start-up meets 20 µs at every crossing (14.4 µs at ss, 85 C, 1.08 V is
+the slowest). The model's SNDR at −6 dBFS reads 60.55, 61.38 and 61.72 dB at ss, tt and ff, 1.08 V, 85 C,
+with the bench's own seed (60.72, 61.36 and 61.95 dB at commit 4baf751); with the model's seeds 1 to 12 the least is 60.04, 60.99 and 61.14 dB and the
 figure from the mean error power 61.14, 61.68 and 62.10 dB (runs by hand on each crossing's extracted
-parameters). `dsm_swing` runs through at nine crossings; the largest swings are 137 mV on v1 and 416 mV
-on v2 at ff, −40 C, 1.32 V. At fast NMOS with slow PMOS, 1.2 V, it stopped at 0.44 µs on ngspice's
+parameters, before VCM1's change). `dsm_swing` runs through at nine crossings; the largest swings are
+125 mV on v1 and 406 mV on v2 at ss, −40 C, 1.08 V. At fast NMOS with slow PMOS, 1.2 V, it stopped at 0.44 µs on ngspice's
 timestep too small, reported at gm1's degeneration node, the first node of the netlist; the same deck run
 by hand with steps of at most 1 ns, or with trtol 1, ran through (v1 94 and 103 mV, v2 221 and 261 mV). It
 was not run again, and as a plain deck it has no rerun (Design failures, Timestep too small in the
@@ -305,24 +306,19 @@ whole-modulator runs). Fast NMOS with
 slow PMOS at 1.08 V and 85 C is no crossing of the file; there gm1's range-B THD read −50.3 dB on the
 schematic before the cascodes were changed (runs while designing), against −54 dB, and was not run again.
 
-Supply rejection at the −40 C crossings: `psrr` with 20 mismatch samples (extracted gm1, `signoff sim
-crossings/crossings.toml psrr` at commit ea4ad36, the entries that `make crossings` runs, outside CI) reads
-47.34 dB at tt, 1.08 V (sample 14, range B, at 10 MHz), 48.23 dB at tt, 1.32 V (sample 15), 49.02 dB at ff,
-1.08 V with bcs passives, 48.53 dB at ff, 1.32 V with bcs passives and 47.05 dB at ss, 1.32 V with wcs
-passives (sample 15), at the worst sample. At tt, 1.32 V (sample 17) and ff, 1.32 V (sample 5) one sample
-each gave no figure, because its range-B operating point fell back to ngspice's transient search, so those
-two rows are open (Open items); every other operating point of the rows converged, and four of the held-code
-operating points beside them fell back, which the bench counts. At commit ade553b, before integrator 1's
-common-mode MIMs and the change of the bench's servo, the same runs read 45.19 dB at tt, 1.08 V with two
-samples without a figure, 45.46 dB at tt, 1.32 V with eight without, 46.30 dB at ff, 1.08 V and 45.99 dB at
-ff, 1.32 V (seven samples run); at ss, 1.32 V seven of eight schematic samples gave none. At the 85 C
-low-supply crossings (the same command at commit 6b19af6, 20 samples each) the worst samples read 47.12 dB
-at tt and 49.43 dB at ff with bcs passives, and ss, 1.08 V, 85 C with wcs passives fails in range B at
-40.16 dB (sample 6, at 10 MHz; the other 19 samples 46.98 dB or more), which stands open. The other 85 C
-crossings were not run after integrator 1's common-mode MIMs, nor ss, 1.08 V, −40 C with bcs passives
-(41.2 dB at commit 58d2ed9). The CMFB1 and CMFB2 margins in the table above are from commit
-4baf751, before the common-mode MIMs; with them the schematic reads 76.3° or more for CMFB1 and 68.6° or
-more for CMFB2 at ff, −40 C, 1.32 V, tt, −40 C, 1.08 V and ss, 85 C, 1.08 V (runs while designing).
+Supply rejection at the crossings: `psrr` with 20 mismatch samples (extracted gm1, `signoff sim
+crossings/crossings.toml psrr` at commit cd0cd3e, the entries that `make crossings` runs, outside CI)
+reads, at the worst sample (range B, at 10 MHz), 47.19 dB at tt, 1.08 V, −40 C (sample 14), 48.25 dB at
+tt, 1.32 V, −40 C (sample 15), 48.95 dB at ff, 1.08 V, −40 C with bcs passives, 48.54 dB at ff, 1.32 V,
+−40 C with bcs passives, 46.96 dB at ss, 1.32 V, −40 C with wcs passives (sample 15), and 46.90, 47.83
+and 49.52 dB at ss (wcs passives), tt and ff (bcs passives) at 1.08 V and 85 C. At tt, 1.32 V (sample
+16) and ss, 1.32 V (sample 14), −40 C, one sample each gave no figure, because its range-B operating point
+fell back to ngspice's transient search, so those two rows are open (Open items); run by hand with servo
+1 at a gain of 0.1, settled three times, they read 62.11 and 48.43 dB. Before VCM1's change (commits
+ea4ad36 and 6b19af6) ss, 1.08 V, 85 C failed in range B at 40.16 dB (sample 6), and the −40 C crossings
+read 47.05 dB or more with two other samples without a figure (Design failures). ss, 1.08 V, −40 C with
+bcs passives was not run after integrator 1's common-mode MIMs (41.2 dB at commit 58d2ed9), nor the
+85 C crossings at 1.32 V.
 
 Full scale at the crossings: `dsm_dc` (plus and minus half scale, both ranges, extracted gm1) was run at
 every crossing above and at fast NMOS with slow PMOS, 1.08 V and 85 C, at commit c777c4e (before gm1's
@@ -540,14 +536,13 @@ rule by a few nanometres. gm1 has no violation of either in the sign-off run.
 ## Open items
 
 Every figure not met stands in `signoff/pending` with its best value, and `.ci/run` prints the list. The
-front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch in range A (42.9 dB
-at 10 MHz; range B 45.3 dB). At the −40 C crossings (20 samples each, commit ea4ad36) every sample that gave
-a figure reads 47.05 dB or more, but one sample each at tt, 1.32 V and ff, 1.32 V gave none, because the
-bench's range-B operating point fell back to ngspice's transient search; those two rows stand in
-`signoff/pending` (with servo 1 at a gain of 0.1, run by hand and not in the project, both converged). At ss,
-1.08 V, 85 C with wcs passives the row fails in range B (40.16 dB at one sample of 20, commit 6b19af6),
-which stands in `signoff/pending`; the other 85 C crossings, and ss at 1.08 V and −40 C with bcs passives,
-were not run after integrator 1's common-mode MIMs. The ss_cold row's analysis names the DAC1 sink's cascode headroom at 1.08 V and cold, and
+front end's supply rejection is met at tt and ff_hot and missed at ss_cold with mismatch in range A (43.9 dB
+at 10 MHz; range B 45.8 dB; `signoff sim` at commit cd0cd3e). At the five −40 C crossings and the three 85 C
+low-supply crossings (20 samples each, commit cd0cd3e) every sample that gave a figure reads 46.90 dB or
+more, but one sample each at tt and ss, 1.32 V, −40 C gave none, because the bench's range-B operating point
+fell back to ngspice's transient search; those two rows stand in `signoff/pending` (with servo 1 at a gain of
+0.1, run by hand and not in the project, both converged). ss at 1.08 V and −40 C with bcs passives, and the
+85 C crossings at 1.32 V, were not run after integrator 1's common-mode MIMs. The ss_cold row's analysis names the DAC1 sink's cascode headroom at 1.08 V and cold, and
 its three recorded attempts aimed at gm1's drain loop, none at the DAC sink. gm1's THD holds −54 dB at every
 crossing of `make crossings` at nominal, and over its 20 mismatch samples at every crossing but fast NMOS
 with slow PMOS at 1.2 V, where one sample reads −48.5 dB in range B (−58.8 dB or better before the cascodes
