@@ -230,6 +230,18 @@ FIRST_EDGE = 5.25e-9
 QUIET = {"noise_density": 0.0, "chain_white": 0.0, "chain_flicker": 0.0}
 
 
+# dsm_tone's transient on two threads where six or more cores are free to the run: with seven other
+# single-threaded runs beside it, two threads that spin while they wait took 21.6 s where one took 25.7 s
+# (13 cycles at tt), while four threads, or two on a two-core machine beside one other run, took
+# about three times as long as one (Design failures, dsm_tone past its 60 minutes)
+TONE_THREADS, TONE_THREADS_FROM_CORES = 2, 6
+
+
+def tone_threads():
+    """ngspice threads for dsm_tone's transient on the cores this process may use."""
+    return TONE_THREADS if len(os.sched_getaffinity(0)) >= TONE_THREADS_FROM_CORES else 1
+
+
 def tone_bench(folder):
     """tone_typical's transistor run, and the noise-free model on the same input and measurement.
 
@@ -239,6 +251,8 @@ def tone_bench(folder):
     deck = (ROOT / "benches" / "dsm_tone.sp").read_text().split("\n", 1)[1]
     deck = deck.replace(".include modulator.inc", f".include \"{ROOT / 'benches' / 'modulator.inc'}\"")
     deck = extract.head("dsm_tone: whole modulator on transistors") + deck
+    deck = deck.replace("set num_threads=1", f"set num_threads={tone_threads()}")
+    os.environ["OMP_WAIT_POLICY"] = "active"
     first_deck, first_step = extract.ceiling(deck, 0)
     (folder / "transistors.sp").write_text(first_deck)
     with open(folder / "transistors.log", "w") as log:
