@@ -35,7 +35,9 @@ come from block simulations at the same corner that hold the extracted gm1. sign
 "met on the schematic" for the rows of `signoff/dsm.toml`, because some cell of each bench has no layout.
 The worst corner is given, with the range of the three corners (tt, ss_cold at 1.08 V and −40 C, ff_hot
 at 1.32 V and 85 C). The figures are those of the sign-off run in the CI run at commit ea4ad36, in which
-`signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its one open row and every run gave a figure.
+`signoff/dsm.toml` ended SIGNOFF OPEN with `frontend_psrr` its one open row and every run gave a figure;
+the CI run at commit 262e60c, after VCM1's change, gives `frontend_psrr` 43.86 dB, `tone_typical` 69.36 dB
+and `model_tone_gap` 3.35 dB (open, `signoff/pending`); its other rows were not copied into the table.
 Against the CI run at commit 6c83cdb, before integrator 1's common-mode MIMs, the rows of the supply
 rejection, CMFB1 and CMFB2, the tone, the power and the model's SNDR moved, as the table gives; the others
 printed the same figures. `signoff/gm1.toml` ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) is the IP's reference manual.
@@ -51,7 +53,7 @@ printed the same figures. `signoff/gm1.toml` ended SIGNOFF PASS. The datasheet (
 | frontend_psrr, DC to 10 MHz, at the first integrator's differential output (v1), referred to the input, 20 samples, at the NRZ average, the DAC switches' gates and RANGE driven by inverters on VDDA | ≥ 45 dB | 43.9 dB, ss_cold sample 17 (range A, at 10 MHz) | worst sample 48.8 dB at tt (sample 15, range B), 43.9 dB at ss_cold (range B 45.8 dB), 49.5 dB at ff_hot; held-code difference 21.8, 20.3 and 19.8 dB | extracted gm1 | not met at ss_cold in range A |
 | dc_mean_error, ±half scale, both ranges | ≤ 4% FS | 2.34% FS, ss_cold (range B, +half scale) | 0 to 2.34% | extracted gm1 | met; every point ran through at 2 ns steps |
 | tone_typical, −6 dBFS, tt | ≥ 60 dB | 69.74 dB SQNDR, tt (HD2 −70.9 dBc, HD3 −73.7 dBc) | tt only | extracted gm1 | met |
-| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 2.55 dB (model 72.29 dB, HD2 −94.3 dBc, HD3 −74.9 dBc) | tt only | model against extracted gm1 | met |
+| model_tone_gap (project row), noise-free model against the transistors on tone_typical's input and measurement | ≤ 3 dB | 3.35 dB in CI at 262e60c (transistors HD3 −69.7 dBc, model 72.70 dB, HD3 −74.6 dBc); 2.55 dB at ea4ad36 before VCM1's change | tt only | model against extracted gm1 | not met (open, not traced) |
 | gm_ratio | 1.9 to 2.1 | 1.973, ss_cold; 1.977, ff_hot | 1.973 to 1.977 | extracted gm1, outputs held at 0.60 V | met |
 | power, tt, larger range | ≤ 500 µW | 421.6 µW (range B; 351.7 µW in range A) | tt only | extracted gm1 | met |
 | cmfb1_stability | ≥ 45° | 77.5°, tt | 77.5 to 78.2° | extracted gm1 | met |
@@ -124,20 +126,21 @@ cascode has under 0.1 V of VDS, so the ripple that each on-switch's gate carries
 into the first integrator, and the two sink halves differ with mismatch. The row is in `signoff/pending`
 with that analysis and three attempts, none of which aimed at the DAC sink.
 
-CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit ea4ad36 took 1 hour 1
-minute 11 s of wall time and 306.8 core-minutes (18,321 s of user and 84 s of system time, measured by
-`/usr/bin/time -v` over the whole job), and ended with exit status 0: `signoff/dsm.toml` SIGNOFF OPEN with
-`frontend_psrr` its only open row, `signoff/gm1.toml` SIGNOFF PASS, faults 3 of 3 and 1 of 1, tests 163
-passed. Other runs shared the machine: `psrr` runs at the −40 C crossings at the lowest priority for its
-first 40 minutes (about a core between them) and at nice 5 on six to seven cores for its last 21, when CI
-ran little beside `dsm_tone`. Both miss their budgets of 30 minutes and 160 core-minutes by far.
-`dsm_tone` started 30 minutes in and took 29 minutes on one thread, against its bench limit of 60
-minutes (52 minutes at commit 6c83cdb; the difference was not traced), and every `dsm_dc` point ran
-through at 2 ns steps. The previous run, at commit 6c83cdb with nothing else running, took 1 hour 35
-minutes 4 s and 455.8 core-minutes; the last run before gm1's cascodes were changed, at commit a0d78d5, 49
-minutes 57 s and 190.1 core-minutes. It was not run on a two-core machine. The commits after ea4ad36
-change documents, pictures, comments and `signoff/pending` (its first row's text, and two rows for
-crossings, which no configuration of CI reads), and CI was not run on them.
+CI time: `.ci/run` on a clean clone with an empty HOME, on eight cores, at commit 262e60c took 1 hour 12
+minutes 47 s of wall time and 410.5 core-minutes (24,474.5 s of user and 157.2 s of system time, measured
+by `/usr/bin/time -v` over the whole job), with nothing else running beside it after its first minutes,
+and ended with exit status 0: `signoff/dsm.toml` SIGNOFF OPEN with `frontend_psrr` (43.86 dB at ss_cold)
+and `model_tone_gap` (3.35 dB) its open rows, `signoff/gm1.toml` SIGNOFF PASS, faults 3 of 3 and 1 of 1,
+tests 165 passed. Both miss their budgets of 30 minutes and 160 core-minutes by far. `dsm_tone` started
+24.5 minutes in and took 43.4 minutes on two threads, against its bench limit of 90 minutes. The machine
+ran slower in this session than at commit ea4ad36: the same 64 cycles of the tone's deck took the same
+38,250 Newton iterations in 150 s of CPU, against 39.3 s in the Run time table, and the whole tone 69
+minutes on one thread (29 minutes in the CI run at ea4ad36). The CI run at commit 762b73f, on the
+project's CI machine, failed after 5,574 s in the sign-off of `signoff/dsm.toml` (the part of its log at
+hand does not name the check); by hand, the tone was stopped at its limit of 60 minutes (Design failures,
+dsm_tone past its 60 minutes). On two cores (this machine's cores 0 and 1, the rest idle) a
+clean-clone run at 762b73f had started 11 of the 12 `dsm_dc` points and not the tone after 95 minutes and
+was stopped: CI does not fit 120 minutes on a two-core machine of this speed (open).
 
 ### Run time
 
@@ -559,6 +562,7 @@ with CMFB1 is drawn; the other blocks are simulated as schematics with junction 
 loads. The sign-off run takes longer than the 30 minutes of wall time that CI may take on eight cores, and
 more than its 160 core-minutes (Results, CI time): `dsm_tone` starts only after the first `dsm_dc` points
 end, and its 2,176 cycles on one thread took 31 to 35 minutes in the runs before gm1's cascodes were changed,
-52 minutes in CI at commit 6c83cdb and 29 minutes in the last CI run (ea4ad36), against its bench limit of
+52 minutes in CI at commit 6c83cdb, 29 minutes in CI at ea4ad36 and 43.4 minutes on two threads in the
+last CI run (262e60c), against its bench limit (90 minutes since 262e60c, 60 before) of
 60. `doc/gm1_thd.png` comes from an earlier
 revision (d5b134d) and was not drawn again.
