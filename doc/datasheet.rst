@@ -198,7 +198,7 @@ the extracted gm1.
      - none
      - as above
    * - noise-free model against transistors, SQNDR on that tone
-     - 2.55 dB (model 72.29 dB, HD2 −94.3, HD3 −74.9 dBc)
+     - 3.35 dB in CI at commit 262e60c (model 72.70 dB, HD3 −74.6 dBc; transistors HD3 −69.7 dBc), above the project row's 3 dB (open); 2.55 dB before VCM1's change
      - 
      - 
      - ≤ 3 dB at tt
@@ -662,7 +662,7 @@ The command benches that use the model are these. ``model_sndr`` extracts range 
 their bitstream means over the same 256 cycles after 64. ``dsm_tone`` extracts range A's parameters while
 the transistors run its tone, then runs the model with its noise set to zero on the same input, and
 measures both bitstreams in the same way: SQNDR, HD2 and HD3 of each, and the difference of the two
-SQNDRs, which the project row ``model_tone_gap`` holds within 3 dB at tt. The decimator's testbench runs the model with
+SQNDRs, which the project row ``model_tone_gap`` bounds at 3 dB at tt (3.35 dB since VCM1's change, open). The decimator's testbench runs the model with
 ``model/nominal.params``, the design values typed in by hand. A run of 16,896 cycles took 17 s of CPU in
 Icarus Verilog on a loaded machine.
 
