@@ -532,15 +532,14 @@ dsm_tone past its 60 minutes
    The clean-clone CI run at commit 762b73f failed after 5,574 s in the sign-off of ``signoff/dsm.toml``;
    the part of its log at hand does not name the check. The same ``dsm_tone`` run by hand on this machine
    (signoff sim, tt) was stopped at its limit of 60 minutes, and every other row ran through. Cause of the
-   stop:
-   the machine ran slower than before, not the circuit: 64 cycles of the tone's deck took the same 38,250
-   Newton iterations with VCM1's old and new bias, in 150 s of CPU against 39.3 s in the README's Run time
-   table, and the whole tone took 69 minutes on one thread (29 minutes in CI at commit ea4ad36). Fix
+   stop: the machine ran slower than before, not the circuit: 64 cycles of the tone's deck took 38,263
+   and 38,250 Newton iterations with VCM1's old and new bias, in 148 and 150 s of CPU, against 36,477
+   iterations in 39.3 s in the README's Run time table, and the whole tone took 69 minutes on one thread (29 minutes in CI at commit ea4ad36). Fix
    (commit 262e60c): the tone runs on two ngspice threads that spin while they wait
    (OMP_WAIT_POLICY=active) where six or more cores are free to it, and on one below; its limit is 90
    minutes. 13 cycles at tt beside seven single-threaded runs: one thread 25.7 s, two 21.6 s, four 82 s;
    on two cores beside one run, two threads took 74.9 s against 22.9 s on one, hence one thread there.
-   The tone's bits on one and on two threads agree over the whole record (largest difference 5 nV). The
+   On one and on two threads the tone gave the same 2,176 bits (its sampled waveform within 5 nV). The
    tone then took 47.5 minutes by hand and 43.4 minutes in CI at 262e60c. Open: CI does not fit its 30
    minutes and 160 core-minutes, nor 120 minutes on a two-core machine of this speed.
 

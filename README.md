@@ -133,8 +133,8 @@ and ended with exit status 0: `signoff/dsm.toml` SIGNOFF OPEN with `frontend_psr
 and `model_tone_gap` (3.35 dB) its open rows, `signoff/gm1.toml` SIGNOFF PASS, faults 3 of 3 and 1 of 1,
 tests 165 passed. Both miss their budgets of 30 minutes and 160 core-minutes by far. `dsm_tone` started
 24.5 minutes in and took 43.4 minutes on two threads, against its bench limit of 90 minutes. The machine
-ran slower in this session than at commit ea4ad36: the same 64 cycles of the tone's deck took the same
-38,250 Newton iterations in 150 s of CPU, against 39.3 s in the Run time table, and the whole tone 69
+ran slower in this session than at commit ea4ad36: 64 cycles of the tone's deck took 38,250 Newton
+iterations in 150 s of CPU, against 36,477 in 39.3 s in the Run time table, and the whole tone 69
 minutes on one thread (29 minutes in the CI run at ea4ad36). The CI run at commit 762b73f, on the
 project's CI machine, failed after 5,574 s in the sign-off of `signoff/dsm.toml` (the part of its log at
 hand does not name the check); by hand, the tone was stopped at its limit of 60 minutes (Design failures,
